@@ -1,0 +1,51 @@
+# Ribclock-fll
+
+PYTHON ?= python3
+CONFIG := signoff/ribclock.toml
+RTL := rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv rtl/rcf_ctrl_cosim.sv
+COSIM := build/cosim/rcf_ctrl_cosim.so
+
+.PHONY: all wakeup cosim lint logic-tb logic-reset test signoff clean
+
+all: wakeup
+
+# Run the typical wake-up and print the locked frequency, code and time
+wakeup: $(COSIM)
+	signoff sim $(CONFIG) wakeup --corner typ | tee build/wakeup_typ.log
+	@grep -E '^(locked_mhz|code|wake_us|freq_error_pct) ' build/signoff/ribclock.sim.wakeup/spec/wakeup/typ/*.log || true
+
+# Build the controller for d_cosim
+# vlnggen wants one Verilog file with a .v name beside its output
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	mkdir -p build/cosim
+	cat $(RTL) > build/cosim/rcf_ctrl_cosim.v
+	cd build/cosim && ngspice vlnggen rcf_ctrl_cosim.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f $@
+
+lint:
+	verilator --lint-only -Wall $(RTL) --top-module rcf_ctrl_cosim
+
+# Run the self-checking controller bench around a loop model
+logic-tb:
+	mkdir -p build/logic
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module rcf_ctrl_tb \
+	  -Mdir build/logic/obj -o rcf_ctrl_tb rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv \
+	  tests/logic/rcf_ctrl_tb.sv > build/logic/verilator.log 2>&1 || (cat build/logic/verilator.log; exit 1)
+	build/logic/obj/rcf_ctrl_tb
+
+# Check that no output is unknown after reset, with the clock stopped
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_tb rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv tests/logic/rcf_ctrl_reset_tb.sv
+	vvp -n build/logic/reset_tb
+
+test: lint logic-tb logic-reset
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(COSIM)
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+Lock error of the core from its drift at two bench-clock frequencies
+.include $ROOT/cells/rcf_core.spice
+
+* supply and bias
+vsupply vdd 0 {vdd}
+xbias vdd ibias vicm vocm vdd 0 rcf_bias
+
+* bench clock, one drive period is 32 ring cycles
+.param cycle=62.5n
+.param edge=100p
+vdrv drv_src 0 pulse(0 {vdd} {cycle} {edge} {edge} {16*cycle-edge} {32*cycle})
+vref ref_src 0 pulse(0 {vdd} {5*cycle} {edge} {edge} {16*cycle-edge} {32*cycle})
+vchop chop_src 0 pulse(0 {vdd} {11*cycle} {edge} {edge} {32*cycle-edge} {64*cycle})
+vrst rst_src 0 pwl(0 {vdd} {33*cycle} {vdd} {33*cycle+edge} 0)
+xbdrv drv drv_src vdd 0 sg13g2_buf_2
+xbref ref ref_src vdd 0 sg13g2_buf_2
+xbchop chop chop_src vdd 0 sg13g2_buf_2
+xbrst rst rst_src vdd 0 sg13g2_buf_2
+
+* core, loaded as in the top level
+xcore drv ref chop rst outp outn ibias vicm vocm vdd vdd 0 rcf_core
+xloadp outp 0 cparasitic c=1.3p
+xloadn outn 0 cparasitic c=1.3p
+
+.option method=trap
+.control
+set numdgt=12
+echo "# lock bench samples" > lock_data.txt
+
+* read this run's filter resistors and capacitors
+op
+let rp = @n.xcore.xfilter.xrp.nr1[r_dc]
+let rn = @n.xcore.xfilter.xrn.nr1[r_dc]
+let cp = @c.xcore.xfilter.xcp1.c1[capacitance] + @c.xcore.xfilter.xcp2.c1[capacitance] + @c.xcore.xfilter.xcp3.c1[capacitance] + @c.xcore.xfilter.xcp4.c1[capacitance]
+let cn = @c.xcore.xfilter.xcn1.c1[capacitance] + @c.xcore.xfilter.xcn2.c1[capacitance] + @c.xcore.xfilter.xcn3.c1[capacitance] + @c.xcore.xfilter.xcn4.c1[capacitance]
+print rp rn cp cn >> lock_data.txt
+
+* bracket the null at 2 % either side of 4.875 RC
+let period = 4.875 * (rp * cp + rn * cn) / 2
+set period = "$&period"
+foreach scale 0.98 1.02
+  let cycle_now = $period * $scale / 32
+  set cycle_now = "$&cycle_now"
+  alterparam cycle = $cycle_now
+  reset
+  let stop_time = (33 + 2 * 64 + 20) * $cycle_now
+  tran 2n $&stop_time
+  let ring = 1 / $cycle_now
+  print ring >> lock_data.txt
+  let vdiff = v(outp) - v(outn)
+  set sample_index = 0
+  repeat 3
+    let sample_time = (33 + 64 * $sample_index + 14) * $cycle_now
+    let sample = -1e9
+    meas tran sample find vdiff at=$&sample_time
+    print sample_time sample >> lock_data.txt
+    let next = $sample_index + 1
+    set sample_index = "$&next"
+  end
+end
+.endc
+.end

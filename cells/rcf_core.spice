@@ -1,0 +1,50 @@
+* Filter, demodulator and integrator
+.subckt rcf_core drv ref chop rst outp outn ibias vicm vocm en vdd vss
+
+* filter and demodulator
+xfilter drv ap an vdd vss rcf_filter
+xdemod ap an ref sp sn vdd vss rcf_demod
+
+* chopped OTA
+xota sp sn outp outn chop rst ibias vocm en vdd vss rcf_ota
+
+* integrating capacitors, 6 x 5 pF units per side, top plate on the summing node
+xcip1 sp outn cap_cmim w=57.7u l=57.7u
+xcip2 sp outn cap_cmim w=57.7u l=57.7u
+xcip3 sp outn cap_cmim w=57.7u l=57.7u
+xcip4 sp outn cap_cmim w=57.7u l=57.7u
+xcip5 sp outn cap_cmim w=57.7u l=57.7u
+xcip6 sp outn cap_cmim w=57.7u l=57.7u
+xcin1 sn outp cap_cmim w=57.7u l=57.7u
+xcin2 sn outp cap_cmim w=57.7u l=57.7u
+xcin3 sn outp cap_cmim w=57.7u l=57.7u
+xcin4 sn outp cap_cmim w=57.7u l=57.7u
+xcin5 sn outp cap_cmim w=57.7u l=57.7u
+xcin6 sn outp cap_cmim w=57.7u l=57.7u
+
+* summing-node DC paths
+xrdp sp vicm vss rhigh w=0.5u l=1235u ; 4 MOhm, 120 us with C_int, far below the 250 kHz chopping
+xrdn sn vicm vss rhigh w=0.5u l=1235u ; same as xrdp
+
+* buffer rst
+xrbn rstb rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the second inverter and the PMOS switch
+xrbp rstb rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS for equal edges
+xrcn rsti rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives about 60 fF of switch gates
+xrcp rsti rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=6.4u pd=6.4u ; twice the NMOS
+
+* reset summing nodes to vicm
+xssp sp rsti vicm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 35 pF settles in 0.1 us at slow_cold, small off leakage
+xssn sn rsti vicm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xssp
+
+* short the outputs together in reset
+* The CMFB holds their common mode at vocm, which is a high-impedance divider
+* tap and must not be loaded by the outputs.
+xsoen outp rsti outn vss sg13_lv_nmos w=20u l=0.13u ng=10 as=3.4p ad=3.4p ps=26.8u pd=26.8u ; about 100 Ohm with the PMOS at mid supply
+xsoep outp rstb outn vdd sg13_lv_pmos w=40u l=0.13u ng=10 as=6.8p ad=6.8p ps=53.6u pd=53.6u ; twice the NMOS for mid-supply conduction
+
+* wire loads
+xwsp sp vss cparasitic c=20f
+xwsn sn vss cparasitic c=20f
+xwop outp vss cparasitic c=15f
+xwon outn vss cparasitic c=15f
+.ends

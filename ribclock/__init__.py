@@ -1,0 +1,1 @@
+"""Ribclock-fll behavioural model and measurements."""

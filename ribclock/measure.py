@@ -1,0 +1,122 @@
+"""Measurements on simulated waveforms and run logs."""
+
+import math
+import re
+
+from ribclock import null
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(path, names=None):
+    """Read `name = value` lines, in order, into a list of (name, float).
+
+    A line that names a wanted figure but holds no number is an error, and so
+    is a wanted name that never appears.
+    """
+    found = []
+    with open(path) as stream:
+        for line in stream:
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            name, text = match.groups()
+            if names is not None and name not in names:
+                continue
+            try:
+                value = float(text)
+            except ValueError:
+                raise ValueError(f"{path}: {name} is not a number: {text!r}") from None
+            if not math.isfinite(value):
+                raise ValueError(f"{path}: {name} is not finite: {text!r}")
+            found.append((name, value))
+    if names is not None:
+        missing = set(names) - {name for name, _ in found}
+        if missing:
+            raise ValueError(f"{path}: missing {', '.join(sorted(missing))}")
+    return found
+
+
+def figure(figures, name):
+    """The last value of one figure."""
+    values = [value for key, value in figures if key == name]
+    if not values:
+        raise ValueError(f"missing figure {name}")
+    return values[-1]
+
+
+def period_frequencies(edges, cycles=null.CYCLES_PER_DRIVE):
+    """Ring frequency averaged over each drive period.
+
+    `edges` are the times of successive rising drive edges, `cycles` ring
+    cycles apart. Each result is (end of period, frequency).
+    """
+    edges = [float(t) for t in edges]
+    if len(edges) < 2:
+        raise ValueError("fewer than two drive edges")
+    result = []
+    for start, end in zip(edges, edges[1:]):
+        if not end > start:
+            raise ValueError(f"drive edges out of order at {end}")
+        result.append((end, cycles / (end - start)))
+    return result
+
+
+def final_frequency(frequencies, periods):
+    """Mean of the last `periods` period frequencies."""
+    if periods < 1 or len(frequencies) < periods:
+        raise ValueError(f"need {periods} periods, have {len(frequencies)}")
+    tail = [f for _, f in frequencies[-periods:]]
+    return sum(tail) / len(tail)
+
+
+def settling_time(frequencies, target, tolerance, start):
+    """Time from `start` after which every period lies within `tolerance` of `target`.
+
+    The answer is the end of the last period outside the band, or zero if
+    none is outside.
+    """
+    if not frequencies:
+        raise ValueError("no periods")
+    if not target > 0:
+        raise ValueError("target frequency must be positive")
+    last_outside = None
+    for end, frequency in frequencies:
+        if end < start:
+            continue
+        if abs(frequency / target - 1.0) > tolerance:
+            last_outside = end
+    if last_outside is None:
+        return 0.0
+    if last_outside == frequencies[-1][0]:
+        raise ValueError("never settled within the run")
+    return last_outside - start
+
+
+def drift_rate(times, values):
+    """Least-squares slope of values against times."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("need two or more samples of equal count")
+    count = len(times)
+    mean_t = sum(times) / count
+    mean_v = sum(values) / count
+    spread = sum((t - mean_t) ** 2 for t in times)
+    if spread == 0.0:
+        raise ValueError("samples at one time")
+    return sum((t - mean_t) * (v - mean_v) for t, v in zip(times, values)) / spread
+
+
+def bracketed_null(frequency_a, drift_a, frequency_b, drift_b):
+    """Frequency where the drift crosses zero, by linear interpolation."""
+    if frequency_a == frequency_b:
+        raise ValueError("bracketing frequencies are equal")
+    if drift_a == drift_b or (drift_a > 0) == (drift_b > 0):
+        raise ValueError("drift does not change sign between the two frequencies")
+    return frequency_a + (frequency_b - frequency_a) * drift_a / (drift_a - drift_b)
+
+
+def error_pct(measured, model):
+    """Relative error in percent."""
+    if not model > 0:
+        raise ValueError("model frequency must be positive")
+    return 100.0 * (measured / model - 1.0)

@@ -1,0 +1,109 @@
+"""Figures of the transistor benches, from what their decks write.
+
+Run as ``python3 -m ribclock.report BENCH [FOLDER]`` after a deck. FOLDER
+defaults to $SIGNOFF_DIR. Figures are printed as ``name = value``.
+"""
+
+import os
+import sys
+
+from ribclock import measure, null
+
+SETTLE_TOLERANCE = 0.01
+FINAL_PERIODS = 4
+
+
+def filter_sides(figures):
+    """(R, C) of both filter sides as the deck read them."""
+    names = ("rp", "cp", "rn", "cn")
+    values = {name: measure.figure(figures, name) for name in names}
+    return [(values["rp"], values["cp"]), (values["rn"], values["cn"])]
+
+
+def lock(folder):
+    """Null of the core from its drift at two bench-clock frequencies."""
+    figures = measure.read_figures(os.path.join(folder, "lock_data.txt"),
+                                   {"rp", "rn", "cp", "cn", "ring", "sample_time", "sample"})
+    model = null.ring_frequency(filter_sides(figures))
+
+    # Group the samples under the frequency they were taken at
+    runs = []
+    for name, value in figures:
+        if name == "ring":
+            runs.append((value, [], []))
+        elif name == "sample_time" and runs:
+            runs[-1][1].append(value)
+        elif name == "sample" and runs:
+            runs[-1][2].append(value)
+    if len(runs) != 2:
+        raise ValueError(f"expected two bench-clock runs, found {len(runs)}")
+    drifts = []
+    for ring, times, values in runs:
+        if len(times) != len(values) or len(times) < 2:
+            raise ValueError(f"incomplete samples at {ring:.6g} Hz")
+        if any(abs(value) > 10.0 for value in values):
+            raise ValueError(f"a sample at {ring:.6g} Hz was not measured")
+        drifts.append((ring, measure.drift_rate(times, values)))
+
+    (f_slow, d_slow), (f_fast, d_fast) = sorted(drifts)
+    found = measure.bracketed_null(f_slow, d_slow, f_fast, d_fast)
+    return {
+        "model_mhz": model / 1e6,
+        "null_mhz": found / 1e6,
+        "drift_slow_v_per_ms": d_slow * 1e-3,
+        "drift_fast_v_per_ms": d_fast * 1e-3,
+        "error_pct": measure.error_pct(found, model),
+    }
+
+
+def wake(edges, model, enable, stop):
+    """Settling time and final error of one wake-up between enable and stop."""
+    window = [t for t in edges if enable < t <= stop]
+    frequencies = measure.period_frequencies(window)
+    final = measure.final_frequency(frequencies, FINAL_PERIODS)
+    settle = measure.settling_time(frequencies, final, SETTLE_TOLERANCE, enable)
+    return final, settle
+
+
+def wakeup(folder):
+    """Locked frequency and wake time of each wake-up in the run."""
+    data = measure.read_figures(os.path.join(folder, "wakeup_data.txt"),
+                                {"rp", "rn", "cp", "cn", "enable", "stop", "code"})
+    edges = [value for _, value in measure.read_figures(os.path.join(folder, "edges.txt"), {"tedge"})]
+    model = null.ring_frequency(filter_sides(data))
+    enables = [value for name, value in data if name == "enable"]
+    stops = [value for name, value in data if name == "stop"]
+    codes = [value for name, value in data if name == "code"]
+    if not enables or len(enables) != len(stops) or len(codes) != len(stops):
+        raise ValueError("wake-up windows are incomplete")
+
+    lines = [("model_mhz", model / 1e6)]
+    lines += [("first_code", value) for name, value in data if name == "first_code"]
+    for enable, stop, code in zip(enables, stops, codes):
+        final, settle = wake(edges, model, enable, stop)
+        lines += [
+            ("locked_mhz", final / 1e6),
+            ("code", code),
+            ("wake_us", settle * 1e6),
+            ("freq_error_pct", measure.error_pct(final, model)),
+        ]
+    return lines
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        raise SystemExit("usage: python3 -m ribclock.report lock|wakeup [FOLDER]")
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("no folder given and SIGNOFF_DIR is unset")
+    benches = {"lock": lock, "wakeup": wakeup}
+    if argv[1] not in benches:
+        raise SystemExit(f"unknown bench {argv[1]}")
+    result = benches[argv[1]](folder)
+    items = result.items() if isinstance(result, dict) else result
+    for name, value in items:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

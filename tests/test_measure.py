@@ -1,0 +1,84 @@
+"""Tests of the waveform measurements."""
+
+import pytest
+
+from ribclock import measure
+
+CASES = "tests/cases"
+
+
+def test_period_frequencies_of_a_known_clock():
+    edges = [k * 2e-6 for k in range(5)]
+    result = measure.period_frequencies(edges)
+    assert [f for _, f in result] == pytest.approx([16e6] * 4)
+    assert result[0][0] == pytest.approx(2e-6)
+
+
+def test_edges_out_of_order_fail():
+    with pytest.raises(ValueError):
+        measure.period_frequencies([0.0, 2e-6, 1e-6])
+    with pytest.raises(ValueError):
+        measure.period_frequencies([1e-6])
+
+
+def test_settling_time_of_a_step():
+    # 20 % low for 10 periods, then on target
+    edges = [0.0]
+    for k in range(30):
+        period = 2e-6 / 0.8 if k < 10 else 2e-6
+        edges.append(edges[-1] + period)
+    frequencies = measure.period_frequencies(edges)
+    final = measure.final_frequency(frequencies, 5)
+    assert final == pytest.approx(16e6)
+    assert measure.settling_time(frequencies, final, 0.01, 0.0) == pytest.approx(25e-6)
+    assert measure.settling_time(frequencies, final, 0.01, 5e-6) == pytest.approx(20e-6)
+
+
+def test_settling_time_needs_a_settled_end():
+    frequencies = [(1e-6, 16e6), (2e-6, 17e6)]
+    with pytest.raises(ValueError):
+        measure.settling_time(frequencies, 16e6, 0.01, 0.0)
+
+
+def test_settling_time_sees_high_and_low_excursions():
+    for first, second in ((17e6, 15e6), (15e6, 17e6)):
+        frequencies = [(1e-6, first), (2e-6, second), (3e-6, 16e6), (4e-6, 16e6)]
+        assert measure.settling_time(frequencies, 16e6, 0.01, 0.0) == pytest.approx(2e-6)
+
+
+def test_drift_rate_and_sign():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert measure.drift_rate(times, [1.0, 3.0, 5.0, 7.0]) == pytest.approx(2.0)
+    assert measure.drift_rate(times, [7.0, 5.0, 3.0, 1.0]) == pytest.approx(-2.0)
+    with pytest.raises(ValueError):
+        measure.drift_rate([0.0], [1.0])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_bracketed_null_in_both_orders(order):
+    points = [(15.68e6, -3.0), (16.32e6, 1.0)]
+    if order:
+        points.reverse()
+    (fa, da), (fb, db) = points
+    assert measure.bracketed_null(fa, da, fb, db) == pytest.approx(16.16e6)
+
+
+def test_bracketed_null_needs_a_sign_change():
+    with pytest.raises(ValueError):
+        measure.bracketed_null(15.68e6, 1.0, 16.32e6, 2.0)
+
+
+def test_error_pct_sign():
+    assert measure.error_pct(16.16e6, 16e6) == pytest.approx(1.0)
+    assert measure.error_pct(15.84e6, 16e6) == pytest.approx(-1.0)
+
+
+def test_read_figures_of_a_good_log():
+    figures = measure.read_figures(f"{CASES}/edges_good.log", {"tedge"})
+    assert [value for _, value in figures] == pytest.approx([1.0e-6, 3.0e-6, 5.0e-6])
+
+
+@pytest.mark.parametrize("name", ["edges_garbled.log", "edges_empty.log", "no_such_file.log"])
+def test_read_figures_fails_on_bad_logs(name):
+    with pytest.raises((ValueError, OSError)):
+        measure.read_figures(f"{CASES}/{name}", {"tedge"})

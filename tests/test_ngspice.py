@@ -1,0 +1,47 @@
+"""Tests of the deck assembly for command benches."""
+
+import os
+
+import pytest
+
+from ribclock import ngspice
+
+
+def test_inline_expands_root_in_included_files(tmp_path):
+    (tmp_path / "inner.spice").write_text('.model m d_cosim(simulation="$ROOT/lib.so")\n')
+    text = ngspice.inline(f"* deck\n.include $ROOT/inner.spice\nR1 a 0 1k\n", str(tmp_path))
+    assert f'simulation="{tmp_path}/lib.so"' in text
+    assert ".include" not in text
+    assert "R1 a 0 1k" in text
+
+
+def test_inline_keeps_outside_includes(tmp_path):
+    text = ngspice.inline("* deck\n.include /opt/kit/models.lib\n", str(tmp_path))
+    assert ".include /opt/kit/models.lib" in text
+
+
+def test_inline_fails_on_a_missing_include(tmp_path):
+    with pytest.raises(OSError):
+        ngspice.inline("* deck\n.include $ROOT/missing.spice\n", str(tmp_path))
+
+
+def test_assemble_replaces_the_temperature(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = ngspice.assemble("title\nR1 a 0 1k\n", str(tmp_path), temperature=125)
+    assert deck.splitlines()[0] == "title"
+    assert ".temp 125" in deck and ".temp 27" not in deck
+    assert f".include {netlist}" in deck
+
+
+def test_assemble_needs_one_temperature_line(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.devnull)
+    with pytest.raises(ValueError):
+        ngspice.assemble("title\n", str(tmp_path), temperature=125)

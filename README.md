@@ -1,0 +1,68 @@
+# ribclock-fll
+
+Ribclock-fll is a 16 MHz RC frequency reference IP for IHP SG13G2 (sg13_lv devices, 1.2 V supply).
+A frequency-locked loop locks a three-stage RC-loaded inverter ring to the null of a single-pole RC
+filter. The filter is read by a chopped continuous-time integrator, and a 4-bit binary search of a
+coarse capacitor bank runs at wake-up. The IP clocks the buck converters and the sequencer of a
+power-management chip that duty-cycles it, so enable-to-lock time matters as much as accuracy.
+
+## Block diagram
+
+```
+ en ──► rcf_ctrl (SystemVerilog, clocked by the ring, cleared by en)
+         │ drv    │ ref     │ chop, rst      │ hold, code[3:0]     ▲ dec       ▲ clk
+         ▼        ▼         ▼                ▼                     │           │
+ ┌──────────────────────── rcf_core ────────────────┐       ┌─────┴────┐ ┌────┴─────────┐
+ │ rcf_filter ─a─► rcf_demod ─s─► rcf_ota + C_int ──┼─ out ─►│ rcf_comp │ │ rcf_dco      │
+ │ 2×(82 kΩ, 5 pF)  switch quad   chopped, 2 stages │   │   └──────────┘ │ hold, ring,  │
+ └──────────────────────▲───────────────────────────┘   └───────────────►│ bank, varac. │
+                        │ ibias, vicm, vocm                               └──────────────┘
+                    rcf_bias (beta multiplier, start-up, power-down)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the machine's EDA tools (ngspice 45 with Verilator support, Verilator, Icarus Verilog,
+Yosys), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's
+sign-off tool. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
+
+| command | what it does |
+|---|---|
+| `make` | builds the controller for co-simulation and runs the typical wake-up, printing the locked frequency, the code and the time |
+| `make test` | lints the RTL, runs the controller testbench and reset test, and runs the Python tests |
+| `make signoff` | runs `signoff run signoff/ribclock.toml` over every bench, corner and mismatch sample |
+
+`.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on every
+configuration in `signoff/` and prints `signoff/pending`, the list of what is not met or not built.
+
+## Design
+
+The filter is 82.0 kOhm of rppd and 5.00 pF of cap_cmim per side, driven between the rails in
+antiphase at the ring frequency divided by 32. The demodulator reverses the capacitor current four
+ring cycles after each drive edge, and the integrator drifts in proportion to the frequency error.
+With an ideal square-wave drive the null lies at T = 4.875 RC, so 82 kOhm with 5 pF puts the ring
+at 16.0 MHz. This departs from the 64 kOhm of the specification, which would lock the ring at
+20.5 MHz (Design review, first review, case 1). The model computes its null from the resistors and
+capacitors of each run (`ribclock/null.py`).
+
+| block | file | contents |
+|---|---|---|
+| rcf_filter | `cells/rcf_filter.spice` | drive chain, two 82 kOhm rppd and two 5 pF cap_cmim |
+| rcf_demod | `cells/rcf_demod.spice` | NMOS switch quad with a drive chain matched to the filter's |
+| rcf_ota | `cells/rcf_ota.spice` | chopped PMOS-input folded cascode, class-AB second stage, CMFB |
+| rcf_core | `cells/rcf_core.spice` | the three above, 30 pF integrating capacitors, reset switches |
+| rcf_comp | `cells/rcf_comp.spice` | StrongARM latch with SR output |
+| rcf_dco | `cells/rcf_dco.spice` | sample-and-hold, three RC-loaded stages, 4-bit bank, varactors |
+| rcf_bias | `cells/rcf_bias.spice` | constant-gm beta multiplier, start-up, vicm and vocm |
+| ribclock | `cells/ribclock.spice` | the analog top |
+| rcf_ctrl | `rtl/rcf_ctrl.sv` | divider, phase generator, search, lock flag |
+
+The controller runs inside every whole-circuit bench through ngspice's d_cosim with Verilator
+(`benches/include/controller.spice`). Its pins reach the analog blocks through the kit's
+standard-cell buffers, so every block sees a real driver.
+
+Further documents: `doc/datasheet.rst`, `doc/design_review.rst`, `doc/design_notes.rst`.
