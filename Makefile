@@ -5,14 +5,13 @@ CONFIG := signoff/ribclock.toml
 RTL := rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv rtl/rcf_ctrl_cosim.sv
 COSIM := build/cosim/rcf_ctrl_cosim.so
 
-.PHONY: all wakeup cosim lint logic-tb logic-reset test signoff clean
+.PHONY: all wakeup cosim netlist lint logic-tb logic-reset test signoff clean
 
 all: wakeup
 
 # Run the typical wake-up and print the locked frequency, code and time
-wakeup: $(COSIM)
-	signoff sim $(CONFIG) wakeup --corner typ | tee build/wakeup_typ.log
-	@grep -E '^(locked_mhz|code|wake_us|freq_error_pct) ' build/signoff/ribclock.sim.wakeup/spec/wakeup/typ/*.log || true
+wakeup: $(COSIM) $(NETLIST)
+	signoff sim $(CONFIG) wakeup --corner typ --samples 0
 
 # Build the controller for d_cosim
 # vlnggen wants one Verilog file with a .v name beside its output
@@ -23,6 +22,17 @@ $(COSIM): $(RTL)
 	cat $(RTL) > build/cosim/rcf_ctrl_cosim.v
 	cd build/cosim && ngspice vlnggen rcf_ctrl_cosim.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f $@
+
+# Synthesise the controller to kit cells for its current
+NETLIST := build/flow/rcf_ctrl_gates.spice
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+netlist: $(NETLIST)
+
+$(NETLIST): rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv flow/synth.ys ribclock/netlist.py
+	mkdir -p build/flow
+	cp $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/flow/typ.lib
+	TMPDIR=/tmp yosys -q -l build/flow/synth.log flow/synth.ys
+	$(PYTHON) -m ribclock.netlist build/flow/rcf_ctrl_netlist.v $(STDCELLS)/spice/sg13g2_stdcell.spice $@
 
 lint:
 	verilator --lint-only -Wall $(RTL) --top-module rcf_ctrl_cosim
@@ -44,7 +54,7 @@ logic-reset:
 test: lint logic-tb logic-reset
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(NETLIST)
 	signoff run $(CONFIG)
 
 clean:

@@ -24,7 +24,7 @@ xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
 xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
 
 .option method=trap
-.save v(drv) v(rst) v(en) v(xtop.xcore.sp) v(xtop.xcore.sn)
+.save v(drv) v(rst) v(en) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
 .control
 set numdgt=12
 tran 1n 46u

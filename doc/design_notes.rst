@@ -115,3 +115,16 @@ Reset through a high-impedance vocm
    to the CMFB, and a switch inside the OTA equalises the first-stage outputs,
    so the second stage has nothing to fight with. The lock error at typical
    went to -0.54 %, with the drift steady from the first chopping period.
+
+Power-down leakage
+------------------
+
+Controller leakage over the power-down limit
+   With enable low at the fast corner and 125 C, the analog blocks with the
+   controller's output cells draw 4.37 uA, and the controller's 189 kit cells,
+   simulated from its gate-level netlist, add 5.09 uA, for 9.46 uA against the
+   specification's 5 uA (powerdown bench, fast_cold at 125 C). The analog
+   estimate of the plan scaled the kit's slow 125 C Liberty, which leaks far
+   less than the fast corner. The fix is a header switch that removes the
+   controller's supply while en is low, with its outputs clamped low at the
+   analog inputs. It is not built yet, and the row stands in the pending list.

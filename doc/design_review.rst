@@ -89,3 +89,31 @@ First review
      - An 80-cycle bias wait is 4 us at a 20 MHz ring, shorter than the bias start-up.
      - The wait is 96 ring cycles.
      - bias_startup_enable.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 36 30 21
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - A warm start forces the code that an earlier search returned. The search keeps or clears each bit on one side of the null, so that code can lie a full step plus the decision offset away, and settling from there takes about 34 us at typical and 41 us at slow_hot. The settle bench forces the nearest code instead.
+     - Open. The search is to round to the nearest code (a fifth step that integrates over the two neighbouring codes), and the settle bench is to force the worst code that the search can return.
+     - Listed as open in the pending list (warm_start_worst_code).
+   * - 2
+     - moderate
+     - drv and ref leave a routed controller through different flip-flops, clock branches and buffers. A 0.4 ns skew moves the null by 0.24 %, and no check sees it, because the whole-circuit benches run the RTL and the flow checks only setup and hold.
+     - drv and ref are launched from one bank of flip-flops on the same ring-clock edge. The flow's check of their routed skew against 100 ps, and its use in the lock bench, come with the flow.
+     - Listed as not built in the pending list (flow).
+   * - 3
+     - serious
+     - The comparator's decisions are only shown at typical. At slow_cold its inputs sit near 0.54 V, and a decision that is late leaves the SR stage at the previous value, so the search could end far from the null.
+     - The comparator bench now makes decisions of both signs at 1 mV and 400 mV at every corner (worst delay 2.8 ns at slow_hot, against 62.5 ns before the controller reads dec). Decisions of the core and comparator with the controller's timing at every corner, with their offset and delay fed to the model, are not built yet.
+     - comp bench at every corner; the rest listed in the pending list (comparator_decisions_corners).

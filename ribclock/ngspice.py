@@ -16,8 +16,12 @@ def spiceinit(folder):
         stream.write(text + "\nset num_threads=1\n")
 
 
-def run(deck, folder, name):
-    """Run one deck in `folder` and return its log; fail on any ngspice error."""
+def run(deck, folder, name, may_fail=()):
+    """Run one deck in `folder` and return its log; fail on any ngspice error.
+
+    Measures named in `may_fail` are expected to fail once, where a loop over
+    crossings runs past the last one.
+    """
     spiceinit(folder)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as stream:
@@ -31,8 +35,10 @@ def run(deck, folder, name):
         text = stream.read()
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name} (exit {result.returncode}), see {log_path}")
+    expected = [re.compile(rf"^Error: measure\s+{re.escape(measure)}\s") for measure in may_fail]
     bad = [line for line in text.splitlines()
-           if line.lower().startswith("error") or "failed to load" in line]
+           if (line.lower().startswith("error") or "failed to load" in line)
+           and not any(pattern.match(line) for pattern in expected)]
     if bad:
         raise RuntimeError(f"ngspice reported errors in {name}: {bad[0]} (see {log_path})")
     return text

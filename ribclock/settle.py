@@ -45,7 +45,7 @@ def main(argv):
     if count != 1:
         raise ValueError("settle.sp has no forced_code parameter")
     print("settle: simulating the whole circuit", flush=True)
-    ngspice.run(ngspice.assemble(body, root), folder, "settle")
+    ngspice.run(ngspice.assemble(body, root), folder, "settle", may_fail=("tedge",))
 
     lines = report.wakeup(folder)
     data = measure.read_figures(os.path.join(folder, "wakeup_data.txt"), {"sum_cm_v", "idd_ua"})

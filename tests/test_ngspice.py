@@ -45,3 +45,17 @@ def test_assemble_needs_one_temperature_line(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", os.devnull)
     with pytest.raises(ValueError):
         ngspice.assemble("title\n", str(tmp_path), temperature=125)
+
+
+def test_run_fails_on_errors_but_not_on_expected_measures(tmp_path, monkeypatch):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\necho 'Error: measure  tedge  when(WHEN) : out of interval'\n"
+                      "[ -n \"$EXTRA\" ] && echo \"$EXTRA\"\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    ngspice.run("title\n.end\n", str(tmp_path), "deck", may_fail=("tedge",))
+    with pytest.raises(RuntimeError):
+        ngspice.run("title\n.end\n", str(tmp_path), "deck")
+    monkeypatch.setenv("EXTRA", "Error: measure  isupply  avg(TRIG) : no such vector")
+    with pytest.raises(RuntimeError):
+        ngspice.run("title\n.end\n", str(tmp_path), "deck", may_fail=("tedge",))
