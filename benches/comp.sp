@@ -44,7 +44,7 @@ while k < 8
   if dnow < 0
     set failed = 1
   end
-  let got = dnow > vh
+  let got = dnow gt vh
   let want = 1 - (k - 2*floor(k/2))
   if abs(got - want) > 0.5
     echo "decision $&k: wrong"

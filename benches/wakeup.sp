@@ -52,7 +52,7 @@ meas tran b3 find v(c3) at=40.9u
 meas tran b2 find v(c2) at=40.9u
 meas tran b1 find v(c1) at=40.9u
 meas tran b0 find v(c0) at=40.9u
-let first_code = 8 * (b3 > half) + 4 * (b2 > half) + 2 * (b1 > half) + (b0 > half)
+let first_code = 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
 print first_code >> wakeup_data.txt
 
 * second wake-up, searched and locked again
@@ -62,7 +62,7 @@ meas tran b3 find v(c3) at=115.9u
 meas tran b2 find v(c2) at=115.9u
 meas tran b1 find v(c1) at=115.9u
 meas tran b0 find v(c0) at=115.9u
-let code = 8 * (b3 > half) + 4 * (b2 > half) + 2 * (b1 > half) + (b0 > half)
+let code = 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
 print enable stop code >> wakeup_data.txt
 .endc
 .end

@@ -20,6 +20,17 @@ from ribclock import measure, null, report  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
+def finish(figure, axes, xlabel, title, name):
+    """Label, grid and save one plot."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("ring frequency (MHz)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, name))
+
+
 def wakeup_plot(folder):
     """Ring frequency per drive period through both wake-ups at typical."""
     edges = [value for _, value in measure.read_figures(os.path.join(folder, "edges.txt"), {"tedge"})]
@@ -31,13 +42,8 @@ def wakeup_plot(folder):
     values = [frequency / 1e6 for _, frequency in frequencies]
     axes.plot(times, values, ".-", markersize=3, linewidth=0.8)
     axes.axhspan(model * 0.99 / 1e6, model * 1.01 / 1e6, color="green", alpha=0.15, label="model null +-1 %")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title("Wake-up with search, power-down and second wake-up (typ)", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(HERE, "wakeup_typ.png"))
+    finish(figure, axes, "time (us)", "Wake-up with search, power-down and second wake-up (typ)",
+           "wakeup_typ.png")
 
 
 def code_plot(folders):
@@ -51,13 +57,8 @@ def code_plot(folders):
         model = null.ring_frequency(report.filter_sides(figures)) / 1e6
         line, = axes.plot(codes, rings, "o-", markersize=3, label=corner)
         axes.axhline(model, color=line.get_color(), linestyle=":", linewidth=0.8)
-    axes.set_xlabel("coarse code")
-    axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title("Coarse bank at zero tune; dotted: model null of the corner", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(HERE, "coarse_codes.png"))
+    finish(figure, axes, "coarse code", "Coarse bank at zero tune, dotted: model null of the corner",
+           "coarse_codes.png")
 
 
 def main(argv):
