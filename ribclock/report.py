@@ -67,8 +67,9 @@ def wake(edges, model, enable, stop):
 
 def wakeup(folder):
     """Locked frequency and wake time of each wake-up in the run."""
-    data = measure.read_figures(os.path.join(folder, "wakeup_data.txt"),
-                                {"rp", "rn", "cp", "cn", "enable", "stop", "code"})
+    path = os.path.join(folder, "wakeup_data.txt")
+    measure.read_figures(path, {"rp", "rn", "cp", "cn", "enable", "stop", "code"})
+    data = measure.read_figures(path)
     edges = [value for _, value in measure.read_figures(os.path.join(folder, "edges.txt"), {"tedge"})]
     model = null.ring_frequency(filter_sides(data))
     enables = [value for name, value in data if name == "enable"]
