@@ -23,7 +23,7 @@ xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 rea
 .save v(drv) v(c0) v(c1) v(c2) v(c3) v(ready) v(en)
 .control
 set numdgt=12
-tran 2n 116u
+tran 2n 106u
 
 * drive edges, each 32 ring cycles apart
 let half = v(en)[length(v(en)) - 1] / 2
@@ -57,11 +57,11 @@ print first_code >> wakeup_data.txt
 
 * second wake-up, searched and locked again
 let enable = 46u
-let stop = 115.9u
-meas tran b3 find v(c3) at=115.9u
-meas tran b2 find v(c2) at=115.9u
-meas tran b1 find v(c1) at=115.9u
-meas tran b0 find v(c0) at=115.9u
+let stop = 105.9u
+meas tran b3 find v(c3) at=105.9u
+meas tran b2 find v(c2) at=105.9u
+meas tran b1 find v(c1) at=105.9u
+meas tran b0 find v(c0) at=105.9u
 let code = 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
 print enable stop code >> wakeup_data.txt
 .endc
