@@ -51,9 +51,24 @@ def main(argv):
     data = measure.read_figures(os.path.join(folder, "wakeup_data.txt"), {"sum_cm_v", "idd_ua"})
     final = measure.figure(lines, "locked_mhz")
     if mode == "current":
+        # The controller in d_cosim draws nothing, so its own current comes
+        # from its gate-level netlist at the locked frequency. That run ends
+        # in the settling count, before the sequencer's clock is gated, so
+        # it bounds the locked current from above.
+        print("settle: simulating the controller netlist", flush=True)
+        with open(os.path.join(root, "benches", "ctrl_current.sp")) as stream:
+            body = stream.read()
+        body = re.sub(r"^\.param ring=\S+$", f".param ring={final * 1e6:.6e}", body, flags=re.M)
+        body = re.sub(r"^\.param forced_code=\d+$", f".param forced_code={code}", body, flags=re.M)
+        ngspice.run(ngspice.assemble(body, root), folder, "ctrl_current")
+        logic = measure.figure(measure.read_figures(os.path.join(folder, "ctrl_current.log"), {"idd_logic_ua"}),
+                               "idd_logic_ua")
+        analog = measure.figure(data, "idd_ua")
         print(f"forced_code = {code}")
         print(f"locked_mhz = {final:.6g}")
-        print(f"idd_ua = {measure.figure(data, 'idd_ua'):.6g}")
+        print(f"idd_analog_ua = {analog:.6g}")
+        print(f"idd_logic_ua = {logic:.6g}")
+        print(f"idd_ua = {analog + logic:.6g}")
         return 0
     print(f"forced_code = {code}")
     print(f"model_mhz = {model / 1e6:.6g}")

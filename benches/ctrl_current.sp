@@ -1,0 +1,55 @@
+Supply current of the controller from its gate-level netlist, warm start at the locked frequency
+.include $ROOT/build/flow/rcf_ctrl_gates.spice
+.param ring=16e6
+.param forced_code=8
+.param cycles=160
+.param window=64
+
+* supplies: the controller's own, and the bench's drivers and loads
+vlogic vdd_logic 0 {vdd}
+vbench vdd 0 {vdd}
+
+* ring clock and enable through input cells
+vclk clk_src 0 pulse(0 {vdd} {0.5/ring} 100p 100p {0.5/ring-100p} {1/ring})
+ven en_src 0 pwl(0 0 {2/ring} 0 {2/ring+100p} {vdd})
+xbclk clk clk_src vdd 0 sg13g2_buf_1
+xben en en_src vdd 0 sg13g2_buf_1
+
+* warm start with the locked code, comparator idle
+vforce force 0 {vdd}
+vdec dec 0 0
+vci3 ci3 0 {vdd*floor(forced_code/8)}
+vci2 ci2 0 {vdd*(floor(forced_code/4)-2*floor(forced_code/8))}
+vci1 ci1 0 {vdd*(floor(forced_code/2)-2*floor(forced_code/4))}
+vci0 ci0 0 {vdd*(forced_code-2*floor(forced_code/2))}
+
+* controller, loaded by its output cells
+xctrl clk en dec force ci3 ci2 ci1 ci0 drv ref chop rst hold cmp c3 c2 c1 c0 ready vdd_logic 0 rcf_ctrl
+xo1 drv_b drv vdd 0 sg13g2_buf_2
+xo2 ref_b ref vdd 0 sg13g2_buf_2
+xo3 chop_b chop vdd 0 sg13g2_buf_2
+xo4 rst_b rst vdd 0 sg13g2_buf_2
+xo5 hold_b hold vdd 0 sg13g2_buf_2
+xo6 cmp_b cmp vdd 0 sg13g2_buf_2
+xo7 c3_b c3 vdd 0 sg13g2_buf_1
+xo8 c2_b c2 vdd 0 sg13g2_buf_1
+xo9 c1_b c1 vdd 0 sg13g2_buf_1
+xo10 c0_b c0 vdd 0 sg13g2_buf_1
+
+* carry the run length into the control section
+vstop time_stop 0 {(cycles+2)/ring}
+vfrom time_from 0 {(cycles+2-window)/ring}
+
+.option method=gear
+.control
+op
+let stop = v(time_stop)
+let from = v(time_from)
+set stop = "$&stop"
+set from = "$&from"
+tran 1n $stop
+meas tran ilogic avg i(vlogic) from=$from to=$stop
+let idd_logic_ua = -ilogic * 1e6
+print idd_logic_ua
+.endc
+.end
