@@ -23,11 +23,12 @@ vci0 ci0 0 {vdd*(forced_code-2*floor(forced_code/2))}
 xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
 xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
 
+* start from rest: the operating point of the whole circuit fails at slow_cold
 .option method=trap
 .save v(drv) v(rst) v(en) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
 .control
 set numdgt=12
-tran 1n 46u
+tran 1n 46u uic
 
 * drive edges, each 32 ring cycles apart
 let half = v(en)[length(v(en)) - 1] / 2

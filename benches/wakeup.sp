@@ -19,11 +19,12 @@ vcode ci 0 0
 xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
 xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
 
+* start from rest: the operating point of the whole circuit fails at slow_cold
 .option method=trap
 .save v(drv) v(c0) v(c1) v(c2) v(c3) v(ready) v(en)
 .control
 set numdgt=12
-tran 2n 106u
+tran 2n 106u uic
 
 * drive edges, each 32 ring cycles apart
 let half = v(en)[length(v(en)) - 1] / 2

@@ -128,3 +128,36 @@ Controller leakage over the power-down limit
    less than the fast corner. The fix is a header switch that removes the
    controller's supply while en is low, with its outputs clamped low at the
    analog inputs. It is not built yet, and the row stands in the pending list.
+
+Benches
+-------
+
+The ring has no operating point
+   An oscillating ring has no stable DC solution, so an operating point with
+   the DCO enabled failed and left the filter's resistances unread. The
+   benches start every circuit with en low and raise it in the transient.
+
+Comparisons in ngspice control lines
+   In a ``let`` line, ``>`` is taken as an output redirection, so
+   ``let got = dnow > vh`` wrote dnow to a file named vh and compared nothing.
+   The benches use ``gt`` in expressions.
+
+A controller that failed to load ran silently
+   When d_cosim could not open the controller library, ngspice went on with
+   every controller output low and printed no error. The bench reports then
+   fail on the missing drive edges, and the command benches treat the load
+   message as an error.
+
+Gate-level controller too slow for a whole wake-up
+   The controller's 189 kit cells simulate at about 0.3 us of circuit time
+   per minute, so the 1024-cycle count before its sequencer is clock-gated
+   cannot be reached in CI. The supply figure takes the controller's current
+   over one chopping period of the settling count after a warm start, which
+   is an upper bound of its gated current in lock.
+
+No operating point at slow_cold
+   At slow_cold the operating point of the whole circuit, and of the DCO at
+   some codes, failed in gmin and source stepping and then in the transient
+   start, so those runs aborted. The whole-circuit transients and the code
+   scan start from rest (uic) with en low, which the circuit must survive
+   anyway at power-up.

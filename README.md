@@ -53,16 +53,21 @@ capacitors of each run (`ribclock/null.py`).
 |---|---|---|
 | rcf_filter | `cells/rcf_filter.spice` | drive chain, two 82 kOhm rppd and two 5 pF cap_cmim |
 | rcf_demod | `cells/rcf_demod.spice` | NMOS switch quad with a drive chain matched to the filter's |
-| rcf_ota | `cells/rcf_ota.spice` | chopped PMOS-input folded cascode, class-AB second stage, CMFB |
+| rcf_ota | `cells/rcf_ota.spice` | chopped PMOS-input folded cascode, class-AB second stage, CMFB, reset equaliser |
 | rcf_core | `cells/rcf_core.spice` | the three above, 30 pF integrating capacitors, reset switches |
 | rcf_comp | `cells/rcf_comp.spice` | StrongARM latch with SR output |
-| rcf_dco | `cells/rcf_dco.spice` | sample-and-hold, three RC-loaded stages, 4-bit bank, varactors |
+| rcf_dco | `cells/rcf_dco.spice` | sample-and-hold, level-shifting followers, three RC-loaded stages, 4-bit bank, varactors |
 | rcf_bias | `cells/rcf_bias.spice` | constant-gm beta multiplier, start-up, vicm and vocm |
 | ribclock | `cells/ribclock.spice` | the analog top |
 | rcf_ctrl | `rtl/rcf_ctrl.sv` | divider, phase generator, search, lock flag |
+
+Two changes from the plan came out of simulation (Design notes). The integrator reset shorts the
+OTA outputs together and equalises the OTA's first-stage outputs through an added `rst` port,
+instead of tying the outputs to vocm. The DCO drives its varactors through source followers,
+because varactors tied straight to the held voltages switched outside the stage-node swing.
 
 The controller runs inside every whole-circuit bench through ngspice's d_cosim with Verilator
 (`benches/include/controller.spice`). Its pins reach the analog blocks through the kit's
 standard-cell buffers, so every block sees a real driver.
 
-Further documents: `doc/datasheet.rst`, `doc/design_review.rst`, `doc/design_notes.rst`.
+The Datasheet, the Design review and the Design notes are in the doc folder.
