@@ -46,7 +46,7 @@ repeat 16
   alter vc1 dc = $&bit1
   alter vc2 dc = $&bit2
   alter vc3 dc = $&bit3
-  tran 1n 1.3u uic
+  tran 1n 2u uic
   let tstart = -1
   let tstop = -1
   meas tran tstart when v(clk)=$half rise=4
