@@ -43,7 +43,7 @@ First review
      - serious
      - The summing nodes have only the 4 MOhm path to their common mode. The CMFB step at enable pushes them out of the input pair's range for tens of microseconds at slow_cold.
      - rst ties the summing nodes to vicm and the outputs to vocm from enable to the end of the bias wait and before every search step. vicm = VDD/6 is stiff and falls to VSS in power-down.
-     - settling at slow_cold. The settle bench prints the summing-node common mode where the wait ends (sum_cm_v).
+     - settling at slow_cold. The settle bench prints the summing-node common mode where the wait ends (sum_cm_v: 0.20 V at typ, 0.13 V at slow_hot and slow_cold, 0.22 V at fast_cold).
    * - 6
      - serious
      - The ring stops when en falls, so a controller that only synchronises en never sees it and skips the bias wait and search at the next wake-up.

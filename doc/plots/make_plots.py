@@ -38,8 +38,11 @@ def wakeup_plot(folder):
     model = null.ring_frequency(report.filter_sides(data))
     frequencies = measure.period_frequencies(edges)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+
+    # Break the line at the power-down, whose one long period is no frequency
     times = [end * 1e6 for end, _ in frequencies]
     values = [frequency / 1e6 for _, frequency in frequencies]
+    values = [value if value > 0.5 * model / 1e6 else float("nan") for value in values]
     axes.plot(times, values, ".-", markersize=3, linewidth=0.8)
     axes.axhspan(model * 0.99 / 1e6, model * 1.01 / 1e6, color="green", alpha=0.15, label="model null +-1 %")
     finish(figure, axes, "time (us)", "Wake-up with search, power-down and second wake-up (typ)",

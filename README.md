@@ -22,7 +22,33 @@ power-management chip that duty-cycles it, so enable-to-lock time matters as muc
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/ribclock.toml`, run by `.ci/run` on a clean clone of commit
+e6b1f6f on 2026-12-20 (67 minutes on 8 cores, verdict SIGNOFF OPEN). Every transistor figure is
+from the schematic with estimated wire loads; nothing is extracted yet, and no model figure exists
+yet. Only SIGNOFF PASS is signed off.
+
+| Row | Limit | Worst figure (corner) | From | Status |
+|---|---|---|---|---|
+| lock_error | -1 to 1 % | -0.58 % (slow_hot); -0.53 to -0.58 % over the four corners | schematic | met |
+| lock_error_mismatch | -1 to 1 % | -0.81 % (typ, 30 samples from -0.39 to -0.81 %) | schematic | met |
+| settling | at most 30 us | 22.5 us (slow_cold); 2.3 typ, 2.8 slow_hot, 8.3 fast_cold | schematic, controller RTL | met |
+| lock_closed_loop | -1 to 1 % | -0.91 % (slow_cold); -0.58 typ, -0.65 slow_hot, -0.54 fast_cold | schematic, controller RTL | met |
+| lock_wakeup_typical | -1 to 1 % | -0.51 % (typ), code 8 after both searches, 30.0 us from the second enable | schematic, controller RTL | met |
+| wakeup_model | at most 150 us | no model yet | model | open |
+| wakeup_model_stretch | at most 60 us | no model yet | model | stretch |
+| model_agreement | -15 to 15 % | no model yet | model | open |
+| ota_phase_margin | at least 60 deg | 61.3 deg (fast_cold) | schematic | met |
+| cm_phase_margin | at least 55 deg | 64.1 deg (fast_cold) | schematic | met |
+| bias_startup_enable | at most 5 us | 0.41 us (slow_hot) | schematic | met |
+| bias_startup_ramps | 0 | 0 | schematic | met |
+| supply_current | at most 150 uA | 119.0 uA (typ): 100.5 analog, 18.5 controller netlist (upper bound) | schematic, controller netlist | met |
+| powerdown_current | at most 5 uA | 9.46 uA (fast_cold, 125 C): 4.37 analog, 5.09 controller netlist | schematic, controller netlist | open |
+| drift_stretch | -1 to 1 % | -2.10 % (fast_cold, 125 C); +1.01 % at -40 C | schematic | stretch, missed |
+| logic_bench | 0 failures | 0 | RTL | met |
+| logic_reset | 0 unknowns | 0 | RTL | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | no flow yet | flow | open |
+
+What is open is listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -35,8 +61,10 @@ sign-off tool. Only a run of `signoff run` whose last line reads SIGNOFF PASS is
 | `make` | builds the controller for co-simulation and runs the typical wake-up, printing the locked frequency, the code and the time |
 | `make test` | lints the RTL, runs the controller testbench and reset test, and runs the Python tests |
 | `make signoff` | runs `signoff run signoff/ribclock.toml` over every bench, corner and mismatch sample |
+| `signoff sim signoff/ribclock.toml BENCH --corner typ --samples 0` | runs one bench at one corner while you design |
 
-`.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on every
+The block benches dco_tune and comp judge no row, so `signoff run` leaves them out. Run them with
+`signoff sim`. `.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`, the list of what is not met or not built.
 
 ## Design
