@@ -161,3 +161,24 @@ No operating point at slow_cold
    start, so those runs aborted. The whole-circuit transients and the code
    scan start from rest (uic) with en low, which the circuit must survive
    anyway at power-up.
+
+Controller
+----------
+
+First drive period one cycle short
+   The phase counter cleared to zero, so the first clock edge after en took it
+   to 1 and the first drive period after every wake-up lasted 31 cycles, with
+   ref only three cycles after drv. The controller testbench caught it. The
+   counter now clears to 63, so the first edge starts cycle 0.
+
+An asynchronous clear that never fires in simulation
+   The flip-flops clear on the falling edge of en. With en held low from time
+   zero there is no edge, so the reset test saw every output unknown. The
+   silicon clears on the level, so the test now drives en from unknown to low
+   at power-up, as a real supply ramp does, and all outputs are then known.
+
+Code scan too short at slow_cold
+   The settle bench's code scan ran 1.3 us per code, while the slowest codes
+   at slow_cold run near 9 MHz and need about 1.5 us for the 14 edges it
+   measures, so the scan stopped with a failed measure. It now runs 2 us per
+   code.

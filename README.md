@@ -48,7 +48,10 @@ yet. Only SIGNOFF PASS is signed off.
 | logic_reset | 0 unknowns | 0 | RTL | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | no flow yet | flow | open |
 
-What is open is listed in `signoff/pending`, which CI prints.
+What is open is listed in `signoff/pending`, which CI prints. The commits after e6b1f6f change only
+these documents, the plots, the design notes, the pending list's own rows and the generator of the
+test cases. The whole sign-off run was not repeated on them; the build, `make test` and the lock
+check were.
 
 ## Using it
 
