@@ -4,13 +4,17 @@ PYTHON ?= python3
 CONFIG := signoff/ribclock.toml
 RTL := rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv rtl/rcf_ctrl_cosim.sv
 COSIM := build/cosim/rcf_ctrl_cosim.so
+NETLIST := build/flow/rcf_ctrl_gates.spice
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LAYOUT := build/layout/rcf_core.gds
+PYTHON_EXE ?= python3
 
-.PHONY: all wakeup cosim netlist lint logic-tb logic-reset test signoff clean
+.PHONY: all wakeup cosim netlist layout lint logic-tb logic-reset test signoff crossed clean
 
 all: wakeup
 
 # Run the typical wake-up and print the locked frequency, code and time
-wakeup: $(COSIM) $(NETLIST)
+wakeup: $(COSIM) $(NETLIST) $(LAYOUT)
 	signoff sim $(CONFIG) wakeup --corner typ --samples 0
 
 # Build the controller for d_cosim
@@ -24,15 +28,27 @@ $(COSIM): $(RTL)
 	test -f $@
 
 # Synthesise the controller to kit cells for its current
-NETLIST := build/flow/rcf_ctrl_gates.spice
-STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-netlist: $(NETLIST)
+LOCK_NETLIST := build/flow/rcf_ctrl_lock_gates.spice
+netlist: $(NETLIST) $(LOCK_NETLIST)
 
-$(NETLIST): rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv flow/synth.ys ribclock/netlist.py
+build/flow/typ.lib:
 	mkdir -p build/flow
-	cp $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/flow/typ.lib
+	cp $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+
+$(NETLIST): rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv flow/synth.ys ribclock/netlist.py build/flow/typ.lib
 	TMPDIR=/tmp yosys -q -l build/flow/synth.log flow/synth.ys
 	$(PYTHON) -m ribclock.netlist build/flow/rcf_ctrl_netlist.v $(STDCELLS)/spice/sg13g2_stdcell.spice $@
+
+# Build the same controller with short waits, used only for its current in lock
+$(LOCK_NETLIST): rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv flow/synth_lock.ys ribclock/netlist.py build/flow/typ.lib
+	TMPDIR=/tmp yosys -q -l build/flow/synth_lock.log flow/synth_lock.ys
+	$(PYTHON) -m ribclock.netlist build/flow/rcf_ctrl_lock_netlist.v $(STDCELLS)/spice/sg13g2_stdcell.spice $@
+
+# Draw the core and its picture
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/rcf_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/rcf_core.py
 
 lint:
 	verilator --lint-only -Wall $(RTL) --top-module rcf_ctrl_cosim
@@ -54,8 +70,13 @@ logic-reset:
 test: lint logic-tb logic-reset
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM) $(NETLIST)
+signoff: $(COSIM) $(NETLIST) $(LAYOUT)
 	signoff run $(CONFIG)
+
+# Run the block benches at the crossed corners, outside CI
+CROSSED := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
+crossed: $(COSIM) $(NETLIST) $(LAYOUT)
+	signoff sim benches/crossed.toml lock ota_stb startup comp dco_tune --corner $(CROSSED) --samples 0 --out build/crossed
 
 clean:
 	rm -rf build

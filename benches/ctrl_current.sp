@@ -1,8 +1,8 @@
-Supply current of the controller from its gate-level netlist, warm start at the locked frequency
-.include $ROOT/build/flow/rcf_ctrl_gates.spice
+Supply current of the controller in lock, from its short-wait netlist behind the header
+.include $ROOT/build/flow/rcf_ctrl_lock_gates.spice
 .param ring=16e6
 .param forced_code=8
-.param cycles=160
+.param cycles=96
 .param window=64
 
 * supplies: the controller's own, and the bench's drivers and loads
@@ -23,8 +23,11 @@ vci2 ci2 0 {vdd*(floor(forced_code/4)-2*floor(forced_code/8))}
 vci1 ci1 0 {vdd*(floor(forced_code/2)-2*floor(forced_code/4))}
 vci0 ci0 0 {vdd*(forced_code-2*floor(forced_code/2))}
 
-* controller, loaded by its output cells
-xctrl clk en dec force ci3 ci2 ci1 ci0 drv ref chop rst hold cmp c3 c2 c1 c0 ready vdd_logic 0 rcf_ctrl
+* controller behind its header, loaded by its output cells
+* vcells carries the netlist's own current, so the header and clear circuit stay out of it.
+xpwr en drv ref chop rst hold cmp c0 c1 c2 c3 ready vdd_ctrl en_ctrl vdd_logic 0 rcf_pwr
+vcells vdd_ctrl vdd_cells 0
+xctrl clk en_ctrl dec force ci3 ci2 ci1 ci0 drv ref chop rst hold cmp c3 c2 c1 c0 ready vdd_cells 0 rcf_ctrl_lock
 xo1 drv_b drv vdd 0 sg13g2_buf_2
 xo2 ref_b ref vdd 0 sg13g2_buf_2
 xo3 chop_b chop vdd 0 sg13g2_buf_2
@@ -37,19 +40,20 @@ xo9 c1_b c1 vdd 0 sg13g2_buf_1
 xo10 c0_b c0 vdd 0 sg13g2_buf_1
 
 * carry the run length into the control section
-vstop time_stop 0 {(cycles+2)/ring}
-vfrom time_from 0 {(cycles+2-window)/ring}
+.csparam stop={(cycles+2)/ring}
+.csparam from={(cycles+2-window)/ring}
+.csparam supply={vdd}
 
-.option method=gear
+.option method=gear reltol=1e-4
 .control
-op
-let stop = v(time_stop)
-let from = v(time_from)
-set stop = "$&stop"
-set from = "$&from"
-tran 1n $stop
-meas tran ilogic avg i(vlogic) from=$from to=$stop
-let idd_logic_ua = -ilogic * 1e6
-print idd_logic_ua
+save i(vcells) v(ready) v(drv) v(vdd_ctrl)
+tran 0.1n $&stop 0 1n uic
+meas tran ilogic avg i(vcells) from=$&from to=$&stop
+meas tran ready_from find v(ready) at=$&from
+meas tran rail_min min v(vdd_ctrl) from=$&from to=$&stop
+let idd_logic_ua = ilogic * 1e6
+let locked = ready_from gt 0.5 * supply
+let rail_drop_mv = (supply - rail_min) * 1e3
+print idd_logic_ua locked rail_drop_mv
 .endc
 .end

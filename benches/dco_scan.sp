@@ -1,4 +1,6 @@
 Ring frequency at every coarse code with zero tune, and the filter's R and C
+* The filter is drawn only inside the core, so the scan reads its schematic.
+.include $ROOT/cells/rcf_filter.spice
 .param vdd_half={vdd/2}
 
 * supply and fixed inputs
@@ -26,10 +28,9 @@ ran an 0 1meg
 .control
 set numdgt=12
 op
-let rp = @n.xfilter.xrp.nr1[r_dc]
-let rn = @n.xfilter.xrn.nr1[r_dc]
-let cp = @c.xfilter.xcp1.c1[capacitance] + @c.xfilter.xcp2.c1[capacitance] + @c.xfilter.xcp3.c1[capacitance] + @c.xfilter.xcp4.c1[capacitance]
-let cn = @c.xfilter.xcn1.c1[capacitance] + @c.xfilter.xcn2.c1[capacitance] + @c.xfilter.xcn3.c1[capacitance] + @c.xfilter.xcn4.c1[capacitance]
+listing e > filter_listing.txt
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt "" filter_parts.ngs
+source filter_parts.ngs
 echo "# filter and ring" > scan_data.txt
 print rp rn cp cn >> scan_data.txt
 let vsup = v(vdd)
@@ -46,13 +47,36 @@ repeat 16
   alter vc1 dc = $&bit1
   alter vc2 dc = $&bit2
   alter vc3 dc = $&bit3
-  tran 1n 2u uic
-  let tstart = -1
+
+* time ten cycles once the varactor followers have settled
+* The followers charge their 2 pF from rest for about 0.7 us at slow_cold, and the ring runs
+* several percent fast until they have, so the count starts at 1.5 us. The two halves of the
+* count must agree, which shows that the ring has settled.
+* Count the rising edges from the start, because meas with td returned an edge before td.
+  tran 1n 3u uic
+  let first = 0
+  let tstart = 0
+  while tstart < 1.5u
+    let first = first + 1
+    let tstart = -1
+    meas tran tstart when v(clk)=$half rise=$&first
+    if tstart < 0
+      break
+    end
+  end
+  let middle = first + 5
+  let last = first + 10
+  let tmiddle = -1
   let tstop = -1
-  meas tran tstart when v(clk)=$half rise=4
-  meas tran tstop when v(clk)=$half rise=14
-  if tstart < 0 | tstop < 0
+  meas tran tmiddle when v(clk)=$half rise=$&middle
+  meas tran tstop when v(clk)=$half rise=$&last
+  if tstart < 0 | tmiddle < 0 | tstop < 0
     echo "ring did not oscillate at code $code"
+    quit 1
+  end
+  let drift = (tmiddle - tstart) / (tstop - tmiddle) - 1
+  if abs(drift) > 0.01
+    echo "ring not settled at code $code"
     quit 1
   end
   let code = $code

@@ -1,5 +1,6 @@
 Lock error of the core from its drift at two bench-clock frequencies
 .include $ROOT/cells/rcf_core.spice
+.include $ROOT/cells/rcf_bias.spice
 
 * supply and bias
 vsupply vdd 0 {vdd}
@@ -22,17 +23,20 @@ xcore drv ref chop rst outp outn ibias vicm vocm vdd vdd 0 rcf_core
 xloadp outp 0 cparasitic c=1.3p
 xloadn outn 0 cparasitic c=1.3p
 
-.option method=trap
+* Tighten reltol, because the default of 1e-3 moved the null by 0.1 %
+.option method=trap reltol=1e-4
 .control
 set numdgt=12
 echo "# lock bench samples" > lock_data.txt
 
 * read this run's filter resistors and capacitors
+* An extracted core numbers its devices, so each side is found by its
+* connections in the expanded netlist: the segments from x to the driver,
+* and the cap_cmim units from x to the demodulator input.
 op
-let rp = @n.xcore.xfilter.xrp.nr1[r_dc]
-let rn = @n.xcore.xfilter.xrn.nr1[r_dc]
-let cp = @c.xcore.xfilter.xcp1.c1[capacitance] + @c.xcore.xfilter.xcp2.c1[capacitance] + @c.xcore.xfilter.xcp3.c1[capacitance] + @c.xcore.xfilter.xcp4.c1[capacitance]
-let cn = @c.xcore.xfilter.xcn1.c1[capacitance] + @c.xcore.xfilter.xcn2.c1[capacitance] + @c.xcore.xfilter.xcn3.c1[capacitance] + @c.xcore.xfilter.xcn4.c1[capacitance]
+listing e > filter_listing.txt
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xcore filter_parts.ngs
+source filter_parts.ngs
 print rp rn cp cn >> lock_data.txt
 
 * bracket the null at 2 % either side of 4.875 RC
@@ -43,13 +47,13 @@ foreach scale 0.98 1.02
   set cycle_now = "$&cycle_now"
   alterparam cycle = $cycle_now
   reset
-  let stop_time = (33 + 2 * 64 + 20) * $cycle_now
+  let stop_time = (33 + 64 + 20) * $cycle_now
   tran 2n $&stop_time
   let ring = 1 / $cycle_now
   print ring >> lock_data.txt
   let vdiff = v(outp) - v(outn)
   set sample_index = 0
-  repeat 3
+  repeat 2
     let sample_time = (33 + 64 * $sample_index + 14) * $cycle_now
     let sample = -1e9
     meas tran sample find vdiff at=$&sample_time

@@ -1,4 +1,6 @@
 * Integrator OTA loop stability
+* The OTA is drawn only inside the core, so this bench runs its schematic.
+.include $ROOT/cells/rcf_ota.spice
 
 * supplies and references
 Vdd vdd 0 {vdd}

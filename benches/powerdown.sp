@@ -1,26 +1,32 @@
 Supply current of the whole circuit with enable low
 .include $ROOT/cells/rcf_core.spice
 .include $ROOT/cells/ribclock.spice
-.include $ROOT/benches/include/controller.spice
+.include $ROOT/build/flow/rcf_ctrl_gates.spice
+.include $ROOT/benches/include/controller_gates.spice
 
-* supply
+* supplies: the IP's own, and the chip's drivers
 vsupply vdd 0 {vdd}
+vchip vdd_chip 0 {vdd}
 
 * enable held low
 ven en_src 0 0
-xben en en_src vdd 0 sg13g2_buf_2
+xben en en_src vdd_chip 0 sg13g2_buf_2
 vforce force 0 0
 vcode ci 0 0
 
-* circuit and controller
+* circuit and controller, the controller as kit cells
 xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
-xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
+xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_gates_port
 
 .option method=trap
 .control
-tran 2n 10u
+tran 50n 10u
 meas tran isupply avg i(vsupply) from=5u to=10u
+meas tran ilogic avg i(v.xctrl.vlogic) from=5u to=10u
+meas tran vrail avg v(xctrl.vdd_ctrl) from=5u to=10u
 let idd_ua = -isupply * 1e6
-print idd_ua
+let idd_logic_ua = ilogic * 1e6
+let idd_analog_ua = idd_ua - idd_logic_ua
+print idd_analog_ua idd_logic_ua idd_ua vrail
 .endc
 .end

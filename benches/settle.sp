@@ -24,25 +24,84 @@ xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
 xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
+* Keep the 1 ns step limit and the default tolerances. reltol=2e-3, or xtrtol=7 in place of
+* the trtol of 1 that d_cosim forces, each ran a third faster but moved the locked frequency
+* by 0.1 %, and a 2 ns limit rejected more steps than it saved.
 .option method=trap
 .save v(drv) v(rst) v(en) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
 .control
 set numdgt=12
-tran 1n 46u uic
 
-* drive edges, each 32 ring cycles apart
+* simulate in 2 us steps until the loop has settled, at most 100 us
+* The run stops once the last four drive periods, all two drive periods or more after the
+* release of the integrator, agree within 0.04 %. The report then checks them against its
+* own 0.05 %, which the margin keeps clear of rounding.
+let limit = 100u
+let tnext = 6u
+stop when time = $&tnext
+tran 1n $&limit uic
 let half = v(en)[length(v(en)) - 1] / 2
 echo "# rising drive edges" > edges.txt
 let k = 1
-while k <= 200
-  let tedge = -1
-  meas tran tedge when v(drv)=$&half rise=$&k
-  if tedge < 0
+let e1 = 0
+let e2 = 0
+let e3 = 0
+let e4 = 0
+let e5 = 0
+let trelease = -1
+while 1
+
+  * collect the new drive edges, each 32 ring cycles apart
+  while 1
+    let tedge = -1
+    meas tran tedge when v(drv)=$&half rise=$&k
+    if tedge < 0
+      break
+    end
+    print tedge >> edges.txt
+    let e1 = e2
+    let e2 = e3
+    let e3 = e4
+    let e4 = e5
+    let e5 = tedge
+    let k = k + 1
+  end
+
+  * compare the last four periods after the release
+  if trelease < 0
+    meas tran trelease when v(rst)=$&half fall=1
+  end
+  if trelease > 0 & k > 5
+    let p1 = e2 - e1
+    let p2 = e3 - e2
+    let p3 = e4 - e3
+    let p4 = e5 - e4
+    let pmax = p1
+    let pmax = pmax + (p2 - pmax) * (p2 gt pmax)
+    let pmax = pmax + (p3 - pmax) * (p3 gt pmax)
+    let pmax = pmax + (p4 - pmax) * (p4 gt pmax)
+    let pmin = p1
+    let pmin = pmin + (p2 - pmin) * (p2 lt pmin)
+    let pmin = pmin + (p3 - pmin) * (p3 lt pmin)
+    let pmin = pmin + (p4 - pmin) * (p4 lt pmin)
+    let spread = 4 * (pmax - pmin) / (p1 + p2 + p3 + p4)
+    if e1 > trelease + 2 * p1 & spread < 4e-4
+      break
+    end
+  end
+
+  * go on, or stop at the limit
+  let tnow = time[length(time) - 1]
+  if tnow > limit - 1n
+    echo "the loop did not settle within the run"
     break
   end
-  print tedge >> edges.txt
-  let k = k + 1
+  let tnext = tnow + 2u
+  delete all
+  stop when time = $&tnext
+  resume
 end
+let stop = time[length(time) - 1]
 
 * supply current over the last four chopping periods
 let first = k - 9
@@ -53,20 +112,16 @@ meas tran isupply avg i(vsupply) from=$&tfirst to=$&tlast
 let idd_ua = -isupply * 1e6
 
 * filter resistors and capacitors of this run
-let rp = @n.xtop.xcore.xfilter.xrp.nr1[r_dc]
-let rn = @n.xtop.xcore.xfilter.xrn.nr1[r_dc]
-let cp = @c.xtop.xcore.xfilter.xcp1.c1[capacitance] + @c.xtop.xcore.xfilter.xcp2.c1[capacitance] + @c.xtop.xcore.xfilter.xcp3.c1[capacitance] + @c.xtop.xcore.xfilter.xcp4.c1[capacitance]
-let cn = @c.xtop.xcore.xfilter.xcn1.c1[capacitance] + @c.xtop.xcore.xfilter.xcn2.c1[capacitance] + @c.xtop.xcore.xfilter.xcn3.c1[capacitance] + @c.xtop.xcore.xfilter.xcn4.c1[capacitance]
+listing e > filter_listing.txt
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xtop.xcore filter_parts.ngs
+source filter_parts.ngs
 echo "# settling window" > wakeup_data.txt
 print rp rn cp cn >> wakeup_data.txt
 let enable = 1u
-let stop = 45.9u
 let code = 0
 print enable stop code >> wakeup_data.txt
 
 * summing-node common mode where the bias wait ends
-let trelease = -1
-meas tran trelease when v(rst)=$&half fall=1
 let sum_cm = -1
 meas tran sum_cm find v(xtop.xcore.sp) at=$&trelease
 meas tran sum_cm_n find v(xtop.xcore.sn) at=$&trelease

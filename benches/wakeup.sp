@@ -6,9 +6,11 @@ Wake-up of the whole circuit with the coarse search, power-down during the lock,
 * supply
 vsupply vdd 0 {vdd}
 
-* enable: on at 1 us, off for 5 us at 41 us once the search is over, on again at 46 us
+* enable on at 1 us
+* The run adds the fall and the second rise once the first search is over, because the
+* search takes longer at the slow corners.
 .param edge=200p
-ven en_src 0 pwl(0 0 1u 0 {1u+edge} {vdd} 41u {vdd} {41u+edge} 0 46u 0 {46u+edge} {vdd})
+ven en_src 0 pwl(0 0 1u 0 {1u+edge} {vdd})
 xben en en_src vdd 0 sg13g2_buf_2
 
 * warm start off
@@ -20,49 +22,121 @@ xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
 xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
+* Keep the 1 ns step limit and the default tolerances. reltol=2e-3, or xtrtol=7 in place of
+* the trtol of 1 that d_cosim forces, each ran a third faster but moved the locked frequency
+* by 0.1 %, and a 2 ns limit rejected more steps than it saved.
 .option method=trap
-.save v(drv) v(c0) v(c1) v(c2) v(c3) v(ready) v(en)
+.save v(drv) v(cmp_clk) v(c0) v(c1) v(c2) v(c3) v(ready) v(en)
 .control
 set numdgt=12
-tran 2n 106u uic
 
-* drive edges, each 32 ring cycles apart
-let half = v(en)[length(v(en)) - 1] / 2
+* simulate in 2 us steps, at most 200 us
+let limit = 200u
+let tnext = 4u
+stop when time = $&tnext
+tran 1n $&limit uic
+let vsup = v(en)[length(v(en)) - 1]
+let half = vsup / 2
 echo "# rising drive edges" > edges.txt
 let k = 1
-while k <= 200
-  let tedge = -1
-  meas tran tedge when v(drv)=$&half rise=$&k
-  if tedge < 0
+let e1 = 0
+let e2 = 0
+let e3 = 0
+let e4 = 0
+let e5 = 0
+let tdown = -1
+let tsecond = -1
+while 1
+
+  * collect the new drive edges, each 32 ring cycles apart
+  while 1
+    let tedge = -1
+    meas tran tedge when v(drv)=$&half rise=$&k
+    if tedge < 0
+      break
+    end
+    print tedge >> edges.txt
+    let e1 = e2
+    let e2 = e3
+    let e3 = e4
+    let e4 = e5
+    let e5 = tedge
+    let k = k + 1
+  end
+
+  * power down for 5 us, one drive period into the first lock
+  if tdown < 0
+    let tdecision = -1
+    meas tran tdecision when v(cmp_clk)=$&half rise=4
+    if tdecision > 0
+      let tdown = tdecision + 2 * (e5 - e4)
+      let tup = tdown + 5u
+      let t1 = 1u + 200p
+      let t2 = tdown + 200p
+      let t3 = tup + 200p
+      alter @ven[pwl] = [ 0 0 1u 0 $&t1 $&vsup $&tdown $&vsup $&t2 0 $&tup 0 $&t3 $&vsup ]
+    end
+  end
+
+  * stop once the second search is over and the last four drive periods agree within 0.04 %
+  if tdown > 0 & tsecond < 0
+    meas tran tsecond when v(cmp_clk)=$&half rise=8
+  end
+  if tsecond > 0 & e1 > tsecond + 2 * (e5 - e4)
+    let p1 = e2 - e1
+    let p2 = e3 - e2
+    let p3 = e4 - e3
+    let p4 = e5 - e4
+    let pmax = p1
+    let pmax = pmax + (p2 - pmax) * (p2 gt pmax)
+    let pmax = pmax + (p3 - pmax) * (p3 gt pmax)
+    let pmax = pmax + (p4 - pmax) * (p4 gt pmax)
+    let pmin = p1
+    let pmin = pmin + (p2 - pmin) * (p2 lt pmin)
+    let pmin = pmin + (p3 - pmin) * (p3 lt pmin)
+    let pmin = pmin + (p4 - pmin) * (p4 lt pmin)
+    let spread = 4 * (pmax - pmin) / (p1 + p2 + p3 + p4)
+    if spread < 4e-4
+      break
+    end
+  end
+
+  * go on, or stop at the limit
+  let tnow = time[length(time) - 1]
+  if tnow > limit - 1n
+    echo "the loop did not settle within the run"
     break
   end
-  print tedge >> edges.txt
-  let k = k + 1
+  let tnext = tnow + 2u
+  delete all
+  stop when time = $&tnext
+  resume
 end
+let stop = time[length(time) - 1]
 
 * filter resistors and capacitors of this run
-let rp = @n.xtop.xcore.xfilter.xrp.nr1[r_dc]
-let rn = @n.xtop.xcore.xfilter.xrn.nr1[r_dc]
-let cp = @c.xtop.xcore.xfilter.xcp1.c1[capacitance] + @c.xtop.xcore.xfilter.xcp2.c1[capacitance] + @c.xtop.xcore.xfilter.xcp3.c1[capacitance] + @c.xtop.xcore.xfilter.xcp4.c1[capacitance]
-let cn = @c.xtop.xcore.xfilter.xcn1.c1[capacitance] + @c.xtop.xcore.xfilter.xcn2.c1[capacitance] + @c.xtop.xcore.xfilter.xcn3.c1[capacitance] + @c.xtop.xcore.xfilter.xcn4.c1[capacitance]
+listing e > filter_listing.txt
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xtop.xcore filter_parts.ngs
+source filter_parts.ngs
 echo "# wake-up windows" > wakeup_data.txt
 print rp rn cp cn >> wakeup_data.txt
 
 * code found by the first search, just before power-down
-meas tran b3 find v(c3) at=40.9u
-meas tran b2 find v(c2) at=40.9u
-meas tran b1 find v(c1) at=40.9u
-meas tran b0 find v(c0) at=40.9u
+let tcode = tdown - 10n
+meas tran b3 find v(c3) at=$&tcode
+meas tran b2 find v(c2) at=$&tcode
+meas tran b1 find v(c1) at=$&tcode
+meas tran b0 find v(c0) at=$&tcode
 let first_code = 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
 print first_code >> wakeup_data.txt
 
 * second wake-up, searched and locked again
-let enable = 46u
-let stop = 105.9u
-meas tran b3 find v(c3) at=105.9u
-meas tran b2 find v(c2) at=105.9u
-meas tran b1 find v(c1) at=105.9u
-meas tran b0 find v(c0) at=105.9u
+let enable = tup
+let tcode = stop - 10n
+meas tran b3 find v(c3) at=$&tcode
+meas tran b2 find v(c2) at=$&tcode
+meas tran b1 find v(c1) at=$&tcode
+meas tran b0 find v(c0) at=$&tcode
 let code = 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
 print enable stop code >> wakeup_data.txt
 .endc

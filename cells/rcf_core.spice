@@ -42,9 +42,4 @@ xssn sn rsti vicm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xsoen outp rsti outn vss sg13_lv_nmos w=20u l=0.13u ng=10 as=3.4p ad=3.4p ps=26.8u pd=26.8u ; about 100 Ohm with the PMOS at mid supply
 xsoep outp rstb outn vdd sg13_lv_pmos w=40u l=0.13u ng=10 as=6.8p ad=6.8p ps=53.6u pd=53.6u ; twice the NMOS for mid-supply conduction
 
-* wire loads
-xwsp sp vss cparasitic c=20f
-xwsn sn vss cparasitic c=20f
-xwop outp vss cparasitic c=15f
-xwon outn vss cparasitic c=15f
 .ends

@@ -9,25 +9,25 @@ XHB2P holdt holdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 XEB1N enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 XEB1P enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
 XEB2N ent enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-XEB2P ent enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
+XEB2P ent enb vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long, off in power-down
 
 * code buffers
 XC0AN c0b c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 XC0AP c0b c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
 XC0BN s0 c0b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, three switch gates
-XC0BP s0 c0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
+XC0BP s0 c0b vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long, off in power-down
 XC1AN c1b c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 XC1AP c1b c1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
 XC1BN s1 c1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-XC1BP s1 c1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
+XC1BP s1 c1b vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long, off in power-down
 XC2AN c2b c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 XC2AP c2b c2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
 XC2BN s2 c2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-XC2BP s2 c2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
+XC2BP s2 c2b vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long, off in power-down
 XC3AN c3b c3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 XC3AP c3b c3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
 XC3BN s3 c3b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-XC3BP s3 c3b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
+XC3BP s3 c3b vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long, off in power-down
 
 * sample and hold
 XTPN vtp holdt hp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; settles 1.3 pF to 1 mV within one ring cycle at slow_cold
@@ -45,21 +45,21 @@ XG1N2 g1 ent vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=4.08u
 XG1P1 a1 n3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=4.08u pd=4.08u ; as the inverter PMOS
 XG1P2 a1 ent vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; only holds a1 high when disabled
 XR1 a1 n1 vss rppd w=0.5u l=157u ; 82 kOhm, the stage delay with the node capacitance
-XC1 n1 vss cap_cmim w=6.8u l=6.8u ; fixed part of the stage capacitance
+XC1 n1 vss cap_cmim w=3.2u l=3.2u ; fixed part of the stage capacitance, cut to make room for the varactors
 XCW1 n1 vss cparasitic c=10f
 
 * ring stage 2
 XI2N a2 n1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; crowbar against tracking at slow_cold, 25 uA budget
 XI2P a2 n1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=4.08u pd=4.08u ; twice the NMOS for a centred trip point
 XR2 a2 n2 vss rppd w=0.5u l=157u ; as stage 1
-XC2 n2 vss cap_cmim w=6.8u l=6.8u ; as stage 1
+XC2 n2 vss cap_cmim w=3.2u l=3.2u ; as stage 1
 XCW2 n2 vss cparasitic c=10f
 
 * ring stage 3
 XI3N a3 n2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; as stage 2
 XI3P a3 n2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=4.08u pd=4.08u ; as stage 2
 XR3 a3 n3 vss rppd w=0.5u l=157u ; as stage 1
-XC3 n3 vss cap_cmim w=6.8u l=6.8u ; as stage 1
+XC3 n3 vss cap_cmim w=3.2u l=3.2u ; as stage 1
 XCW3 n3 vss cparasitic c=10f
 
 * coarse bank, stage 1
@@ -118,12 +118,14 @@ XSFN fn enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88
 XCVN vn vss cap_cmim w=36.5u l=36.5u ; as XCVP
 
 * varactors
-XV1P vp n1 vp vss sg13_lv_nmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 75 fF inverted, inverts on the upper half of the swing
-XV1N vn n1 vn vdd sg13_lv_pmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 75 fF inverted, inverts on the lower half of the swing
-XV2P vp n2 vp vss sg13_lv_nmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as stage 1
-XV2N vn n2 vn vdd sg13_lv_pmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as stage 1
-XV3P vp n3 vp vss sg13_lv_nmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as stage 1
-XV3N vn n3 vn vdd sg13_lv_pmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as stage 1
+* Twice the plan's size, for a tuning gain of 0.57 per volt at slow_cold to 0.89 at fast_cold,
+* which halves the loop's time constant. The fixed stage capacitors shrink by as much.
+XV1P vp n1 vp vss sg13_lv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 150 fF inverted, inverts on the upper half of the swing
+XV1N vn n1 vn vdd sg13_lv_pmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 150 fF inverted, inverts on the lower half of the swing
+XV2P vp n2 vp vss sg13_lv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as stage 1
+XV2N vn n2 vn vdd sg13_lv_pmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as stage 1
+XV3P vp n3 vp vss sg13_lv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as stage 1
+XV3N vn n3 vn vdd sg13_lv_pmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as stage 1
 
 * output buffer
 XO1N o1 a2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, light load on the ring

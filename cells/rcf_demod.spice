@@ -1,9 +1,17 @@
 * Demodulator switch quad
 .subckt rcf_demod ap an ref sp sn vdd vss
 
+* delay ref
+* The summing-node impedance, the switch and driver resistance and the rppd body pull the
+* null about 0.5 % low at every corner. A later reference edge raises it by 11.8 dt/T, so
+* ref is delayed by an rppd and cmim pair whose RC tracks the filter's, and the correction
+* stays a fixed fraction of the period.
+XRD ref refd vss rppd w=0.5u l=22u ; 11.4 kOhm, raises the null about 0.6 % with XCD and its wiring
+XCD refd vss cap_cmim w=6.3u l=6.3u ; 60 fF, well above the inverter gate it drives
+
 * buffer ref
-XI1N refb ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same chain as the filter drive
-XI1P refb ref vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; same chain as the filter drive
+XI1N refb refd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same chain as the filter drive
+XI1P refb refd vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; same chain as the filter drive
 
 * true branch
 XT2N mid_p refb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; same chain as the filter drive
@@ -37,9 +45,5 @@ XSNN an gate_s sn vss sg13_lv_nmos w=36u l=0.13u ng=8 as=8.19p ad=6.84p ps=48.64
 * crossed switches, on while ref is low
 XSPN ap gate_c sn vss sg13_lv_nmos w=36u l=0.13u ng=8 as=8.19p ad=6.84p ps=48.64u pd=39.04u ; same as XSPP
 XSNP an gate_c sp vss sg13_lv_nmos w=36u l=0.13u ng=8 as=8.19p ad=6.84p ps=48.64u pd=39.04u ; same as XSPP
-
-* wire load on the filter side
-XWP ap vss cparasitic c=5f
-XWN an vss cparasitic c=5f
 
 .ends rcf_demod

@@ -31,8 +31,22 @@ XDNN out_n pre_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1
 XDNP out_n pre_n vdd vdd sg13_lv_pmos w=72u l=0.13u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u ; same as XDPP
 
 * filter resistors
-XRP out_p xp vss rppd w=0.5e-6 l=161.2e-6 ; 82.0 kohm r_dc at typical, narrow for 7.6 fF of body
-XRN out_n xn vss rppd w=0.5e-6 l=161.2e-6 ; same as XRP
+* The rhigh segment cancels the first-order temperature coefficient of the rppd, and
+* sits on the driver side so that its body loads the driver rather than x.
+XHP out_p mp vss rhigh w=0.5e-6 l=1.775e-6 ; 6.07 kohm at 27 C, 7.5 % of R, -2300 ppm/K against +170
+XHN out_n mn vss rhigh w=0.5e-6 l=1.775e-6 ; same as XHP
+* Five segments a side are interdigitated with the other side's in layout, and each
+* pair of extra heads is paid for in the segment length.
+XRP1 mp rp1 vss rppd w=0.5e-6 l=29.63e-6 ; 75.93 kohm in five, 82.0 kohm with XHP, narrow for little body on x
+XRP2 rp1 rp2 vss rppd w=0.5e-6 l=29.63e-6 ; same as XRP1
+XRP3 rp2 rp3 vss rppd w=0.5e-6 l=29.63e-6 ; same as XRP1
+XRP4 rp3 rp4 vss rppd w=0.5e-6 l=29.63e-6 ; same as XRP1
+XRP5 rp4 xp vss rppd w=0.5e-6 l=29.63e-6 ; same as XRP1
+XRN1 mn rn1 vss rppd w=0.5e-6 l=29.63e-6 ; same as XRP1
+XRN2 rn1 rn2 vss rppd w=0.5e-6 l=29.63e-6 ; same as XRP1
+XRN3 rn2 rn3 vss rppd w=0.5e-6 l=29.63e-6 ; same as XRP1
+XRN4 rn3 rn4 vss rppd w=0.5e-6 l=29.63e-6 ; same as XRP1
+XRN5 rn4 xn vss rppd w=0.5e-6 l=29.63e-6 ; same as XRP1
 
 * filter capacitors, four units a side for a common centroid
 XCP1 xp ap cap_cmim w=28.815e-6 l=28.815e-6 ; 1.25 pF, 28.815 um square with its fringe
@@ -43,9 +57,5 @@ XCN1 xn an cap_cmim w=28.815e-6 l=28.815e-6 ; same as XCP1
 XCN2 xn an cap_cmim w=28.815e-6 l=28.815e-6 ; same as XCP1
 XCN3 xn an cap_cmim w=28.815e-6 l=28.815e-6 ; same as XCP1
 XCN4 xn an cap_cmim w=28.815e-6 l=28.815e-6 ; same as XCP1
-
-* wire load on x
-XWP xp vss cparasitic c=3f
-XWN xn vss cparasitic c=3f
 
 .ends rcf_filter

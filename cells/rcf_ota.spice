@@ -110,10 +110,4 @@ XPD6 yb en_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u 
 XPD7 outp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; holds the output at vss
 XPD8 outn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; holds the output at vss
 
-* wire loads
-XWA ya vss cparasitic c=5f
-XWB yb vss cparasitic c=5f
-XWC ca vss cparasitic c=5f
-XWD cb vss cparasitic c=5f
-
 .ends rcf_ota

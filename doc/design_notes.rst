@@ -116,6 +116,136 @@ Reset through a high-impedance vocm
    so the second stage has nothing to fight with. The lock error at typical
    went to -0.54 %, with the drift steady from the first chopping period.
 
+Lock error of the core
+----------------------
+
+Systematic lock error of -0.5 % at every corner
+   The core locked 0.53 to 0.58 % below the model's null at all four
+   corners (lock bench, schematic with estimated wire loads). Each cause was
+   removed in turn from the typical lock deck, with the reference delay below
+   in place, and the change of the error was read (reltol 1e-4, see the next
+   note):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cause
+        - Removed by
+        - Share at typ
+      * - summing-node impedance of the integrator
+        - ideal integrator (0 V sources at vicm, ideal capacitors)
+        - -0.28 %
+      * - rppd body capacitance on x
+        - ideal resistor of the same value
+        - -0.17 %
+      * - estimated wire loads
+        - deleted
+        - -0.06 %
+      * - filter driver resistance and edges
+        - drivers four times wider
+        - -0.04 %
+      * - demodulator switch resistance
+        - switches four times wider
+        - under 0.01 %
+      * - reference delay (below)
+        - deleted
+        - +0.55 %
+
+   With estimated wire loads and no reference delay the sum is about -0.55 %.
+   Runs with reltol 1e-3 at slow_hot and fast_cold gave the integrator -0.31
+   and -0.27 % and the drive chain -0.25 and -0.17 %, so the error is a
+   nearly fixed fraction of the period. This is expected, because the
+   summing-node impedance is 1/(w_u C_int) with w_u set by a constant-gm bias
+   on rppd, and the body capacitance scales with C. Doubling the OTA
+   bandwidth would have cost about 40 uA. Instead the reference is delayed by
+   a 9.3 kOhm rppd with a 60 fF cmim ahead of the demodulator's first
+   inverter. A later reference edge raises the null by 11.8 dt/T, and the
+   delay's RC tracks the filter's, so the correction stays near +0.55 % over
+   process and temperature. On the schematic without wire loads the lock
+   error went from -0.47 to -0.52 % to +0.03 to +0.17 % over the four
+   corners (typ +0.06, slow_hot +0.07, slow_cold +0.17, fast_cold +0.03,
+   lock deck with reltol 1e-4), and the thirty mismatch samples at typ lay
+   between -0.07 and +0.29 %. The extracted core adds its wiring
+   capacitance on x and the summing nodes, which pulls these down again.
+
+Capacitance on x of the drawn core
+   The first extracted core locked 0.18 to 0.60 % low (lock bench on the
+   extraction, fast_cold worst), against +0.02 to +0.15 % on the schematic.
+   Deleting groups of extracted capacitors from the fast_cold deck showed
+   where it came from: the 36 to 44 fF on x moved the null by -0.99 %, the
+   capacitance on ap, an, sp and sn by -0.33 %, and the wiring of the drive
+   and reference chains by +0.55 %, most of it the 66 fF of wire on the
+   delay node refd, which adds to XCD. Without any extracted capacitor the
+   error was -0.07 %. The second layout took x on TopMetal2 along the array
+   edges, away from ap and vss plates (xp-to-ap fell from 15.2 to 6.9 fF),
+   and mirrored the two sides. About 16 fF a side of top-plate fringe to the
+   substrate stays, because Magic counts every unit's edge. The reference
+   delay was then lengthened from 18 to 22 um to centre the four corners,
+   which gave -0.21 % (fast_cold), +0.22 % (slow_cold), +0.02 % (slow_hot)
+   and -0.08 % (typ) on the extracted core (signoff run of the core's own
+   configuration). The refd wire carries as much capacitance as XCD itself,
+   so half of the correction tracks the filter's RC only as well as metal
+   wiring tracks MIM, which is why the spread over corners grew from 0.14 to
+   0.43 %. The thirty mismatch samples at typ on the extracted core lay
+   between -0.28 and +0.16 % (sigma 0.13 %, signoff sim of the lock bench).
+
+Default tolerance biased the lock bench
+   With ngspice's default reltol of 1e-3, the typical lock error read
+   +0.06 % with trap and +0.12 % with gear, against +0.16 % with either at
+   reltol 1e-4, and two of thirty mismatch samples stopped with a time step
+   too small. The lock bench now runs at reltol 1e-4, which costs about 10 %
+   more time.
+
+Lock bench longer than it needs
+   The lock bench sampled the integrator over two chopping periods at each
+   bracketing frequency. A drift taken over the first period alone gave the
+   same null within 0.001 % at typ, slow_cold, fast_cold and a mismatch
+   sample, so the bench now stops after one period, 117 ring cycles instead
+   of 181. This matters because the extracted core simulates about three
+   times slower than the schematic.
+
+Drift over temperature from the rppd
+   The locked frequency fell 2.10 % at 125 C and rose 1.01 % at -40 C
+   against 27 C (drift bench, fast_cold), which is the +170 ppm/K of the
+   rppd filter resistor. Each filter resistor is now an rhigh segment of
+   6.07 kOhm (-2300 ppm/K) in series with 75.9 kOhm of rppd, 7.5 % rhigh,
+   which cancels the first-order coefficient and leaves the two second-order
+   terms at about +0.35 % of R at both ends. The drift bench at typ then gave
+   -0.43 % at 125 C and -0.30 % at -40 C. The rhigh segment is on the driver
+   side, so its body does not load x. The lock error and its mismatch run
+   were run again with it in place (Lock error of the core).
+
+Layout of the core
+------------------
+
+Interdigitated filter resistors shorted in LVS
+   The via stacks at the heads of one rppd chain touched the Metal2 joins of
+   the other chain. The joins now run 1 um outside the heads.
+
+Floating dummy capacitors stopped the extracted run
+   The shorted dummy MIM strips beside the arrays left a floating node, and
+   the operating point failed with a singular matrix. The dummies were tied
+   to vss, and were later dropped when the arrays were redrawn.
+
+Segmented resistors slowed the extracted core
+   The long rhigh and rppd resistors were drawn as straight segments, 104
+   devices in all, each a compact model with its own internal and thermal
+   nodes. One extracted lock run took 6 minutes at typ. Drawn as one bent
+   PCell each (three to fifteen bends), they are 23 devices, the same as the
+   schematic, and the run took 3 minutes.
+
+Bends that LVS measures longer than the model
+   Magic counts about 1.18 um per bend where the kit's model counts 0.73 um,
+   so XRD and the Miller zero resistors drawn with one bend differed from the
+   schematic by 2.5 to 4 %. They are drawn straight, and every bent device
+   has at least three bends, so that the excess stays under 1 %. Even bend
+   counts, or ps of 0.4 um, drew broken devices in the PCell, so every bent
+   device uses an odd count and ps = 0.18 um.
+
+Top metal spacing on the capacitor arrays
+   The 57.7 um units keep their top plate only 0.5 um inside the capacitor
+   edge, so a 0.6 um gap between rows broke TM1.b. The gap is 0.7 um.
+
 Power-down leakage
 ------------------
 

@@ -70,6 +70,21 @@ def final_frequency(frequencies, periods):
     return sum(tail) / len(tail)
 
 
+def settled_frequency(frequencies, periods, agreement):
+    """Mean of the last `periods` period frequencies, which must agree.
+
+    The run has settled only if the spread of those periods, highest less
+    lowest, is at most `agreement` of their mean.
+    """
+    final = final_frequency(frequencies, periods)
+    tail = [f for _, f in frequencies[-periods:]]
+    spread = (max(tail) - min(tail)) / final
+    if spread > agreement:
+        raise ValueError(f"not settled: the last {periods} periods spread {100 * spread:.3f} %, "
+                         f"more than {100 * agreement:.3f} %")
+    return final
+
+
 def settling_time(frequencies, target, tolerance, start):
     """Time from `start` after which every period lies within `tolerance` of `target`.
 
@@ -91,6 +106,26 @@ def settling_time(frequencies, target, tolerance, start):
     if last_outside == frequencies[-1][0]:
         raise ValueError("never settled within the run")
     return last_outside - start
+
+
+def bracketing_codes(codes, frequencies, target):
+    """The two adjacent codes whose frequencies lie either side of `target`.
+
+    Frequencies must fall as the code rises. The answer is (faster, slower),
+    the code at or above the target and the next one below it.
+    """
+    pairs = sorted(zip(codes, frequencies))
+    if len(pairs) < 2:
+        raise ValueError("need two or more codes")
+    for (code_a, freq_a), (code_b, freq_b) in zip(pairs, pairs[1:]):
+        if code_b != code_a + 1:
+            raise ValueError(f"codes skip from {code_a} to {code_b}")
+        if not freq_b < freq_a:
+            raise ValueError(f"frequency does not fall from code {code_a} to {code_b}")
+    for (code_a, freq_a), (code_b, freq_b) in zip(pairs, pairs[1:]):
+        if freq_a >= target > freq_b:
+            return int(code_a), int(code_b)
+    raise ValueError(f"{target:.6g} Hz lies outside {pairs[-1][1]:.6g} to {pairs[0][1]:.6g} Hz")
 
 
 def drift_rate(times, values):

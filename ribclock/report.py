@@ -11,6 +11,7 @@ from ribclock import measure, null
 
 SETTLE_TOLERANCE = 0.01
 FINAL_PERIODS = 4
+FINAL_AGREEMENT = 5e-4
 
 
 def filter_sides(figures):
@@ -60,7 +61,7 @@ def wake(edges, model, enable, stop):
     """Settling time and final error of one wake-up between enable and stop."""
     window = [t for t in edges if enable < t <= stop]
     frequencies = measure.period_frequencies(window)
-    final = measure.final_frequency(frequencies, FINAL_PERIODS)
+    final = measure.settled_frequency(frequencies, FINAL_PERIODS, FINAL_AGREEMENT)
     settle = measure.settling_time(frequencies, final, SETTLE_TOLERANCE, enable)
     return final, settle
 

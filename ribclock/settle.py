@@ -1,14 +1,18 @@
-"""Settling bench: pick the code nearest the null, then settle the whole circuit.
+"""Settling bench: scan the coarse codes, then settle the whole circuit from each code that brackets the null.
 
 Run by sign-off as a command bench; it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST
-and $SIGNOFF_DIR, and prints its figures as ``name = value``.
+and $SIGNOFF_DIR, and prints its figures as ``name = value``. A warm start
+forces the code of an earlier search, which may lie on either side of the
+null, so time_us is the slower of the two runs and freq_error_pct the larger
+error of the two.
 """
 
+import concurrent.futures
 import os
 import re
 import sys
 
-from ribclock import measure, ngspice, null, report
+from ribclock import logic_current, measure, ngspice, null, report
 
 
 def nearest_code(scan):
@@ -23,6 +27,37 @@ def nearest_code(scan):
     return int(best[0]), best[1], model
 
 
+def bracketing_codes(scan):
+    """Codes whose zero-tune frequencies lie just above and just below the model null."""
+    figures = measure.read_figures(scan, {"rp", "rn", "cp", "cn", "code", "ring"})
+    model = null.ring_frequency(report.filter_sides(figures))
+    codes = [value for name, value in figures if name == "code"]
+    rings = [value for name, value in figures if name == "ring"]
+    if len(codes) != 16 or len(rings) != 16:
+        raise ValueError(f"code scan is incomplete: {len(codes)} codes, {len(rings)} frequencies")
+    return measure.bracketing_codes(codes, rings, model), dict(zip(codes, rings)), model
+
+
+def settle_run(root, folder, code):
+    """Settle the whole circuit from one forced code, in a folder of its own."""
+    with open(os.path.join(root, "benches", "settle.sp")) as stream:
+        body = stream.read()
+    body, count = re.subn(r"^\.param forced_code=\d+$", f".param forced_code={code}", body, flags=re.M)
+    if count != 1:
+        raise ValueError("settle.sp has no forced_code parameter")
+    run_folder = os.path.join(folder, f"code_{code}")
+    os.makedirs(run_folder, exist_ok=True)
+    ngspice.run(ngspice.assemble(body, root), run_folder, "settle", may_fail=("tedge", "trelease"))
+    return dict(report.wakeup(run_folder))
+
+
+def worst_of(runs):
+    """Slower settling time and larger locked error of the runs."""
+    time_us = max(run["wake_us"] for run in runs)
+    error_pct = max((run["freq_error_pct"] for run in runs), key=abs)
+    return time_us, error_pct
+
+
 def main(argv):
     mode = argv[1] if len(argv) > 1 else "settle"
     if mode not in ("settle", "current"):
@@ -34,6 +69,30 @@ def main(argv):
     print("settle: scanning the coarse codes", flush=True)
     with open(os.path.join(root, "benches", "dco_scan.sp")) as stream:
         ngspice.run(ngspice.assemble(stream.read(), root), folder, "dco_scan")
+    if mode == "settle":
+        scan = os.path.join(folder, "scan_data.txt")
+        codes, rings, model = bracketing_codes(scan)
+        for code in codes:
+            print(f"settle: simulating the whole circuit from code {code}, {rings[code] / 1e6:.4f} MHz "
+                  f"against a null of {model / 1e6:.4f} MHz", flush=True)
+
+        # Run both codes at once, one thread each, because either run alone takes
+        # as long as the slowest bench of the whole sign-off
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(codes)) as pool:
+            runs = list(pool.map(lambda code: settle_run(root, folder, code), codes))
+        for label, code, run in zip(("above", "below"), codes, runs):
+            print(f"code_{label} = {code}")
+            print(f"locked_{label}_mhz = {run['locked_mhz']:.6g}")
+            print(f"time_{label}_us = {run['wake_us']:.6g}")
+            print(f"error_{label}_pct = {run['freq_error_pct']:.6g}")
+        time_us, error_pct = worst_of(runs)
+        data = measure.read_figures(os.path.join(folder, f"code_{codes[0]}", "wakeup_data.txt"), {"sum_cm_v"})
+        print(f"model_mhz = {model / 1e6:.6g}")
+        print(f"time_us = {time_us:.6g}")
+        print(f"freq_error_pct = {error_pct:.6g}")
+        print(f"sum_cm_v = {measure.figure(data, 'sum_cm_v'):.6g}")
+        return 0
+
     code, ring, model = nearest_code(os.path.join(folder, "scan_data.txt"))
     print(f"settle: code {code} runs at {ring / 1e6:.4f} MHz against a null of {model / 1e6:.4f} MHz",
           flush=True)
@@ -45,24 +104,19 @@ def main(argv):
     if count != 1:
         raise ValueError("settle.sp has no forced_code parameter")
     print("settle: simulating the whole circuit", flush=True)
-    ngspice.run(ngspice.assemble(body, root), folder, "settle", may_fail=("tedge",))
+    ngspice.run(ngspice.assemble(body, root), folder, "settle", may_fail=("tedge", "trelease"))
 
     lines = report.wakeup(folder)
     data = measure.read_figures(os.path.join(folder, "wakeup_data.txt"), {"sum_cm_v", "idd_ua"})
     final = measure.figure(lines, "locked_mhz")
     if mode == "current":
         # The controller in d_cosim draws nothing, so its own current comes
-        # from its gate-level netlist at the locked frequency. That run ends
-        # in the settling count, before the sequencer's clock is gated, so
-        # it bounds the locked current from above.
-        print("settle: simulating the controller netlist", flush=True)
-        with open(os.path.join(root, "benches", "ctrl_current.sp")) as stream:
-            body = stream.read()
-        body = re.sub(r"^\.param ring=\S+$", f".param ring={final * 1e6:.6e}", body, flags=re.M)
-        body = re.sub(r"^\.param forced_code=\d+$", f".param forced_code={code}", body, flags=re.M)
-        ngspice.run(ngspice.assemble(body, root), folder, "ctrl_current")
-        logic = measure.figure(measure.read_figures(os.path.join(folder, "ctrl_current.log"), {"idd_logic_ua"}),
-                               "idd_logic_ua")
+        # from its kit-cell netlist behind the header at the locked frequency.
+        # A netlist with short waits stands in, because it reaches the gated
+        # state of lock within the run and the gated logic is the same.
+        print("settle: simulating the controller netlist in lock", flush=True)
+        logic, drop = logic_current.run(root, folder, final * 1e6, code)
+        print(f"settle: the controller's rail dropped by at most {drop:.3g} mV", flush=True)
         analog = measure.figure(data, "idd_ua")
         print(f"forced_code = {code}")
         print(f"locked_mhz = {final:.6g}")
@@ -70,13 +124,6 @@ def main(argv):
         print(f"idd_logic_ua = {logic:.6g}")
         print(f"idd_ua = {analog + logic:.6g}")
         return 0
-    print(f"forced_code = {code}")
-    print(f"model_mhz = {model / 1e6:.6g}")
-    print(f"locked_mhz = {final:.6g}")
-    print(f"time_us = {measure.figure(lines, 'wake_us'):.6g}")
-    print(f"freq_error_pct = {measure.figure(lines, 'freq_error_pct'):.6g}")
-    print(f"sum_cm_v = {measure.figure(data, 'sum_cm_v'):.6g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -82,3 +82,40 @@ def test_read_figures_of_a_good_log():
 def test_read_figures_fails_on_bad_logs(name):
     with pytest.raises((ValueError, OSError)):
         measure.read_figures(f"{CASES}/{name}", {"tedge"})
+
+
+def test_settled_frequency_of_agreeing_periods():
+    frequencies = [(k * 2e-6, f) for k, f in enumerate([15.0e6, 15.9e6, 16.0e6, 16.004e6, 15.998e6, 16.002e6])]
+    assert measure.settled_frequency(frequencies, 4, 5e-4) == pytest.approx(16.001e6)
+
+
+@pytest.mark.parametrize("tail", [[16.0e6, 16.01e6, 16.0e6, 16.0e6], [16.01e6, 16.0e6, 16.0e6, 16.0e6]])
+def test_settled_frequency_rejects_a_spread_in_either_order(tail):
+    frequencies = [(k * 2e-6, f) for k, f in enumerate([15.0e6] + tail)]
+    with pytest.raises(ValueError):
+        measure.settled_frequency(frequencies, 4, 5e-4)
+
+
+def test_settled_frequency_needs_enough_periods():
+    with pytest.raises(ValueError):
+        measure.settled_frequency([(2e-6, 16e6), (4e-6, 16e6)], 4, 5e-4)
+
+
+def test_bracketing_codes_of_a_falling_scan():
+    rings = [20e6, 19e6, 18e6, 17e6, 16e6, 15e6]
+    assert measure.bracketing_codes(range(6), rings, 17.5e6) == (2, 3)
+    assert measure.bracketing_codes(range(6), rings, 17.0e6) == (3, 4)
+    assert measure.bracketing_codes(list(reversed(range(6))), list(reversed(rings)), 17.5e6) == (2, 3)
+
+
+@pytest.mark.parametrize("target", [21e6, 14e6])
+def test_bracketing_codes_fail_outside_the_range(target):
+    with pytest.raises(ValueError):
+        measure.bracketing_codes(range(6), [20e6, 19e6, 18e6, 17e6, 16e6, 15e6], target)
+
+
+def test_bracketing_codes_need_a_falling_scan():
+    with pytest.raises(ValueError):
+        measure.bracketing_codes(range(4), [20e6, 19e6, 19.5e6, 17e6], 17.5e6)
+    with pytest.raises(ValueError):
+        measure.bracketing_codes([0, 1, 3, 4], [20e6, 19e6, 18e6, 17e6], 17.5e6)

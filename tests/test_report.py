@@ -47,3 +47,8 @@ def test_figures_print_as_name_equals_value(capsys):
     lines = capsys.readouterr().out.splitlines()
     names = [measure.FIGURE.match(line).group(1) for line in lines]
     assert "error_pct" in names and "model_mhz" in names
+
+
+def test_wakeup_fails_before_the_loop_has_settled():
+    with pytest.raises(ValueError, match="not settled"):
+        report.wakeup(f"{CASES}/wakeup_creeping")

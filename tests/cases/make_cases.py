@@ -3,6 +3,7 @@
 Run from the project root: PYTHONPATH=. python3 tests/cases/make_cases.py
 """
 
+import math
 import os
 
 from ribclock import null
@@ -41,8 +42,58 @@ def wakeup_case(name):
                      "enable = 4.6e-05\nstop = 1.159e-04\ncode = 8\n")
 
 
+def creeping_case(name):
+    """A ring that starts 5 % low and closes on the null with a 40 us time constant.
+
+    Its last drive periods still differ by about 0.1 %, so it has not settled.
+    """
+    edges = [1e-6]
+    while edges[-1] < 40e-6:
+        ring = MODEL * (1.0 - 0.05 * math.exp(-(edges[-1] - 1e-6) / 40e-6))
+        edges.append(edges[-1] + 32 / ring)
+    os.makedirs(os.path.join(HERE, name), exist_ok=True)
+    with open(os.path.join(HERE, name, "edges.txt"), "w") as stream:
+        stream.write(HEADER + "".join(f"tedge = {edge:.12e}\n" for edge in edges))
+    with open(os.path.join(HERE, name, "wakeup_data.txt"), "w") as stream:
+        stream.write(HEADER + "rp = 82000\nrn = 82000\ncp = 5e-12\ncn = 5e-12\n"
+                     f"enable = 1e-06\nstop = {edges[-1]:.12e}\ncode = 0\n")
+
+
+def scan_case(name, steps):
+    """A code scan whose null lies 40 % of a step below code 7, steps given in order."""
+    rings = [MODEL * (1.0 + 0.4 * steps[7])]
+    for code in range(7, 0, -1):
+        rings.insert(0, rings[0] * (1.0 + steps[code - 1]))
+    for code in range(7, 15):
+        rings.append(rings[-1] / (1.0 + steps[code]))
+    lines = ["rp = 82000", "rn = 82000", "cp = 5e-12", "cn = 5e-12"]
+    for code, ring in enumerate(rings):
+        lines += [f"code = {code}", f"ring = {ring:.12e}"]
+    os.makedirs(os.path.join(HERE, name), exist_ok=True)
+    with open(os.path.join(HERE, name, "scan_data.txt"), "w") as stream:
+        stream.write(HEADER + "\n".join(lines) + "\n")
+
+
+def decision_case(name, decisions):
+    """Decision bench output at a 3 % step, with the given decisions at each offset in turn."""
+    lines = ["rp = 82000", "rn = 82000", "cp = 5e-12", "cn = 5e-12", "step = 0.03"]
+    for offset, pair in zip((0.015, -0.015, 0.0075, -0.0075), decisions):
+        lines.append(f"offset = {offset}")
+        for decision in pair:
+            strobe = 700 * offset * (1 if decision else -1) * (1 if offset > 0 else -1)
+            lines += [f"strobe_mv = {strobe:.6g}", f"decision = {decision}"]
+    os.makedirs(os.path.join(HERE, name), exist_ok=True)
+    with open(os.path.join(HERE, name, "decision_data.txt"), "w") as stream:
+        stream.write(HEADER + "\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     lock_case("lock_good", [MODEL / 0.98, MODEL / 1.02])
     lock_case("lock_same_sign", [MODEL * 1.05, MODEL * 1.09])
     wakeup_case("wakeup_good")
+    creeping_case("wakeup_creeping")
+    scan_case("scan_good", [0.03, 0.031, 0.032, 0.033, 0.034, 0.035, 0.036, 0.04,
+                            0.037, 0.036, 0.035, 0.034, 0.033, 0.032, 0.031])
+    decision_case("decision_good", [(1, 1), (0, 0), (1, 1), (1, 0)])
+    decision_case("decision_wrong_half", [(1, 1), (1, 0), (1, 1), (0, 0)])
     print(f"cases: written to {HERE}")

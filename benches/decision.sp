@@ -1,0 +1,79 @@
+Search decisions of the core and comparator on a bench clock
+.include $ROOT/cells/rcf_core.spice
+.include $ROOT/cells/rcf_bias.spice
+
+* supply and bias
+vsupply vdd 0 {vdd}
+xbias vdd ibias vicm vocm vdd 0 rcf_bias
+
+* bench clock with the search timing of the controller, cycles counted from the first drive edge
+* rst falls one cycle before a drive edge, the integrator runs one chopping period, and the
+* comparator is clocked one cycle before the drive edge that ends it. Two steps follow each
+* other, so that both chopping phases of the search are decided.
+.param cycle=62.5n
+.param edge=100p
+vdrv drv_src 0 pulse(0 {vdd} {cycle} {edge} {edge} {16*cycle-edge} {32*cycle})
+vref ref_src 0 pulse(0 {vdd} {5*cycle} {edge} {edge} {16*cycle-edge} {32*cycle})
+vchop chop_src 0 pulse(0 {vdd} {43*cycle} {edge} {edge} {32*cycle-edge} {64*cycle})
+vrst rst_src 0 pwl(0 {vdd} {32*cycle} {vdd} {32*cycle+edge} 0 {97*cycle} 0 {97*cycle+edge} {vdd}
++ {128*cycle} {vdd} {128*cycle+edge} 0 {193*cycle} 0 {193*cycle+edge} {vdd})
+vcmp cmp_src 0 pulse(0 {vdd} {96*cycle} {edge} {edge} {cycle-edge} {96*cycle})
+xbdrv drv drv_src vdd 0 sg13g2_buf_2
+xbref ref ref_src vdd 0 sg13g2_buf_2
+xbchop chop chop_src vdd 0 sg13g2_buf_2
+xbrst rst rst_src vdd 0 sg13g2_buf_2
+xbcmp cmp_clk cmp_src vdd 0 sg13g2_buf_2
+
+* core and comparator, loaded as in the top level
+xcore drv ref chop rst outp outn ibias vicm vocm vdd vdd 0 rcf_core
+xloadp outp 0 cparasitic c=1.3p
+xloadn outn 0 cparasitic c=1.3p
+xcomp outp outn cmp_clk dec vdd 0 rcf_comp
+xloaddec dec_buf dec vdd 0 sg13g2_buf_1
+
+.option method=trap reltol=1e-4
+.control
+set numdgt=12
+echo "# decision bench" > decision_data.txt
+
+* read this run's filter resistors and capacitors
+op
+listing e > filter_listing.txt
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xcore filter_parts.ngs
+source filter_parts.ngs
+print rp rn cp cn >> decision_data.txt
+
+* offsets of half and a quarter of a 3 % coarse step either side of the model null
+* 3 % is the smallest step between the two codes that bracket the null in the code scans,
+* rounded down, so no search near a null has an easier decision.
+let step = 0.03
+print step >> decision_data.txt
+let period = 4.875 * (rp * cp + rn * cn) / 2
+set period = "$&period"
+foreach offset 0.015 -0.015 0.0075 -0.0075
+  let cycle_now = $period / (1 + $offset) / 32
+  set cycle_now = "$&cycle_now"
+  alterparam cycle = $cycle_now
+  reset
+  let stop_time = 194 * $cycle_now
+  tran 2n $&stop_time
+  let offset = $offset
+  print offset >> decision_data.txt
+
+* integrator output at each strobe, and the latched decision half a cycle later
+  let vdiff = v(outp) - v(outn)
+  let vhalf = v(vdd)[0] / 2
+  foreach strobe 96 192
+    let strobe_time = $strobe * $cycle_now
+    let read_time = ($strobe + 0.5) * $cycle_now
+    let strobe_v = -1e9
+    let dec_v = -1e9
+    meas tran strobe_v find vdiff at=$&strobe_time
+    meas tran dec_v find v(dec) at=$&read_time
+    let strobe_mv = strobe_v * 1e3
+    let decision = dec_v gt vhalf
+    print strobe_mv decision >> decision_data.txt
+  end
+end
+.endc
+.end

@@ -1,0 +1,946 @@
+# Ribclock-fll core layout
+
+import os
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build/layout/rcf_core.gds")
+PNG = os.path.join(ROOT, "doc/plots/layout_rcf_core.png")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# Transistors as in the schematics: kit cell, w (um), l (um), fingers, nets d g s b
+MOS = {
+    "xfilter.XI1N": ("nmos", 1, 0.13, 1, "drvb drv vss vss"),
+    "xfilter.XI1P": ("pmos", 2.5, 0.13, 1, "drvb drv vdd vdd"),
+    "xfilter.XT2N": ("nmos", 1.5, 0.13, 1, "mid_p drvb vss vss"),
+    "xfilter.XT2P": ("pmos", 4, 0.13, 1, "mid_p drvb vdd vdd"),
+    "xfilter.XT3N": ("nmos", 5, 0.13, 2, "pre_p mid_p vss vss"),
+    "xfilter.XT3P": ("pmos", 16, 0.13, 4, "pre_p mid_p vdd vdd"),
+    "xfilter.XC2N": ("nmos", 2, 0.13, 1, "drvb vdd mid_n vss"),
+    "xfilter.XC2P": ("pmos", 5, 0.13, 1, "drvb vss mid_n vdd"),
+    "xfilter.XC3N": ("nmos", 5, 0.13, 2, "pre_n mid_n vss vss"),
+    "xfilter.XC3P": ("pmos", 16, 0.13, 4, "pre_n mid_n vdd vdd"),
+    "xfilter.XK1N": ("nmos", 0.3, 0.13, 1, "mid_n mid_p vss vss"),
+    "xfilter.XK1P": ("pmos", 0.6, 0.13, 1, "mid_n mid_p vdd vdd"),
+    "xfilter.XK2N": ("nmos", 0.3, 0.13, 1, "mid_p mid_n vss vss"),
+    "xfilter.XK2P": ("pmos", 0.6, 0.13, 1, "mid_p mid_n vdd vdd"),
+    "xfilter.XDPN": ("nmos", 20, 0.13, 4, "out_p pre_p vss vss"),
+    "xfilter.XDPP": ("pmos", 72, 0.13, 8, "out_p pre_p vdd vdd"),
+    "xfilter.XDNN": ("nmos", 20, 0.13, 4, "out_n pre_n vss vss"),
+    "xfilter.XDNP": ("pmos", 72, 0.13, 8, "out_n pre_n vdd vdd"),
+    "xdemod.XI1N": ("nmos", 1, 0.13, 1, "refb refd vss vss"),
+    "xdemod.XI1P": ("pmos", 2.5, 0.13, 1, "refb refd vdd vdd"),
+    "xdemod.XT2N": ("nmos", 1.5, 0.13, 1, "mid_p refb vss vss"),
+    "xdemod.XT2P": ("pmos", 4, 0.13, 1, "mid_p refb vdd vdd"),
+    "xdemod.XT3N": ("nmos", 5, 0.13, 2, "pre_p mid_p vss vss"),
+    "xdemod.XT3P": ("pmos", 16, 0.13, 4, "pre_p mid_p vdd vdd"),
+    "xdemod.XC2N": ("nmos", 2, 0.13, 1, "refb vdd mid_n vss"),
+    "xdemod.XC2P": ("pmos", 5, 0.13, 1, "refb vss mid_n vdd"),
+    "xdemod.XC3N": ("nmos", 5, 0.13, 2, "pre_n mid_n vss vss"),
+    "xdemod.XC3P": ("pmos", 16, 0.13, 4, "pre_n mid_n vdd vdd"),
+    "xdemod.XK1N": ("nmos", 0.3, 0.13, 1, "mid_n mid_p vss vss"),
+    "xdemod.XK1P": ("pmos", 0.6, 0.13, 1, "mid_n mid_p vdd vdd"),
+    "xdemod.XK2N": ("nmos", 0.3, 0.13, 1, "mid_p mid_n vss vss"),
+    "xdemod.XK2P": ("pmos", 0.6, 0.13, 1, "mid_p mid_n vdd vdd"),
+    "xdemod.XGSN": ("nmos", 8, 0.13, 2, "gate_s pre_p vss vss"),
+    "xdemod.XGSP": ("pmos", 72, 0.13, 8, "gate_s pre_p vdd vdd"),
+    "xdemod.XGCN": ("nmos", 8, 0.13, 2, "gate_c pre_n vss vss"),
+    "xdemod.XGCP": ("pmos", 72, 0.13, 8, "gate_c pre_n vdd vdd"),
+    "xdemod.XSPP": ("nmos", 36, 0.13, 8, "ap gate_s sp vss"),
+    "xdemod.XSNN": ("nmos", 36, 0.13, 8, "an gate_s sn vss"),
+    "xdemod.XSPN": ("nmos", 36, 0.13, 8, "ap gate_c sn vss"),
+    "xdemod.XSNP": ("nmos", 36, 0.13, 8, "an gate_c sp vss"),
+    "xota.XENA": ("nmos", 0.5, 0.13, 1, "en_b en vss vss"),
+    "xota.XENB": ("pmos", 1, 0.13, 1, "en_b en vdd vdd"),
+    "xota.XENC": ("nmos", 0.5, 0.13, 1, "en_on en_b vss vss"),
+    "xota.XEND": ("pmos", 1, 0.13, 1, "en_on en_b vdd vdd"),
+    "xota.XCHA": ("nmos", 0.5, 0.13, 1, "chop_b chop vss vss"),
+    "xota.XCHB": ("pmos", 1, 0.13, 1, "chop_b chop vdd vdd"),
+    "xota.XCHC": ("nmos", 0.5, 0.13, 1, "chop_a chop_b vss vss"),
+    "xota.XCHD": ("pmos", 1, 0.13, 1, "chop_a chop_b vdd vdd"),
+    "xota.XBD": ("pmos", 20, 1, 5, "ibias ibias vdd vdd"),
+    "xota.XBN": ("pmos", 8, 1, 2, "vbn ibias vdd vdd"),
+    "xota.XBNR": ("nmos", 4, 1, 2, "vbn vbn vss vss"),
+    "xota.XBC": ("pmos", 4, 1, 1, "vcn ibias vdd vdd"),
+    "xota.XBCD": ("nmos", 4, 1, 2, "vcn vcn rcn vss"),
+    "xota.XBPD": ("pmos", 4, 0.5, 1, "vcp vcp rcp vdd"),
+    "xota.XBPN": ("nmos", 2, 1, 1, "vcp vbn vss vss"),
+    "xota.XB7": ("pmos", 8, 1, 2, "vb7 ibias vdd vdd"),
+    "xota.XB7D": ("nmos", 2, 0.5, 1, "vb7 vb7 vss vss"),
+    "xota.XIC1": ("nmos", 2, 0.13, 1, "sp chop_b g1 vss"),
+    "xota.XIC2": ("nmos", 2, 0.13, 1, "sn chop_b g2 vss"),
+    "xota.XIC3": ("nmos", 2, 0.13, 1, "sp chop_a g2 vss"),
+    "xota.XIC4": ("nmos", 2, 0.13, 1, "sn chop_a g1 vss"),
+    "xota.XIT": ("pmos", 32, 1, 8, "ts ibias vdd vdd"),
+    "xota.XIP1": ("pmos", 24, 0.5, 6, "fa g1 ts ts"),
+    "xota.XIP2": ("pmos", 24, 0.5, 6, "fb g2 ts ts"),
+    "xota.XFS1": ("nmos", 16, 1, 8, "fa vbn vss vss"),
+    "xota.XFS2": ("nmos", 16, 1, 8, "fb vbn vss vss"),
+    "xota.XOC1": ("nmos", 4, 0.13, 1, "fa chop_b ca vss"),
+    "xota.XOC2": ("nmos", 4, 0.13, 1, "fb chop_b cb vss"),
+    "xota.XOC3": ("nmos", 4, 0.13, 1, "fa chop_a cb vss"),
+    "xota.XOC4": ("nmos", 4, 0.13, 1, "fb chop_a ca vss"),
+    "xota.XNC1": ("nmos", 16, 1, 8, "ya vcn ca vss"),
+    "xota.XNC2": ("nmos", 16, 1, 8, "yb vcn cb vss"),
+    "xota.XPC1": ("pmos", 16, 0.5, 4, "ya vcp ua vdd"),
+    "xota.XPC2": ("pmos", 16, 0.5, 4, "yb vcp ub vdd"),
+    "xota.XTS1": ("pmos", 8, 1, 2, "ua ibias vdd vdd"),
+    "xota.XTS2": ("pmos", 8, 1, 2, "ub ibias vdd vdd"),
+    "xota.XTM1": ("pmos", 8, 1, 2, "ua dm vdd vdd"),
+    "xota.XTM2": ("pmos", 8, 1, 2, "ub dm vdd vdd"),
+    "xota.XOP1": ("pmos", 24, 0.5, 6, "outp ya vdd vdd"),
+    "xota.XOP2": ("pmos", 24, 0.5, 6, "outn yb vdd vdd"),
+    "xota.XON1": ("nmos", 12, 0.5, 6, "outp ga vss vss"),
+    "xota.XON2": ("nmos", 12, 0.5, 6, "outn gb vss vss"),
+    "xota.XEA": ("nmos", 8, 1, 4, "dm cs te vss"),
+    "xota.XEB": ("nmos", 8, 1, 4, "dr vocm te vss"),
+    "xota.XET": ("nmos", 4, 1, 2, "te vbn vss vss"),
+    "xota.XED1": ("pmos", 4, 1, 1, "dm dm vdd vdd"),
+    "xota.XED2": ("pmos", 4, 1, 1, "dr dr vdd vdd"),
+    "xota.XRSA": ("nmos", 0.5, 0.13, 1, "rst_b rst vss vss"),
+    "xota.XRSB": ("pmos", 1, 0.13, 1, "rst_b rst vdd vdd"),
+    "xota.XRSC": ("nmos", 0.5, 0.13, 1, "rst_a rst_b vss vss"),
+    "xota.XRSD": ("pmos", 1, 0.13, 1, "rst_a rst_b vdd vdd"),
+    "xota.XREN": ("nmos", 4, 0.13, 2, "ya rst_a yb vss"),
+    "xota.XREP": ("pmos", 8, 0.13, 2, "ya rst_b yb vdd"),
+    "xota.XPD1": ("pmos", 1, 0.13, 1, "ibias en_on vdd vdd"),
+    "xota.XPD2": ("nmos", 0.5, 0.13, 1, "vbn en_b vss vss"),
+    "xota.XPD3": ("nmos", 0.5, 0.13, 1, "vb7 en_b vss vss"),
+    "xota.XPD4": ("pmos", 1, 0.13, 1, "dm en_on vdd vdd"),
+    "xota.XPD5": ("pmos", 1, 0.13, 1, "ya en_on vdd vdd"),
+    "xota.XPD6": ("pmos", 1, 0.13, 1, "yb en_on vdd vdd"),
+    "xota.XPD7": ("nmos", 0.5, 0.13, 1, "outp en_b vss vss"),
+    "xota.XPD8": ("nmos", 0.5, 0.13, 1, "outn en_b vss vss"),
+    "xrbn": ("nmos", 1, 0.13, 1, "rstb rst vss vss"),
+    "xrbp": ("pmos", 2, 0.13, 1, "rstb rst vdd vdd"),
+    "xrcn": ("nmos", 2, 0.13, 1, "rsti rstb vss vss"),
+    "xrcp": ("pmos", 4, 0.13, 2, "rsti rstb vdd vdd"),
+    "xssp": ("nmos", 2, 0.13, 1, "sp rsti vicm vss"),
+    "xssn": ("nmos", 2, 0.13, 1, "sn rsti vicm vss"),
+    "xsoen": ("nmos", 20, 0.13, 10, "outp rsti outn vss"),
+    "xsoep": ("pmos", 40, 0.13, 10, "outp rstb outn vdd"),
+}
+
+# Resistors as in the schematics: kit cell, w (um), l (um), bends of the drawn device, nets
+RES = {
+    "xfilter.XHP": ("rhigh", 0.5, 1.775, 0, "out_p mp"),
+    "xfilter.XHN": ("rhigh", 0.5, 1.775, 0, "out_n mn"),
+    "xfilter.XRP1": ("rppd", 0.5, 29.63, 0, "mp rp1"),
+    "xfilter.XRP2": ("rppd", 0.5, 29.63, 0, "rp1 rp2"),
+    "xfilter.XRP3": ("rppd", 0.5, 29.63, 0, "rp2 rp3"),
+    "xfilter.XRP4": ("rppd", 0.5, 29.63, 0, "rp3 rp4"),
+    "xfilter.XRP5": ("rppd", 0.5, 29.63, 0, "rp4 xp"),
+    "xfilter.XRN1": ("rppd", 0.5, 29.63, 0, "mn rn1"),
+    "xfilter.XRN2": ("rppd", 0.5, 29.63, 0, "rn1 rn2"),
+    "xfilter.XRN3": ("rppd", 0.5, 29.63, 0, "rn2 rn3"),
+    "xfilter.XRN4": ("rppd", 0.5, 29.63, 0, "rn3 rn4"),
+    "xfilter.XRN5": ("rppd", 0.5, 29.63, 0, "rn4 xn"),
+    "xdemod.XRD": ("rppd", 0.5, 22, 0, "ref refd"),
+    "xrdp": ("rhigh", 0.5, 1235, 13, "sp vicm"),
+    "xrdn": ("rhigh", 0.5, 1235, 13, "sn vicm"),
+    "xota.XBCR": ("rppd", 0.5, 486, 5, "rcn vss"),
+    "xota.XBPR": ("rppd", 0.5, 272, 3, "vdd rcp"),
+    "xota.XRB1": ("rhigh", 0.5, 1353, 15, "ga vb7"),
+    "xota.XRB2": ("rhigh", 0.5, 1353, 15, "gb vb7"),
+    "xota.XRZ1": ("rppd", 0.5, 11.4, 0, "ya ma"),
+    "xota.XRZ2": ("rppd", 0.5, 11.4, 0, "yb mb"),
+    "xota.XRS1": ("rhigh", 0.5, 676, 7, "outp cs"),
+    "xota.XRS2": ("rhigh", 0.5, 676, 7, "outn cs"),
+}
+
+# Capacitors: side of one square cap_cmim unit (um), units, nets with the top plate first
+CAP = {
+    "xcip": (57.7, 6, "sp outn"),
+    "xcin": (57.7, 6, "sn outp"),
+    "xfilter.XCP": (28.815, 4, "xp ap"),
+    "xfilter.XCN": (28.815, 4, "xn an"),
+    "xdemod.XCD": (6.3, 1, "refd vss"),
+    "xota.XCB1": (25.8, 1, "ya ga"),
+    "xota.XCB2": (25.8, 1, "yb gb"),
+    "xota.XCC1": (16.4, 1, "ma outp"),
+    "xota.XCC2": (16.4, 1, "mb outn"),
+    "xota.XCS1": (8.1, 1, "cs outp"),
+    "xota.XCS2": (8.1, 1, "cs outn"),
+}
+
+# Subcircuit ports keep the core's net names; other nets are prefixed with the instance
+PORTS = {
+    "xfilter": "drv ap an vdd vss",
+    "xdemod": "ap an ref sp sn vdd vss",
+    "xota": "sp sn outp outn chop rst ibias vocm en vdd vss",
+}
+CORE_PORTS = "drv ref chop rst outp outn ibias vicm vocm en vdd vss".split()
+PROBES = {"xp": "xfilter.xp", "xn": "xfilter.xn", "ap": "ap", "an": "an", "sp": "sp", "sn": "sn"}
+
+# Placement, left to right; a name ending in /2 is half of that device, and +N
+# leaves N um of extra space
+NMOS_ROW = """
+    xfilter.XI1N xfilter.XT2N xfilter.XC2N xfilter.XK1N xfilter.XK2N xfilter.XT3N xfilter.XC3N
+    xfilter.XDPN xfilter.XDNN
+    xdemod.XI1N xdemod.XT2N xdemod.XC2N xdemod.XK1N xdemod.XK2N xdemod.XT3N xdemod.XC3N
+    xdemod.XGSN xdemod.XGCN xdemod.XSPP xdemod.XSNP xdemod.XSPN xdemod.XSNN
+    xssp xssn xrbn xrcn xota.XIC1 xota.XIC3 xota.XIC4 xota.XIC2
+    xota.XENA xota.XENC xota.XCHA xota.XCHC xota.XRSA xota.XRSC xota.XPD2 xota.XPD3
+    xota.XBNR xota.XBPN xota.XBCD xota.XB7D
+    xota.XFS1/2 xota.XFS2/2 xota.XFS2/2 xota.XFS1/2 xota.XOC1 xota.XOC4 xota.XOC3 xota.XOC2
+    xota.XNC1 xota.XNC2 xota.XREN xota.XET xota.XEA xota.XEB
+    xota.XON1 xota.XON2 xota.XPD7 xota.XPD8 xsoen
+""".split()
+PMOS_ROW = """
+    xfilter.XI1P xfilter.XT2P xfilter.XC2P xfilter.XK1P xfilter.XK2P xfilter.XT3P xfilter.XC3P
+    xfilter.XDPP xfilter.XDNP
+    xdemod.XI1P xdemod.XT2P xdemod.XC2P xdemod.XK1P xdemod.XK2P xdemod.XT3P xdemod.XC3P
+    xdemod.XGSP xdemod.XGCP
+    xrbp xrcp xota.XENB xota.XEND xota.XCHB xota.XCHD xota.XRSB xota.XRSD xota.XPD1
+    xota.XBD xota.XBN xota.XBC xota.XB7 xota.XBPD xota.XIT
+    xota.XIP1/2 xota.XIP2/2 xota.XIP2/2 xota.XIP1/2
+    xota.XTS1 xota.XTS2 xota.XTM1 xota.XTM2 xota.XPC1 xota.XPC2
+    xota.XPD4 xota.XPD5 xota.XPD6 xota.XED1 xota.XED2 xota.XREP xota.XOP1 xota.XOP2 xsoep
+""".split()
+# Filter rppd slots right of the rhigh pair, left to right; "-" stays empty
+FILTER_SLOTS = "XRP1 XRN1 XRN2 XRP2 XRN3 - XRP3 XRP4 XRN4 XRP5 XRN5".split()
+# Resistors under the integrating capacitors, left to right
+RES_BLOCK = "xrdp xrdn xota.XRB1 xota.XRB2 xota.XRS1 xota.XRS2 xota.XBCR xota.XBPR xota.XRZ1 xota.XRZ2 xdemod.XRD".split()
+# Single capacitors beside the filter array, left to right
+CAP_ROW = "xota.XCB1 xota.XCC1 xota.XCS1 xdemod.XCD xota.XCS2 xota.XCC2 xota.XCB2".split()
+
+# Drawing pitches (um)
+DEVICE_GAP = 0.6
+WELL_GAP = 3.0
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.24
+STUB_CLEARANCE = 0.5
+SPINE_PITCH = 0.6
+SEGMENT_PITCH = 1.6
+POLY_SPACE = 0.18
+CHAIN_GAP = 3.0
+MIM_GAP = 3.0
+EXIT_ZONE = 6.0
+BLOCK_GAP = 3.0
+ROW_GAP = 0.7
+FILTER_Y = 12.5
+FILTER_SPINE_GAP = 5.0
+SUMMING_Y = 16.0
+SUMMING_SPINE_GAP = 3.0
+
+# Column gaps of the capacitor arrays. The gap between the B columns is as wide
+# as the others, so that the top plates of both sides have the same open edges.
+FILTER_GAP = 8.0
+FILTER_INNER_GAP = 8.0
+SUMMING_GAP = 8.0
+SUMMING_INNER_GAP = 8.0
+
+LAYERS = {
+    "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+    "tv2": (133, 0), "tm2": (134, 0), "m3pin": (30, 2), "m3text": (30, 25),
+}
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("rcf_core")
+LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+frame = db.DCplxTrans()
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    box = db.DBox(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1)))
+    top.shapes(LAYER[layer]).insert(box.transformed(frame))
+
+
+def square(layer, x, y, half):
+    x, y = grid(x), grid(y)
+    rect(layer, x - half, y - half, x + half, y + half)
+
+
+def via(x, y, low, high):
+    """Via stack with landing pads from metal `low` up to metal `high` (1 to 7)."""
+    names = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+    cuts = {1: ("v1", 0.095), 2: ("v2", 0.095), 3: ("v3", 0.095), 4: ("v4", 0.095),
+            5: ("tv1", 0.21), 6: ("tv2", 0.45)}
+    pads = {1: 0.145, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.5, 6: 1.0, 7: 1.0}
+    for level in range(low, high):
+        cut, half = cuts[level]
+        square(cut, x, y, half)
+    for level in range(low, high + 1):
+        square(names[level - 1], x, y, pads[level])
+
+
+PCELLS = {}
+
+
+def pcell(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in PCELLS:
+        PCELLS[key] = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+    return PCELLS[key]
+
+
+def put(cell, x, y):
+    put_transformed(cell, db.DCplxTrans(1, 0, False, grid(x), grid(y)))
+
+
+def put_transformed(cell, trans):
+    top.insert(db.DCellInstArray(cell.cell_index(), frame * trans))
+
+
+def shapes(cell, layer):
+    dbu = layout.dbu
+    return sorted({(b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)
+                   for b in (s.bbox() for s in cell.shapes(layout.layer(*LAYERS[layer])).each())})
+
+
+def flat(device, net):
+    block = device.split(".")[0] if "." in device else ""
+    return net if not block or net in PORTS[block].split() else f"{block}.{net}"
+
+
+# transistors
+
+class Mos:
+    """One transistor (or half of one) with its gate, source and drain straps."""
+
+    def __init__(self, entry):
+        self.name, _, part = entry.partition("/")
+        kind, w, l, fingers, nets = MOS[self.name]
+        share = int(part or 1)
+        self.kind, self.w, self.l, self.fingers = kind, w / share, l, fingers // share
+        self.drain, self.gate, self.source, self.bulk = (flat(self.name, n) for n in nets.split())
+        self.cell = pcell(kind, w=f"{self.w:g}u", l=f"{l:g}u", ng=self.fingers)
+        stripes = [s for s in shapes(self.cell, "m1") if s[1] == 0]
+        gates = shapes(self.cell, "poly")
+        self.finger_width = wf = stripes[0][3]
+        self.stripes = [(s[0] + s[2]) / 2 for s in stripes]
+        self.gates = [(g[0], g[2]) for g in gates]
+        self.gate_y = grid(max(wf + 0.2, wf / 2 + 0.4))
+        low = min(self.gates[0][0] - 0.09, self.stripes[0] - 0.08)
+        high = max(self.gates[-1][1] + 0.09, self.stripes[-1] + 0.08)
+        self.gate_bar = (grid(low), grid(high))
+        box = self.cell.dbbox()
+        self.left = min(box.left, self.stripes[0] - 0.145, low)
+        self.right = max(box.right, high)
+        self.top = self.gate_y + 0.3
+
+    def draw(self, x):
+        """Place at x (the row's device bottom is y = 0); return its terminals."""
+        wf, gy = self.finger_width, self.gate_y
+        put(self.cell, x, 0)
+
+        # gate strap and bar
+        low, high = self.gate_bar
+        for g0, g1 in self.gates:
+            rect("poly", x + g0, wf, x + g1, gy)
+            square("cont", x + (g0 + g1) / 2, gy + 0.105, 0.08)
+        rect("poly", x + self.gates[0][0] - 0.09, gy - 0.045, x + self.gates[-1][1] + 0.09, gy + 0.255)
+        rect("m1", x + low, gy, x + high, gy + 0.21)
+
+        # source bar below the active area
+        sources = self.stripes[0::2]
+        for s in sources:
+            rect("m1", x + s - 0.08, -0.45, x + s + 0.08, 0)
+        rect("m1", x + sources[0] - 0.145, -0.45, x + max(sources[-1] + 0.08, sources[0] + 0.145), -0.24)
+
+        # drain bus on Metal2 across the fingers
+        drains = self.stripes[1::2]
+        pad = 0.145 if wf > 0.6 else 0.215
+        for d in drains:
+            rect("m1", x + d - 0.105, wf / 2 - pad, x + d + 0.105, wf / 2 + pad)
+            square("v1", x + d, wf / 2, 0.095)
+        rect("m2", x + drains[0] - 0.145, wf / 2 - 0.1, x + drains[-1] + 0.145, wf / 2 + 0.1)
+
+        return [
+            (self.gate, x + low + 0.145, x + high - 0.145, gy + 0.105, "m1", "up"),
+            (self.source, x + sources[0], x + sources[0], -0.345, "m1", "down"),
+            (self.drain, x + drains[0], x + drains[0], wf / 2, "m2", "down"),
+        ]
+
+
+def draw_row(entries, kind, base):
+    """One row of transistors of one kind, with its taps and wells; return its terminals."""
+    global frame
+    frame = db.DCplxTrans(0, base)
+    devices = []
+    terminals = []
+    x = 0.0
+    groups = []
+    for entry in entries:
+        if entry.startswith("+"):
+            x += float(entry)
+            continue
+        device = Mos(entry)
+        devices.append(device)
+        assert device.kind == kind, device.name
+        assert kind == "pmos" or device.bulk == "vss", device.name
+        if not groups or groups[-1][0] != device.bulk:
+            if groups:
+                x += WELL_GAP
+            groups.append([device.bulk, x, x])
+            x += 1.0
+        x -= device.left
+        terminals += device.draw(x)
+        x += device.right
+        groups[-1][2] = x
+        x += DEVICE_GAP
+
+    # taps and wells
+    for net, x0, x1 in groups:
+        length = grid(x1 - x0)
+        if kind == "pmos":
+            put(pcell("ntap1", w=f"{length:g}u", l="1u"), x0, -2.2)
+            rect("nwell", x0 - 0.5, -2.5, x1 + 0.5, max(d.finger_width for d in devices) + 0.4)
+        else:
+            put(pcell("ptap1", w=f"{length:g}u", l="1u"), x0, -2.2)
+        terminals.append((net, x0 + 0.4, x0 + 0.4, -1.7, "m1", "down"))
+    frame = db.DCplxTrans()
+    return [(net, low, high, y + base, layer, side) for net, low, high, y, layer, side in terminals]
+
+
+# resistors
+
+def stripe(kind, w, l, bends):
+    """PCell l of each stripe for a bent device whose model length is l.
+
+    The kit model counts each bend as 2 weff / 1.85 + ps of length, with weff
+    w + 6 nm for rppd and w - 40 nm for rhigh.
+    """
+    weff = w + (0.006 if kind == "rppd" else -0.04)
+    return grid((l - bends * (2 / 1.85 * weff + POLY_SPACE)) / (bends + 1))
+
+
+def resistor_cell(name):
+    """The PCell of one resistor and its two heads, left to right or bottom to top."""
+    kind, w, l, bends, _ = RES[name]
+    assert bends == 0 or bends > 1 and bends % 2 == 1, name
+    cell = pcell(kind, w=f"{w:g}u", l=f"{stripe(kind, w, l, bends):g}u", b=bends, ps=f"{POLY_SPACE:g}u")
+    heads = shapes(cell, "m1")
+    return cell, [((h[0] + h[2]) / 2, (h[1] + h[3]) / 2) for h in heads]
+
+
+def resistor(name, x, y):
+    """One resistor with both heads at the bottom. Return the heads and the right edge.
+
+    A straight device is turned on its side. A bent one needs two bends at
+    least, because Magic counts about 0.45 um more for each bend than the kit
+    model, and LVS allows 1 %.
+    """
+    cell, _ = resistor_cell(name)
+    turn = db.DCplxTrans(1, 270 if RES[name][3] == 0 else 0, False, 0, 0)
+    box = cell.dbbox().transformed(turn)
+    place = db.DCplxTrans(grid(x - box.left), grid(y)) * turn
+    put_transformed(cell, place)
+    heads = sorted(db.DBox(*h).transformed(place).center() for h in shapes(cell, "m1"))
+    return (heads[0].x, heads[0].y), (heads[1].x, heads[1].y), x - box.left + box.right
+
+
+def chain_joins(heads, chain, start, metal):
+    """Join a chain of straight segments at alternate ends, starting at end `start` (0 near, 1 far).
+
+    Metal3 runs across the heads, and Metal2 one micron outside them, clear of
+    the Metal3 via stacks. Return the free head of the last segment.
+    """
+    end = start
+    for first, second in zip(chain, chain[1:]):
+        end = 1 - end
+        (x0, y0), (x1, y1) = heads[first][end], heads[second][end]
+        via(x0, y0, 1, metal)
+        via(x1, y1, 1, metal)
+        hop = y0 if metal == 3 else y0 + (1.0 if end else -1.0)
+        rect(f"m{metal}", x0 - 0.12, min(y0, hop) - 0.12, x0 + 0.12, max(y0, hop) + 0.12)
+        rect(f"m{metal}", x1 - 0.12, min(y1, hop) - 0.12, x1 + 0.12, max(y1, hop) + 0.12)
+        rect(f"m{metal}", x0 - 0.12, hop - 0.12, x1 + 0.12, hop + 0.12)
+    return heads[chain[-1]][1 - end]
+
+
+def x_stack(head, lead):
+    """Metal2 lead from a segment head, then a stack up to TopMetal2; return its centre."""
+    x, y = head
+    via(x, y, 1, 2)
+    rect("m2", x - 0.12, min(y, y + lead) - 0.12, x + 0.12, max(y, y + lead) + 0.12)
+    via(x, y + lead, 2, 7)
+    return x, y + lead
+
+
+def filter_band(x):
+    """Filter resistors and capacitors; return channel terminals, exits, labels and the right edge.
+
+    The rppd segments of both sides share one row of slots, with both
+    centroids on the empty slot. The P chain ends at a far head and the N
+    chain at a near head. xp then runs on TopMetal2 along the far edge of the
+    array to the A columns, and xn along the near edge to the B columns, over
+    nothing but the bottom-plate exits.
+    """
+    side = CAP["xfilter.XCP"][0]
+    near, far = FILTER_Y, FILTER_Y + 2 * side + ROW_GAP
+
+    # rppd segments, centred on the array
+    _, (low, high) = resistor_cell("xfilter.XRP1")
+    y = grid((near + far) / 2 - (low[1] + high[1]) / 2)
+    heads = {}
+    for k, slot in enumerate(FILTER_SLOTS):
+        if slot != "-":
+            cell, (low, high) = resistor_cell("xfilter." + slot)
+            sx = x + (k + 2) * SEGMENT_PITCH
+            put(cell, sx, y)
+            heads["xfilter." + slot] = ((sx + low[0], y + low[1]), (sx + high[0], y + high[1]))
+    chain_p = [f"xfilter.XRP{k}" for k in range(1, 6)]
+    chain_n = [f"xfilter.XRN{k}" for k in range(1, 6)]
+    xp_head = chain_joins(heads, chain_p, 0, 2)
+    xn_head = chain_joins(heads, chain_n, 1, 3)
+    y_near, y_far = heads[chain_p[0]][0][1], heads[chain_p[0]][1][1]
+
+    # rhigh pieces on the left: XHP low with mp at the bottom, XHN high with mn at the top
+    terminals = []
+    hp_cell, (hp_low, hp_high) = resistor_cell("xfilter.XHP")
+    hx = x
+    put(hp_cell, hx, y_near - hp_low[1])
+    mp = (hx + hp_low[0], y_near)
+    rect("m1", mp[0] - 0.13, y_near - 0.13, heads[chain_p[0]][0][0] + 0.13, y_near + 0.13)
+    terminals.append(("xfilter.out_p", mp[0], mp[0], y_near - hp_low[1] + hp_high[1], "m1", "up"))
+    hn_cell, (hn_low, hn_high) = resistor_cell("xfilter.XHN")
+    hx = x + SEGMENT_PITCH
+    put(hn_cell, hx, y_far - hn_high[1])
+    mn = (hx + hn_high[0], y_far)
+    first_n = heads[chain_n[0]][1]
+    via(mn[0], mn[1], 1, 3)
+    via(first_n[0], first_n[1], 1, 3)
+    rect("m3", mn[0] - 0.12, y_far - 0.12, first_n[0] + 0.12, y_far + 0.12)
+    terminals.append(("xfilter.out_n", mn[0], mn[0], y_far - hn_high[1] + hn_low[1], "m1", "up"))
+
+    # capacitor columns A B B A, both rows of a column on one strap
+    columns = [x + (len(FILTER_SLOTS) + 2) * SEGMENT_PITCH + BLOCK_GAP]
+    for gap in (FILTER_GAP, FILTER_INNER_GAP, FILTER_GAP):
+        columns.append(columns[-1] + side + gap)
+    for cx in columns:
+        for row in range(2):
+            cmim(side, side, cx, near + row * (side + ROW_GAP))
+        rect("m5", cx - 0.6, near - 0.6, cx + side + 0.6, far + 0.6)
+    straps = [grid(columns[0] + side / 2), grid(columns[1] + side / 2), grid(columns[2] + side - 1.5), grid(columns[3] + 1.5)]
+    for k, sx in enumerate(straps):
+        for row in range(2):
+            ry = near + row * (side + ROW_GAP)
+            vias_tv2(sx - 0.5, ry + 1.1, sx + 0.5, ry + side - 1.1)
+        low = near + 0.545 if k in (0, 3) else near - 0.6 - FILTER_SPINE_GAP - 2.0
+        high = far + 0.6 + FILTER_SPINE_GAP + 2.0 if k in (0, 3) else far - 0.545
+        rect("tm2", sx - 1.0, low, sx + 1.0, high)
+
+    # x on TopMetal2: xp along the far edge, xn along the near edge
+    px, py = x_stack(xp_head, 2.5)
+    nx, ny = x_stack(xn_head, -2.5)
+    far_spine = far + 0.6 + FILTER_SPINE_GAP
+    near_spine = near - 0.6 - FILTER_SPINE_GAP
+    rect("tm2", px - 1.0, py - 1.0, px + 1.0, far_spine + 2.0)
+    rect("tm2", px - 1.0, far_spine, straps[3] + 1.0, far_spine + 2.0)
+    rect("tm2", nx - 1.0, near_spine - 2.0, nx + 1.0, ny + 1.0)
+    rect("tm2", nx - 1.0, near_spine - 2.0, straps[2] + 1.0, near_spine)
+    labels = [("xp", px, py), ("xn", nx, ny)]
+
+    # bottom plates leave on the near side, away from the B straps
+    exits = []
+    for net, cx in zip(("ap", "an", "an", "ap"), columns):
+        ex = grid(cx + 4.0)
+        bottom_exit(ex, near - 0.6, 3.0, 4)
+        exits.append((net, ex))
+    return terminals, exits, labels, columns[3] + side
+
+
+# capacitors
+
+def cmim(side_x, side_y, x, y):
+    put(pcell("cmim", w=f"{side_x:g}u", l=f"{side_y:g}u"), x, y)
+
+
+def spread(low, high, pitch):
+    """Centres of evenly spread cuts of size 0.9 within [low, high]."""
+    count = int((high - low - 0.9) // pitch) + 1
+    if count < 2:
+        return [(low + high) / 2]
+    step = (high - low - 0.9) / (count - 1)
+    return [low + 0.45 + k * step for k in range(count)]
+
+
+def vias_tv2(x0, y0, x1, y1):
+    for cx in spread(x0, x1, 1.96):
+        for cy in spread(y0, y1, 1.96):
+            square("tv2", cx, cy, 0.45)
+
+
+def top_exit(x, plate_y, exit_y, low):
+    """TopMetal2 from a top plate (TopVia2 at plate_y) down to a stack at exit_y."""
+    square("tv2", x, plate_y, 0.45)
+    rect("tm2", x - 1.0, exit_y - 1.0, x + 1.0, plate_y + 1.0)
+    via(x, exit_y, low, 7)
+
+
+def bottom_exit(x, plate_edge, exit_y, low):
+    """Metal5 tab from a bottom plate down to a stack at exit_y."""
+    rect("m5", x - 0.5, exit_y - 0.5, x + 0.5, plate_edge)
+    via(x, exit_y, low, 5)
+
+
+def summing_caps(x):
+    """Integrating capacitors in columns A B B A (A: sp over outn, B: sn over outp).
+
+    sp joins its columns along the far edge, and sn runs the same length along
+    the near edge, so that both summing nodes see the same wiring. Each runs
+    over a Metal5 strip of its own bottom plate, which turns its fringe into
+    a little more C_int. Return the exits on the near side.
+    """
+    side, units, _ = CAP["xcip"]
+    rows = units // 2
+    near = SUMMING_Y
+    far = near + rows * side + (rows - 1) * ROW_GAP
+    margin = 0.6
+    columns = [x]
+    for gap in (SUMMING_GAP, SUMMING_INNER_GAP, SUMMING_GAP):
+        columns.append(columns[-1] + side + gap)
+    far_spine = far + margin + SUMMING_SPINE_GAP
+    near_spine = near - margin - SUMMING_SPINE_GAP
+
+    # plates, with the A bottom plates up to the far strip and the B ones down to the near strip
+    for k, cx in enumerate(columns):
+        for row in range(rows):
+            cmim(side, side, cx, near + row * (side + ROW_GAP))
+        low = near_spine - 3.5 if k in (1, 2) else near - margin
+        high = far_spine + 3.5 if k in (0, 3) else far + margin
+        rect("m5", cx - margin, low, cx + side + margin, high)
+
+    # straps over the columns, the A straps at the inner edges of their columns
+    straps = [grid(columns[0] + side - 1.5), grid(columns[1] + 1.5), grid(columns[2] + side - 1.5), grid(columns[3] + 1.5)]
+    for sx in straps:
+        for row in range(rows):
+            ry = near + row * (side + ROW_GAP)
+            vias_tv2(sx - 0.5, ry + 1.1, sx + 0.5, ry + side - 1.1)
+    exit_y = 3.0
+    rect("tm2", straps[0] - 1.0, exit_y - 1.0, straps[0] + 1.0, far_spine + 2.0)
+    rect("tm2", straps[3] - 1.0, near + 0.545, straps[3] + 1.0, far_spine + 2.0)
+    rect("tm2", straps[1] - 1.0, exit_y - 1.0, straps[1] + 1.0, far - 0.545)
+    rect("tm2", straps[2] - 1.0, near_spine - 2.0, straps[2] + 1.0, far - 0.545)
+    via(straps[0], exit_y, 4, 7)
+    via(straps[1], exit_y, 4, 7)
+
+    # spines of equal length over their Metal5 strips
+    length = straps[3] - straps[0]
+    rect("tm2", straps[0] - 1.0, far_spine, straps[3] + 1.0, far_spine + 2.0)
+    rect("tm2", straps[1] - 1.0, near_spine - 2.0, straps[1] + length + 1.0, near_spine)
+    rect("m5", columns[0] - margin, far_spine - 1.5, columns[3] + side + margin, far_spine + 3.5)
+    rect("m5", columns[1] - margin, near_spine - 3.5, straps[1] + length + 2.5, near_spine + 1.5)
+
+    # bottom plates leave beside the near strip and at the right of column 3
+    outp_x = grid(straps[1] + length - 2.0)
+    outn_x = grid(columns[3] + side - 3.0)
+    bottom_exit(outp_x, near_spine - 3.5, exit_y, 4)
+    bottom_exit(outn_x, near - margin, exit_y, 4)
+    return [("sp", straps[0]), ("sn", straps[1]), ("outp", outp_x), ("outn", outn_x)]
+
+
+def single_cap(name, x):
+    side, _, nets = CAP[name]
+    top_net, bottom_net = (flat(name, n) for n in nets.split())
+    y = EXIT_ZONE
+    cmim(side, side, x, y)
+    xb, xt = grid(x + min(side * 0.25, 2.0)), grid(x + side - 1.6)
+    top_exit(xt, y + 1.6, 3.0, 4)
+    bottom_exit(xb, y - 0.6, 3.0, 4)
+    return [(top_net, xt), (bottom_net, xb)], x + side + MIM_GAP
+
+
+# routing
+
+class Channel:
+    """Metal3 tracks between two rows, fed by Metal2 stubs from below ("up") and above ("down").
+
+    Nets fed from one side only take the outer tracks of their side, so a
+    stub from below and a stub from above may share an x unless both nets are
+    fed from both sides; then the net fed from below gets the lower track.
+    """
+
+    def __init__(self, index):
+        self.index = index
+        self.terminals = []
+        self.tracks = {}
+        self.count = 0
+
+    def zone(self, net):
+        sides = {t[5] for t in self.terminals if t[0] == net}
+        return 1 if len(sides) == 2 else 2 if sides == {"down"} else 0
+
+    def clash(self, net, x, side, others, strict):
+        """Stubs that a stub at x would meet; None where no track order can separate them."""
+        order = []
+        for other, ox, _, _, oside in others:
+            if abs(x - ox) >= STUB_CLEARANCE or (other == net and abs(x - ox) < 0.001):
+                continue
+            if oside == side or other == net:
+                return None
+            if self.zone(net) != 1 or self.zone(other) != 1:
+                if strict:
+                    return None
+                continue
+            if strict:
+                return None
+            order.append((net, other) if side == "up" else (other, net))
+        return order
+
+    def resolve(self):
+        """Fix each flexible stub, away from the other stubs where it can."""
+        fixed = [t for t in self.terminals if t[1] == t[2]]
+        chosen = [(t[0], t[1], t[3], t[4], t[5]) for t in fixed]
+        self.order = []
+        for index, (net, x, _, _, side) in enumerate(chosen):
+            found = self.clash(net, x, side, chosen[index + 1:], False)
+            if found is None:
+                raise SystemExit(f"channel {self.index}: stubs meet at x={x:.3f} ({net})")
+            self.order += found
+        for net, low, high, y, layer, side in sorted((t for t in self.terminals if t[1] != t[2]), key=lambda t: t[1]):
+            middle = grid((low + high) / 2)
+            options = [grid(low + k * 0.05) for k in range(int((high - low) / 0.05) + 1)]
+            options += [c[1] for c in chosen if c[0] == net and low <= c[1] <= high]
+            options.sort(key=lambda value: abs(value - middle))
+            for strict in (True, False):
+                for x in options:
+                    found = self.clash(net, x, side, chosen, strict)
+                    if found is not None:
+                        break
+                if found is not None:
+                    break
+            else:
+                raise SystemExit(f"channel {self.index}: no room for the gate stub of {net} near x={middle:.3f}")
+            self.order += found
+            chosen.append((net, x, y, layer, side))
+        self.stubs = chosen
+
+    def assign(self, spans):
+        """Left-edge tracks, zone by zone; in the middle zone below-fed nets go under above-fed ones."""
+        self.spans = spans
+        base = 0
+        for zone in (0, 1, 2):
+            nets = sorted((n for n in spans if self.zone(n) == zone), key=lambda n: spans[n][0])
+            if zone == 1:
+                nets = self.ranked(nets)
+            rows = []
+            for net in nets:
+                x0, x1 = spans[net]
+                floor = max([self.tracks[a] - base + 1 for a, b in self.order if b == net and a in self.tracks] + [0])
+                for index in range(floor, len(rows) + 1):
+                    if index == len(rows):
+                        rows.append([])
+                    if all(x1 + 0.9 <= a or b + 0.9 <= x0 for a, b in rows[index]):
+                        rows[index].append((x0, x1))
+                        self.tracks[net] = base + index
+                        break
+            base += len(rows)
+        self.count = base
+
+    def ranked(self, nets):
+        """Nets in an order that puts every constrained net after those below it."""
+        done, result = set(), []
+
+        def visit(net, path):
+            if net in done:
+                return
+            if net in path:
+                raise SystemExit(f"channel {self.index}: stub order loops through {net}")
+            for a, b in self.order:
+                if b == net and a in nets:
+                    visit(a, path | {net})
+            done.add(net)
+            result.append(net)
+
+        for net in nets:
+            visit(net, set())
+        return result
+
+    def height(self):
+        return 1.0 + max(self.count - 1, 0) * TRACK_PITCH
+
+    def track_y(self, net):
+        return self.bottom + 0.5 + self.tracks[net] * TRACK_PITCH
+
+
+def route(channels, forced):
+    """Spines, tracks and stubs. `forced` holds (net, x, end index) of band exits."""
+    places = {}
+    for channel in channels:
+        channel.resolve()
+        for net, x, *_ in channel.stubs:
+            places.setdefault(net, {}).setdefault(channel.index, []).append(x)
+    for net, x, end in forced:
+        places.setdefault(net, {}).setdefault(0 if end < 0 else len(channels) - 1, [])
+
+    spines = []
+    for net, x, end in forced:
+        used = places[net]
+        spines.append((net, x, min(min(used), end), max(max(used), end)))
+    for a in spines:
+        for b in spines:
+            if a is not b and abs(a[1] - b[1]) < SPINE_PITCH and not (a[3] < b[2] or a[2] > b[3]):
+                raise SystemExit(f"exits of {a[0]} and {b[0]} meet at x={a[1]:.3f}")
+    taken = list(spines)
+    for net, used in sorted(places.items()):
+        if len(used) < 2 or any(f[0] == net for f in forced):
+            continue
+        xs = sorted(x for values in used.values() for x in values)
+        middle = xs[len(xs) // 2]
+        low, high = min(used), max(used)
+        for step in range(2000):
+            x = grid(middle + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1))
+            if all(abs(x - t[1]) >= SPINE_PITCH or t[3] < low or t[2] > high for t in taken):
+                break
+        spine = (net, x, low, high)
+        spines.append(spine)
+        taken.append(spine)
+
+    for channel in channels:
+        spans = {}
+        for net, x, *_ in channel.stubs:
+            x0, x1 = spans.get(net, (x, x))
+            spans[net] = (min(x0, x), max(x1, x))
+        for net, x, low, high in spines:
+            if net in places and channel.index in places[net] and low <= channel.index <= high:
+                x0, x1 = spans.get(net, (x, x))
+                spans[net] = (min(x0, x), max(x1, x))
+        channel.assign(spans)
+    return spines
+
+
+def draw_routes(channels, spines, exits_y):
+    for channel in channels:
+        for net, (x0, x1) in channel.spans.items():
+            y = channel.track_y(net)
+            rect("m3", x0 - 0.3, y - TRACK_WIDTH / 2, x1 + 0.3, y + TRACK_WIDTH / 2)
+        for net, x, y, layer, side in channel.stubs:
+            ty = channel.track_y(net)
+            if layer == "m1":
+                square("v1", x, y, 0.095)
+            rect("m2", x - 0.12, min(y, ty) - 0.145, x + 0.12, max(y, ty) + 0.145)
+            square("v2", x, ty, 0.095)
+    for net, x, low, high in spines:
+        ys = [c.track_y(net) for c in channels if net in c.tracks and low <= c.index <= high]
+        if low < 0:
+            ys.append(exits_y[low])
+        if high >= len(channels):
+            ys.append(exits_y[high])
+        rect("m4", x - 0.12, min(ys) - 0.145, x + 0.12, max(ys) + 0.145)
+        for c in channels:
+            if net in c.tracks and low <= c.index <= high:
+                square("v3", x, c.track_y(net), 0.095)
+
+
+def label(net, x, y, port):
+    text = db.DText(net, db.DTrans(grid(x), grid(y)))
+    if port:
+        rect("m3pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.shapes(LAYER["m3pin" if port else "m3text"]).insert(text)
+
+
+# layout passes
+
+def draw(offsets):
+    """Draw everything at the given y offsets; return the channels and the band exits."""
+    global frame
+    top.clear()
+    channels = [Channel(k) for k in range(3)]
+    forced = []
+
+    # bottom band, mirrored so that its near side faces channel 0
+    frame = db.DCplxTrans(1, 0, True, 0, offsets["bottom"])
+    band, exits, x_labels, x_end = filter_band(-4.0)
+    forced += [(net, ex, -1) for net, ex in exits]
+    x = x_end + 4.0
+    for name in CAP_ROW:
+        pairs, x = single_cap(name, x)
+        forced += [(net, px, -1) for net, px in pairs]
+    channels[0].terminals += [(n, a, b, offsets["bottom"] - y, layer, s) for n, a, b, y, layer, s in band]
+    frame = db.DCplxTrans()
+    for name, lx, ly in x_labels:
+        label(name, lx, offsets["bottom"] - ly, False)
+
+    # transistor rows
+    for t in draw_row(NMOS_ROW, "nmos", offsets["nmos"]):
+        channels[0 if t[5] == "down" else 1].terminals.append(t)
+    for t in draw_row(PMOS_ROW, "pmos", offsets["pmos"]):
+        channels[1 if t[5] == "down" else 2].terminals.append(t)
+
+    # top band: integrating capacitors over the resistor block
+    frame = db.DCplxTrans(0, offsets["top"])
+    forced += [(net, ex, 3) for net, ex in summing_caps(2.0)]
+    x = 2.0
+    for name in RES_BLOCK:
+        first, last, x = resistor(name, x, 1.5)
+        x += CHAIN_GAP
+        for net, (hx, hy) in zip(RES[name][4].split(), (first, last)):
+            channels[2].terminals.append((flat(name, net), hx, hx, offsets["top"] + hy, "m1", "down"))
+    frame = db.DCplxTrans()
+    return channels, forced
+
+
+def build():
+    # draw once to count the tracks, then again at the final heights
+    channels, forced = draw({"bottom": 0.0, "nmos": 20.0, "pmos": 40.0, "top": 60.0})
+    route(channels, forced)
+    heights = [c.height() for c in channels]
+
+    # stack bottom band, channel 0, NMOS row, channel 1, PMOS row, channel 2, top band
+    nmos_top = max(Mos(e).top for e in NMOS_ROW if not e.startswith("+"))
+    pmos_top = max(Mos(e).top for e in PMOS_ROW if not e.startswith("+"))
+    offsets = {"bottom": 0.0}
+    offsets["nmos"] = heights[0] + 2.8
+    offsets["pmos"] = offsets["nmos"] + nmos_top + heights[1] + 3.1
+    offsets["top"] = offsets["pmos"] + pmos_top + heights[2] + 0.5
+    bottoms = [0.0, offsets["nmos"] + nmos_top + 0.1, offsets["pmos"] + pmos_top + 0.1]
+
+    channels, forced = draw(offsets)
+    spines = route(channels, forced)
+    for channel, bottom in zip(channels, bottoms):
+        channel.bottom = bottom
+    draw_routes(channels, spines, {-1: offsets["bottom"] - 3.0, 3: offsets["top"] + 3.0})
+
+    # labels on the tracks
+    for name in CORE_PORTS + list(PROBES):
+        net = PROBES.get(name, name)
+        for channel in channels:
+            if net in channel.tracks:
+                x0, _ = channel.spans[net]
+                label(name, x0, channel.track_y(net), name in CORE_PORTS)
+                break
+        else:
+            if name in CORE_PORTS:
+                raise SystemExit(f"port {name} has no track")
+
+
+def picture():
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(GDS, True)
+    view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
+    shown = {(1, 0), (5, 0), (31, 0), (128, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (134, 0)}
+    for layer in view.each_layer():
+        layer.visible = (layer.source_layer, layer.source_datatype) in shown
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(PNG, 700, 780, 0, 0, 0, db.DBox(), False)
+
+
+def main():
+    build()
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    layout.write(GDS)
+    box = top.dbbox()
+    print(f"rcf_core: {box.width():.1f} x {box.height():.1f} um, written to {GDS}")
+    picture()
+    print(f"picture written to {PNG}")
+
+
+if __name__ == "__main__":
+    main()
