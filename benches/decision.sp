@@ -1,6 +1,4 @@
 Search decisions of the core and comparator on a bench clock
-.include $ROOT/cells/rcf_core.spice
-.include $ROOT/cells/rcf_bias.spice
 
 * supply and bias
 vsupply vdd 0 {vdd}

@@ -33,9 +33,10 @@ xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0
 set numdgt=12
 
 * simulate in 2 us steps until the loop has settled, at most 100 us
-* The run stops once the last four drive periods, all two drive periods or more after the
+* The run stops once its last two chopping periods, both two drive periods or more after the
 * release of the integrator, agree within 0.04 %. The report then checks them against its
-* own 0.05 %, which the margin keeps clear of rounding.
+* own 0.05 %, which the margin keeps clear of rounding. Whole chopping periods are compared,
+* because the chopper makes alternate drive periods differ by a few hundredths of a percent.
 let limit = 100u
 let tnext = 6u
 stop when time = $&tnext
@@ -67,25 +68,13 @@ while 1
     let k = k + 1
   end
 
-  * compare the last four periods after the release
+  * compare the last two chopping periods after the release
   if trelease < 0
     meas tran trelease when v(rst)=$&half fall=1
   end
   if trelease > 0 & k > 5
-    let p1 = e2 - e1
-    let p2 = e3 - e2
-    let p3 = e4 - e3
-    let p4 = e5 - e4
-    let pmax = p1
-    let pmax = pmax + (p2 - pmax) * (p2 gt pmax)
-    let pmax = pmax + (p3 - pmax) * (p3 gt pmax)
-    let pmax = pmax + (p4 - pmax) * (p4 gt pmax)
-    let pmin = p1
-    let pmin = pmin + (p2 - pmin) * (p2 lt pmin)
-    let pmin = pmin + (p3 - pmin) * (p3 lt pmin)
-    let pmin = pmin + (p4 - pmin) * (p4 lt pmin)
-    let spread = 4 * (pmax - pmin) / (p1 + p2 + p3 + p4)
-    if e1 > trelease + 2 * p1 & spread < 4e-4
+    let spread = abs((e3 - e1) - (e5 - e3)) / ((e5 - e1) / 2)
+    if e1 > trelease + 2 * (e2 - e1) & spread < 4e-4
       break
     end
   end

@@ -78,24 +78,12 @@ while 1
     end
   end
 
-  * stop once the second search is over and the last four drive periods agree within 0.04 %
+  * stop once the second search is over and the last two chopping periods agree within 0.04 %
   if tdown > 0 & tsecond < 0
     meas tran tsecond when v(cmp_clk)=$&half rise=8
   end
   if tsecond > 0 & e1 > tsecond + 2 * (e5 - e4)
-    let p1 = e2 - e1
-    let p2 = e3 - e2
-    let p3 = e4 - e3
-    let p4 = e5 - e4
-    let pmax = p1
-    let pmax = pmax + (p2 - pmax) * (p2 gt pmax)
-    let pmax = pmax + (p3 - pmax) * (p3 gt pmax)
-    let pmax = pmax + (p4 - pmax) * (p4 gt pmax)
-    let pmin = p1
-    let pmin = pmin + (p2 - pmin) * (p2 lt pmin)
-    let pmin = pmin + (p3 - pmin) * (p3 lt pmin)
-    let pmin = pmin + (p4 - pmin) * (p4 lt pmin)
-    let spread = 4 * (pmax - pmin) / (p1 + p2 + p3 + p4)
+    let spread = abs((e3 - e1) - (e5 - e3)) / ((e5 - e1) / 2)
     if spread < 4e-4
       break
     end

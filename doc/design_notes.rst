@@ -259,6 +259,29 @@ Controller leakage over the power-down limit
    controller's supply while en is low, with its outputs clamped low at the
    analog inputs. It is not built yet, and the row stands in the pending list.
 
+Crossed corners
+---------------
+
+``make crossed`` runs the lock, ota_stb, startup, comp and dco_tune benches
+at four crossed corners: ss at -40 C and 1.32 V with wcs passives, ff at
+125 C and 1.08 V with bcs passives, ss with bcs passives and ff with wcs
+passives (both at the ends of the range that the transistors favour least).
+The lock error of the extracted core lay between -0.26 and +0.02 %, the bias
+started within 0.37 us with no ramp failure, and the comparator made no
+wrong decision there. Two failures are open.
+
+OTA margin at fast transistors, hot and low supply
+   The differential phase margin was 59.0 deg against 60 at ff, 125 C and
+   1.08 V with bcs passives (ota_stb, schematic OTA), with the unity-gain
+   frequency at 22.5 MHz. The cause has not been analysed yet, and the case
+   is listed as open.
+
+Coarse bank not monotonic at slow transistors, cold and high supply
+   At ss, -40 C and 1.32 V with wcs passives, code 15 ran at 12.06 MHz and
+   code 14 at 11.61 MHz, so dco_tune stopped on its monotonic check. The null
+   of that corner lies near code 10, so the search does not meet that step.
+   The cause has not been analysed yet, and the case is listed as open.
+
 Benches
 -------
 

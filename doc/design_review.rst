@@ -117,3 +117,75 @@ Second review
      - The comparator's decisions are only shown at typical. At slow_cold its inputs sit near 0.54 V, and a decision that is late leaves the SR stage at the previous value, so the search could end far from the null.
      - The comparator bench now makes decisions of both signs at 1 mV and 400 mV at every corner (worst delay 2.8 ns at slow_hot, against 62.5 ns before the controller reads dec). Decisions of the core and comparator with the controller's timing at every corner, with their offset and delay fed to the model, are not built yet.
      - comp bench at every corner; the rest listed in the pending list (comparator_decisions_corners).
+
+Third review
+------------
+
+This review read the first whole circuit, at every corner, with the core
+still a schematic. The figures name the runs that cover each case, and the
+results table of the README gives the sign-off figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 36 30 21
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - Power-down current was 9.46 uA at fast_cold and 125 C against 5 uA. The controller's 189 kit cells leaked 5.09 uA, the analog blocks and the controller's output cells 4.37 uA.
+     - rcf_pwr removes the controller's supply with a header while en is low, clamps its outputs low at the analog inputs, and holds the controller's clear until the switched rail has been good for about 25 ns, so the flip-flops never wake while the clear is released.
+     - powerdown_current; the project's row controller_wake_clear (ctrl_wake bench, fast_cold and slow_cold).
+   * - 2
+     - serious
+     - The settle bench took its final frequency while the loop was still moving by 0.05 % a drive period.
+     - The settle and wakeup benches run until the last four drive periods agree within 0.04 %, and their reports fail unless those periods agree within 0.05 %.
+     - settling and lock_closed_loop, lock_wakeup_typical, and the report tests (a creeping wake-up must fail).
+   * - 3
+     - serious
+     - A warm start was settled from the code nearest the null, not from a code that the search can return.
+     - The settle bench forces each of the two codes that bracket the null at its corner, both at once, and reports the slower time and the larger error.
+     - settling and lock_closed_loop.
+   * - 4
+     - serious
+     - The search ran only at typical, and no bench showed its decisions at the other corners.
+     - The wakeup bench runs at every corner under the project's row lock_wakeup_corners. The decision bench clocks the core and comparator with the search timing at half and a quarter of a 3 % step either side of the null, in both chopping phases.
+     - lock_wakeup_corners; the project's rows decision_half_step and decision_half_step_mismatch (30 samples).
+   * - 5
+     - moderate
+     - CI took 67 minutes on 8 cores against the 30-minute aim.
+     - Whole-circuit runs stop once settled, the two settle runs of a corner run side by side, the lock bench integrates one chopping period, and the long resistors of the drawn core are single bent devices.
+     - The CI log; the bench times in the sign-off configuration.
+   * - 6
+     - serious
+     - The lock error had a systematic part of -0.53 to -0.58 % at every corner, which extraction would push towards -1 %.
+     - The causes were measured one by one (Design notes, Lock error of the core). The reference is delayed by an rppd and cmim pair whose RC tracks the filter's, which moves the null by about +0.6 % at every corner, and x is routed on top metal away from ap and vss.
+     - lock_error, lock_error_mismatch and core_lock_error, on the extracted core.
+   * - 7
+     - moderate
+     - Nothing was run at the crossed corners.
+     - make crossed runs the block benches at ss with -40 C and 1.32 V, ff with 125 C and 1.08 V, ss with bcs passives and ff with wcs passives. The OTA's margin there is 59.0 deg at ff, 125 C and 1.08 V, and the DCO's code 15 runs faster than code 14 at ss, -40 C and 1.32 V. Both are listed as open.
+     - make crossed, outside CI; the pending list (crossed_ota_margin, crossed_dco_monotonic).
+   * - 8
+     - moderate
+     - The rppd filter resistor drifted the locked frequency by -2.10 % at 125 C and +1.01 % at -40 C.
+     - Each filter resistor has 7.5 % of rhigh in series, which cancels the first-order coefficient.
+     - drift_stretch (printed only).
+   * - 9
+     - moderate
+     - The core was not drawn.
+     - layout/rcf_core.py draws it with common-centroid capacitor arrays, interdigitated filter resistors and a common-centroid input pair and folding sinks.
+     - The core's own configuration (DRC, LVS, core_lock_error on the extraction).
+   * - 10
+     - moderate
+     - The whole-circuit benches and the mismatch run used the schematic core with estimated wire loads.
+     - rcf_core is the listed leaf of the whole sign-off, with its layout and capacitance extraction, and the estimated wire loads are gone from the drawn cells.
+     - Every row of the sign-off configuration.
+   * - 11
+     - moderate
+     - No fault was planted.
+     - A circuit fault (the Miller capacitors returned to the first-stage outputs) fails ota_phase_margin, and a layout fault (one row of integrating units left off the summing nodes) fails LVS.
+     - The faults check of both configurations.

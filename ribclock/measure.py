@@ -70,15 +70,19 @@ def final_frequency(frequencies, periods):
     return sum(tail) / len(tail)
 
 
-def settled_frequency(frequencies, periods, agreement):
+def settled_frequency(frequencies, periods, agreement, group=1):
     """Mean of the last `periods` period frequencies, which must agree.
 
-    The run has settled only if the spread of those periods, highest less
-    lowest, is at most `agreement` of their mean.
+    The periods are averaged in consecutive groups of `group`, and the run
+    has settled only if the spread of those means, highest less lowest, is
+    at most `agreement` of the final frequency.
     """
+    if group < 1 or periods % group or periods // group < 2:
+        raise ValueError(f"{periods} periods do not make two or more groups of {group}")
     final = final_frequency(frequencies, periods)
     tail = [f for _, f in frequencies[-periods:]]
-    spread = (max(tail) - min(tail)) / final
+    means = [sum(tail[k:k + group]) / group for k in range(0, periods, group)]
+    spread = (max(means) - min(means)) / final
     if spread > agreement:
         raise ValueError(f"not settled: the last {periods} periods spread {100 * spread:.3f} %, "
                          f"more than {100 * agreement:.3f} %")

@@ -13,6 +13,10 @@ SETTLE_TOLERANCE = 0.01
 FINAL_PERIODS = 4
 FINAL_AGREEMENT = 5e-4
 
+# Alternate drive periods differ by a few hundredths of a percent, because the chopper
+# turns once per drive period, so the agreement is taken over whole chopping periods.
+CHOP_PERIODS = 2
+
 
 def filter_sides(figures):
     """(R, C) of both filter sides as the deck read them."""
@@ -61,7 +65,7 @@ def wake(edges, model, enable, stop):
     """Settling time and final error of one wake-up between enable and stop."""
     window = [t for t in edges if enable < t <= stop]
     frequencies = measure.period_frequencies(window)
-    final = measure.settled_frequency(frequencies, FINAL_PERIODS, FINAL_AGREEMENT)
+    final = measure.settled_frequency(frequencies, FINAL_PERIODS, FINAL_AGREEMENT, CHOP_PERIODS)
     settle = measure.settling_time(frequencies, final, SETTLE_TOLERANCE, enable)
     return final, settle
 

@@ -119,3 +119,27 @@ def test_bracketing_codes_need_a_falling_scan():
         measure.bracketing_codes(range(4), [20e6, 19e6, 19.5e6, 17e6], 17.5e6)
     with pytest.raises(ValueError):
         measure.bracketing_codes([0, 1, 3, 4], [20e6, 19e6, 18e6, 17e6], 17.5e6)
+
+
+def test_settled_frequency_over_chopping_periods():
+    # alternate periods differ by 0.075 %, whole chopping periods agree
+    tail = [16.006e6, 15.994e6, 16.006e6, 15.994e6]
+    frequencies = [(k * 2e-6, f) for k, f in enumerate([15.0e6] + tail)]
+    assert measure.settled_frequency(frequencies, 4, 5e-4, 2) == pytest.approx(16.0e6)
+    with pytest.raises(ValueError):
+        measure.settled_frequency(frequencies, 4, 5e-4, 1)
+
+
+@pytest.mark.parametrize("tail", [[16.0e6, 16.0e6, 16.01e6, 16.01e6], [16.01e6, 16.01e6, 16.0e6, 16.0e6]])
+def test_settled_frequency_over_chopping_periods_sees_a_drift_either_way(tail):
+    frequencies = [(k * 2e-6, f) for k, f in enumerate([15.0e6] + tail)]
+    with pytest.raises(ValueError):
+        measure.settled_frequency(frequencies, 4, 5e-4, 2)
+
+
+def test_settled_frequency_needs_whole_groups():
+    frequencies = [(k * 2e-6, 16e6) for k in range(8)]
+    with pytest.raises(ValueError):
+        measure.settled_frequency(frequencies, 4, 5e-4, 3)
+    with pytest.raises(ValueError):
+        measure.settled_frequency(frequencies, 4, 5e-4, 4)

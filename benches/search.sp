@@ -1,0 +1,105 @@
+Wake-up of the whole circuit with the coarse search, once
+.include $ROOT/cells/rcf_core.spice
+.include $ROOT/cells/ribclock.spice
+.include $ROOT/benches/include/controller.spice
+
+* supply
+vsupply vdd 0 {vdd}
+
+* enable on at 1 us
+.param edge=200p
+ven en_src 0 pwl(0 0 1u 0 {1u+edge} {vdd})
+xben en en_src vdd 0 sg13g2_buf_2
+
+* warm start off
+vforce force 0 0
+vcode ci 0 0
+
+* circuit and controller
+xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
+xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
+
+* start from rest: the operating point of the whole circuit fails at slow_cold
+* Keep the 1 ns step limit and the default tolerances. reltol=2e-3, or xtrtol=7 in place of
+* the trtol of 1 that d_cosim forces, each ran a third faster but moved the locked frequency
+* by 0.1 %, and a 2 ns limit rejected more steps than it saved.
+.option method=trap
+.save v(drv) v(cmp_clk) v(c0) v(c1) v(c2) v(c3) v(ready) v(en)
+.control
+set numdgt=12
+
+* simulate in 2 us steps, at most 120 us
+let limit = 120u
+let tnext = 4u
+stop when time = $&tnext
+tran 1n $&limit uic
+let vsup = v(en)[length(v(en)) - 1]
+let half = vsup / 2
+echo "# rising drive edges" > edges.txt
+let k = 1
+let e1 = 0
+let e2 = 0
+let e3 = 0
+let e4 = 0
+let e5 = 0
+let tdecision = -1
+while 1
+
+  * collect the new drive edges, each 32 ring cycles apart
+  while 1
+    let tedge = -1
+    meas tran tedge when v(drv)=$&half rise=$&k
+    if tedge < 0
+      break
+    end
+    print tedge >> edges.txt
+    let e1 = e2
+    let e2 = e3
+    let e3 = e4
+    let e4 = e5
+    let e5 = tedge
+    let k = k + 1
+  end
+
+  * stop once the search is over and the last two chopping periods agree within 0.04 %
+  if tdecision < 0
+    meas tran tdecision when v(cmp_clk)=$&half rise=4
+  end
+  if tdecision > 0 & e1 > tdecision + 2 * (e5 - e4)
+    let spread = abs((e3 - e1) - (e5 - e3)) / ((e5 - e1) / 2)
+    if spread < 4e-4
+      break
+    end
+  end
+
+  * go on, or stop at the limit
+  let tnow = time[length(time) - 1]
+  if tnow > limit - 1n
+    echo "the loop did not settle within the run"
+    break
+  end
+  let tnext = tnow + 2u
+  delete all
+  stop when time = $&tnext
+  resume
+end
+let stop = time[length(time) - 1]
+
+* filter resistors and capacitors of this run
+listing e > filter_listing.txt
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xtop.xcore filter_parts.ngs
+source filter_parts.ngs
+echo "# wake-up windows" > wakeup_data.txt
+print rp rn cp cn >> wakeup_data.txt
+
+* code found by the search
+let enable = 1u
+let tcode = stop - 10n
+meas tran b3 find v(c3) at=$&tcode
+meas tran b2 find v(c2) at=$&tcode
+meas tran b1 find v(c1) at=$&tcode
+meas tran b0 find v(c0) at=$&tcode
+let code = 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
+print enable stop code >> wakeup_data.txt
+.endc
+.end

@@ -9,11 +9,13 @@ power-management chip that duty-cycles it, so enable-to-lock time matters as muc
 ## Block diagram
 
 ```
- en ──► rcf_ctrl (SystemVerilog, clocked by the ring, cleared by en)
+ en ──► rcf_pwr (header, output clamps, delayed clear) ──► vdd_ctrl, en_ctrl
+          │
+ en_ctrl ──► rcf_ctrl (SystemVerilog on vdd_ctrl, clocked by the ring, cleared by en_ctrl)
          │ drv    │ ref     │ chop, rst      │ hold, code[3:0]     ▲ dec       ▲ clk
          ▼        ▼         ▼                ▼                     │           │
- ┌──────────────────────── rcf_core ────────────────┐       ┌─────┴────┐ ┌────┴─────────┐
- │ rcf_filter ─a─► rcf_demod ─s─► rcf_ota + C_int ──┼─ out ─►│ rcf_comp │ │ rcf_dco      │
+ ┌──────────────── rcf_core (drawn) ────────────────┐       ┌─────┴────┐ ┌────┴─────────┐
+ │ rcf_filter ─x─► rcf_demod ─s─► rcf_ota + C_int ──┼─ out ─►│ rcf_comp │ │ rcf_dco      │
  │ 2×(82 kΩ, 5 pF)  switch quad   chopped, 2 stages │   │   └──────────┘ │ hold, ring,  │
  └──────────────────────▲───────────────────────────┘   └───────────────►│ bank, varac. │
                         │ ibias, vicm, vocm                               └──────────────┘
@@ -56,49 +58,73 @@ check were.
 ## Using it
 
 You need the machine's EDA tools (ngspice 45 with Verilator support, Verilator, Icarus Verilog,
-Yosys), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's
-sign-off tool. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
+Yosys, KLayout with its Python module, Magic and Netgen), the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff run`
+whose last line reads SIGNOFF PASS is signed off.
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller for co-simulation and runs the typical wake-up, printing the locked frequency, the code and the time |
+| `make` | builds the controller for co-simulation, draws the core and runs the typical wake-up, printing the locked frequency, the code and the time |
 | `make test` | lints the RTL, runs the controller testbench and reset test, and runs the Python tests |
+| `make layout` | draws the core into `build/layout/rcf_core.gds` and its picture `doc/plots/layout_rcf_core.png` |
 | `make signoff` | runs `signoff run signoff/ribclock.toml` over every bench, corner and mismatch sample |
+| `make crossed` | runs the block benches at four crossed corners, outside CI |
 | `signoff sim signoff/ribclock.toml BENCH --corner typ --samples 0` | runs one bench at one corner while you design |
 
 The block benches dco_tune and comp judge no row, so `signoff run` leaves them out. Run them with
-`signoff sim`. `.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`, the list of what is not met or not built.
+`signoff sim`. `.ci/run` installs what it uses, builds from source, runs `make test`, runs
+`signoff run` on both configurations in `signoff/` (the core alone, `rcf_core.toml`, and the
+whole IP, `ribclock.toml`) and prints `signoff/pending`, the list of what is not met or not built.
 
 ## Design
 
-The filter is 82.0 kOhm of rppd and 5.00 pF of cap_cmim per side, driven between the rails in
-antiphase at the ring frequency divided by 32. The demodulator reverses the capacitor current four
+The filter is 82.0 kOhm of rhigh and rppd and 5.00 pF of cap_cmim per side, driven between the
+rails in antiphase at the ring frequency divided by 32. The demodulator reverses the capacitor current four
 ring cycles after each drive edge, and the integrator drifts in proportion to the frequency error.
 With an ideal square-wave drive the null lies at T = 4.875 RC, so 82 kOhm with 5 pF puts the ring
 at 16.0 MHz. This departs from the 64 kOhm of the specification, which would lock the ring at
 20.5 MHz (Design review, first review, case 1). The model computes its null from the resistors and
 capacitors of each run (`ribclock/null.py`).
 
+Each filter resistor is 6.07 kOhm of rhigh in series with 75.9 kOhm of rppd in five segments,
+82.0 kOhm in all. This departs from an all-rppd filter. The rhigh share (7.5 %) cancels the
+first-order temperature coefficient of the rppd, which had moved the locked frequency by -2.1 %
+at 125 C. The reference reaches the demodulator through an 11.4 kOhm rppd and a 60 fF cmim, a
+delay that moves the null by about +0.6 % to cancel the summing-node impedance, the rppd body
+and the wiring on x. Its RC tracks the filter's, so the correction is a fixed share of the period
+(Design notes, Lock error of the core).
+
 | block | file | contents |
 |---|---|---|
-| rcf_filter | `cells/rcf_filter.spice` | drive chain, two 82 kOhm rppd and two 5 pF cap_cmim |
-| rcf_demod | `cells/rcf_demod.spice` | NMOS switch quad with a drive chain matched to the filter's |
+| rcf_filter | `cells/rcf_filter.spice` | drive chain, rhigh and rppd resistors, four 1.25 pF cap_cmim units a side |
+| rcf_demod | `cells/rcf_demod.spice` | reference delay, NMOS switch quad with a drive chain matched to the filter's |
 | rcf_ota | `cells/rcf_ota.spice` | chopped PMOS-input folded cascode, class-AB second stage, CMFB, reset equaliser |
-| rcf_core | `cells/rcf_core.spice` | the three above, 30 pF integrating capacitors, reset switches |
+| rcf_core | `cells/rcf_core.spice`, `layout/rcf_core.py` | the three above, 30 pF integrating capacitors, reset switches; drawn as one cell |
 | rcf_comp | `cells/rcf_comp.spice` | StrongARM latch with SR output |
 | rcf_dco | `cells/rcf_dco.spice` | sample-and-hold, level-shifting followers, three RC-loaded stages, 4-bit bank, varactors |
 | rcf_bias | `cells/rcf_bias.spice` | constant-gm beta multiplier, start-up, vicm and vocm |
+| rcf_pwr | `cells/rcf_pwr.spice` | controller supply header, output clamps, clear held until the switched rail is up |
 | ribclock | `cells/ribclock.spice` | the analog top |
 | rcf_ctrl | `rtl/rcf_ctrl.sv` | divider, phase generator, search, lock flag |
 
-Two changes from the plan came out of simulation (Design notes). The integrator reset shorts the
+The core (filter, demodulator, OTA, integrating capacitors and reset switches) is drawn by one
+script that places the kit's PCells and draws its own wires. The integrating capacitors (six units
+a side) and the filter capacitors (four units a side) are in common centroid, the two filter
+resistors are interdigitated, and the OTA's input pair and folding sinks are in common centroid.
+Every bench that uses the core simulates its capacitance extraction.
+
+![Layout of rcf_core](doc/plots/layout_rcf_core.png)
+
+Other changes from the plan came out of simulation (Design notes). The integrator reset shorts the
 OTA outputs together and equalises the OTA's first-stage outputs through an added `rst` port,
 instead of tying the outputs to vocm. The DCO drives its varactors through source followers,
-because varactors tied straight to the held voltages switched outside the stage-node swing.
+because varactors tied straight to the held voltages switched outside the stage-node swing. The
+controller sits behind a header switch in rcf_pwr, because its cells alone leaked more than the
+power-down limit at the fast corner and 125 C.
 
 The controller runs inside every whole-circuit bench through ngspice's d_cosim with Verilator
 (`benches/include/controller.spice`). Its pins reach the analog blocks through the kit's
-standard-cell buffers, so every block sees a real driver.
+standard-cell buffers on the switched supply, so every block sees a real driver. Its supply
+current comes from its gate-level netlist behind the same header.
 
 The Datasheet, the Design review and the Design notes are in the doc folder.
