@@ -24,10 +24,11 @@ xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
 xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
-* Keep the 1 ns step limit and the default tolerances. reltol=2e-3, or xtrtol=7 in place of
-* the trtol of 1 that d_cosim forces, each ran a third faster but moved the locked frequency
-* by 0.1 %, and a 2 ns limit rejected more steps than it saved.
-.option method=trap
+* Loosen the truncation-error tolerance that d_cosim tightens to trtol=1, to xtrtol=2. This
+* runs 30 % faster and moves the locked frequency by 0.04 %. xtrtol=7 or reltol=2e-3 moved it
+* by 0.1 %, xtrtol=3 stalled at the release of the integrator, and a 2 ns step limit rejected
+* more steps than it saved.
+.option method=trap xtrtol=2
 .save v(drv) v(rst) v(en) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
 .control
 set numdgt=12

@@ -7,7 +7,6 @@ null, so time_us is the slower of the two runs and freq_error_pct the larger
 error of the two.
 """
 
-import concurrent.futures
 import os
 import re
 import sys
@@ -72,14 +71,13 @@ def main(argv):
     if mode == "settle":
         scan = os.path.join(folder, "scan_data.txt")
         codes, rings, model = bracketing_codes(scan)
+
+        # Run the two codes one after the other, so that the bench holds one core like the others
+        runs = []
         for code in codes:
             print(f"settle: simulating the whole circuit from code {code}, {rings[code] / 1e6:.4f} MHz "
                   f"against a null of {model / 1e6:.4f} MHz", flush=True)
-
-        # Run both codes at once, one thread each, because either run alone takes
-        # as long as the slowest bench of the whole sign-off
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(codes)) as pool:
-            runs = list(pool.map(lambda code: settle_run(root, folder, code), codes))
+            runs.append(settle_run(root, folder, code))
         for label, code, run in zip(("above", "below"), codes, runs):
             print(f"code_{label} = {code}")
             print(f"locked_{label}_mhz = {run['locked_mhz']:.6g}")
