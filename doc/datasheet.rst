@@ -93,10 +93,11 @@ wcs passives), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_cold (ff,
 Characteristics
 ---------------
 
-The figures come from the sign-off run of commit e6b1f6f on 2026-12-20 (the
-continuous integration run on a clean clone), on the schematic with
-estimated wire loads. The comparator and DCO figures come from
-``signoff sim`` runs of the comp and dco_tune benches on the same sources.
+The figures come from the run of ``.ci/run`` on a clean clone of commit
+2b81301 on 2026-12-20, with the core drawn and extracted (capacitance only).
+The whole-circuit rows of that run did not finish, so settling, locked
+frequency and supply current are not given here. The phase margins come from
+the OTA's schematic, which is drawn only inside the core.
 
 .. list-table::
    :header-rows: 1
@@ -107,94 +108,51 @@ estimated wire loads. The comparator and DCO figures come from
      - slow_hot
      - slow_cold
      - fast_cold
-   * - Lock error of the core (%)
+   * - Lock error of the extracted core (%)
      - -1 to 1
-     - -0.53
-     - -0.58
-     - -0.54
-     - -0.54
+     - -0.08
+     - +0.02
+     - +0.22
+     - -0.21
    * - Lock error over 30 mismatch samples (%)
      - -1 to 1
-     - -0.39 to -0.81
-     -
-     -
-     -
-   * - Settling with the nearest code forced (us)
-     - at most 30
-     - 2.3
-     - 2.8
-     - 22.5
-     - 8.3
-   * - Locked frequency error, code forced (%)
-     - -1 to 1
-     - -0.58
-     - -0.65
-     - -0.91
-     - -0.54
-   * - Locked frequency error after search and re-enable (%)
-     - -1 to 1
-     - -0.51
+     - -0.28 to +0.16
      -
      -
      -
    * - OTA differential phase margin (deg)
      - at least 60
-     - 65.9
-     - 69.9
-     - 83.7
-     - 61.3
+     - 66.5
+     - 70.5
+     - 84.5
+     - 61.9
    * - Common-mode loop phase margin (deg)
      - at least 55
-     - 69.5
-     - 74.0
-     - 76.6
-     - 64.1
+     - 69.6
+     - 74.1
+     - 76.7
+     - 64.2
    * - Bias start-up from enable (us)
      - at most 5
      - 0.34
      - 0.41
-     - 0.37
-     - 0.31
-   * - Supply current, locked (uA)
-     - at most 150
-     - 119.0
-     -
-     -
-     -
+     - 0.36
+     - 0.29
    * - Power-down current at 125 C (uA)
      - at most 5
      -
      -
      -
-     - 9.46 (missed)
+     - 3.86
    * - Drift at -40 C and 125 C against 27 C (%)
      - -1 to 1 (stretch)
-     - +0.98, -2.07
-     - +1.01, -2.04
-     - +1.01, -2.04
-     - +0.99, -2.10
-   * - Comparator decision delay at 1 mV (ns)
+     - -0.29, -0.42
+     - -0.42, -0.26
      -
-     - 1.62
-     - 2.78
-     - 2.27
-     - 1.04
-   * - Ring frequency at code 8, zero tune (MHz)
      -
-     - 16.01
-     - 12.90
-     - 10.98
-     - 18.93
-   * - Varactor gain (per volt of differential tune)
-     -
-     - 0.37
-     - 0.32
-     - 0.38
-     - 0.44
 
-The supply current adds the controller's current from its gate-level
-netlist (18.5 uA) to the analog blocks' 100.5 uA. The power-down current is
-4.37 uA of analog blocks and 5.09 uA of controller cells.
+The power-down current is 3.76 uA of analog blocks and 0.10 uA of the
+controller's cells behind their header.
 
 Curves
 ------
@@ -210,19 +168,23 @@ Curves
    the code scan of the settle bench, with the model null of each corner.
 
 Both plots are drawn by ``plots/make_plots.py`` from the folders of the
-sign-off run named under Characteristics.
+earlier sign-off run of commit e6b1f6f, on the schematic core with estimated
+wire loads and the filter of rppd alone, and have not been drawn again for
+the extracted core.
+
+.. figure:: plots/layout_rcf_core.png
+
+   Layout of rcf_core, 292.8 by 328.6 um, drawn by ``layout/rcf_core.py``:
+   the integrating capacitors at the top with the bent resistors under part
+   of them, the transistor rows in the middle, and the filter capacitors,
+   filter resistors and small capacitors at the bottom.
 
 Limitations
 -----------
 
-The core is not drawn yet, so every transistor figure is from the schematic
-with estimated wire loads. The model of lock dynamics, error budget and noise
-is not built yet, so no wake-up figure from the model, jitter or Allan
-deviation is given. The controller's current comes from its gate-level
-netlist at the corner. In the supply figure it is taken during the settling
-count of a warm start, before the sequencer's clock is gated, so it is an
-upper bound. The power-down current misses the specification's 5 uA, because
-the controller's cells leak about 5 uA at the fast corner and 125 C. A warm
-start that forces the code found by an earlier search can start up to one
-coarse step plus the decision offset from the null, which the settling figure
-does not cover yet.
+The model of lock dynamics, error budget and noise is not built yet, so no
+wake-up figure from the model, jitter or Allan deviation is given. The
+controller's current comes from its gate-level netlist at the corner. The
+wake-up with power-down during the lock and a second search runs outside CI
+(make wakeup-twice), and so does the decision bench's mismatch run (make
+decision-mismatch).

@@ -251,13 +251,28 @@ Power-down leakage
 
 Controller leakage over the power-down limit
    With enable low at the fast corner and 125 C, the analog blocks with the
-   controller's output cells draw 4.37 uA, and the controller's 189 kit cells,
-   simulated from its gate-level netlist, add 5.09 uA, for 9.46 uA against the
-   specification's 5 uA (powerdown bench, fast_cold at 125 C). The analog
+   controller's output cells drew 4.37 uA, and the controller's 189 kit cells,
+   simulated from its gate-level netlist, added 5.09 uA, for 9.46 uA against
+   the specification's 5 uA (powerdown bench, fast_cold at 125 C). The analog
    estimate of the plan scaled the kit's slow 125 C Liberty, which leaks far
-   less than the fast corner. The fix is a header switch that removes the
-   controller's supply while en is low, with its outputs clamped low at the
-   analog inputs. It is not built yet, and the row stands in the pending list.
+   less than the fast corner. rcf_pwr now removes the controller's supply
+   with a 48 um PMOS header while en is low, and clamps the controller's
+   outputs low at the analog inputs, so that no input inverter floats. The
+   controller's part fell to 0.10 uA and the whole to 3.86 uA (powerdown
+   bench, fast_cold at 125 C, continuous integration run on a clean clone),
+   which meets the 5 uA but not the 1 uA aimed at. The remaining 3.76 uA is
+   analog leakage that was not cut further.
+
+Flip-flops waking behind the header
+   When en rises, the header turns on while en is already high, so a clear
+   taken straight from en would be released while the switched rail is still
+   ramping, and the flip-flops could wake in any state. rcf_pwr senses the
+   switched rail, holds the clear for about 25 ns more through an rppd and
+   cmim delay, and only then releases en_ctrl. The ctrl_wake bench runs the
+   controller's gate-level netlist with its header from power-down through
+   en rising, with the ring clock stopped, and every output came out at its
+   reset value at fast_cold and slow_cold. The rail was up 2.3 and 4.5 ns
+   after en rose, and the clear was released after 22 and 32 ns.
 
 Crossed corners
 ---------------
@@ -329,6 +344,17 @@ An asynchronous clear that never fires in simulation
    zero there is no edge, so the reset test saw every output unknown. The
    silicon clears on the level, so the test now drives en from unknown to low
    at power-up, as a real supply ramp does, and all outputs are then known.
+
+Whole-circuit runs too long for CI on the extracted core
+   The extracted core simulates about twice as slowly as the schematic with
+   estimated wire loads. A wake-up with power-down during the lock and a
+   second search was stopped after 80 minutes at slow_cold, and the two
+   settle runs of one corner took 56 minutes one after the other there. The
+   settle bench now runs its two bracketing codes side by side, and the
+   wakeup bench runs one search and lock until the last drive periods agree.
+   The double wake-up is kept as benches/wakeup_twice.sp (make wakeup-twice),
+   outside CI, and the decision bench's mismatch run likewise (make
+   decision-mismatch).
 
 Code scan too short at slow_cold
    The settle bench's code scan ran 1.3 us per code, while the slowest codes

@@ -24,36 +24,45 @@ power-management chip that duty-cycles it, so enable-to-lock time matters as muc
 
 ## Results
 
-Figures from `signoff run signoff/ribclock.toml`, run by `.ci/run` on a clean clone of commit
-e6b1f6f on 2026-12-20 (67 minutes on 8 cores, verdict SIGNOFF OPEN). Every transistor figure is
-from the schematic with estimated wire loads; nothing is extracted yet, and no model figure exists
-yet. Only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of commit 2b81301 on
+2026-12-20, with the core drawn and extracted (capacitance only) in every bench that uses it.
+That run signed off the core's own configuration (`signoff/rcf_core.toml`, SIGNOFF PASS: DRC
+clean, LVS match, core_lock_error at four corners, the layout fault caught). The whole-IP
+configuration's run was stopped before its whole-circuit benches finished, because the session
+that ran it ended, so the rows marked "not finished" below have no figure from that run. Two
+commits followed it: the wakeup bench became one search and lock at every corner (the double
+wake-up moved to `make wakeup-twice`), and the decision bench's mismatch run left CI. Only
+SIGNOFF PASS is signed off, and neither configuration of the IP is signed off yet.
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
-| lock_error | -1 to 1 % | -0.58 % (slow_hot); -0.53 to -0.58 % over the four corners | schematic | met |
-| lock_error_mismatch | -1 to 1 % | -0.81 % (typ, 30 samples from -0.39 to -0.81 %) | schematic | met |
-| settling | at most 30 us | 22.5 us (slow_cold); 2.3 typ, 2.8 slow_hot, 8.3 fast_cold | schematic, controller RTL | met |
-| lock_closed_loop | -1 to 1 % | -0.91 % (slow_cold); -0.58 typ, -0.65 slow_hot, -0.54 fast_cold | schematic, controller RTL | met |
-| lock_wakeup_typical | -1 to 1 % | -0.51 % (typ), code 8 after both searches, 30.0 us from the second enable | schematic, controller RTL | met |
-| wakeup_model | at most 150 us | no model yet | model | open |
-| wakeup_model_stretch | at most 60 us | no model yet | model | stretch |
-| model_agreement | -15 to 15 % | no model yet | model | open |
-| ota_phase_margin | at least 60 deg | 61.3 deg (fast_cold) | schematic | met |
-| cm_phase_margin | at least 55 deg | 64.1 deg (fast_cold) | schematic | met |
+| core_lock_error | -1 to 1 % | +0.22 % (slow_cold); -0.21 fast_cold, +0.02 slow_hot, -0.08 typ | extracted core | met |
+| lock_error | -1 to 1 % | +0.22 % (slow_cold); same runs as above | extracted core | met |
+| lock_error_mismatch | -1 to 1 % | -0.28 % (typ, 30 samples from -0.28 to +0.16 %, sigma 0.13 %) | extracted core | met |
+| settling | at most 30 us | not finished in that run | extracted core, controller RTL | open |
+| lock_closed_loop | -1 to 1 % | not finished in that run | extracted core, controller RTL | open |
+| lock_wakeup_typical | -1 to 1 % | not finished in that run | extracted core, controller RTL | open |
+| wakeup_model, wakeup_model_stretch, model_agreement | 150 us, 60 us, -15 to 15 % | no model yet | model | open |
+| ota_phase_margin | at least 60 deg | 61.9 deg (fast_cold) | schematic OTA | met |
+| cm_phase_margin | at least 55 deg | 64.2 deg (fast_cold) | schematic OTA | met |
 | bias_startup_enable | at most 5 us | 0.41 us (slow_hot) | schematic | met |
 | bias_startup_ramps | 0 | 0 | schematic | met |
-| supply_current | at most 150 uA | 119.0 uA (typ): 100.5 analog, 18.5 controller netlist (upper bound) | schematic, controller netlist | met |
-| powerdown_current | at most 5 uA | 9.46 uA (fast_cold, 125 C): 4.37 analog, 5.09 controller netlist | schematic, controller netlist | open |
-| drift_stretch | -1 to 1 % | -2.10 % (fast_cold, 125 C); +1.01 % at -40 C | schematic | stretch, missed |
-| logic_bench | 0 failures | 0 | RTL | met |
-| logic_reset | 0 unknowns | 0 | RTL | met |
+| supply_current | at most 150 uA | not finished in that run | extracted core, controller netlist | open |
+| powerdown_current | at most 5 uA | 3.86 uA (fast_cold, 125 C): 3.76 analog, 0.10 controller behind its header | extracted core, controller netlist | met |
+| drift_stretch | -1 to 1 % (stretch) | -0.42 % (typ at 125 C, slow_hot at -40 C); typ -0.29 at -40 C, slow_hot -0.26 at 125 C; the cold corners not finished | extracted core | stretch, met where run |
+| logic_bench, logic_reset | 0 | 0, 0 | RTL | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | no flow yet | flow | open |
 
-What is open is listed in `signoff/pending`, which CI prints. The commits after e6b1f6f change only
-these documents, the plots, the design notes, the pending list's own rows and the generator of the
-test cases. The whole sign-off run was not repeated on them; the build, `make test` and the lock
-check were.
+The project adds rows of its own to `signoff/ribclock.toml`: controller_wake_clear (the
+controller's netlist wakes behind its header with every output at its reset value, fast_cold and
+slow_cold), lock_wakeup_corners (the wakeup bench within 1 % at every corner) and
+decision_half_step (no wrong search decision at half a 3 % coarse step, every corner). None of
+them finished in that run. Design runs with `signoff sim` gave 0 wrong outputs for
+controller_wake_clear at both corners, 0 wrong decisions at typ and slow_cold on the schematic
+core, and a settling time of 14.8 us and a locked error of +0.25 % at slow_cold (worse of the two
+bracketing codes, extracted core, while the reference delay was still being tuned).
+
+What is open is listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
