@@ -14,26 +14,27 @@ import sys
 from ribclock import logic_current, measure, ngspice, null, report
 
 
-def nearest_code(scan):
-    """Code whose zero-tune ring frequency is nearest the model null."""
+def read_scan(scan):
+    """Codes, their zero-tune ring frequencies and the model null of a code scan."""
     figures = measure.read_figures(scan, {"rp", "rn", "cp", "cn", "code", "ring"})
     model = null.ring_frequency(report.filter_sides(figures))
     codes = [value for name, value in figures if name == "code"]
     rings = [value for name, value in figures if name == "ring"]
     if len(codes) != 16 or len(rings) != 16:
         raise ValueError(f"code scan is incomplete: {len(codes)} codes, {len(rings)} frequencies")
+    return codes, rings, model
+
+
+def nearest_code(scan):
+    """Code whose zero-tune ring frequency is nearest the model null."""
+    codes, rings, model = read_scan(scan)
     best = min(zip(codes, rings), key=lambda pair: abs(pair[1] / model - 1.0))
     return int(best[0]), best[1], model
 
 
 def bracketing_codes(scan):
     """Codes whose zero-tune frequencies lie just above and just below the model null."""
-    figures = measure.read_figures(scan, {"rp", "rn", "cp", "cn", "code", "ring"})
-    model = null.ring_frequency(report.filter_sides(figures))
-    codes = [value for name, value in figures if name == "code"]
-    rings = [value for name, value in figures if name == "ring"]
-    if len(codes) != 16 or len(rings) != 16:
-        raise ValueError(f"code scan is incomplete: {len(codes)} codes, {len(rings)} frequencies")
+    codes, rings, model = read_scan(scan)
     return measure.bracketing_codes(codes, rings, model), dict(zip(codes, rings)), model
 
 
