@@ -56,10 +56,10 @@ SIGNOFF PASS is signed off, and neither configuration of the IP is signed off ye
 The project adds rows of its own to `signoff/ribclock.toml`: controller_wake_clear (the
 controller's netlist wakes behind its header with every output at its reset value, fast_cold and
 slow_cold), lock_wakeup_corners (the wakeup bench within 1 % at every corner) and
-decision_half_step (no wrong search decision at half a 3 % coarse step, every corner). None of
-them finished in that run. Design runs with `signoff sim` gave 0 wrong outputs for
-controller_wake_clear at both corners, 0 wrong decisions at typ and slow_cold on the schematic
-core, and a settling time of 14.8 us and a locked error of +0.25 % at slow_cold (worse of the two
+decision_half_step (no wrong search decision at half a 3 % coarse step, every corner). In that
+run controller_wake_clear gave 0 wrong outputs at fast_cold and slow_cold; the other two did not
+finish. Design runs with `signoff sim` gave 0 wrong decisions at typ and slow_cold on the
+schematic core, and a settling time of 14.8 us and a locked error of +0.25 % at slow_cold (worse of the two
 bracketing codes, extracted core, while the reference delay was still being tuned).
 
 What is open is listed in `signoff/pending`, which CI prints.
