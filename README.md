@@ -58,8 +58,9 @@ controller's netlist wakes behind its header with every output at its reset valu
 slow_cold), lock_wakeup_corners (the wakeup bench within 1 % at every corner) and
 decision_half_step (no wrong search decision at half a 3 % coarse step, every corner). In that
 run controller_wake_clear gave 0 wrong outputs at fast_cold and slow_cold; the other two did not
-finish. Design runs with `signoff sim` gave 0 wrong decisions at typ and slow_cold on the
-schematic core, and a settling time of 14.8 us and a locked error of +0.25 % at slow_cold (worse of the two
+finish. Of the eight settle runs, the one from code 9 at slow_hot finished, settled in 2.9 us and
+locked 0.01 % below the model's null; the other seven were still running. Design runs with
+`signoff sim` gave 0 wrong decisions at typ and slow_cold on the schematic core, and a settling time of 14.8 us and a locked error of +0.25 % at slow_cold (worse of the two
 bracketing codes, extracted core, while the reference delay was still being tuned).
 
 What is open is listed in `signoff/pending`, which CI prints.
