@@ -28,8 +28,8 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 2b81
 2026-12-20, with the core drawn and extracted (capacitance only) in every bench that uses it.
 That run signed off the core's own configuration (`signoff/rcf_core.toml`, SIGNOFF PASS: DRC
 clean, LVS match, core_lock_error at four corners, the layout fault caught). The whole-IP
-configuration's run was stopped before its whole-circuit benches finished, because the session
-that ran it ended, so the rows marked "not finished" below have no figure from that run. Two
+configuration's run had not finished its whole-circuit benches when these figures were recorded,
+so the rows marked "not finished" below have no figure from that run. Two
 commits followed it: the wakeup bench became one search and lock at every corner (the double
 wake-up moved to `make wakeup-twice`), and the decision bench's mismatch run left CI. Only
 SIGNOFF PASS is signed off, and neither configuration of the IP is signed off yet.
