@@ -1,11 +1,12 @@
-Supply current of the controller in lock, from its short-wait netlist behind the header
+Supply current of the controller in lock, from its short-wait netlist
 .include $ROOT/build/flow/rcf_ctrl_lock_gates.spice
 .param ring=16e6
 .param forced_code=8
-.param cycles=96
-.param window=64
+.param cycles=48
+.param window=32
 
 * supplies: the controller's own, and the bench's drivers and loads
+* The header is left out. It only sits in series, and with it the current read 3 % lower.
 vlogic vdd_logic 0 {vdd}
 vbench vdd 0 {vdd}
 
@@ -23,11 +24,8 @@ vci2 ci2 0 {vdd*(floor(forced_code/4)-2*floor(forced_code/8))}
 vci1 ci1 0 {vdd*(floor(forced_code/2)-2*floor(forced_code/4))}
 vci0 ci0 0 {vdd*(forced_code-2*floor(forced_code/2))}
 
-* controller behind its header, loaded by its output cells
-* vcells carries the netlist's own current, so the header and clear circuit stay out of it.
-xpwr en drv ref chop rst hold cmp c0 c1 c2 c3 ready vdd_ctrl en_ctrl vdd_logic 0 rcf_pwr
-vcells vdd_ctrl vdd_cells 0
-xctrl clk en_ctrl dec force ci3 ci2 ci1 ci0 drv ref chop rst hold cmp c3 c2 c1 c0 ready vdd_cells 0 rcf_ctrl_lock
+* controller, loaded by its output cells
+xctrl clk en dec force ci3 ci2 ci1 ci0 drv ref chop rst hold cmp c3 c2 c1 c0 ready vdd_logic 0 rcf_ctrl_lock
 xo1 drv_b drv vdd 0 sg13g2_buf_2
 xo2 ref_b ref vdd 0 sg13g2_buf_2
 xo3 chop_b chop vdd 0 sg13g2_buf_2
@@ -39,21 +37,22 @@ xo8 c2_b c2 vdd 0 sg13g2_buf_1
 xo9 c1_b c1 vdd 0 sg13g2_buf_1
 xo10 c0_b c0 vdd 0 sg13g2_buf_1
 
-* carry the run length into the control section
+* carry the run length and supply into the control section
+* Lock is reached about 12 cycles after en, and the gated logic repeats every 32 cycles
+* (one drive period, one chop edge), so the window is the last 32 of 50 cycles.
 .csparam stop={(cycles+2)/ring}
 .csparam from={(cycles+2-window)/ring}
 .csparam supply={vdd}
 
+* Tighten reltol, because the default of 1e-3 read the current 8 % high.
 .option method=gear reltol=1e-4
 .control
-save i(vcells) v(ready) v(drv) v(vdd_ctrl)
-tran 0.1n $&stop 0 1n uic
-meas tran ilogic avg i(vcells) from=$&from to=$&stop
+save i(vlogic) v(ready)
+tran 0.1n $&stop 0 2n
+meas tran ilogic avg i(vlogic) from=$&from to=$&stop
 meas tran ready_from find v(ready) at=$&from
-meas tran rail_min min v(vdd_ctrl) from=$&from to=$&stop
-let idd_logic_ua = ilogic * 1e6
+let idd_logic_ua = -ilogic * 1e6
 let locked = ready_from gt 0.5 * supply
-let rail_drop_mv = (supply - rail_min) * 1e3
-print idd_logic_ua locked rail_drop_mv
+print idd_logic_ua locked
 .endc
 .end

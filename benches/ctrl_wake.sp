@@ -16,7 +16,7 @@ vchip vdd_chip 0 {vdd}
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
 xben en en_src vdd_chip 0 sg13g2_buf_2
 vclk clk_src 0 0
-xbclk clk clk_src vdd 0 sg13g2_buf_1
+xbclk clk clk_src vdd_chip 0 sg13g2_buf_1
 vdec dec 0 0
 vforce force 0 0
 vcode ci 0 0
@@ -37,19 +37,18 @@ xl9 c2_l c2 vdd 0 sg13g2_inv_1
 xl10 c3_l c3 vdd 0 sg13g2_inv_1
 xl11 ready_l ready vdd_chip 0 sg13g2_inv_1
 
-* carry the times into the control section
-vtimes t_en_node 0 {t_en}
-vcheck t_check_node 0 {t_check}
+* carry the times and supply into the control section
+.csparam t_en={t_en}
+.csparam t_check={t_check}
+.csparam supply={vdd}
 
 .option method=gear reltol=1e-4
 .control
-save v(en) v(xctrl.vdd_ctrl) v(xctrl.en_ctrl) v(drv) v(ref) v(chop) v(rst) v(hold) v(cmp_clk) v(c0) v(c1) v(c2) v(c3) v(ready) v(t_en_node) v(t_check_node) v(vdd)
+save v(en) v(xctrl.vdd_ctrl) v(xctrl.en_ctrl) v(drv) v(ref) v(chop) v(rst) v(hold) v(cmp_clk) v(c0) v(c1) v(c2) v(c3) v(ready)
+* Hold the step to 1 ns, because longer steps failed to converge at slow_cold when the clear was released.
 tran 0.1n 1.6u 0 1n uic
 
 * levels at the check
-let supply = v(vdd)[0]
-let t_en = v(t_en_node)[0]
-let t_check = v(t_check_node)[0]
 meas tran release when v(xctrl.en_ctrl)=0.5*supply rise=1
 meas tran rail_at_release find v(xctrl.vdd_ctrl) when v(xctrl.en_ctrl)=0.5*supply rise=1
 meas tran rail_up when v(xctrl.vdd_ctrl)=0.9*supply rise=1

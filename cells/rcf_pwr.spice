@@ -11,11 +11,11 @@ XE2P en_on en_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 
 * header
 * Keep the channel at 0.3 um, which gives the least off current for a given on resistance.
-XHDR vdd_ctrl en_b vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; about 100 ohm at slow_cold, 0.1 uA off at fast 125 C
+XHDR vdd_ctrl en_b vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; about 100 ohm at slow_cold, 88 nA off at ff and 125 C
 XDEC vdd_ctrl vss cap_cmim w=51.6u l=51.6u ; 4 pF, carries the clock-edge charge of the controller
 
 * sense the switched supply
-XGN1 good_b vdd_ctrl sense vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, trips near two thirds of the supply
+XGN1 good_b vdd_ctrl sense vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, trips near half the supply at every corner
 XGN2 sense en_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; blocks the sense path while en is low
 XGP1 good_b vdd_ctrl vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong against XGN1, shut once the rail is up
 XGP2 good_b en_on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds good_b high while en is low

@@ -346,15 +346,39 @@ An asynchronous clear that never fires in simulation
    at power-up, as a real supply ramp does, and all outputs are then known.
 
 Whole-circuit runs too long for CI on the extracted core
-   The extracted core simulates about twice as slowly as the schematic with
-   estimated wire loads. A wake-up with power-down during the lock and a
-   second search was stopped after 80 minutes at slow_cold, and the two
-   settle runs of one corner took 56 minutes one after the other there. The
-   settle bench now runs its two bracketing codes side by side, and the
-   wakeup bench runs one search and lock until the last drive periods agree.
-   The double wake-up is kept as benches/wakeup_twice.sp (make wakeup-twice),
-   outside CI, and the decision bench's mismatch run likewise (make
-   decision-mismatch).
+   The extracted core simulates about 1.6 times as slowly as the schematic:
+   the extraction gives one transistor for each finger, 300 in the core
+   against 109 schematic devices, and device evaluation takes nine tenths of
+   the run time (a 7 us settle run at typ: 219 s extracted, 140 s
+   schematic, the same 36,000 Newton iterations). A wake-up with power-down
+   during the lock and a second search was stopped after 80 minutes at
+   slow_cold, and the two settle runs of one corner took 56 minutes one after
+   the other there. The double wake-up is kept as benches/wakeup_twice.sp
+   (make wakeup-twice), outside CI, and the decision bench's mismatch run
+   likewise (make decision-mismatch).
+
+   With the wakeup bench at every corner, the next CI run did not finish
+   within its 120-minute limit. Nine whole-circuit benches of 30 to 70
+   minutes each met eight cores: the settle bench ran its two codes one after
+   the other, and the current bench ran a whole settle run and then 96 cycles
+   of the controller's netlist. The settle bench now runs its two codes side
+   by side; the current bench runs the controller's netlist (48 cycles, 15
+   minutes) beside its settle run, clocked at the model null, which the loop
+   holds within 1 %; the wakeup bench runs at xtrtol=2 like the settle bench.
+   method=gear (327 s against 219 s for the 7 us run) and a 2 ns step limit
+   were slower. What still sets the length of every settled run is the loop's
+   time constant, about 9 us at typ: from a code 1.7 % away, the last two
+   chopping periods agree within 0.04 % only 29 us after the bias wait.
+
+Supply current follows the loop
+   In the current bench's first run at typ, the supply current over a
+   chopping period fell from 132 uA 10 us after the bias wait to 107 uA at
+   25 us, with the loop's time constant, while the frequency moved by less
+   than 1 %. A stop on the current (two chopping periods within 0.1 %) would
+   have run longer than the stop on the frequency, so the current bench
+   settles the frequency as the settle bench does and averages the current
+   over the last four chopping periods (104.3 uA analog at typ, code 7, in a
+   settle run with signoff sim).
 
 Code scan too short at slow_cold
    The settle bench's code scan ran 1.3 us per code, while the slowest codes

@@ -1,13 +1,14 @@
-"""Controller current in lock, from the short-wait netlist behind its header.
+"""Controller current in lock, from the netlist synthesised with short waits.
 
 In lock the sequencer's clock is gated, so only the divider, the phase
 generator and the synchroniser are clocked. The netlist synthesised with
 BIAS_WAIT and READY_WAIT of 4 (flow/synth_lock.ys) has the same 43
 flip-flops and reaches that state after about 12 ring cycles instead of
-about 1100, so one chopping period of it in lock gives the gated current of
+about 1100, so one drive period of it in lock gives the gated current of
 the real netlist. The waits change only the sequencer's compare constants,
 which are static in lock, and ABC maps the logic around them a little
-differently (193 cells against 189).
+differently (193 cells against 189). The deck prints the current as
+idd_logic_ua and whether ready was high over the window as locked.
 """
 
 import os
@@ -15,18 +16,18 @@ import re
 
 from ribclock import measure, ngspice
 
-NAMES = ("idd_logic_ua", "locked", "rail_drop_mv")
+NAMES = ("idd_logic_ua", "locked")
 
 
-def currents(log_path):
-    """Current of the netlist in lock (uA) and the largest drop of its rail (mV)."""
+def current(log_path):
+    """Current of the netlist in lock, in uA."""
     figures = measure.read_figures(log_path, set(NAMES))
-    current, locked, drop = (measure.figure(figures, name) for name in NAMES)
+    current, locked = (measure.figure(figures, name) for name in NAMES)
     if locked != 1.0:
         raise ValueError(f"{log_path}: the controller was not in lock over the measured window")
     if not current > 0:
         raise ValueError(f"{log_path}: controller current {current} uA is not positive")
-    return current, drop
+    return current
 
 
 def run(root, folder, ring_hz, code):
@@ -39,4 +40,4 @@ def run(root, folder, ring_hz, code):
         if count != 1:
             raise ValueError(f"ctrl_current.sp has no single line matching {pattern}")
     ngspice.run(ngspice.assemble(body, root), folder, "ctrl_current")
-    return currents(os.path.join(folder, "ctrl_current.log"))
+    return current(os.path.join(folder, "ctrl_current.log"))

@@ -4,12 +4,17 @@ Run by sign-off as a command bench; it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST
 and $SIGNOFF_DIR, and prints its figures as ``name = value``. A warm start
 forces the code of an earlier search, which may lie on either side of the
 null, so time_us is the slower of the two runs and freq_error_pct the larger
-error of the two.
+error of the two; the two runs go side by side.
+
+With ``current``, it settles the code nearest the null alone and adds the
+controller's current, from its netlist run beside it, to the supply current
+of the last four chopping periods.
 """
 
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from ribclock import logic_current, measure, ngspice, null, report
 
@@ -38,16 +43,21 @@ def bracketing_codes(scan):
     return measure.bracketing_codes(codes, rings, model), dict(zip(codes, rings)), model
 
 
-def settle_run(root, folder, code):
-    """Settle the whole circuit from one forced code, in a folder of its own."""
+def settle_deck(root, code):
+    """The settle deck with its forced code."""
     with open(os.path.join(root, "benches", "settle.sp")) as stream:
         body = stream.read()
     body, count = re.subn(r"^\.param forced_code=\d+$", f".param forced_code={code}", body, flags=re.M)
     if count != 1:
         raise ValueError("settle.sp has no forced_code parameter")
+    return ngspice.assemble(body, root)
+
+
+def settle_run(root, folder, code):
+    """Settle the whole circuit from one forced code, in a folder of its own."""
     run_folder = os.path.join(folder, f"code_{code}")
     os.makedirs(run_folder, exist_ok=True)
-    ngspice.run(ngspice.assemble(body, root), run_folder, "settle", may_fail=("tedge", "trelease"))
+    ngspice.run(settle_deck(root, code), run_folder, "settle", may_fail=("tedge", "trelease"))
     return dict(report.wakeup(run_folder))
 
 
@@ -73,12 +83,12 @@ def main(argv):
         scan = os.path.join(folder, "scan_data.txt")
         codes, rings, model = bracketing_codes(scan)
 
-        # Run the two codes one after the other, so that the bench holds one core like the others
-        runs = []
+        # Run the two codes side by side, each in its own folder and ngspice process
         for code in codes:
             print(f"settle: simulating the whole circuit from code {code}, {rings[code] / 1e6:.4f} MHz "
                   f"against a null of {model / 1e6:.4f} MHz", flush=True)
-            runs.append(settle_run(root, folder, code))
+        with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+            runs = list(pool.map(lambda code: settle_run(root, folder, code), codes))
         for label, code, run in zip(("above", "below"), codes, runs):
             print(f"code_{label} = {code}")
             print(f"locked_{label}_mhz = {run['locked_mhz']:.6g}")
@@ -96,33 +106,32 @@ def main(argv):
     print(f"settle: code {code} runs at {ring / 1e6:.4f} MHz against a null of {model / 1e6:.4f} MHz",
           flush=True)
 
-    # Settle the whole circuit at that code
-    with open(os.path.join(root, "benches", "settle.sp")) as stream:
-        body = stream.read()
-    body, count = re.subn(r"^\.param forced_code=\d+$", f".param forced_code={code}", body, flags=re.M)
-    if count != 1:
-        raise ValueError("settle.sp has no forced_code parameter")
-    print("settle: simulating the whole circuit", flush=True)
-    ngspice.run(ngspice.assemble(body, root), folder, "settle", may_fail=("tedge", "trelease"))
-
-    lines = report.wakeup(folder)
-    data = measure.read_figures(os.path.join(folder, "wakeup_data.txt"), {"sum_cm_v", "idd_ua"})
-    final = measure.figure(lines, "locked_mhz")
-    if mode == "current":
-        # The controller in d_cosim draws nothing, so its own current comes
-        # from its kit-cell netlist behind the header at the locked frequency.
-        # A netlist with short waits stands in, because it reaches the gated
-        # state of lock within the run and the gated logic is the same.
-        print("settle: simulating the controller netlist in lock", flush=True)
-        logic, drop = logic_current.run(root, folder, final * 1e6, code)
-        print(f"settle: the controller's rail dropped by at most {drop:.3g} mV", flush=True)
-        analog = measure.figure(data, "idd_ua")
-        print(f"forced_code = {code}")
-        print(f"locked_mhz = {final:.6g}")
-        print(f"idd_analog_ua = {analog:.6g}")
-        print(f"idd_logic_ua = {logic:.6g}")
-        print(f"idd_ua = {analog + logic:.6g}")
-        return 0
+    # Settle the whole circuit at that code, and beside it run the controller
+    # netlist. The controller in d_cosim draws nothing, so its own current comes
+    # from its kit-cell netlist, clocked at the model null, which the loop holds
+    # within 1 % (lock_closed_loop). A netlist with short waits stands in,
+    # because it reaches the clock-gated state of lock within the run and its
+    # gated logic is the same.
+    print("settle: simulating the whole circuit and, beside it, the controller netlist in lock",
+          flush=True)
+    controller_folder = os.path.join(folder, "controller")
+    os.makedirs(controller_folder, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        circuit = pool.submit(ngspice.run, settle_deck(root, code), folder, "settle",
+                              ("tedge", "trelease"))
+        controller = pool.submit(logic_current.run, root, controller_folder, model, code)
+        circuit.result()
+        logic = controller.result()
+    final = measure.figure(report.wakeup(folder), "locked_mhz") * 1e6
+    analog = measure.figure(measure.read_figures(os.path.join(folder, "wakeup_data.txt"), {"idd_ua"}),
+                            "idd_ua")
+    print(f"forced_code = {code}")
+    print(f"locked_mhz = {final / 1e6:.6g}")
+    print(f"controller_clock_mhz = {model / 1e6:.6g}")
+    print(f"idd_analog_ua = {analog:.6g}")
+    print(f"idd_logic_ua = {logic:.6g}")
+    print(f"idd_ua = {analog + logic:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

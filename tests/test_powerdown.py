@@ -36,21 +36,21 @@ def test_powerdown_missing_or_garbled_figures_fail(tmp_path):
 
 
 def test_logic_current_of_a_known_log(tmp_path):
-    log = write_log(tmp_path, "idd_logic_ua = 7.52\nlocked = 1\nrail_drop_mv = 12.5\n")
-    assert logic_current.currents(log) == pytest.approx((7.52, 12.5))
+    log = write_log(tmp_path, "idd_logic_ua = 5.0027\nlocked = 1\n")
+    assert logic_current.current(log) == pytest.approx(5.0027)
 
 
 def test_logic_current_outside_lock_fails(tmp_path):
-    log = write_log(tmp_path, "idd_logic_ua = 7.52\nlocked = 0\nrail_drop_mv = 12.5\n")
+    log = write_log(tmp_path, "idd_logic_ua = 5.0027\nlocked = 0\n")
     with pytest.raises(ValueError):
-        logic_current.currents(log)
+        logic_current.current(log)
 
 
 def test_logic_current_of_the_wrong_sign_or_missing_fails(tmp_path):
     with pytest.raises(ValueError):
-        logic_current.currents(write_log(tmp_path, "idd_logic_ua = -7.52\nlocked = 1\nrail_drop_mv = 12.5\n"))
+        logic_current.current(write_log(tmp_path, "idd_logic_ua = -5.0027\nlocked = 1\n"))
     with pytest.raises(ValueError):
-        logic_current.currents(write_log(tmp_path, "locked = 1\nrail_drop_mv = 12.5\n"))
+        logic_current.current(write_log(tmp_path, "locked = 1\n"))
 
 
 def test_logic_current_deck_needs_its_parameters(tmp_path):

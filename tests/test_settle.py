@@ -32,3 +32,17 @@ def test_worst_of_two_runs_in_both_orders(order):
 def test_worst_of_keeps_the_sign_of_the_larger_error():
     runs = [{"wake_us": 1.0, "freq_error_pct": 0.3}, {"wake_us": 1.0, "freq_error_pct": -0.2}]
     assert settle.worst_of(runs)[1] == pytest.approx(0.3)
+
+
+def deck_environment(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def test_settle_deck_forces_the_code(tmp_path, monkeypatch):
+    deck_environment(tmp_path, monkeypatch)
+    deck = settle.settle_deck(".", 11)
+    assert ".param forced_code=11\n" in deck
+    assert ".param forced_code=8" not in deck

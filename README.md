@@ -135,6 +135,8 @@ power-down limit at the fast corner and 125 C.
 The controller runs inside every whole-circuit bench through ngspice's d_cosim with Verilator
 (`benches/include/controller.spice`). Its pins reach the analog blocks through the kit's
 standard-cell buffers on the switched supply, so every block sees a real driver. Its supply
-current comes from its gate-level netlist behind the same header.
+current in lock comes from its gate-level netlist, synthesised with short waits so that it reaches
+the clock-gated state of lock within a short run; its power-down leakage and its wake-up come from
+the real netlist behind the header.
 
 The Datasheet, the Design review and the Design notes are in the doc folder.
