@@ -9,7 +9,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LAYOUT := build/layout/rcf_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all wakeup cosim netlist layout lint logic-tb logic-reset test signoff crossed wakeup-twice decision-mismatch clean
+.PHONY: all wakeup cosim netlist layout lint logic-tb logic-reset test signoff crossed wakeup-corners wakeup-twice decision-mismatch clean
 
 all: wakeup
 
@@ -77,6 +77,10 @@ signoff: $(COSIM) $(NETLIST) $(LAYOUT)
 CROSSED := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 crossed: $(COSIM) $(NETLIST) $(LAYOUT)
 	signoff sim benches/crossed.toml lock ota_stb startup comp dco_tune --corner $(CROSSED) --samples 0 --out build/crossed
+
+# Run the wake-up at the three corners other than typ, outside CI
+wakeup-corners: $(COSIM) $(NETLIST) $(LAYOUT)
+	signoff sim $(CONFIG) wakeup --corner slow_hot,slow_cold,fast_cold --samples 0 --out build/wakeup_corners
 
 # Run the wake-up with power-down during the lock and a second search, outside CI
 wakeup-twice: $(COSIM) $(NETLIST) $(LAYOUT)

@@ -24,11 +24,12 @@ xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
 xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
-* Loosen the truncation-error tolerance that d_cosim tightens to trtol=1, to xtrtol=2. This
-* runs 30 % faster and moves the locked frequency by 0.04 %. xtrtol=7 or reltol=2e-3 moved it
-* by 0.1 %, xtrtol=3 stalled at the release of the integrator, and a 2 ns step limit rejected
-* more steps than it saved.
-.option method=trap xtrtol=2
+* Keep the default tolerances here (d_cosim sets trtol=1). The settle command loosens them to
+* xtrtol=2 at every corner but fast_cold: that ran 30 % faster and moved the locked frequency
+* by 0.04 %, but at fast_cold the run from code 4 stopped advancing at 6.66 us. xtrtol=7 or
+* reltol=2e-3 moved the locked frequency by 0.1 %, method=gear ran 1.5 times as long, and a
+* 2 ns step limit rejected more steps than it saved.
+.option method=trap
 .save v(drv) v(rst) v(en) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
 .control
 set numdgt=12

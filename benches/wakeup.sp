@@ -20,10 +20,10 @@ xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
 xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
-* Loosen the truncation-error tolerance that d_cosim tightens to trtol=1, to xtrtol=2, as in
-* the settle bench, where it ran 30 % faster and moved the locked frequency by 0.04 %.
-* reltol=2e-3, or xtrtol=7, each ran a third faster but moved it by 0.1 %, and a 2 ns step
-* limit rejected more steps than it saved.
+* Loosen the truncation-error tolerance that d_cosim tightens to trtol=1, to xtrtol=2. This
+* runs 30 % faster and moved the settle bench's locked frequency by 0.04 %. The settle bench
+* keeps the default at fast_cold, where at xtrtol=2 its run from code 4 stopped advancing; this
+* bench runs in CI at typ only, where it completes (make wakeup-corners may stall there).
 .option method=trap xtrtol=2
 .save v(drv) v(cmp_clk) v(c0) v(c1) v(c2) v(c3) v(ready) v(en)
 .control
