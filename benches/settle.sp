@@ -26,9 +26,9 @@ xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0
 * start from rest: the operating point of the whole circuit fails at slow_cold
 * Keep the default tolerances here (d_cosim sets trtol=1). The settle command loosens them to
 * xtrtol=2 at every corner but fast_cold: that ran 30 % faster and moved the locked frequency
-* by 0.04 %, but at fast_cold the run from code 4 stopped advancing at 6.66 us. xtrtol=7 or
-* reltol=2e-3 moved the locked frequency by 0.1 %, method=gear ran 1.5 times as long, and a
-* 2 ns step limit rejected more steps than it saved.
+* by 0.04 %, but at fast_cold the runs from codes 4 and 5 ended with "timestep too small" at
+* 6.7 and 9.9 us. xtrtol=7 or reltol=2e-3 moved the locked frequency by 0.1 %, method=gear
+* ran 1.5 times as long, and a 2 ns step limit rejected more steps than it saved.
 .option method=trap
 .save v(drv) v(rst) v(en) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
 .control
@@ -81,8 +81,15 @@ while 1
     end
   end
 
-  * go on, or stop at the limit
+  * go on, or stop at the limit, or where the transient ended short of its stop time
+  * (ngspice aborts a transient whose time step falls too small, and resume then returns
+  * at once, so without this the loop would run on at the same time for ever)
   let tnow = time[length(time) - 1]
+  if tnow < tnext - 1n
+    echo "the transient ended before its stop time"
+    print tnow
+    break
+  end
   if tnow > limit - 1n
     echo "the loop did not settle within the run"
     break

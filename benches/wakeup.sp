@@ -20,11 +20,11 @@ xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
 xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
-* Loosen the truncation-error tolerance that d_cosim tightens to trtol=1, to xtrtol=2. This
-* runs 30 % faster and moved the settle bench's locked frequency by 0.04 %. The settle bench
-* keeps the default at fast_cold, where at xtrtol=2 its run from code 4 stopped advancing; this
-* bench runs in CI at typ only, where it completes (make wakeup-corners may stall there).
-.option method=trap xtrtol=2
+* Keep the default tolerances (d_cosim sets trtol=1). At xtrtol=2 the typical wake-up ended
+* with "timestep too small" at 52.0 us, and the settle runs at fast_cold at 6.7 and 9.9 us.
+* xtrtol=7 or reltol=2e-3 moved the locked frequency by 0.1 %, method=gear ran 1.5 times as
+* long, and a 2 ns step limit rejected more steps than it saved.
+.option method=trap
 .save v(drv) v(cmp_clk) v(c0) v(c1) v(c2) v(c3) v(ready) v(en)
 .control
 set numdgt=12
@@ -73,8 +73,15 @@ while 1
     end
   end
 
-  * go on, or stop at the limit
+  * go on, or stop at the limit, or where the transient ended short of its stop time
+  * (ngspice aborts a transient whose time step falls too small, and resume then returns
+  * at once, so without this the loop would run on at the same time for ever)
   let tnow = time[length(time) - 1]
+  if tnow < tnext - 1n
+    echo "the transient ended before its stop time"
+    print tnow
+    break
+  end
   if tnow > limit - 1n
     echo "the loop did not settle within the run"
     break

@@ -364,11 +364,23 @@ Whole-circuit runs too long for CI on the extracted core
    of the controller's netlist. The settle bench now runs its two codes side
    by side; the current bench runs the controller's netlist (48 cycles, 15
    minutes) beside its settle run, clocked at the model null, which the loop
-   holds within 1 %; the wakeup bench runs at xtrtol=2 like the settle bench.
-   method=gear (327 s against 219 s for the 7 us run) and a 2 ns step limit
-   were slower. What still sets the length of every settled run is the loop's
-   time constant, about 9 us at typ: from a code 1.7 % away, the last two
-   chopping periods agree within 0.04 % only 29 us after the bias wait.
+   holds within 1 %. method=gear (327 s against 219 s for the 7 us run) and
+   a 2 ns step limit were slower. What still sets the length of every settled
+   run is the loop's time constant, about 9 us at typ: from a code 1.7 %
+   away, the last two chopping periods agree within 0.04 % only 29 us after
+   the bias wait.
+
+Settle run stalled at fast_cold
+   At xtrtol=2 the settle run from code 4 at fast_cold stopped advancing at
+   6.66 us of circuit time, the same point in two runs, and the run from code
+   5 crawled; at the default tolerances (trtol=1 under d_cosim) the same deck
+   passed that point, at about 100 s per us of circuit time beside five other
+   runs, with a quarter of its time steps rejected. The settle command
+   therefore keeps the default tolerances at fast_cold and loosens them to
+   xtrtol=2 at the other corners, where its runs completed. A wake-up at
+   fast_cold would then take about 90 minutes, so CI runs the wakeup bench at
+   typ only, for lock_wakeup_typical; the other corners run with make
+   wakeup-corners and are listed as open.
 
 Supply current follows the loop
    In the current bench's first run at typ, the supply current over a

@@ -37,7 +37,8 @@ def run(deck, folder, name, may_fail=()):
         raise RuntimeError(f"ngspice failed on {name} (exit {result.returncode}), see {log_path}")
     expected = [re.compile(rf"^Error: measure\s+{re.escape(measure)}\s") for measure in may_fail]
     bad = [line for line in text.splitlines()
-           if (line.lower().startswith("error") or "failed to load" in line)
+           if (line.lower().startswith("error") or "failed to load" in line
+               or "simulation aborted" in line.lower())
            and not any(pattern.match(line) for pattern in expected)]
     if bad:
         raise RuntimeError(f"ngspice reported errors in {name}: {bad[0]} (see {log_path})")

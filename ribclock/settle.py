@@ -43,8 +43,9 @@ def bracketing_codes(scan):
     return measure.bracketing_codes(codes, rings, model), dict(zip(codes, rings)), model
 
 
-# The settle deck stopped advancing at xtrtol=2 at this corner, so it keeps the
-# default tolerances there (the deck's comment gives the runs).
+# At xtrtol=2 the settle runs at this corner ended with "timestep too small", so
+# the deck keeps its default tolerances there (its comment gives the runs). At
+# the other corners both runs completed at xtrtol=2.
 STALLED_CORNERS = ("fast_cold",)
 
 

@@ -59,3 +59,6 @@ def test_run_fails_on_errors_but_not_on_expected_measures(tmp_path, monkeypatch)
     monkeypatch.setenv("EXTRA", "Error: measure  isupply  avg(TRIG) : no such vector")
     with pytest.raises(RuntimeError):
         ngspice.run("title\n.end\n", str(tmp_path), "deck", may_fail=("tedge",))
+    monkeypatch.setenv("EXTRA", "doAnalyses: TRAN:  Timestep too small; time = 5.2e-05\nsimulation aborted")
+    with pytest.raises(RuntimeError):
+        ngspice.run("title\n.end\n", str(tmp_path), "deck", may_fail=("tedge",))
