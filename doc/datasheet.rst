@@ -94,10 +94,11 @@ Characteristics
 ---------------
 
 The figures come from the run of ``.ci/run`` on a clean clone of commit
-2b81301 on 2026-12-20, with the core drawn and extracted (capacitance only).
-The whole-circuit rows of that run did not finish, so settling, locked
-frequency and supply current are not given here. The phase margins come from
-the OTA's schematic, which is drawn only inside the core.
+3ad6448 on 2026-12-21, with the core drawn and extracted (capacitance only)
+and the controller in co-simulation. The phase margins come from the OTA's
+schematic, which is drawn only inside the core. Settling and locked error are
+the worse of the two runs from the coarse codes that bracket the null (a warm
+start), each run until its last two chopping periods agree within 0.04 %.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +118,30 @@ the OTA's schematic, which is drawn only inside the core.
    * - Lock error over 30 mismatch samples (%)
      - -1 to 1
      - -0.28 to +0.16
+     -
+     -
+     -
+   * - Settling from enable, coarse code forced (us)
+     - at most 30
+     - 12.1
+     - 19.5
+     - 14.8
+     - 8.6
+   * - Locked frequency against the model null, code forced (%)
+     - -1 to 1
+     - -0.03
+     - +0.19
+     - +0.29
+     - -0.20
+   * - Locked frequency after the wake-up with the search (%)
+     - -1 to 1
+     - -0.01
+     -
+     -
+     -
+   * - Supply current, locked (uA)
+     - at most 150
+     - 111.2
      -
      -
      -
@@ -148,11 +173,14 @@ the OTA's schematic, which is drawn only inside the core.
      - -1 to 1 (stretch)
      - -0.29, -0.42
      - -0.42, -0.26
-     -
-     -
+     - -0.42, -0.26
+     - -0.14, -0.62
 
-The power-down current is 3.76 uA of analog blocks and 0.10 uA of the
-controller's cells behind their header.
+The supply current is 106.1 uA of analog blocks and 5.0 uA of the
+controller's netlist in lock. The power-down current is 3.76 uA of analog
+blocks and 0.10 uA of the controller's cells behind their header. The
+locked frequency after the wake-up is given at typ only; the other corners
+are not in CI (see the README).
 
 Curves
 ------

@@ -215,6 +215,14 @@ Drift over temperature from the rppd
    side, so its body does not load x. The lock error and its mismatch run
    were run again with it in place (Lock error of the core).
 
+Extraction moves the null by up to -0.26 %
+   The lock bench on the final core's schematic (signoff sim --schematic,
+   without wire loads) gave +0.09 % at typ, +0.11 % at slow_hot, +0.21 % at
+   slow_cold and +0.05 % at fast_cold; the extracted core in the CI run of
+   commit 3ad6448 gave -0.08, +0.02, +0.22 and -0.21 %. The shift is -0.26 %
+   at fast_cold, -0.17 % at typ, -0.09 % at slow_hot and +0.01 % at
+   slow_cold; its cause by corner was not broken down further.
+
 Layout of the core
 ------------------
 
@@ -370,17 +378,27 @@ Whole-circuit runs too long for CI on the extracted core
    away, the last two chopping periods agree within 0.04 % only 29 us after
    the bias wait.
 
-Settle run stalled at fast_cold
-   At xtrtol=2 the settle run from code 4 at fast_cold stopped advancing at
-   6.66 us of circuit time, the same point in two runs, and the run from code
-   5 crawled; at the default tolerances (trtol=1 under d_cosim) the same deck
-   passed that point, at about 100 s per us of circuit time beside five other
-   runs, with a quarter of its time steps rejected. The settle command
-   therefore keeps the default tolerances at fast_cold and loosens them to
-   xtrtol=2 at the other corners, where its runs completed. A wake-up at
-   fast_cold would then take about 90 minutes, so CI runs the wakeup bench at
-   typ only, for lock_wakeup_typical; the other corners run with make
-   wakeup-corners and are listed as open.
+Whole-circuit runs aborted at xtrtol=2
+   xtrtol=2 in place of the trtol of 1 that d_cosim sets ran the settle runs
+   30 % faster and moved the locked frequency by 0.04 %. At fast_cold both
+   settle runs then ended with "timestep too small", at 6.66 us (code 4) and
+   9.93 us (code 5), and so did the typical wake-up at 51.99 us. ngspice
+   returned from every later resume at once, so the settle and wakeup loops
+   ran on at the same time until the bench's time-out, which held a CI run
+   for 90 minutes. The loops now stop where the transient ends short of its
+   stop time, and the command benches fail on an aborted simulation. The
+   wakeup bench and the fast_cold settle runs keep the default tolerances, at
+   which the fast_cold runs completed at about 100 s per us of circuit time;
+   the other settle runs and the current bench keep xtrtol=2, at which they
+   completed. At fast_cold the wake-up aborted at both tolerances, at 7.61 us
+   (xtrtol=2) and 8.56 us (default), during the search, while the settle runs
+   there, without comparator strobes, completed at the default; and a
+   fast_cold wake-up at the default would take about 90 minutes. CI therefore
+   runs the wakeup bench at typ only, for lock_wakeup_typical; the other
+   corners run with make wakeup-corners and are listed as open. The decision
+   bench, which strobes the comparator on a bench clock without d_cosim at
+   reltol=1e-4, completed at every corner, so the cause may lie in the
+   co-simulation's time steps; it has not been found.
 
 Supply current follows the loop
    In the current bench's first run at typ, the supply current over a

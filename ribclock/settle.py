@@ -50,7 +50,7 @@ STALLED_CORNERS = ("fast_cold",)
 
 
 def settle_deck(root, code, corner):
-    """The settle deck with its forced code, at xtrtol=2 except where that stalled."""
+    """The settle deck with its forced code, at xtrtol=2 except where that aborted."""
     with open(os.path.join(root, "benches", "settle.sp")) as stream:
         body = stream.read()
     edits = [(r"^\.param forced_code=\d+$", f".param forced_code={code}")]
