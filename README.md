@@ -29,8 +29,10 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 3ad6
 That run signed off the core's own configuration (`signoff/rcf_core.toml`, SIGNOFF PASS: DRC
 clean, LVS match, core_lock_error at four corners, the layout fault caught) and ended the whole-IP
 configuration with SIGNOFF OPEN: every row it judged is met but the model and flow rows, which are
-listed as open, and its circuit fault was caught. Only SIGNOFF PASS is signed off, and the whole IP is not signed off: the model and
-the controller's flow are not built yet.
+listed as open, and its circuit fault was caught. Only SIGNOFF PASS is signed off, and the whole
+IP is not signed off: the model and the controller's flow are not built yet. The one commit after
+that run changed only these documents, the wording of `signoff/pending` and a docstring;
+`.ci/run` was not run again on it.
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
@@ -55,7 +57,8 @@ The project adds rows of its own to `signoff/ribclock.toml`: controller_wake_cle
 controller's netlist wakes behind its header with every output at its reset value; 0 wrong
 outputs at fast_cold and slow_cold) and decision_half_step (no wrong search decision at half a
 3 % coarse step, both signs and both chopping phases; 0 at every corner, and 0 at a quarter step too). The search and lock at the
-other three corners is not in CI (make wakeup-corners): design runs with `signoff sim`, at a
+other three corners is not in CI (make wakeup-corners): design runs with `signoff sim` on the
+extracted core, at a
 tolerance at which the typical wake-up later aborted, locked +0.30 % at slow_cold (47.3 us) and
 -0.10 % at slow_hot (28.0 us); fast_cold has not been run to the end, because both tolerances
 tried there ended with "timestep too small" (Design notes, Whole-circuit runs aborted at
