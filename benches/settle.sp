@@ -9,6 +9,13 @@ vsupply vdd 0 {vdd}
 
 * enable at 1 us
 .param edge=200p
+
+* The controller's flip-flops answer 1 ps after the ring's clock edge here, against 100 ps
+* in the wakeup decks: with 1 ps every settle run of the CI configuration completes at the
+* tolerances the settle command sets, while with 100 ps both fast_cold runs at xtrtol=2
+* ended with "timestep too small". The delay moves drv and ref together, so it leaves the
+* null where it is.
+.param clk_to_q=1p
 ven en_src 0 pwl(0 0 1u 0 {1u+edge} {vdd})
 xben en en_src vdd 0 sg13g2_buf_2
 

@@ -8,6 +8,11 @@ vsupply vdd 0 {vdd}
 
 * enable on at 1 us
 .param edge=200p
+
+* the controller's flip-flops answer 100 ps after the ring's clock edge, as the kit's
+* flip-flops do within a factor of two; at 1 ps the fast_cold wake-up ended with
+* "timestep too small" at 8.56 us
+.param clk_to_q=100p
 ven en_src 0 pwl(0 0 1u 0 {1u+edge} {vdd})
 xben en en_src vdd 0 sg13g2_buf_2
 

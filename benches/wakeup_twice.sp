@@ -10,6 +10,9 @@ vsupply vdd 0 {vdd}
 * The run adds the fall and the second rise once the first search is over, because the
 * search takes longer at the slow corners.
 .param edge=200p
+
+* the controller's flip-flops answer 100 ps after the ring's clock edge, as in the wakeup deck
+.param clk_to_q=100p
 ven en_src 0 pwl(0 0 1u 0 {1u+edge} {vdd})
 xben en en_src vdd 0 sg13g2_buf_2
 

@@ -179,8 +179,11 @@ start), each run until its last two chopping periods agree within 0.04 %.
 The supply current is 106.1 uA of analog blocks and 5.0 uA of the
 controller's netlist in lock. The power-down current is 3.76 uA of analog
 blocks and 0.10 uA of the controller's cells behind their header. The
-locked frequency after the wake-up is given at typ only; the other corners
-are not in CI (see the README).
+locked frequency after the wake-up is given at typ only, from CI. The other
+corners come from design runs with signoff sim outside CI, on the extracted
+core: slow_hot -0.03 % (code 9, within 1 % 28.0 us after enable), slow_cold
++0.23 % (code 2, 47.3 us) and fast_cold -0.15 % (code 4, 26.2 us); see the
+README for why they are not in CI.
 
 Curves
 ------
@@ -213,6 +216,7 @@ Limitations
 The model of lock dynamics, error budget and noise is not built yet, so no
 wake-up figure from the model, jitter or Allan deviation is given. The
 controller's current comes from its gate-level netlist at the corner. The
-wake-up with power-down during the lock and a second search runs outside CI
-(make wakeup-twice), and so does the decision bench's mismatch run (make
+wake-up at the corners other than typ, and the wake-up with power-down
+during the lock and a second search, run outside CI (make wakeup-corners,
+make wakeup-twice), and so does the decision bench's mismatch run (make
 decision-mismatch).

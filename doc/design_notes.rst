@@ -400,6 +400,70 @@ Whole-circuit runs aborted at xtrtol=2
    reltol=1e-4, completed at every corner, so the cause may lie in the
    co-simulation's time steps; it has not been found.
 
+The fast_cold wake-up abort, traced but not explained
+   The fast_cold wake-up at the default tolerances, run again with every node
+   saved from 7.9 us, aborted at the same instant, 8.5557 us: the runs are
+   deterministic. Its last steps were at the 1 ns step limit, no input or
+   output of the controller was switching, and the only nodes that changed
+   sign from step to step (trapezoidal ringing, about 10 mV) were the output
+   of the controller's clock input buffer, which drives nothing but the
+   bridge into the logic, and the internal gate nodes of its transistors.
+   The next step then fell to 1.25e-21 s with no node named. Any small change
+   carried the run past that instant to 12 us: a bridge delay of 50 ps in
+   place of 1 ps, 10 fF on the controller's clock and decision inputs, or
+   xmu=0.49, which damps the trapezoidal rule. None of them is a proven
+   cure: with 100 ps the fast_cold settle runs at xtrtol=2 still aborted, at
+   5.99 us (code 4) and 1.44 us (code 5), and with xmu=0.49 the fast_cold
+   wake-up at xtrtol=7 aborted at 31.3 us. The abort depends on the
+   trajectory, and its cause inside ngspice has not been found.
+
+   The bridge into the logic stood for the controller's flip-flops with a
+   1 ps clock-to-output delay, where the kit's sg13g2_dfrbp_1 takes about
+   190 ps at typ. The wakeup decks now use 100 ps (clk_to_q), which moves
+   drv and ref together and so leaves the null where it is. With it the
+   fast_cold wake-up at the default tolerances completed: code 4, locked
+   0.15 % low, within 1 % 26.2 us after enable (signoff sim on the extracted
+   core, 44 us of circuit time in 54 minutes beside five to seven other
+   runs). The typical wake-up moved from -0.01 to -0.05 % (code 7 both
+   times, 35.9 us), within the 0.05 % a change of the bench may move a
+   figure. The settle decks keep 1 ps, with which every one of their CI runs
+   is known to complete at the tolerances the settle command sets.
+
+Wake-up at four corners too long for CI
+   With 100 ps the wake-up completed at every corner at the default
+   tolerances (signoff sim, extracted core): typ -0.05 % (code 7, 35.9 us),
+   slow_hot -0.03 % (code 9, 28.0 us), slow_cold +0.23 % (code 2, 47.3 us)
+   and fast_cold -0.15 % (code 4, 26.2 us). The runs took 62, 38, 51 and 54
+   minutes for 66, 54, 74 and 44 us of circuit time, beside five to seven
+   other runs. In the last CI run the whole-circuit runs started about 8
+   minutes in, and the typical wake-up ended last, at 62 minutes; from the
+   bench times of that run, the other three corners would add about 150
+   CPU-minutes and take CI from about 68 to about 86 minutes here, and past
+   100 minutes on the CI machine, which took 1.2 times as long for the same
+   commit. So CI keeps the wake-up at typ, and the other corners stay open.
+   The double wake-up, with power-down one drive period into the first lock
+   and a second search, found the same code twice and locked +0.02 % at typ,
+   -0.04 % at slow_hot and +0.24 % at slow_cold after the second search (66
+   to 86 minutes a run); its fast_cold run was stopped early.
+   What would bring them in is fewer transistors to simulate (fewer, wider
+   fingers in the core, whose extraction gives one transistor a finger) or a
+   faster loop; neither has been tried.
+
+Looser tolerances moved the locked frequency
+   To fit the wake-up at four corners into CI, looser tolerances were tried
+   on the extracted core. xtrtol=7 ran the fast_cold wake-up about 2.2 times
+   as fast as the default tolerances, and a 2 ns step limit added another
+   factor of about 2 at xtrtol=7. But xtrtol=7 moved the locked frequency
+   by 0.05 % at typ (wake-up with a 100 ps bridge, -0.094 against -0.046 %)
+   and by 0.09 and 0.11 % at fast_cold (settle runs from codes 4 and 5,
+   -0.225 and -0.309 against -0.133 and -0.196 % in the last CI run, with
+   xmu=0.49), more than the 0.05 % that a speed change may move a figure, so
+   it was not taken. The 2 ns step limit was not checked for accuracy. At xtrtol=7 the fast_cold
+   search also returned code 3, one step above code 4, which runs only
+   0.07 % above the null at zero tune, and the loop locked 0.37 % low from
+   there: a search can end one step outside the pair of codes that bracket
+   the null when one of them lies this close to it.
+
 Supply current follows the loop
    In the current bench's first run at typ, the supply current over a
    chopping period fell from 132 uA 10 us after the bias wait to 107 uA at

@@ -152,12 +152,12 @@ results table of the README gives the sign-off figures.
    * - 4
      - serious
      - The search ran only at typical, and no bench showed its decisions at the other corners.
-     - The wakeup bench ran at every corner under the project's row lock_wakeup_corners, which the CI time then took out again: CI runs it at typ only, and make wakeup-corners runs the other three corners (Design notes, Whole-circuit runs aborted at xtrtol=2). The decision bench clocks the core and comparator with the search timing at half and a quarter of a 3 % step either side of the null, in both chopping phases.
-     - decision_half_step, the project's row; lock_wakeup_typical; the pending list (wakeup_corners) with the design runs at slow_cold and slow_hot. The decision bench's 30-sample mismatch run (make decision-mismatch) is outside CI and has not been run on the extracted core; it is listed as open (decision_mismatch).
+     - The wakeup bench ran at every corner under the project's row lock_wakeup_corners, which the CI time then took out again: CI runs it at typ only, and make wakeup-corners runs the other three corners (Design notes, Whole-circuit runs aborted at xtrtol=2). The fast_cold wake-up, which had aborted at both tolerances tried, completes once the controller's flip-flops answer 100 ps after the clock edge in place of 1 ps (Design notes, The fast_cold wake-up abort, traced but not explained). The decision bench clocks the core and comparator with the search timing at half and a quarter of a 3 % step either side of the null, in both chopping phases.
+     - decision_half_step, the project's row; lock_wakeup_typical; the pending list (wakeup_corners, wakeup_twice) with design runs of the wakeup bench at all four corners and of the double wake-up at three, on the extracted core. The decision bench's 30-sample mismatch run (make decision-mismatch) is outside CI and has not been run on the extracted core; it is listed as open (decision_mismatch).
    * - 5
      - moderate
      - CI took 67 minutes on 8 cores against the 30-minute aim. With the core drawn and the wakeup bench at every corner, the next CI run did not finish within its 120-minute limit.
-     - Whole-circuit runs stop once settled; the two settle runs of a corner, and the current bench's whole-circuit run and its controller netlist, run side by side; the settle and current runs use xtrtol=2 except at fast_cold, where it aborted, and the wakeup bench, which aborted there at typ, keeps the default tolerances and runs at typ only; the lock bench integrates one chopping period; the long resistors of the drawn core are single bent devices. The 30-minute aim is still not met: the extracted core has 300 transistors (one for each finger) against 109 in the schematic, and the loop's time constant of about 9 us sets the length of every settled run (Design notes, Whole-circuit runs too long for CI).
+     - Whole-circuit runs stop once settled; the two settle runs of a corner, and the current bench's whole-circuit run and its controller netlist, run side by side; the settle and current runs use xtrtol=2 except at fast_cold, where it aborted, and the wakeup bench, which aborted there at typ, keeps the default tolerances and runs at typ only; the lock bench integrates one chopping period; the long resistors of the drawn core are single bent devices. The 30-minute aim is still not met: the extracted core has 300 transistors (one for each finger) against 109 in the schematic, and the loop's time constant of about 9 us sets the length of every settled run (Design notes, Whole-circuit runs too long for CI). xtrtol=7 ran the fast_cold wake-up 2.2 times as fast, but moved the locked frequency by up to 0.11 %, more than the 0.05 % a speed change may move a figure, so it was not taken (Design notes, Looser tolerances moved the locked frequency).
      - The CI log; the bench times in the sign-off configuration.
    * - 6
      - serious

@@ -12,9 +12,10 @@ xpwr en drv ref chop rst hold cmp_clk c0 c1 c2 c3 ready vdd_ctrl en_ctrl vdd vss
 xin_clk clk_buf clk vdd_ctrl vss sg13g2_buf_1
 xin_dec dec_buf dec vdd_ctrl vss sg13g2_buf_1
 
-* cross into the logic
+* cross into the logic; clk_to_q, set by each deck, stands for the flip-flops' clock-to-output
+* delay, which the co-simulated RTL does not have
 abridge_in [clk_buf en_ctrl dec_buf force ci3 ci2 ci1 ci0] [d_clk d_en d_dec d_force d_ci3 d_ci2 d_ci1 d_ci0] to_logic
-.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay={clk_to_q} fall_delay={clk_to_q})
 
 * run the controller
 actrl [d_clk d_en d_dec d_force d_ci3 d_ci2 d_ci1 d_ci0] [d_drv d_ref d_chop d_rst d_hold d_cmp d_c3 d_c2 d_c1 d_c0 d_ready] null controller

@@ -57,12 +57,15 @@ The project adds rows of its own to `signoff/ribclock.toml`: controller_wake_cle
 controller's netlist wakes behind its header with every output at its reset value; 0 wrong
 outputs at fast_cold and slow_cold) and decision_half_step (no wrong search decision at half a
 3 % coarse step, both signs and both chopping phases; 0 at every corner, and 0 at a quarter step too). The search and lock at the
-other three corners is not in CI (make wakeup-corners): design runs with `signoff sim` on the
-extracted core, at a
-tolerance at which the typical wake-up later aborted, locked +0.30 % at slow_cold (47.3 us) and
--0.10 % at slow_hot (28.0 us); fast_cold has not been run to the end, because both tolerances
-tried there ended with "timestep too small" (Design notes, Whole-circuit runs aborted at
-xtrtol=2).
+other three corners is not in CI (make wakeup-corners), because those runs would take CI past
+100 minutes on the CI machine. Design runs with `signoff sim` on the extracted core at the
+default tolerances, with the controller's flip-flops answering 100 ps after the clock edge as in
+the wakeup deck, locked -0.03 % at slow_hot (code 9, within 1 % 28.0 us after enable), +0.23 %
+at slow_cold (code 2, 47.3 us) and -0.15 % at fast_cold (code 4, 26.2 us), and -0.05 % at typ
+(code 7, 35.9 us). The double wake-up (make wakeup-twice, power-down during the first lock and a
+second search) locked after its second search +0.02 % at typ (code 7 both times, 35.8 us after
+the second enable), -0.04 % at slow_hot (code 9, 28.0 us) and +0.24 % at slow_cold (code 2,
+47.0 us); its fast_cold run was stopped early to free a core.
 
 That CI run took 66 minutes on 8 cores, against the 30-minute aim. The typical wake-up (60 us of
 circuit time at the default tolerances) held it longest; its ngspice process was given a higher
