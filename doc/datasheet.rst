@@ -94,7 +94,7 @@ Characteristics
 ---------------
 
 The figures come from the run of ``.ci/run`` on a clean clone of commit
-3ad6448 on 2026-12-21, with the core drawn and extracted (capacitance only)
+957dac9 on 2026-12-21, with the core drawn and extracted (capacitance only)
 and the controller in co-simulation. The phase margins come from the OTA's
 schematic, which is drawn only inside the core. Settling and locked error are
 the worse of the two runs from the coarse codes that bracket the null (a warm
@@ -135,7 +135,7 @@ start), each run until its last two chopping periods agree within 0.04 %.
      - -0.20
    * - Locked frequency after the wake-up with the search (%)
      - -1 to 1
-     - -0.01
+     - -0.05
      -
      -
      -

@@ -435,12 +435,17 @@ Wake-up at four corners too long for CI
    slow_hot -0.03 % (code 9, 28.0 us), slow_cold +0.23 % (code 2, 47.3 us)
    and fast_cold -0.15 % (code 4, 26.2 us). The runs took 62, 38, 51 and 54
    minutes for 66, 54, 74 and 44 us of circuit time, beside five to seven
-   other runs. In the last CI run the whole-circuit runs started about 8
-   minutes in, and the typical wake-up ended last, at 62 minutes; from the
-   bench times of that run, the other three corners would add about 150
-   CPU-minutes and take CI from about 68 to about 86 minutes here, and past
-   100 minutes on the CI machine, which took 1.2 times as long for the same
-   commit. So CI keeps the wake-up at typ, and the other corners stay open.
+   other runs. The CI run of 957dac9 took 90 minutes (501 CPU-minutes on 8
+   cores), and its typical wake-up ended last. The other three corners would
+   add about 145 CPU-minutes, which takes CI to at least 81 minutes with
+   every core kept busy, and, since each of those runs shares the cores with
+   the settle runs, to about 100 minutes or more, near the 120-minute limit.
+   So CI keeps the wake-up at typ, and the other corners stay open. In that
+   run the wake-up shared the cores with the settle runs at the same
+   priority for 53 minutes and then ran alone for 25, while the other cores
+   stood idle; the command benches' runs now run at a lower priority, so
+   that the wake-up keeps a core of its own. That has been run through the
+   tests and one bench, not yet through a whole CI run.
    The double wake-up, with power-down one drive period into the first lock
    and a second search, found the same code twice and locked +0.02 % at typ,
    -0.04 % at slow_hot and +0.24 % at slow_cold after the second search (66

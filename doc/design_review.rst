@@ -157,7 +157,7 @@ results table of the README gives the sign-off figures.
    * - 5
      - moderate
      - CI took 67 minutes on 8 cores against the 30-minute aim. With the core drawn and the wakeup bench at every corner, the next CI run did not finish within its 120-minute limit.
-     - Whole-circuit runs stop once settled; the two settle runs of a corner, and the current bench's whole-circuit run and its controller netlist, run side by side; the settle and current runs use xtrtol=2 except at fast_cold, where it aborted, and the wakeup bench, which aborted there at typ, keeps the default tolerances and runs at typ only; the lock bench integrates one chopping period; the long resistors of the drawn core are single bent devices. The 30-minute aim is still not met: the extracted core has 300 transistors (one for each finger) against 109 in the schematic, and the loop's time constant of about 9 us sets the length of every settled run (Design notes, Whole-circuit runs too long for CI). xtrtol=7 ran the fast_cold wake-up 2.2 times as fast, but moved the locked frequency by up to 0.11 %, more than the 0.05 % a speed change may move a figure, so it was not taken (Design notes, Looser tolerances moved the locked frequency).
+     - Whole-circuit runs stop once settled; the two settle runs of a corner, and the current bench's whole-circuit run and its controller netlist, run side by side; the settle and current runs use xtrtol=2 except at fast_cold, where it aborted, and the wakeup bench, which aborted there at typ, keeps the default tolerances and runs at typ only; the lock bench integrates one chopping period; the long resistors of the drawn core are single bent devices. The 30-minute aim is still not met: the extracted core has 300 transistors (one for each finger) against 109 in the schematic, and the loop's time constant of about 9 us sets the length of every settled run (Design notes, Whole-circuit runs too long for CI). xtrtol=7 ran the fast_cold wake-up 2.2 times as fast, but moved the locked frequency by up to 0.11 %, more than the 0.05 % a speed change may move a figure, so it was not taken (Design notes, Looser tolerances moved the locked frequency). The CI run of 957dac9 took 90 minutes, held by the typical wake-up, which ran alone for its last 25 minutes; the command benches' runs now yield to it, which has not yet been timed in a whole CI run.
      - The CI log; the bench times in the sign-off configuration.
    * - 6
      - serious

@@ -6,6 +6,12 @@ import subprocess
 
 PDK = "ihp-sg13g2"
 
+# The command benches' runs yield to the deck benches, so that the wake-up, the longest single
+# run, keeps a core of its own when more runs than cores share the machine. In the CI run of
+# 957dac9, with every run at the same priority, the wake-up ended 86 minutes into the sign-off
+# run, 25 minutes after the last settle run, while the other cores stood idle.
+NICENESS = 10
+
 
 def spiceinit(folder):
     """Write the kit's ngspice start-up file with one thread."""
@@ -29,8 +35,9 @@ def run(deck, folder, name, may_fail=()):
     log_path = os.path.join(folder, f"{name}.log")
     environment = dict(os.environ, PDK=PDK)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
+        command = ["nice", "-n", str(NICENESS), "ngspice", "-b", path]
+        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
     with open(log_path) as stream:
         text = stream.read()
     if result.returncode != 0:

@@ -24,15 +24,16 @@ power-management chip that duty-cycles it, so enable-to-lock time matters as muc
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 3ad6448 on
+The figures below come from one run of `.ci/run` on a clean clone of commit 957dac9 on
 2026-12-21, with the core drawn and extracted (capacitance only) in every bench that uses it.
 That run signed off the core's own configuration (`signoff/rcf_core.toml`, SIGNOFF PASS: DRC
 clean, LVS match, core_lock_error at four corners, the layout fault caught) and ended the whole-IP
 configuration with SIGNOFF OPEN: every row it judged is met but the model and flow rows, which are
 listed as open, and its circuit fault was caught. Only SIGNOFF PASS is signed off, and the whole
 IP is not signed off: the model and the controller's flow are not built yet. The one commit after
-that run changed only these documents, the wording of `signoff/pending` and a docstring;
-`.ci/run` was not run again on it.
+that run lowers the scheduling priority of the command benches' ngspice runs (which changes no
+figure), raises the current bench's time-out, and brings these documents up to date; `make test`
+and the powerdown bench were run on it, and `.ci/run` was not run again.
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
@@ -41,7 +42,7 @@ that run changed only these documents, the wording of `signoff/pending` and a do
 | lock_error_mismatch | -1 to 1 % | -0.28 % (typ, 30 samples from -0.28 to +0.16 %, sigma 0.12 %) | extracted core | met |
 | settling | at most 30 us | 19.5 us (slow_hot, code 8); typ 12.1, slow_cold 14.8, fast_cold 8.6; the slower of the two codes that bracket the null | extracted core, controller RTL | met |
 | lock_closed_loop | -1 to 1 % | +0.29 % (slow_cold, code 2); typ -0.03, slow_hot +0.19, fast_cold -0.20 | extracted core, controller RTL | met |
-| lock_wakeup_typical | -1 to 1 % | -0.01 % (typ, code 7, within 1 % 35.9 us after enable) | extracted core, controller RTL | met |
+| lock_wakeup_typical | -1 to 1 % | -0.05 % (typ, code 7, within 1 % 35.9 us after enable) | extracted core, controller RTL | met |
 | wakeup_model, wakeup_model_stretch, model_agreement | 150 us, 60 us, -15 to 15 % | no model yet | model | open |
 | ota_phase_margin | at least 60 deg | 61.9 deg (fast_cold); typ 66.5, slow_hot 70.5, slow_cold 84.5 | schematic OTA | met |
 | cm_phase_margin | at least 55 deg | 64.2 deg (fast_cold); typ 69.6, slow_hot 74.1, slow_cold 76.7 | schematic OTA | met |
@@ -57,8 +58,8 @@ The project adds rows of its own to `signoff/ribclock.toml`: controller_wake_cle
 controller's netlist wakes behind its header with every output at its reset value; 0 wrong
 outputs at fast_cold and slow_cold) and decision_half_step (no wrong search decision at half a
 3 % coarse step, both signs and both chopping phases; 0 at every corner, and 0 at a quarter step too). The search and lock at the
-other three corners is not in CI (make wakeup-corners), because those runs would take CI past
-100 minutes on the CI machine. Design runs with `signoff sim` on the extracted core at the
+other three corners is not in CI (make wakeup-corners), because those runs would take CI to
+about 100 minutes or more (Design notes, Wake-up at four corners too long for CI). Design runs with `signoff sim` on the extracted core at the
 default tolerances, with the controller's flip-flops answering 100 ps after the clock edge as in
 the wakeup deck, locked -0.03 % at slow_hot (code 9, within 1 % 28.0 us after enable), +0.23 %
 at slow_cold (code 2, 47.3 us) and -0.15 % at fast_cold (code 4, 26.2 us), and -0.05 % at typ
@@ -67,10 +68,11 @@ second search) locked after its second search +0.02 % at typ (code 7 both times,
 the second enable), -0.04 % at slow_hot (code 9, 28.0 us) and +0.24 % at slow_cold (code 2,
 47.0 us); its fast_cold run was stopped early to free a core.
 
-That CI run took 66 minutes on 8 cores, against the 30-minute aim. The typical wake-up (60 us of
-circuit time at the default tolerances) held it longest; its ngspice process was given a higher
-scheduling priority in that run, so without it the run would take some minutes longer. The
-fast_cold settle runs came next (Design notes, Whole-circuit runs too long for CI).
+That CI run took 90 minutes on 8 cores (501 CPU-minutes), against the 30-minute aim. The typical
+wake-up (66 us of circuit time at the default tolerances) held it longest: it shared the cores
+with the settle runs for 53 minutes and then ran alone for 25 minutes after the last of them had
+ended. The command benches' runs now yield to it (`ribclock/ngspice.py`), which has not yet been
+timed in a whole CI run (Design notes, Whole-circuit runs too long for CI).
 
 What is open is listed in `signoff/pending`, which CI prints.
 
