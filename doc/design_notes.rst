@@ -463,8 +463,8 @@ Looser tolerances moved the locked frequency
    and by 0.09 and 0.11 % at fast_cold (settle runs from codes 4 and 5,
    -0.225 and -0.309 against -0.133 and -0.196 % in the last CI run, with
    xmu=0.49), more than the 0.05 % that a speed change may move a figure, so
-   it was not taken. The 2 ns step limit was not checked for accuracy. At xtrtol=7 the fast_cold
-   search also returned code 3, one step above code 4, which runs only
+   it was not taken. The 2 ns step limit was not checked for accuracy. At
+   xtrtol=7 the fast_cold search also returned code 3, one step above code 4, which runs only
    0.07 % above the null at zero tune, and the loop locked 0.37 % low from
    there: a search can end one step outside the pair of codes that bracket
    the null when one of them lies this close to it.

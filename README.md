@@ -59,8 +59,8 @@ controller's netlist wakes behind its header with every output at its reset valu
 outputs at fast_cold and slow_cold) and decision_half_step (no wrong search decision at half a
 3 % coarse step, both signs and both chopping phases; 0 at every corner, and 0 at a quarter step too). The search and lock at the
 other three corners is not in CI (make wakeup-corners), because those runs would take CI to
-about 100 minutes or more (Design notes, Wake-up at four corners too long for CI). Design runs with `signoff sim` on the extracted core at the
-default tolerances, with the controller's flip-flops answering 100 ps after the clock edge as in
+about 100 minutes or more (Design notes, Wake-up at four corners too long for CI). Design runs
+with `signoff sim` on the extracted core at the default tolerances, with the controller's flip-flops answering 100 ps after the clock edge as in
 the wakeup deck, locked -0.03 % at slow_hot (code 9, within 1 % 28.0 us after enable), +0.23 %
 at slow_cold (code 2, 47.3 us) and -0.15 % at fast_cold (code 4, 26.2 us), and -0.05 % at typ
 (code 7, 35.9 us). The double wake-up (make wakeup-twice, power-down during the first lock and a
