@@ -30,10 +30,10 @@ That run signed off the core's own configuration (`signoff/rcf_core.toml`, SIGNO
 clean, LVS match, core_lock_error at four corners, the layout fault caught) and ended the whole-IP
 configuration with SIGNOFF OPEN: every row it judged is met but the model and flow rows, which are
 listed as open, and its circuit fault was caught. Only SIGNOFF PASS is signed off, and the whole
-IP is not signed off: the model and the controller's flow are not built yet. The one commit after
-that run lowers the scheduling priority of the command benches' ngspice runs (which changes no
-figure), raises the current bench's time-out, and brings these documents up to date; `make test`
-and the powerdown bench were run on it, and `.ci/run` was not run again.
+IP is not signed off: the model and the controller's flow are not built yet. The commits after
+that run lower the scheduling priority of the command benches' ngspice runs (which changes no
+figure), raise the current bench's time-out, and bring these documents up to date; `make test` and
+the powerdown bench were run on that code, and `.ci/run` was not run again.
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
@@ -60,8 +60,8 @@ outputs at fast_cold and slow_cold) and decision_half_step (no wrong search deci
 3 % coarse step, both signs and both chopping phases; 0 at every corner, and 0 at a quarter step too). The search and lock at the
 other three corners is not in CI (make wakeup-corners), because those runs would take CI to
 about 100 minutes or more (Design notes, Wake-up at four corners too long for CI). Design runs
-with `signoff sim` on the extracted core at the default tolerances, with the controller's flip-flops answering 100 ps after the clock edge as in
-the wakeup deck, locked -0.03 % at slow_hot (code 9, within 1 % 28.0 us after enable), +0.23 %
+with `signoff sim` on the extracted core at the default tolerances, with the controller's
+flip-flops answering 100 ps after the clock edge as in the wakeup deck, locked -0.03 % at slow_hot (code 9, within 1 % 28.0 us after enable), +0.23 %
 at slow_cold (code 2, 47.3 us) and -0.15 % at fast_cold (code 4, 26.2 us), and -0.05 % at typ
 (code 7, 35.9 us). The double wake-up (make wakeup-twice, power-down during the first lock and a
 second search) locked after its second search +0.02 % at typ (code 7 both times, 35.8 us after
