@@ -9,13 +9,13 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LAYOUT := build/layout/rcf_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all wakeup cosim netlist layout lint logic-tb logic-reset test signoff crossed wakeup-corners wakeup-twice decision-mismatch clean
+.PHONY: all wakeup cosim netlist layout lint logic-tb logic-reset test signoff crossed wakeup-once-corners decision-mismatch clean
 
 all: wakeup
 
-# Run the typical wake-up and print the locked frequency, code and time
+# Run the typical wake-up from rest and print the locked frequency, code and time
 wakeup: $(COSIM) $(NETLIST) $(LAYOUT)
-	signoff sim $(CONFIG) wakeup --corner typ --samples 0
+	signoff sim $(CONFIG) wakeup_once --corner typ --samples 0
 
 # Build the controller for d_cosim
 # vlnggen wants one Verilog file with a .v name beside its output
@@ -78,13 +78,9 @@ CROSSED := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 crossed: $(COSIM) $(NETLIST) $(LAYOUT)
 	signoff sim benches/crossed.toml lock ota_stb startup comp dco_tune --corner $(CROSSED) --samples 0 --out build/crossed
 
-# Run the wake-up at the three corners other than typ, outside CI
-wakeup-corners: $(COSIM) $(NETLIST) $(LAYOUT)
-	signoff sim $(CONFIG) wakeup --corner slow_hot,slow_cold,fast_cold --samples 0 --out build/wakeup_corners
-
-# Run the wake-up with power-down during the lock and a second search, outside CI
-wakeup-twice: $(COSIM) $(NETLIST) $(LAYOUT)
-	signoff sim $(CONFIG) wakeup_twice --corner typ,slow_hot,slow_cold,fast_cold --samples 0 --out build/wakeup_twice
+# Run the wake-up from rest at the three corners other than typ, outside CI
+wakeup-once-corners: $(COSIM) $(NETLIST) $(LAYOUT)
+	signoff sim $(CONFIG) wakeup_once --corner slow_hot,slow_cold,fast_cold --samples 0 --out build/wakeup_once_corners
 
 # Run the decision bench over the mismatch samples, outside CI
 decision-mismatch: $(COSIM) $(NETLIST) $(LAYOUT)

@@ -30,7 +30,7 @@ xrdn sn vicm vss rhigh w=0.5u l=1235u ; same as xrdp
 xrbn rstb rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the second inverter and the PMOS switch
 xrbp rstb rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS for equal edges
 xrcn rsti rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives about 60 fF of switch gates
-xrcp rsti rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=6.4u pd=6.4u ; twice the NMOS
+xrcp rsti rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS
 
 * reset summing nodes to vicm
 xssp sp rsti vicm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 35 pF settles in 0.1 us at slow_cold, small off leakage
@@ -39,7 +39,7 @@ xssn sn rsti vicm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * short the outputs together in reset
 * The CMFB holds their common mode at vocm, which is a high-impedance divider
 * tap and must not be loaded by the outputs.
-xsoen outp rsti outn vss sg13_lv_nmos w=20u l=0.13u ng=10 as=3.4p ad=3.4p ps=26.8u pd=26.8u ; about 100 Ohm with the PMOS at mid supply
-xsoep outp rstb outn vdd sg13_lv_pmos w=40u l=0.13u ng=10 as=6.8p ad=6.8p ps=53.6u pd=53.6u ; twice the NMOS for mid-supply conduction
+xsoen outp rsti outn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; about 100 Ohm with the PMOS at mid supply
+xsoep outp rstb outn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; twice the NMOS for mid-supply conduction
 
 .ends

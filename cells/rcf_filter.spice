@@ -9,14 +9,14 @@ XI1P drvb drv vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68
 * true branch
 XT2N mid_p drvb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; fanout of four
 XT2P mid_p drvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; fanout of four
-XT3N pre_p mid_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; fanout of four into the driver
-XT3P pre_p mid_p vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; fanout of four into the driver
+XT3N pre_p mid_p vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; fanout of four into the driver
+XT3P pre_p mid_p vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; fanout of four into the driver
 
 * complement branch, pass gate in place of an inverter
 XC2N drvb vdd mid_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches the delay of XT2N
 XC2P drvb vss mid_n vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches the delay of XT2P
-XC3N pre_n mid_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; same as XT3N
-XC3P pre_n mid_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; same as XT3P
+XC3N pre_n mid_n vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; same as XT3N
+XC3P pre_n mid_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; same as XT3P
 
 * align the two branches
 XK1N mid_n mid_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, only pulls the edges together
@@ -25,9 +25,9 @@ XK2N mid_p mid_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XK2P mid_p mid_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; weak, only pulls the edges together
 
 * drive the resistors
-XDPN out_p pre_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 34 ohm at slow_cold, 0.04 % of R
+XDPN out_p pre_p vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 34 ohm at slow_cold, 0.04 % of R
 XDPP out_p pre_p vdd vdd sg13_lv_pmos w=72u l=0.13u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u ; 36 ohm at slow_cold, equal to the NMOS
-XDNN out_n pre_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; same as XDPN
+XDNN out_n pre_n vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; same as XDPN
 XDNP out_n pre_n vdd vdd sg13_lv_pmos w=72u l=0.13u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u ; same as XDPP
 
 * filter resistors

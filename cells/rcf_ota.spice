@@ -20,7 +20,7 @@ XBD ibias ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=3.48p ad=3.48p ps=25.7u 
 XBN vbn ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.2u pd=8.58u ; 2 uA into the NMOS reference
 XBNR vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; 2 uA diode, 2 um fingers like every mirror NMOS
 XBC vcn ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; 1 uA for the NMOS cascode bias
-XBCD vcn vcn rcn vss sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; a quarter of the cascode, 1 uA
+XBCD vcn vcn rcn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; a quarter of the cascode, 1 uA
 XBCR rcn vss vss rppd w=0.5u l=486u ; 250 kOhm, keeps the fold sinks saturated at 125 C
 XBPR vdd rcp vss rppd w=0.5u l=272u ; 140 kOhm, leaves the PMOS cascode 0.2 V more
 XBPD vcp vcp rcp vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; a quarter of the cascode, 1 uA
@@ -36,8 +36,8 @@ XIC4 sn chop_a g1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u 
 
 * input pair
 XIT ts ibias vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.3u ; 8 uA tail
-XIP1 fa g1 ts ts sg13_lv_pmos w=24u l=0.5u ng=6 as=4.64p ad=3.48p ps=34.3u pd=25.7u ; weak inversion for gm, 4 uA
-XIP2 fb g2 ts ts sg13_lv_pmos w=24u l=0.5u ng=6 as=4.64p ad=3.48p ps=34.3u pd=25.7u ; weak inversion for gm, 4 uA
+XIP1 fa g1 ts ts sg13_lv_pmos w=24u l=0.5u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u ; weak inversion for gm, 4 uA
+XIP2 fb g2 ts ts sg13_lv_pmos w=24u l=0.5u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u ; weak inversion for gm, 4 uA
 
 * fold sinks and output chopper
 XFS1 fa vbn vss vss sg13_lv_nmos w=16u l=1u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.3u ; 8 uA sink
@@ -48,10 +48,10 @@ XOC3 fa chop_a cb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u 
 XOC4 fb chop_a ca vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; a few hundred ohms, small against the cascode 1/gm
 
 * cascodes
-XNC1 ya vcn ca vss sg13_lv_nmos w=16u l=1u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.3u ; 4 uA branch, long for output resistance
-XNC2 yb vcn cb vss sg13_lv_nmos w=16u l=1u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.3u ; 4 uA branch, long for output resistance
-XPC1 ya vcp ua vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=3.48p ad=2.32p ps=25.7u pd=17.2u ; 4 uA branch
-XPC2 yb vcp ub vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=3.48p ad=2.32p ps=25.7u pd=17.2u ; 4 uA branch
+XNC1 ya vcn ca vss sg13_lv_nmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u ; 4 uA branch, long for output resistance
+XNC2 yb vcn cb vss sg13_lv_nmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u ; 4 uA branch, long for output resistance
+XPC1 ya vcp ua vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u ; 4 uA branch
+XPC2 yb vcp ub vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u ; 4 uA branch
 
 * top sources, fixed and common-mode controlled halves
 XTS1 ua ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.2u pd=8.58u ; 2 uA fixed
@@ -62,8 +62,8 @@ XTM2 ub dm vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.2u pd=8.5
 * class-AB output stage
 * The NMOS gate follows ya through the 1 pF above about 40 kHz and rests at vb7 below it.
 * The diode therefore sets the standing current, and both devices push at a drive edge.
-XOP1 outp ya vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=4.64p ad=3.48p ps=34.3u pd=25.7u ; about 16 uA standing, gm for the second pole
-XOP2 outn yb vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=4.64p ad=3.48p ps=34.3u pd=25.7u ; about 16 uA standing, gm for the second pole
+XOP1 outp ya vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 as=4.64p ad=4.64p ps=33.16u pd=33.16u ; about 16 uA standing, gm for the second pole
+XOP2 outn yb vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 as=4.64p ad=4.64p ps=33.16u pd=33.16u ; about 16 uA standing, gm for the second pole
 XON1 outp ga vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.32p ad=1.74p ps=18.3u pd=13.7u ; about 16 uA standing, six times the vb7 diode
 XON2 outn gb vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.32p ad=1.74p ps=18.3u pd=13.7u ; about 16 uA standing, six times the vb7 diode
 XCB1 ya ga cap_cmim w=25.8u l=25.8u ; 1 pF, over ten times the NMOS gate
@@ -82,8 +82,8 @@ XRS1 outp cs vss rhigh w=0.5u l=676u ; 2 MOhm, little load on the output
 XRS2 outn cs vss rhigh w=0.5u l=676u ; 2 MOhm, little load on the output
 XCS1 cs outp cap_cmim w=8.1u l=8.1u ; 100 fF, bypasses the gate pole
 XCS2 cs outn cap_cmim w=8.1u l=8.1u ; 100 fF, bypasses the gate pole
-XEA dm cs te vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.7u pd=9.16u ; 1 uA, Vgs well under vocm at slow_cold
-XEB dr vocm te vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.7u pd=9.16u ; 1 uA, Vgs well under vocm at slow_cold
+XEA dm cs te vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u ; 1 uA, Vgs well under vocm at slow_cold
+XEB dr vocm te vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u ; 1 uA, Vgs well under vocm at slow_cold
 XET te vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; 2 uA tail
 XED1 dm dm vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; 1 uA diode
 XED2 dr dr vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; 1 uA diode, balances the pair
@@ -97,8 +97,8 @@ XRSD rst_a rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.5
 * equalise the first-stage outputs in reset
 * Without it the pair's offset drives the second stage hard against the
 * output reset switch, and the integrator starts tens of millivolts off.
-XREN ya rst_a yb vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=6.4u pd=6.4u ; about 1 kOhm with the PMOS, 8 mV at the full 8 uA tail
-XREP ya rst_b yb vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.6p ad=1.6p ps=10.4u pd=10.4u ; conducts near vdd - 0.6 V where the NMOS is weak
+XREN ya rst_a yb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 1 kOhm with the PMOS, 8 mV at the full 8 uA tail
+XREP ya rst_b yb vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; conducts near vdd - 0.6 V where the NMOS is weak
 
 * power down
 XPD1 ibias en_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; minimum switch, off in operation

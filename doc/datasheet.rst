@@ -205,7 +205,7 @@ the extracted core.
 
 .. figure:: plots/layout_rcf_core.png
 
-   Layout of rcf_core, 292.8 by 328.6 um, drawn by ``layout/rcf_core.py``:
+   Layout of rcf_core, 292.8 by 337.0 um, drawn by ``layout/rcf_core.py``:
    the integrating capacitors at the top with the bent resistors under part
    of them, the transistor rows in the middle, and the filter capacitors,
    filter resistors and small capacitors at the bottom.

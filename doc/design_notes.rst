@@ -17,8 +17,9 @@ The common-mode loop cannot be broken at the output pins
 
 Wide single fingers gave wrong currents
    A 32 um PMOS in one finger carried 1.3 uA where about 9 uA was expected,
-   and a 16 um NMOS 34 uA instead of 21 uA. Fingers are kept to 4 um (PMOS)
-   and 2 um (NMOS).
+   and a 16 um NMOS 34 uA instead of 21 uA. The mirrors keep fingers of
+   4 um (PMOS) and 2 um (NMOS); Fewer, wider fingers in the drawn core gives
+   the widths allowed elsewhere.
 
 DC gain of 67.8 dB at slow_hot
    The PMOS cascode had only 0.15 V and the folding sinks were near triode.
@@ -242,6 +243,24 @@ Segmented resistors slowed the extracted core
    PCell each (three to fifteen bends), they are 23 devices, the same as the
    schematic, and the run took 3 minutes.
 
+Fewer, wider fingers in the drawn core
+   The extraction gives one transistor for each finger, and a whole-circuit
+   run spends most of its time evaluating transistors, so the core's 300
+   fingers made an 8 us stretch of the typical wake-up take 494 s against
+   290 s with the schematic core (signoff sim, two runs side by side).
+   Thirty-two devices of the filter, demodulator, OTA and reset switches
+   were redrawn with fewer, wider fingers, which leaves 222. A sweep of one
+   device at typ (|Vgs| 0.55 V, |Vds| 0.6 V, a scratch deck that is not
+   kept) set how far that may go. The kit's PMOS model
+   loses current per um above about 12 um a finger: at l = 0.13 um, 14 %
+   less at 16 um, 35 % less at 18 um and 95 % less at 32 um, against 9 um,
+   which is what the 32 um PMOS of the note Wide single fingers gave wrong
+   currents met. So no PMOS finger is wider than 10 um, and the 72 um
+   drivers keep eight fingers of 9 um. NMOS current per um rises with finger
+   width, by 7.5 % from 2 to 4 um at l = 1 um, so devices that mirror one
+   another keep one finger width: the vbn mirror family at 2 um, the ibias
+   mirror family at 4 um, and XBCD at the 4 um of the cascodes it biases.
+
 Bends that LVS measures longer than the model
    Magic counts about 1.18 um per bend where the kit's model counts 0.73 um,
    so XRD and the Miller zero resistors drawn with one bend differed from the
@@ -289,15 +308,17 @@ Crossed corners
 at four crossed corners: ss at -40 C and 1.32 V with wcs passives, ff at
 125 C and 1.08 V with bcs passives, ss with bcs passives and ff with wcs
 passives (both at the ends of the range that the transistors favour least).
-The lock error of the extracted core lay between -0.26 and +0.02 %, the bias
-started within 0.37 us with no ramp failure, and the comparator made no
-wrong decision there. Two failures are open.
+With the core drawn with its present fingers, the lock error of the
+extracted core lay between -0.20 and +0.10 %, the bias started within
+0.37 us with no ramp failure, and the comparator made no wrong decision
+there. Two failures are open.
 
 OTA margin at fast transistors, hot and low supply
-   The differential phase margin was 59.0 deg against 60 at ff, 125 C and
+   The differential phase margin was 58.7 deg against 60 at ff, 125 C and
    1.08 V with bcs passives (ota_stb, schematic OTA), with the unity-gain
-   frequency at 22.5 MHz. The cause has not been analysed yet, and the case
-   is listed as open.
+   frequency at 22.4 MHz; it was 59.0 deg before the OTA's cascodes and
+   output PMOS took wider fingers. The cause has not been analysed yet, and
+   the case is listed as open.
 
 Coarse bank not monotonic at slow transistors, cold and high supply
    At ss, -40 C and 1.32 V with wcs passives, code 15 ran at 12.06 MHz and
@@ -361,9 +382,8 @@ Whole-circuit runs too long for CI on the extracted core
    schematic, the same 36,000 Newton iterations). A wake-up with power-down
    during the lock and a second search was stopped after 80 minutes at
    slow_cold, and the two settle runs of one corner took 56 minutes one after
-   the other there. The double wake-up is kept as benches/wakeup_twice.sp
-   (make wakeup-twice), outside CI, and the decision bench's mismatch run
-   likewise (make decision-mismatch).
+   the other there. The double wake-up was then kept outside CI, and so is
+   the decision bench's mismatch run (make decision-mismatch).
 
    With the wakeup bench at every corner, the next CI run did not finish
    within its 120-minute limit. Nine whole-circuit benches of 30 to 70
@@ -394,8 +414,8 @@ Whole-circuit runs aborted at xtrtol=2
    (xtrtol=2) and 8.56 us (default), during the search, while the settle runs
    there, without comparator strobes, completed at the default; and a
    fast_cold wake-up at the default would take about 90 minutes. CI therefore
-   runs the wakeup bench at typ only, for lock_wakeup_typical; the other
-   corners run with make wakeup-corners and are listed as open. The decision
+   ran the wakeup bench at typ only, for lock_wakeup_typical, and the other
+   corners were listed as open. The decision
    bench, which strobes the comparator on a bench clock without d_cosim at
    reltol=1e-4, completed at every corner, so the cause may lie in the
    co-simulation's time steps; it has not been found.
@@ -452,7 +472,21 @@ Wake-up at four corners too long for CI
    to 86 minutes a run); its fast_cold run was stopped early.
    What would bring them in is fewer transistors to simulate (fewer, wider
    fingers in the core, whose extraction gives one transistor a finger) or a
-   faster loop; neither has been tried.
+   faster loop; neither had been tried.
+
+   Fewer transistors brought them in. With the core's fingers cut from 300
+   to 222 (Fewer, wider fingers in the drawn core), the double wake-up ran
+   in 56 to 71 minutes at the four corners, against 66 to 86 minutes at
+   three corners before, and it became the wakeup bench, which CI runs at
+   every corner under the project's row lock_wakeup_corners and at typ for
+   lock_wakeup_typical. The single wake-up from rest is kept as
+   benches/wakeup_once.sp (make, make wakeup-once-corners). Those design
+   runs (signoff sim, the four corners side by side) found the same code
+   twice at every corner and locked after the second search +0.04 % at typ
+   (code 7, within 1 % 35.8 us after the second enable), +0.03 % at slow_hot
+   (code 9, 28.0 us), +0.32 % at slow_cold (code 2, 47.3 us) and -0.12 % at
+   fast_cold (code 4, 26.2 us), in 68, 56, 61 and 71 minutes. A faster loop
+   was not tried.
 
 Looser tolerances moved the locked frequency
    To fit the wake-up at four corners into CI, looser tolerances were tried

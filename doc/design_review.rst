@@ -152,8 +152,8 @@ results table of the README gives the sign-off figures.
    * - 4
      - serious
      - The search ran only at typical, and no bench showed its decisions at the other corners.
-     - The wakeup bench ran at every corner under the project's row lock_wakeup_corners, which the CI time then took out again: CI runs it at typ only, and make wakeup-corners runs the other three corners (Design notes, Whole-circuit runs aborted at xtrtol=2). The fast_cold wake-up, which had aborted at both tolerances tried, completes once the controller's flip-flops answer 100 ps after the clock edge in place of 1 ps (Design notes, The fast_cold wake-up abort, traced but not explained). The decision bench clocks the core and comparator with the search timing at half and a quarter of a 3 % step either side of the null, in both chopping phases.
-     - decision_half_step, the project's row; lock_wakeup_typical; the pending list (wakeup_corners, wakeup_twice) with design runs of the wakeup bench at all four corners and of the double wake-up at three, on the extracted core. The decision bench's 30-sample mismatch run (make decision-mismatch) is outside CI and has not been run on the extracted core; it is listed as open (decision_mismatch).
+     - The wakeup bench enables the whole circuit, lets the search run, powers it down one drive period into the lock, enables it again 5 us later and runs the second search and lock until it has settled. It runs in CI at every corner under the project's row lock_wakeup_corners, once the core's extraction was cut from 300 to 222 transistors by fewer, wider fingers (Design notes, Fewer, wider fingers in the drawn core; Wake-up at four corners too long for CI). The fast_cold wake-up, which had aborted at both tolerances tried, completes once the controller's flip-flops answer 100 ps after the clock edge in place of 1 ps (Design notes, The fast_cold wake-up abort, traced but not explained). The decision bench clocks the core and comparator with the search timing at half and a quarter of a 3 % step either side of the null, in both chopping phases.
+     - lock_wakeup_corners and decision_half_step, the project's rows; lock_wakeup_typical, from the same bench at typ. The decision bench's 30-sample mismatch run (make decision-mismatch) is outside CI and has not been run on the extracted core; it is listed as open (decision_mismatch).
    * - 5
      - moderate
      - CI took 67 minutes on 8 cores against the 30-minute aim. With the core drawn and the wakeup bench at every corner, the next CI run did not finish within its 120-minute limit.
@@ -167,7 +167,7 @@ results table of the README gives the sign-off figures.
    * - 7
      - moderate
      - Nothing was run at the crossed corners.
-     - make crossed runs the block benches at ss with -40 C and 1.32 V, ff with 125 C and 1.08 V, ss with bcs passives and ff with wcs passives. The OTA's margin there is 59.0 deg at ff, 125 C and 1.08 V, and the DCO's code 15 runs faster than code 14 at ss, -40 C and 1.32 V. Both are listed as open.
+     - make crossed runs the block benches at ss with -40 C and 1.32 V, ff with 125 C and 1.08 V, ss with bcs passives and ff with wcs passives. The OTA's margin there is 58.7 deg at ff, 125 C and 1.08 V, and the DCO's code 15 runs faster than code 14 at ss, -40 C and 1.32 V. Both are listed as open.
      - make crossed, outside CI; the pending list (crossed_ota_margin, crossed_dco_monotonic).
    * - 8
      - moderate

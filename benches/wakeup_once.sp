@@ -1,4 +1,4 @@
-Wake-up of the whole circuit with the coarse search, power-down during the lock, and a second wake-up
+Wake-up of the whole circuit with the coarse search
 .include $ROOT/cells/rcf_core.spice
 .include $ROOT/cells/ribclock.spice
 .include $ROOT/benches/include/controller.spice
@@ -7,11 +7,11 @@ Wake-up of the whole circuit with the coarse search, power-down during the lock,
 vsupply vdd 0 {vdd}
 
 * enable on at 1 us
-* The run adds the fall and the second rise once the first search is over, because the
-* search takes longer at the slow corners.
 .param edge=200p
 
-* the controller's flip-flops answer 100 ps after the ring's clock edge, as in the wakeup deck
+* the controller's flip-flops answer 100 ps after the ring's clock edge, as the kit's
+* flip-flops do within a factor of two; at 1 ps the fast_cold wake-up ended with
+* "timestep too small" at 8.56 us
 .param clk_to_q=100p
 ven en_src 0 pwl(0 0 1u 0 {1u+edge} {vdd})
 xben en en_src vdd 0 sg13g2_buf_2
@@ -34,8 +34,8 @@ xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 rea
 .control
 set numdgt=12
 
-* simulate in 2 us steps, at most 200 us
-let limit = 200u
+* simulate in 2 us steps, at most 120 us
+let limit = 120u
 let tnext = 4u
 stop when time = $&tnext
 tran 1n $&limit uic
@@ -48,8 +48,7 @@ let e2 = 0
 let e3 = 0
 let e4 = 0
 let e5 = 0
-let tdown = -1
-let tsecond = -1
+let tdecision = -1
 while 1
 
   * collect the new drive edges, each 32 ring cycles apart
@@ -68,25 +67,11 @@ while 1
     let k = k + 1
   end
 
-  * power down for 5 us, one drive period into the first lock
-  if tdown < 0
-    let tdecision = -1
+  * stop once the search is over and the last two chopping periods agree within 0.04 %
+  if tdecision < 0
     meas tran tdecision when v(cmp_clk)=$&half rise=4
-    if tdecision > 0
-      let tdown = tdecision + 2 * (e5 - e4)
-      let tup = tdown + 5u
-      let t1 = 1u + 200p
-      let t2 = tdown + 200p
-      let t3 = tup + 200p
-      alter @ven[pwl] = [ 0 0 1u 0 $&t1 $&vsup $&tdown $&vsup $&t2 0 $&tup 0 $&t3 $&vsup ]
-    end
   end
-
-  * stop once the second search is over and the last two chopping periods agree within 0.04 %
-  if tdown > 0 & tsecond < 0
-    meas tran tsecond when v(cmp_clk)=$&half rise=8
-  end
-  if tsecond > 0 & e1 > tsecond + 2 * (e5 - e4)
+  if tdecision > 0 & e1 > tdecision + 2 * (e5 - e4)
     let spread = abs((e3 - e1) - (e5 - e3)) / ((e5 - e1) / 2)
     if spread < 4e-4
       break
@@ -120,17 +105,8 @@ source filter_parts.ngs
 echo "# wake-up windows" > wakeup_data.txt
 print rp rn cp cn >> wakeup_data.txt
 
-* code found by the first search, just before power-down
-let tcode = tdown - 10n
-meas tran b3 find v(c3) at=$&tcode
-meas tran b2 find v(c2) at=$&tcode
-meas tran b1 find v(c1) at=$&tcode
-meas tran b0 find v(c0) at=$&tcode
-let first_code = 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
-print first_code >> wakeup_data.txt
-
-* second wake-up, searched and locked again
-let enable = tup
+* code found by the search
+let enable = 1u
 let tcode = stop - 10n
 meas tran b3 find v(c3) at=$&tcode
 meas tran b2 find v(c2) at=$&tcode

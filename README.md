@@ -85,11 +85,11 @@ whose last line reads SIGNOFF PASS is signed off.
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller for co-simulation, draws the core and runs the typical wake-up, printing the locked frequency, the code and the time |
+| `make` | builds the controller for co-simulation, draws the core and runs the typical wake-up from rest (wakeup_once bench), printing the locked frequency, the code and the time |
 | `make test` | lints the RTL, runs the controller testbench and reset test, and runs the Python tests |
 | `make layout` | draws the core into `build/layout/rcf_core.gds` and its picture `doc/plots/layout_rcf_core.png` |
 | `make signoff` | runs `signoff run signoff/ribclock.toml` over every bench, corner and mismatch sample |
-| `make wakeup-corners` | runs the wakeup bench at slow_hot, slow_cold and fast_cold, outside CI |
+| `make wakeup-once-corners` | runs the single wake-up from rest (wakeup_once bench) at slow_hot, slow_cold and fast_cold, outside CI |
 | `make crossed` | runs the block benches at four crossed corners, outside CI |
 | `signoff sim signoff/ribclock.toml BENCH --corner typ --samples 0` | runs one bench at one corner while you design |
 
