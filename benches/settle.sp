@@ -11,10 +11,8 @@ vsupply vdd 0 {vdd}
 .param edge=200p
 
 * The controller's flip-flops answer 1 ps after the ring's clock edge here, against 100 ps
-* in the wakeup decks: with 1 ps every settle run of the CI configuration completes at the
-* tolerances the settle command sets, while with 100 ps both fast_cold runs at xtrtol=2
-* ended with "timestep too small". The delay moves drv and ref together, so it leaves the
-* null where it is.
+* in the wakeup decks: with 100 ps both fast_cold runs at xtrtol=2 ended with "timestep too
+* small". The delay moves drv and ref together, so it leaves the null where it is.
 .param clk_to_q=1p
 ven en_src 0 pwl(0 0 1u 0 {1u+edge} {vdd})
 xben en en_src vdd 0 sg13g2_buf_2
@@ -31,11 +29,12 @@ xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
 xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
-* Keep the default tolerances here (d_cosim sets trtol=1). The settle command loosens them to
-* xtrtol=2 at every corner but fast_cold: that ran 30 % faster and moved the locked frequency
-* by 0.04 %, but at fast_cold the runs from codes 4 and 5 ended with "timestep too small" at
-* 6.7 and 9.9 us. xtrtol=7 or reltol=2e-3 moved the locked frequency by 0.1 %, method=gear
-* ran 1.5 times as long, and a 2 ns step limit rejected more steps than it saved.
+* Keep the default tolerances (d_cosim sets trtol=1) at every corner. xtrtol=2 ran 30 % faster
+* and moved the locked frequency by 0.04 %, but the runs from codes 4 and 5 at fast_cold ended
+* with "timestep too small" at 6.7 and 9.9 us, and, once the core had fewer fingers, the run
+* from code 7 at typ at 10.2 us (and the current bench's at 16.2 us). xtrtol=7 or
+* reltol=2e-3 moved the locked frequency by 0.1 %, method=gear ran 1.5 times as long, and a
+* 2 ns step limit rejected more steps than it saved.
 .option method=trap
 .save v(drv) v(rst) v(en) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
 .control

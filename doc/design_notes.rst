@@ -420,6 +420,17 @@ Whole-circuit runs aborted at xtrtol=2
    reltol=1e-4, completed at every corner, so the cause may lie in the
    co-simulation's time steps; it has not been found.
 
+Settle run at typ aborted at xtrtol=2 on the core with fewer fingers
+   In the CI run of the core with fewer fingers, the settle run from code 7
+   at typ at xtrtol=2 ended with "timestep too small" at 10.2 us, and the
+   current bench's run from the same code at 16.2 us, where every typ run at
+   xtrtol=2 had completed on the core with 300 fingers. Like the fast_cold
+   aborts, it depends on the trajectory. The settle and current benches now
+   keep the default tolerances at every corner, as the wakeup bench does, at
+   about 30 % more run time; their runs at typ, slow_hot and slow_cold at
+   the default tolerances on this core were first made in the CI run that
+   followed.
+
 The fast_cold wake-up abort, traced but not explained
    The fast_cold wake-up at the default tolerances, run again with every node
    saved from 7.9 us, aborted at the same instant, 8.5557 us: the runs are
