@@ -29,12 +29,13 @@ xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
 xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
-* Keep the default tolerances (d_cosim sets trtol=1) at every corner. xtrtol=2 ran 30 % faster
-* and moved the locked frequency by 0.04 %, but the runs from codes 4 and 5 at fast_cold ended
-* with "timestep too small" at 6.7 and 9.9 us, and, once the core had fewer fingers, the run
-* from code 7 at typ at 10.2 us (and the current bench's at 16.2 us). xtrtol=7 or
-* reltol=2e-3 moved the locked frequency by 0.1 %, method=gear ran 1.5 times as long, and a
-* 2 ns step limit rejected more steps than it saved.
+* Keep the default tolerances here (d_cosim sets trtol=1). The settle command loosens them to
+* xtrtol=2 at slow_hot and slow_cold: that ran 30 % faster and moved the locked frequency by
+* 0.04 %, but the runs from codes 4 and 5 at fast_cold ended with "timestep too small" at 6.7
+* and 9.9 us, and, once the core had fewer fingers, the run from code 7 at typ at 10.2 us (and
+* the current bench's at 16.2 us). xtrtol=7 or reltol=2e-3 moved the locked frequency by
+* 0.1 %, method=gear ran 1.5 times as long, and a 2 ns step limit rejected more steps than it
+* saved.
 .option method=trap
 .save v(drv) v(rst) v(en) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
 .control

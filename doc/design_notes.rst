@@ -421,15 +421,17 @@ Whole-circuit runs aborted at xtrtol=2
    co-simulation's time steps; it has not been found.
 
 Settle run at typ aborted at xtrtol=2 on the core with fewer fingers
-   In the CI run of the core with fewer fingers, the settle run from code 7
-   at typ at xtrtol=2 ended with "timestep too small" at 10.2 us, and the
+   In a CI run of the core with fewer fingers, the settle run from code 7 at
+   typ at xtrtol=2 ended with "timestep too small" at 10.2 us, and the
    current bench's run from the same code at 16.2 us, where every typ run at
    xtrtol=2 had completed on the core with 300 fingers. Like the fast_cold
    aborts, it depends on the trajectory. The settle and current benches now
-   keep the default tolerances at every corner, as the wakeup bench does, at
-   about 30 % more run time; their runs at typ, slow_hot and slow_cold at
-   the default tolerances on this core were first made in the CI run that
-   followed.
+   keep the default tolerances at typ as at fast_cold, at about 30 % more
+   run time; slow_hot and slow_cold, whose runs at xtrtol=2 completed on
+   this core in the same CI run, keep xtrtol=2. A first try with the default
+   tolerances at every corner made CI too long: with signoff's eight
+   workers, the settle runs held the workers that the wakeup bench's three
+   other corners waited for.
 
 The fast_cold wake-up abort, traced but not explained
    The fast_cold wake-up at the default tolerances, run again with every node

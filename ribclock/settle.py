@@ -43,15 +43,19 @@ def bracketing_codes(scan):
     return measure.bracketing_codes(codes, rings, model), dict(zip(codes, rings)), model
 
 
-def settle_deck(root, code):
-    """The settle deck with its forced code, at the deck's default tolerances.
+# At xtrtol=2 settle runs at these corners ended with "timestep too small" (the deck's
+# comment gives them), so the deck keeps its default tolerances there. At the other corners
+# both runs completed at xtrtol=2, which is 30 % faster and moves the locked frequency by 0.04 %.
+STALLED_CORNERS = ("typ", "fast_cold")
 
-    xtrtol=2 ran 30 % faster, but runs at fast_cold and then at typ ended with
-    "timestep too small" (the deck's comment gives them), so no corner loosens it.
-    """
+
+def settle_deck(root, code, corner):
+    """The settle deck with its forced code, at xtrtol=2 except where that aborted."""
     with open(os.path.join(root, "benches", "settle.sp")) as stream:
         body = stream.read()
     edits = [(r"^\.param forced_code=\d+$", f".param forced_code={code}")]
+    if corner not in STALLED_CORNERS:
+        edits.append((r"^\.option method=trap$", ".option method=trap xtrtol=2"))
     for pattern, line in edits:
         body, count = re.subn(pattern, line, body, flags=re.M)
         if count != 1:
@@ -63,7 +67,7 @@ def settle_run(root, folder, code, corner):
     """Settle the whole circuit from one forced code, in a folder of its own."""
     run_folder = os.path.join(folder, f"code_{code}")
     os.makedirs(run_folder, exist_ok=True)
-    ngspice.run(settle_deck(root, code), run_folder, "settle", may_fail=("tedge", "trelease"))
+    ngspice.run(settle_deck(root, code, corner), run_folder, "settle", may_fail=("tedge", "trelease"))
     return dict(report.wakeup(run_folder))
 
 
@@ -124,7 +128,7 @@ def main(argv):
     controller_folder = os.path.join(folder, "controller")
     os.makedirs(controller_folder, exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        circuit = pool.submit(ngspice.run, settle_deck(root, code), folder, "settle",
+        circuit = pool.submit(ngspice.run, settle_deck(root, code, corner), folder, "settle",
                               ("tedge", "trelease"))
         controller = pool.submit(logic_current.run, root, controller_folder, model, code)
         circuit.result()

@@ -133,6 +133,9 @@ The core (filter, demodulator, OTA, integrating capacitors and reset switches) i
 script that places the kit's PCells and draws its own wires. The integrating capacitors (six units
 a side) and the filter capacitors (four units a side) are in common centroid, the two filter
 resistors are interdigitated, and the OTA's input pair and folding sinks are in common centroid.
+Fingers are at most 10 um wide, since the kit's PMOS model loses current above about 12 um, and
+devices that mirror one another keep one finger width; the extraction, which gives one transistor
+a finger, holds 222 transistors.
 Every bench that uses the core simulates its capacitance extraction.
 
 ![Layout of rcf_core](doc/plots/layout_rcf_core.png)
