@@ -157,7 +157,7 @@ results table of the README gives the sign-off figures.
    * - 5
      - moderate
      - CI took 67 minutes on 8 cores against the 30-minute aim. With the core drawn and the wakeup bench at every corner, the next CI run did not finish within its 120-minute limit.
-     - Whole-circuit runs stop once settled; the two settle runs of a corner, and the current bench's whole-circuit run and its controller netlist, run side by side; the settle and current runs use xtrtol=2 except at fast_cold, where it aborted, and the wakeup bench, which aborted there at typ, keeps the default tolerances and runs at typ only; the lock bench integrates one chopping period; the long resistors of the drawn core are single bent devices. The 30-minute aim is still not met: the extracted core has 300 transistors (one for each finger) against 109 in the schematic, and the loop's time constant of about 9 us sets the length of every settled run (Design notes, Whole-circuit runs too long for CI). xtrtol=7 ran the fast_cold wake-up 2.2 times as fast, but moved the locked frequency by up to 0.11 %, more than the 0.05 % a speed change may move a figure, so it was not taken (Design notes, Looser tolerances moved the locked frequency). The CI run of 957dac9 took 90 minutes, held by the typical wake-up, which ran alone for its last 25 minutes; the command benches' runs now yield to it, which has not yet been timed in a whole CI run.
+     - Whole-circuit runs stop once settled; the two settle runs of a corner, and the current bench's whole-circuit run and its controller netlist, run side by side; the lock bench integrates one chopping period; the long resistors of the drawn core are single bent devices; the core is drawn with fewer, wider fingers, so that its extraction holds 222 transistors in place of 300 (Design notes, Fewer, wider fingers in the drawn core), which brought the wakeup bench at all four corners into CI; and signoff gets 16 workers for the whole IP, so that the wakeup bench's corners do not wait for workers held by the settle runs. The settle runs keep xtrtol=2 at slow_hot and slow_cold only: it aborted at fast_cold and, on the core with fewer fingers, at typ (Design notes, Settle run at typ aborted at xtrtol=2 on the core with fewer fingers). xtrtol=7 moved the locked frequency by up to 0.11 %, more than the 0.05 % a speed change may move a figure, so it was not taken (Design notes, Looser tolerances moved the locked frequency). The 30-minute aim is not met: the CI run of f54354d took 91 minutes on 8 cores, held by the wakeup bench's four runs (56 to 71 minutes of one core each) and the settle runs that yield to them. make, the typical wake-up from rest, took 62 minutes on the core with 300 fingers and has not been timed since, against the 15 minutes asked. The loop's time constant of about 9 us sets the length of every settled run, and a faster loop was not tried.
      - The CI log; the bench times in the sign-off configuration.
    * - 6
      - serious

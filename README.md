@@ -24,55 +24,51 @@ power-management chip that duty-cycles it, so enable-to-lock time matters as muc
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 957dac9 on
+The figures below come from one run of `.ci/run` on a clean clone of commit c870b05 on
 2026-12-21, with the core drawn and extracted (capacitance only) in every bench that uses it.
 That run signed off the core's own configuration (`signoff/rcf_core.toml`, SIGNOFF PASS: DRC
 clean, LVS match, core_lock_error at four corners, the layout fault caught) and ended the whole-IP
-configuration with SIGNOFF OPEN: every row it judged is met but the model and flow rows, which are
-listed as open, and its circuit fault was caught. Only SIGNOFF PASS is signed off, and the whole
-IP is not signed off: the model and the controller's flow are not built yet. The commits after
-that run lower the scheduling priority of the command benches' ngspice runs (which changes no
-figure), raise the current bench's time-out, and bring these documents up to date; `make test` and
-the powerdown bench were run on that code, and `.ci/run` was not run again.
+configuration with SIGNOFF OPEN: every row it judged is met but the model and flow rows, which are listed as open, and its circuit fault was caught. Only SIGNOFF PASS is signed off, and the whole IP is not signed
+off: the model and the controller's flow are not built yet. The commit after that run only brings
+these documents up to date.
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
-| core_lock_error | -1 to 1 % | +0.22 % (slow_cold); -0.21 fast_cold, +0.02 slow_hot, -0.08 typ | extracted core | met |
-| lock_error | -1 to 1 % | +0.22 % (slow_cold); same runs as above, in the whole-IP configuration | extracted core | met |
-| lock_error_mismatch | -1 to 1 % | -0.28 % (typ, 30 samples from -0.28 to +0.16 %, sigma 0.12 %) | extracted core | met |
-| settling | at most 30 us | 19.5 us (slow_hot, code 8); typ 12.1, slow_cold 14.8, fast_cold 8.6; the slower of the two codes that bracket the null | extracted core, controller RTL | met |
-| lock_closed_loop | -1 to 1 % | +0.29 % (slow_cold, code 2); typ -0.03, slow_hot +0.19, fast_cold -0.20 | extracted core, controller RTL | met |
-| lock_wakeup_typical | -1 to 1 % | -0.05 % (typ, code 7, within 1 % 35.9 us after enable) | extracted core, controller RTL | met |
+| core_lock_error | -1 to 1 % | +0.31 % (slow_cold); -0.15 fast_cold, +0.08 slow_hot, -0.02 typ; on the schematic core +0.21, +0.04, +0.10, +0.08 | extracted core | met |
+| lock_error | -1 to 1 % | +0.31 % (slow_cold); same runs as above, in the whole-IP configuration | extracted core | met |
+| lock_error_mismatch | -1 to 1 % | -0.29 % (typ, 30 samples from -0.29 to +0.18 %, sigma 0.12 %) | extracted core | met |
+| settling | at most 30 us | 19.5 us (slow_hot, code 8); typ 12.0, slow_cold 13.9, fast_cold 8.6; the slower of the two codes that bracket the null | extracted core, controller RTL | met |
+| lock_closed_loop | -1 to 1 % | +0.33 % (slow_cold, code 2); typ +0.11, slow_hot +0.21, fast_cold -0.12 | extracted core, controller RTL | met |
+| lock_wakeup_typical | -1 to 1 % | +0.04 % (typ, code 7 both times, within 1 % 35.8 us after the second enable) | extracted core, controller RTL | met |
 | wakeup_model, wakeup_model_stretch, model_agreement | 150 us, 60 us, -15 to 15 % | no model yet | model | open |
-| ota_phase_margin | at least 60 deg | 61.9 deg (fast_cold); typ 66.5, slow_hot 70.5, slow_cold 84.5 | schematic OTA | met |
-| cm_phase_margin | at least 55 deg | 64.2 deg (fast_cold); typ 69.6, slow_hot 74.1, slow_cold 76.7 | schematic OTA | met |
+| ota_phase_margin | at least 60 deg | 61.6 deg (fast_cold); typ 66.1, slow_hot 70.1, slow_cold 84.1 | schematic OTA | met |
+| cm_phase_margin | at least 55 deg | 63.9 deg (fast_cold); typ 69.3, slow_hot 73.9, slow_cold 76.5 | schematic OTA | met |
 | bias_startup_enable | at most 5 us | 0.41 us (slow_hot); typ 0.34, slow_cold 0.36, fast_cold 0.29 | schematic | met |
 | bias_startup_ramps | 0 | 0 | schematic | met |
-| supply_current | at most 150 uA | 111.2 uA (typ, code 8): 106.1 analog, 5.0 controller netlist | extracted core, controller netlist | met |
-| powerdown_current | at most 5 uA | 3.86 uA (fast_cold, 125 C): 3.76 analog, 0.10 controller behind its header | extracted core, controller netlist | met |
-| drift_stretch | -1 to 1 % (stretch) | -0.62 % (fast_cold at 125 C); typ -0.29 / -0.42, slow_hot and slow_cold -0.42 / -0.26, fast_cold -0.14 / -0.62 at -40 / 125 C | extracted core | stretch |
+| supply_current | at most 150 uA | 111.8 uA (typ): 106.8 analog, 5.0 controller netlist | extracted core, controller netlist | met |
+| powerdown_current | at most 5 uA | 3.95 uA (fast_cold, 125 C): 3.86 analog, 0.10 controller behind its header | extracted core, controller netlist | met |
+| drift_stretch | -1 to 1 % (stretch) | -0.63 % (fast_cold at 125 C); typ -0.28 / -0.42, slow_hot and slow_cold -0.42 / -0.28, fast_cold -0.13 / -0.63 at -40 / 125 C | extracted core | stretch |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | no flow yet | flow | open |
 
-The project adds rows of its own to `signoff/ribclock.toml`: controller_wake_clear (the
-controller's netlist wakes behind its header with every output at its reset value; 0 wrong
-outputs at fast_cold and slow_cold) and decision_half_step (no wrong search decision at half a
-3 % coarse step, both signs and both chopping phases; 0 at every corner, and 0 at a quarter step too). The search and lock at the
-other three corners is not in CI (make wakeup-corners), because those runs would take CI to
-about 100 minutes or more (Design notes, Wake-up at four corners too long for CI). Design runs
-with `signoff sim` on the extracted core at the default tolerances, with the controller's
-flip-flops answering 100 ps after the clock edge as in the wakeup deck, locked -0.03 % at slow_hot (code 9, within 1 % 28.0 us after enable), +0.23 %
-at slow_cold (code 2, 47.3 us) and -0.15 % at fast_cold (code 4, 26.2 us), and -0.05 % at typ
-(code 7, 35.9 us). The double wake-up (make wakeup-twice, power-down during the first lock and a
-second search) locked after its second search +0.02 % at typ (code 7 both times, 35.8 us after
-the second enable), -0.04 % at slow_hot (code 9, 28.0 us) and +0.24 % at slow_cold (code 2,
-47.0 us); its fast_cold run was stopped early to free a core.
+The project adds rows of its own to `signoff/ribclock.toml`:
 
-That CI run took 90 minutes on 8 cores (501 CPU-minutes), against the 30-minute aim. The typical
-wake-up (66 us of circuit time at the default tolerances) held it longest: it shared the cores
-with the settle runs for 53 minutes and then ran alone for 25 minutes after the last of them had
-ended. The command benches' runs now yield to it (`ribclock/ngspice.py`), which has not yet been
-timed in a whole CI run (Design notes, Whole-circuit runs too long for CI).
+| Row | Limit | Worst figure (corner) | From | Status |
+|---|---|---|---|---|
+| lock_wakeup_corners | -1 to 1 % | +0.32 % (slow_cold, code 2, 47.3 us); typ +0.04 (code 7, 35.8 us), slow_hot +0.03 (code 9, 28.0 us), fast_cold -0.12 (code 4, 26.2 us); times from the second enable to within 1 % | extracted core, controller RTL | met |
+| controller_wake_clear | 0 | 0 wrong outputs (fast_cold and slow_cold) | controller netlist behind its header | met |
+| decision_half_step | 0 | 0 at every corner, and 0 at a quarter step too | extracted core, schematic comparator | met |
+
+The wakeup bench enables the whole circuit, lets the coarse search run, powers the circuit down
+one drive period into the lock, enables it again 5 us later, and runs the second search and lock
+until the last two chopping periods agree within 0.04 %. Its figures are those of the second lock;
+the search returned the same code both times at every corner. The wake-up from rest alone (the
+wakeup_once bench, `make`) is not in CI.
+
+That CI run took 91 minutes on 8 cores, against the 30-minute aim. The wakeup bench held it: its four runs need 56 to 71 minutes of one core each, and the settle runs, which yield to them, ended only once they had. The runs are long
+because the extracted core still has 222 transistors (one for each finger) and the loop's time
+constant of about 9 us sets the length of every settled run (Design notes, Whole-circuit runs too
+long for CI on the extracted core; Fewer, wider fingers in the drawn core).
 
 What is open is listed in `signoff/pending`, which CI prints.
 
