@@ -94,7 +94,7 @@ Characteristics
 ---------------
 
 The figures come from the run of ``.ci/run`` on a clean clone of commit
-c870b05 on 2026-12-21, with the core drawn and extracted (capacitance only)
+f54354d on 2026-12-21, with the core drawn and extracted (capacitance only)
 and the controller in co-simulation. The phase margins come from the OTA's
 schematic, which is drawn only inside the core. Settling and locked error are
 the worse of the two runs from the coarse codes that bracket the null (a warm

@@ -261,6 +261,13 @@ Fewer, wider fingers in the drawn core
    another keep one finger width: the vbn mirror family at 2 um, the ibias
    mirror family at 4 um, and XBCD at the 4 um of the cascodes it biases.
 
+Routing channel clash after the finger change
+   With fewer fingers the devices moved, and the layout script stopped with
+   "stub order loops through vdd" in the channel between the transistor
+   rows: the stubs of vdd and of the filter's mid_p and mid_n met so that no
+   track order could separate them. One micron of space after XT3N in the
+   NMOS row clears it.
+
 Bends that LVS measures longer than the model
    Magic counts about 1.18 um per bend where the kit's model counts 0.73 um,
    so XRD and the Miller zero resistors drawn with one bend differed from the

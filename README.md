@@ -24,17 +24,17 @@ power-management chip that duty-cycles it, so enable-to-lock time matters as muc
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c870b05 on
+The figures below come from one run of `.ci/run` on a clean clone of commit f54354d on
 2026-12-21, with the core drawn and extracted (capacitance only) in every bench that uses it.
 That run signed off the core's own configuration (`signoff/rcf_core.toml`, SIGNOFF PASS: DRC
 clean, LVS match, core_lock_error at four corners, the layout fault caught) and ended the whole-IP
 configuration with SIGNOFF OPEN: every row it judged is met but the model and flow rows, which are listed as open, and its circuit fault was caught. Only SIGNOFF PASS is signed off, and the whole IP is not signed
-off: the model and the controller's flow are not built yet. The commit after that run only brings
-these documents up to date.
+off: the model and the controller's flow are not built yet. The commits after that run only bring
+these documents up to date; `.ci/run` was not run on them.
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
-| core_lock_error | -1 to 1 % | +0.31 % (slow_cold); -0.15 fast_cold, +0.08 slow_hot, -0.02 typ; on the schematic core +0.21, +0.04, +0.10, +0.08 | extracted core | met |
+| core_lock_error | -1 to 1 % | +0.31 % (slow_cold); -0.15 fast_cold, +0.08 slow_hot, -0.02 typ; schematic core (signoff sim, not a sign-off) +0.21, +0.04, +0.10, +0.08 | extracted core | met |
 | lock_error | -1 to 1 % | +0.31 % (slow_cold); same runs as above, in the whole-IP configuration | extracted core | met |
 | lock_error_mismatch | -1 to 1 % | -0.29 % (typ, 30 samples from -0.29 to +0.18 %, sigma 0.12 %) | extracted core | met |
 | settling | at most 30 us | 19.5 us (slow_hot, code 8); typ 12.0, slow_cold 13.9, fast_cold 8.6; the slower of the two codes that bracket the null | extracted core, controller RTL | met |
