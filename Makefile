@@ -9,7 +9,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LAYOUT := build/layout/rcf_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all wakeup cosim netlist layout lint logic-tb logic-reset test signoff crossed wakeup-once-corners decision-mismatch clean
+.PHONY: all wakeup cosim netlist flow layout lint logic-tb logic-reset test signoff crossed wakeup-once-corners decision-mismatch clean
 
 all: wakeup
 
@@ -43,6 +43,10 @@ $(NETLIST): rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv flow/synth.ys ribclock/netlist
 $(LOCK_NETLIST): rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv flow/synth_lock.ys ribclock/netlist.py build/flow/typ.lib
 	TMPDIR=/tmp yosys -q -l build/flow/synth_lock.log flow/synth_lock.ys
 	$(PYTHON) -m ribclock.netlist build/flow/rcf_ctrl_lock_netlist.v $(STDCELLS)/spice/sg13g2_stdcell.spice $@
+
+# Place and route the controller in the stock OpenROAD flow, under build/flow/orfs
+flow:
+	flow/run_flow.sh
 
 # Draw the core and its picture
 layout: $(LAYOUT)

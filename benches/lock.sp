@@ -9,8 +9,11 @@ xbias vdd ibias vicm vocm vdd 0 rcf_bias
 * bench clock, one drive period is 32 ring cycles
 .param cycle=62.5n
 .param edge=100p
+
+* Shift ref against drv by ref_skew, the controller's routed skew bound
+.param ref_skew=0
 vdrv drv_src 0 pulse(0 {vdd} {cycle} {edge} {edge} {16*cycle-edge} {32*cycle})
-vref ref_src 0 pulse(0 {vdd} {5*cycle} {edge} {edge} {16*cycle-edge} {32*cycle})
+vref ref_src 0 pulse(0 {vdd} {5*cycle+ref_skew} {edge} {edge} {16*cycle-edge} {32*cycle})
 vchop chop_src 0 pulse(0 {vdd} {11*cycle} {edge} {edge} {32*cycle-edge} {64*cycle})
 vrst rst_src 0 pwl(0 {vdd} {33*cycle} {vdd} {33*cycle+edge} 0)
 xbdrv drv drv_src vdd 0 sg13g2_buf_2

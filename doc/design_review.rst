@@ -58,7 +58,7 @@ First review
      - moderate
      - Binary coarse steps of 3.3 % to 7.2 % leave a full step plus the decision offset after the search, not half a step.
      - A +-25 % bank in steps of at most 4.5 %, and a decision offset under 12 mV at 3 sigma. Wake-up is budgeted from a full step.
-     - wakeup_model (not built yet) and the wakeup bench.
+     - wakeup_model and the wakeup bench.
    * - 9
      - moderate
      - vocm reached the OTA but was not a port of rcf_core.
@@ -68,7 +68,7 @@ First review
      - moderate
      - d_cosim draws no supply current, while the controller needs 16 to 20 uA at 16 MHz.
      - Clock gating after the search, and the controller's current from its gate-level netlist.
-     - supply_current and powerdown_current. The gate-level part is not built yet.
+     - supply_current and powerdown_current, with the controller's current from its gate-level netlist.
    * - 11
      - moderate
      - The hold pulse fell on the drive edge.
@@ -105,18 +105,18 @@ Second review
    * - 1
      - serious
      - A warm start forces the code that an earlier search returned. The search keeps or clears each bit on one side of the null, so that code can lie a full step plus the decision offset away, and settling from there takes about 34 us at typical and 41 us at slow_hot. The settle bench forces the nearest code instead.
-     - Open. The search is to round to the nearest code (a fifth step that integrates over the two neighbouring codes), and the settle bench is to force the worst code that the search can return.
-     - Listed as open in the pending list (warm_start_worst_code).
+     - The settle bench forces each of the two codes that bracket the null, both at once, and reports the slower time and the larger error (third review, case 3). The search itself is unchanged.
+     - settling and lock_closed_loop at every corner.
    * - 2
      - moderate
      - drv and ref leave a routed controller through different flip-flops, clock branches and buffers. A 0.4 ns skew moves the null by 0.24 %, and no check sees it, because the whole-circuit benches run the RTL and the flow checks only setup and hold.
-     - drv and ref are launched from one bank of flip-flops on the same ring-clock edge. The flow's check of their routed skew against 100 ps, and its use in the lock bench, come with the flow.
-     - Listed as not built in the pending list (flow).
+     - drv and ref are launched from one bank of flip-flops on the same ring-clock edge. The flow bench reports their routed skew at the slow and fast corners for both edges and fails above 100 ps, and the lock bench runs the core with ref 100 ps early and 100 ps late.
+     - The flow bench (flow_violations, flow_setup_slack, flow_hold_slack) and the project's row lock_error_ref_skew at every corner.
    * - 3
      - serious
      - The comparator's decisions are only shown at typical. At slow_cold its inputs sit near 0.54 V, and a decision that is late leaves the SR stage at the previous value, so the search could end far from the null.
-     - The comparator bench now makes decisions of both signs at 1 mV and 400 mV at every corner (worst delay 2.8 ns at slow_hot, against 62.5 ns before the controller reads dec). Decisions of the core and comparator with the controller's timing at every corner, with their offset and delay fed to the model, are not built yet.
-     - comp bench at every corner; the rest listed in the pending list (comparator_decisions_corners).
+     - The comparator bench makes decisions of both signs at 1 mV and 400 mV at every corner (worst delay 2.8 ns at slow_hot, against 62.5 ns before the controller reads dec). The decision bench clocks the core and comparator with the controller's timing at every corner, and the model bench measures the comparator's offset, delay and polarity at its corner and runs the search with them.
+     - decision_half_step (the project's row) and wakeup_model at every corner; the planted fault comparator_inputs_swapped, caught by wakeup_model.
 
 Third review
 ------------

@@ -1,0 +1,4 @@
+# Global routing layers
+# A layer adjustment of 0.3, against the platform's 0.05, leaves the detailed router room and cuts its time.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
