@@ -75,7 +75,7 @@ test: lint logic-tb logic-reset
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(COSIM) $(NETLIST) $(LAYOUT)
-	signoff run -j 16 $(CONFIG)
+	signoff run -j 32 $(CONFIG)
 
 # Run the block benches at the crossed corners, outside CI
 CROSSED := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs

@@ -112,6 +112,37 @@ def settling_time(frequencies, target, tolerance, start):
     return last_outside - start
 
 
+def crossing_time(edges, target, tolerance, start, cycles=null.CYCLES_PER_DRIVE):
+    """Time from `start` at which the frequency enters `tolerance` of `target` for good.
+
+    Each drive period's frequency is placed at the middle of the period, and
+    the crossing of the band's edge is interpolated between the last period
+    outside the band and the next one. Unlike settling_time, the answer is
+    not quantised to whole drive periods. Zero if no period after `start`
+    lies outside the band.
+    """
+    edges = [float(t) for t in edges]
+    if len(edges) < 3:
+        raise ValueError("fewer than three drive edges")
+    if not target > 0:
+        raise ValueError("target frequency must be positive")
+    points = []
+    for begin, end in zip(edges, edges[1:]):
+        if not end > begin:
+            raise ValueError(f"drive edges out of order at {end}")
+        if begin >= start:
+            points.append(((begin + end) / 2, abs(cycles / (end - begin) / target - 1.0)))
+    outside = [index for index, (_, error) in enumerate(points) if error > tolerance]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    if last == len(points) - 1:
+        raise ValueError("never settled within the run")
+    (time_out, error_out), (time_in, error_in) = points[last], points[last + 1]
+    share = (error_out - tolerance) / (error_out - error_in)
+    return time_out + share * (time_in - time_out) - start
+
+
 def bracketing_codes(codes, frequencies, target):
     """The two adjacent codes whose frequencies lie either side of `target`.
 

@@ -143,3 +143,45 @@ def test_settled_frequency_needs_whole_groups():
         measure.settled_frequency(frequencies, 4, 5e-4, 3)
     with pytest.raises(ValueError):
         measure.settled_frequency(frequencies, 4, 5e-4, 4)
+
+
+def edges_of(frequencies, start=0.0):
+    times = [start]
+    for frequency in frequencies:
+        times.append(times[-1] + 32 / frequency)
+    return times
+
+
+def test_crossing_time_interpolates_between_period_middles():
+    print("measure: 1 % crossing between two drive periods")
+    edges = edges_of([16.4e6, 16.3e6, 16.2e6, 16.1e6, 16.05e6, 16.0e6])
+    # 1.25 % in the third period, 0.625 % in the fourth: the crossing lies 0.4 of the way
+    middle_third = (edges[2] + edges[3]) / 2
+    middle_fourth = (edges[3] + edges[4]) / 2
+    expected = middle_third + 0.4 * (middle_fourth - middle_third)
+    assert measure.crossing_time(edges, 16.0e6, 0.01, 0.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_crossing_time_of_a_slow_start_matches_a_fast_one():
+    print("measure: crossing from below as from above")
+    above = edges_of([16.4e6, 16.3e6, 16.2e6, 16.1e6, 16.05e6, 16.0e6])
+    below = edges_of([16.0e6 * (2 - f / 16.0e6) for f in (16.4e6, 16.3e6, 16.2e6, 16.1e6, 16.05e6, 16.0e6)])
+    assert measure.crossing_time(below, 16.0e6, 0.01, 0.0) == pytest.approx(
+        measure.crossing_time(above, 16.0e6, 0.01, 0.0), rel=0.06)
+
+
+def test_crossing_time_counts_from_start_and_is_zero_inside():
+    edges = edges_of([16.05e6] * 6, start=1e-6)
+    assert measure.crossing_time(edges, 16.0e6, 0.01, 1e-6) == 0.0
+
+
+def test_crossing_time_fails_when_never_inside():
+    with pytest.raises(ValueError, match="never settled"):
+        measure.crossing_time(edges_of([16.5e6] * 5), 16.0e6, 0.01, 0.0)
+
+
+def test_crossing_time_fails_on_too_few_or_disordered_edges():
+    with pytest.raises(ValueError):
+        measure.crossing_time([0.0, 2e-6], 16.0e6, 0.01, 0.0)
+    with pytest.raises(ValueError):
+        measure.crossing_time([0.0, 2e-6, 1e-6, 3e-6], 16.0e6, 0.01, 0.0)

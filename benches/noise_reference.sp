@@ -1,0 +1,79 @@
+Input-referred current noise of the core in one static phase
+.include $ROOT/cells/rcf_core.spice
+.include $ROOT/cells/rcf_bias.spice
+
+* supply and bias
+vsupply vdd 0 {vdd}
+xbias vdd ibias vicm vocm vdd 0 rcf_bias
+
+* controller levels of one phase: drive high, reference straight, chopper low, integrating
+vdrv drv_src 0 {vdd}
+vref ref_src 0 {vdd}
+vchop chop_src 0 0
+vrst rst_src 0 0
+xbdrv drv drv_src vdd 0 sg13g2_buf_2
+xbref ref ref_src vdd 0 sg13g2_buf_2
+xbchop chop chop_src vdd 0 sg13g2_buf_2
+xbrst rst rst_src vdd 0 sg13g2_buf_2
+
+* core, loaded as in the top level
+xcore drv ref chop rst outp outn ibias vicm vocm vdd vdd 0 rcf_core
+xloadp outp 0 cparasitic c=1.3p
+xloadn outn 0 cparasitic c=1.3p
+
+* noise input between the summing nodes
+* It carries no DC current and only names the input that the noise is referred to. A current
+* of this source stands for a demodulated current of the same size into each side.
+iin xcore.sp xcore.sn dc 0 ac 1
+
+* single resistors for the noise check, one segment of each kind in the filter
+iprobe_rppd 0 r_rppd dc 0 ac 1
+xcheck_rppd r_rppd 0 0 rppd w=0.5u l=29.63u
+iprobe_rhigh 0 r_rhigh dc 0 ac 1
+xcheck_rhigh r_rhigh 0 0 rhigh w=0.5u l=1.775u
+
+.control
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+
+* operating point of the held phase
+op
+let output_common = (v(outp) + v(outn)) / 2
+let output_difference = v(outp) - v(outn)
+print output_common output_difference > noise_reference_op.txt
+
+* read this run's filter resistors and capacitors
+listing e > filter_listing.txt
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xcore filter_parts.ngs
+source filter_parts.ngs
+print rp rn cp cn > noise_filter.txt
+
+* input-referred current with the share of each device, low band and drive harmonics
+noise v(outp,outn) iin dec 5 1 10k 1
+setplot previous
+wrdata noise_low.txt all
+noise v(outp,outn) iin dec 20 200k 30meg 1
+setplot previous
+wrdata noise_high.txt all
+
+* differential summing-node voltage over the chopper harmonics
+noise v(xcore.sp,xcore.sn) iin dec 20 200k 30meg
+setplot previous
+wrdata noise_summing.txt onoise_spectrum
+
+* resistance and noise density of the check resistors at 100 kHz
+ac lin 1 100k 100k
+let r_rppd = mag(v(r_rppd))
+let r_rhigh = mag(v(r_rhigh))
+print r_rppd r_rhigh > noise_resistors.txt
+noise v(r_rppd) iprobe_rppd dec 1 100k 1meg
+setplot previous
+let density_rppd = onoise_spectrum[0]
+print density_rppd >> noise_resistors.txt
+noise v(r_rhigh) iprobe_rhigh dec 1 100k 1meg
+setplot previous
+let density_rhigh = onoise_spectrum[0]
+print density_rhigh >> noise_resistors.txt
+.endc
+.end
