@@ -1,10 +1,10 @@
 Ribclock-fll datasheet
 ======================
 
-Ribclock-fll gives a 16 MHz clock from an RC time constant on IHP SG13G2,
+Ribclock-fll gives you a 16 MHz clock from an RC time constant on IHP SG13G2,
 without a crystal or trim. A frequency-locked loop holds a three-stage
 RC-loaded inverter ring at the null of a single-pole RC filter, so the
-frequency follows 1/(RC) of the filter and not the delay of any comparator or
+frequency follows 1/(RC) of the filter and not the delay of a comparator or
 the supply. You enable it with ``en``, and it finds its coarse code and locks
 within tens of microseconds.
 
@@ -21,18 +21,29 @@ With an ideal square-wave drive the null lies where
 
     2 exp(-T/(8RC)) = 1 + exp(-T/(2RC)),  that is  T = 4.875 RC,
 
-with T the drive period. The filter is 82.0 kOhm of rppd and 5.00 pF of
-cap_cmim per side, which puts the ring at 16.0 MHz. The lock error below is
-measured against this null, computed by the model from the resistors and
-capacitors of the same run.
+with T the drive period. The filter is 82.0 kOhm (rhigh and rppd in series)
+and 5.00 pF of cap_cmim per side, which puts the ring at 16.0 MHz. The lock
+error below is measured against this null, computed by the model from the
+resistors and capacitors of the same run.
 
 After ``en`` rises, the controller holds the integrator in reset for 96 ring
 cycles while the bias starts, then runs a 4-bit binary search of the coarse
 capacitor bank, one bit per 96 cycles, on the comparator's decisions. The
 fine loop then locks, and ``ready`` rises 1024 ring cycles after the search.
-When ``force`` is high, the code on ``code_in`` is used and the search is
-skipped (warm start). When ``en`` falls, the ring stops and every flip-flop
-of the controller is cleared.
+When ``en`` falls, the ring stops and every flip-flop of the controller is
+cleared, and the controller's supply is switched off.
+
+Using the IP
+------------
+
+Hold ``en`` low while the supply ramps. Raise it to wake the IP, and take the
+clock once ``ready`` is high. Store ``code`` once ``ready`` has risen if you
+want a warm start: with ``force`` high, the code on ``code_in`` is used and
+the search is skipped. ``force`` is read in the last cycle of the bias wait,
+and a forced code follows ``code_in`` until then. Later changes of either
+leave the search, the code and the lock alone. The forced-code figures below
+are taken from each of the two codes that bracket the null, where a search
+ends when its decisions are right.
 
 Pins
 ----
@@ -82,6 +93,13 @@ Controller timing
    * - hold high
      - 14 and 30
 
+The controller is placed and routed by the kit's stock OpenROAD flow with a
+25 ns clock, faster than the ring at fast_cold with code 0 and the whole
+characterised tune (about 36 MHz), and the routed design keeps 11.2 ns
+of setup slack. Its routed drv and ref leave within 2.3 ps of each
+other at both corners and both edges, against the 100 ps that the lock error
+figure with ref skew assumes.
+
 Conditions
 ----------
 
@@ -93,15 +111,15 @@ wcs passives), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_cold (ff,
 Characteristics
 ---------------
 
-The figures come from the run of ``.ci/run`` on a clean clone of commit
-f54354d on 2026-12-21, with the core drawn and extracted (capacitance only)
-and the controller in co-simulation. The phase margins come from the OTA's
-schematic, which is drawn only inside the core. Settling and locked error are
-the worse of the two runs from the coarse codes that bracket the null (a warm
-start), each run until its last two chopping periods agree within 0.04 %.
-The locked frequency after the wake-up is that of the second lock of the
-wakeup bench: enable, search, power-down one drive period into the lock,
-enable again 5 us later, second search and lock.
+Every figure comes from the run of ``.ci/run`` on a clean clone of commit
+a2a49c9 on 2026-12-22, unless the Source column names another run. Extracted
+means the core (filter, demodulator and integrator) drawn and extracted with
+capacitance only, with the other blocks as schematics. Settling and locked
+error with a forced code are the worse of the two runs from the coarse codes
+that bracket the null (a warm start), each run until its last two chopping
+periods agree within 0.04 %. The wake-up figures are those of the second lock
+of the wakeup bench: enable, search, power-down one drive period into the
+lock, enable again 5 us later, second search and lock.
 
 .. list-table::
    :header-rows: 1
@@ -112,106 +130,373 @@ enable again 5 us later, second search and lock.
      - slow_hot
      - slow_cold
      - fast_cold
-   * - Lock error of the extracted core (%)
+     - Source
+   * - Lock error of the core (%)
      - -1 to 1
      - -0.02
      - +0.08
      - +0.31
      - -0.15
-   * - Lock error of the schematic core (%, signoff sim, not a sign-off)
+     - extracted, lock bench
+   * - Lock error with ref 100 ps early, late (%)
      - -1 to 1
-     - +0.08
-     - +0.10
-     - +0.21
-     - +0.04
+     - -0.08, +0.04
+     - +0.03, +0.13
+     - +0.26, +0.36
+     - -0.22, -0.07
+     - extracted, lock bench
    * - Lock error over 30 mismatch samples (%)
      - -1 to 1
-     - -0.29 to +0.18
-     -
-     -
-     -
+     - -0.29 to +0.18 (sigma 0.12)
+     - 
+     - 
+     - 
+     - extracted, lock bench
    * - Settling from enable, coarse code forced (us)
      - at most 30
-     - 12.0
-     - 19.5
-     - 13.9
-     - 8.6
+     - 12.0 (code 7)
+     - 19.5 (code 8)
+     - 13.9 (code 2)
+     - 8.6 (code 5)
+     - extracted, settle bench
    * - Locked frequency against the model null, code forced (%)
      - -1 to 1
      - +0.11
      - +0.21
      - +0.33
      - -0.12
-   * - Locked frequency after the second wake-up with the search (%)
+     - extracted, settle bench
+   * - Locked frequency after the second wake-up (%)
      - -1 to 1
-     - +0.04
-     - +0.03
-     - +0.32
-     - -0.12
-   * - Time from the second enable to within 1 % (us)
+     - +0.04 (code 7)
+     - +0.03 (code 9)
+     - +0.32 (code 2)
+     - -0.12 (code 4)
+     - extracted, wakeup bench
+   * - Second enable to within 1 % (us)
      - none
      - 35.8
      - 28.0
      - 47.3
      - 26.2
+     - extracted, wakeup bench
+   * - Wake-up from enable to within 1 %, search included (us)
+     - at most 150 (60 stretch)
+     - 33.7
+     - 49.5
+     - 46.9
+     - 24.4
+     - model
+   * - Model settling against transistors, code forced (%)
+     - -15 to 15
+     - -7.8
+     - 
+     - 
+     - 
+     - model and extracted, agreement bench
    * - Supply current, locked (uA)
      - at most 150
      - 111.8
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - extracted and controller netlist, current bench
    * - OTA differential phase margin (deg)
      - at least 60
      - 66.1
      - 70.1
      - 84.1
      - 61.6
+     - schematic OTA, ota_stb bench
    * - Common-mode loop phase margin (deg)
      - at least 55
      - 69.3
      - 73.9
      - 76.5
      - 63.9
+     - schematic OTA, ota_stb bench
    * - Bias start-up from enable (us)
      - at most 5
      - 0.34
      - 0.41
      - 0.36
      - 0.29
+     - schematic, startup bench
+   * - Supply ramps with the bias off after 5 us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, startup bench
    * - Power-down current at 125 C (uA)
      - at most 5
-     -
-     -
-     -
+     - 
+     - 
+     - 
      - 3.95
+     - extracted and controller netlist, powerdown bench
    * - Drift at -40 C and 125 C against 27 C (%)
      - -1 to 1 (stretch)
      - -0.28, -0.42
      - -0.42, -0.28
      - -0.42, -0.28
      - -0.13, -0.63
+     - extracted, drift bench
+   * - Wrong search decisions at half a coarse step
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, decision bench
 
-The supply current is 106.8 uA of analog blocks and 5.0 uA of the
-controller's netlist in lock. The power-down current is 3.86 uA of analog
-blocks and 0.10 uA of the controller's cells behind their header.
+The supply current is 106.8 uA of analog blocks and 5.0 uA
+of the controller's netlist in lock. The power-down current is
+3.86 uA of analog blocks and 0.10 uA of the controller's
+cells behind their header.
+
+Model against transistors
+-------------------------
+
+The model (``ribclock/model.py``) steps the loop one ring cycle at a time as
+the controller sequences it: bias wait, four search steps and the fine loop,
+the integrator drifting in proportion to the frequency error and the hold
+sampling it in cycles 14 and 30. Its parameters come from block runs that the
+model bench makes at the same corner on the extracted core and the schematic
+blocks: the core's drift at 0.98 and 1.02 of the null (integrator gain and
+lock frequency), the ring at every code and at eight tune points of the two
+bracketing codes, the comparator's offset, polarity and delay, and the bias
+start-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up, model (us, code)
+     - Second wake-up, transistors (us, code)
+     - Settling from the two bracketing codes, model (us)
+     - Settling from the two bracketing codes, transistors (us)
+     - Loop time constant, model (us)
+   * - typ
+     - 33.7 (7)
+     - 35.8 (7)
+     - 9.9 (code 7), 10.2 (code 8)
+     - 12.0 (code 7), 8.4 (code 8)
+     - 7.0
+   * - slow_hot
+     - 49.5 (8)
+     - 28.0 (9)
+     - 19.1 (code 8), 0 (code 9)
+     - 19.5 (code 8), 2.9 (code 9)
+     - 11.4
+   * - slow_cold
+     - 46.9 (2)
+     - 47.3 (2)
+     - 14.4 (code 2), 0 (code 3)
+     - 13.9 (code 2), 7.1 (code 3)
+     - 7.2
+   * - fast_cold
+     - 24.4 (4)
+     - 26.2 (4)
+     - 0 (code 4), 9.9 (code 5)
+     - 3.6 (code 4), 8.6 (code 5)
+     - 4.5
+
+The model's wake-up starts from rest and takes the slower of its runs with
+the comparator's systematic offset at either sign. The transistors' starts at
+the second enable of the wakeup bench, after a power-down one drive period
+into the first lock. A model time of 0 means that the code's zero-tune
+frequency lies within 1 % of the lock frequency, while on transistors the
+ring still leaves the band for a few drive periods after the release of the
+integrator. At slow_hot the model's search ends at code 8 and the
+transistors' at code 9, which lies 0.34 % from the lock frequency, so the
+decision there turns on about 2 mV.
+
+The agreement bench runs the model and one whole-circuit settle run at typ
+from the bracketing code farther from the lock frequency. It compares the two
+1 % crossings, each interpolated between the middles of the drive periods,
+because the period-end figure of the settle bench moves in steps of one drive
+period (2 us). At typ the model gives 10.39 us against
+11.26 us (-7.8 %). The model's loop is slower than
+the transistors' after the first drive period and faster in it (Design notes,
+The model's loop is slower than the transistors').
+
+Lock error budget
+-----------------
+
+The model bench prints the lock error of the core term by term beside the
+extracted figure. Each term is an estimate from the source named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (%)
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Source
+   * - Summing-node impedance
+     - -0.26
+     - -0.23
+     - -0.23
+     - -0.29
+     - design value, 1/(w_u C_int) at 25 MHz and 30 pF against the run's R
+   * - rppd body on x
+     - -0.15
+     - -0.14
+     - -0.14
+     - -0.17
+     - design value, 7.6 fF against the run's C
+   * - Wiring on x
+     - -0.74
+     - -0.67
+     - -0.67
+     - -0.82
+     - extracted netlist, capacitance on x
+   * - Driver and switch resistance
+     - -0.04
+     - -0.04
+     - -0.04
+     - -0.04
+     - design value from a schematic run at typ
+   * - Reference delay
+     - +1.54
+     - +1.46
+     - +1.46
+     - +1.63
+     - design values of the delay, wiring on its node from the extracted netlist
+   * - Comparator and OTA offset after chopping
+     - 0 (+-0.05)
+     - 0 (+-0.05)
+     - 0 (+-0.05)
+     - 0 (+-0.05)
+     - design value; the comparator acts only in the search
+   * - Sum
+     - +0.35
+     - +0.38
+     - +0.38
+     - +0.32
+     - 
+   * - Extracted core, lock bench
+     - -0.02
+     - +0.08
+     - +0.31
+     - -0.15
+     - extracted
+
+The terms leave -0.37 % unexplained at typ. The capacitance on the
+demodulator's inputs and the summing nodes has no term of its own.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so these figures are estimates from ``.noise`` runs of the core
+held in one phase of the drive and of one ring stage held at its switching
+point, never measurements. The Allan deviations follow the reference's white
+frequency noise (the filter resistors, the chopped OTA noise through the
+switched filter, and the 4 MOhm resistors), because 1 ms and 1 s lie far
+beyond the loop's time constant. The cycle jitter is that of the free ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Cycle jitter of the ring (ps rms)
+     - 15.6
+     - 20.7
+     - 12.2
+     - 12.1
+   * - Allan deviation at 1 ms
+     - 4.5e-6
+     - 7.2e-6
+     - 4.9e-6
+     - 2.9e-6
+   * - Allan deviation at 1 s
+     - 1.4e-7
+     - 2.3e-7
+     - 1.6e-7
+     - 9.1e-8
+
+The poly resistors make noise in ``.noise``: a single rppd and rhigh each
+read 4kTR within 0.1 % in every run. The estimates leave out folding beyond
+the 15th drive harmonic, the resistance flicker of the filter resistors
+under the drive current, charge injection, clock jitter of the drive and the
+chopper residue, and the DCO's own noise inside the loop bandwidth.
+
+Simulation settings
+-------------------
+
+The whole-circuit runs differ in numerical settings by corner. The table
+gives what each setting moves and the run that showed it, so that you can
+compare the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Where
+     - What it moves
+   * - trtol=1
+     - every whole-circuit run, set by d_cosim
+     - reference for the figures below
+   * - xtrtol=2
+     - settle and current benches at slow_hot and slow_cold
+     - 30 % less run time, and the locked frequency by 0.04 % (settle runs of the first CI runs). It ended the fast_cold settle runs and, on the present core, the typ run from code 7 with "timestep too small", so typ and fast_cold keep the defaults
+   * - default tolerances
+     - wakeup bench at every corner, settle, current and agreement benches at typ and fast_cold
+     - none
+   * - controller clock-to-output 1 ps
+     - settle, current and agreement benches
+     - every settle run completes with it at the tolerances above
+   * - controller clock-to-output 100 ps
+     - wakeup bench
+     - the typical wake-up's locked frequency by 0.04 % (-0.01 % in the CI run of 3ad6448, -0.05 % in that of 957dac9). It moves drv and ref together, so it leaves the null where it is, and with it the fast_cold wake-up completes
+   * - reltol=1e-4
+     - lock and decision benches
+     - the default of 1e-3 moved the null by 0.1 %
+   * - method=gear, reltol=1e-4
+     - block benches (comparator, DCO tuning, bias start-up, OTA stability, controller netlist)
+     - gear ran a whole-circuit run 1.5 times as long, so those keep trap
 
 Curves
 ------
 
-.. figure:: plots/wakeup_typ.png
+.. figure:: plots/wakeup_corners.png
 
-   Ring frequency averaged over each drive period through the wakeup bench at
-   typ: search, power-down during the lock, and a second search and lock.
+   Ring frequency against the model null, averaged over each drive period,
+   through the wakeup bench at every corner: search, power-down during the
+   lock, and a second search and lock.
+
+.. figure:: plots/lock_error.png
+
+   Lock error of the extracted core at each corner on a bench clock, with ref
+   100 ps early and late, and over the 30 mismatch samples at typ.
+
+.. figure:: plots/drift.png
+
+   Locked frequency of the core at -40 C and 125 C against 27 C, same
+   process and supply (stretch goal). slow_hot and slow_cold share their
+   process and supply, so their lines lie on each other.
 
 .. figure:: plots/coarse_codes.png
 
    Ring frequency against the coarse code at zero tune at each corner, from
    the code scan of the settle bench, with the model null of each corner.
 
-Both plots are drawn by ``plots/make_plots.py`` from the folders of the
-earlier sign-off run of commit e6b1f6f, on the schematic core with estimated
-wire loads and the filter of rppd alone, and have not been drawn again for
-the extracted core.
+.. figure:: plots/model_times.png
+
+   Settling from the worse forced code and the wake-up, from the model and
+   from the transistors, at each corner.
+
+The five plots above are drawn by ``plots/make_plots.py`` from the spec
+folder of the CI run named above.
 
 .. figure:: plots/layout_rcf_core.png
 
@@ -223,8 +508,9 @@ the extracted core.
 Limitations
 -----------
 
-The model of lock dynamics, error budget and noise is not built yet, so no
-wake-up figure from the model, jitter or Allan deviation is given. The
-controller's current comes from its gate-level netlist at the corner. The
-wake-up from rest alone (make, make wakeup-once-corners) and the decision
-bench's mismatch run (make decision-mismatch) run outside CI.
+The model's wake-up takes the comparator's systematic offset only, not its
+mismatch offset. The model's search and the transistors' chose different
+codes at slow_hot, where code 9 lies 0.34 % from the null. The controller's
+current comes from its gate-level netlist at the corner. The wake-up from
+rest alone (make, make wakeup-once-corners) and the decision bench's
+mismatch run (make decision-mismatch) run outside CI.

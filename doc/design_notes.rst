@@ -250,7 +250,7 @@ Fewer, wider fingers in the drawn core
    290 s with the schematic core (signoff sim, two runs side by side).
    Thirty-two devices of the filter, demodulator, OTA and reset switches
    were redrawn with fewer, wider fingers, which leaves 222. A sweep of one
-   device at typ (|Vgs| 0.55 V, |Vds| 0.6 V, a scratch deck that is not
+   device at typ (Vgs and Vds of 0.55 V and 0.6 V in magnitude, a scratch deck that is not
    kept) set how far that may go. The kit's PMOS model
    loses current per um above about 12 um a finger: at l = 0.13 um, 14 %
    less at 16 um, 35 % less at 18 um and 95 % less at 32 um, against 9 um,
@@ -538,3 +538,87 @@ Code scan too short at slow_cold
    at slow_cold run near 9 MHz and need about 1.5 us for the 14 edges it
    measures, so the scan stopped with a failed measure. It now runs 2 us per
    code.
+
+Model and agreement
+-------------------
+
+The period-end settling time is quantised to a drive period
+   The settle bench takes the settling time at the end of the last drive
+   period that lies outside 1 %, so its figure moves in steps of one drive
+   period (2 us, about 17 % of the settling time at typ). In the first
+   agreement run at typ the model gave 9.90 us from code 7 against 12.04 us
+   on transistors (-17.8 %), while the transistor run's period ending at
+   13.04 us lay only 0.03 % outside the band. The agreement bench therefore
+   places each period's frequency at the middle of the period and
+   interpolates the crossing of the band for both the model and the
+   transistors: 10.39 us against 11.26 us (-7.8 %), in the same runs
+   (signoff sim, typ, extracted core). The settle bench keeps its period-end
+   figure.
+
+The model's slower code was a boundary case on transistors
+   The model predicted code 8 slower than code 7 at typ (10.20 against
+   9.90 us), because its code scan puts code 8 1.46 % below the lock
+   frequency. On transistors the ring ran only 1.0 % below after the release
+   of rst, and its 8.40 us came from one drive period that dipped to
+   -1.01 %, while the model gave 10.20 us (+21 %). The agreement bench now
+   settles from the bracketing code whose zero-tune frequency lies farther
+   from the lock frequency (code 7 at typ), so that the loop and not the
+   ring's start sets the time.
+
+A release step of the integrator, measured but not taken into the model
+   The lock deck's drift lines at 0.98 and 1.02 of the null meet the release
+   of rst 11.3 mV below zero at typ (-11.1 and -11.4 mV), a step that is the
+   same at both frequencies. With it in the model's fine loop, code 7 at typ
+   took 13.8 us against the transistors' 12.0 us (+15 %), but the model then
+   lay +21 % from the settle bench at slow_cold and -22 % at fast_cold,
+   against +4 % and +16 % without it (the CI run of f54354d). The step is
+   not in the model, and the transistor runs do not show it whole: code 7
+   started the fine loop 0.16 % and code 8 0.42 % above the code scan's
+   frequency, not the 0.97 % that the step would give.
+
+The ring runs fast while the integrator is in reset
+   In a run of the core and the DCO from enable with rst held (typ, code 7,
+   bench clock), the integrator outputs swung between 0.50 and 0.71 V with
+   the drive and pulled vocm with them (0.55 to 0.68 V), so the held common
+   mode and the ring's frequency moved during the bias wait. In the
+   whole-circuit run from code 7 the ring ran at 16.66 and then 16.37 MHz
+   before the release, against 16.29 MHz in the code scan. The model takes
+   the code scan's frequency during the bias wait, which moves its release
+   time by less than 0.1 us. The swing itself is not fixed.
+
+The model's loop is slower than the transistors'
+   The model's time constant at typ is 7.05 us at code 7 (integrator
+   1.62 V/ms per %, DCO -0.86 per V). After its first drive period the
+   transistor run from code 7 fell from +1.45 % to +0.21 % in 9.9 us, a time
+   constant of about 5.1 us, but in that first drive period it moved only
+   from +1.79 to +1.45 %. The cause has not been found.
+
+The comparator fault is caught at slow_cold only
+   With the comparator's inputs swapped, the model's search ends at an end
+   of the bank at every corner, and its wake-up takes 84.6 us at typ, 65.5 us
+   at slow_hot and 67.5 us at fast_cold, inside the 150 us limit. At
+   slow_cold code 15 lies 8.9 % off the lock frequency with the tune at the
+   end of its characterised range, so the loop never locks, and the bench
+   prints the model's 1 ms horizon as the wake-up, which fails wakeup_model.
+
+Controller flow
+---------------
+
+Density rules on a block
+   The kit's DRC deck reports 15 global density and fill-coverage items on
+   the routed controller (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and
+   TopMetal2). A 134 um block cannot meet chip-level density alone, and the
+   flow's metal fill cleared only the two TopMetal items. The flow bench
+   leaves exactly those rules out of its violation count and prints them as
+   drc_density_items, and the pending list names them.
+
+Noise estimates
+---------------
+
+The ring has no operating point for .noise
+   .noise needs an operating point, which the running ring does not have.
+   The ring deck copies stage 2 of rcf_dco with its bank, varactors,
+   followers and next-stage loads, biases its input at the switching point
+   through 1 MOhm, and takes the slew from a transient of the whole ring. A
+   test compares the copy with the cell line by line. The unselected bank
+   capacitors float, so the deck sets rshunt=1e9.

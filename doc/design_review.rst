@@ -77,8 +77,8 @@ First review
    * - 12
      - moderate
      - The whole CI run is about 2.5 CPU hours, with the typical wake-up alone at 12 to 27 minutes.
-     - Whole-circuit runs simulate only what their figure needs and the wake-up runs at typical only.
-     - The CI log.
+     - Whole-circuit runs simulate only what their figure needs. The wake-up first ran at typical only, and runs at every corner since the core's extraction was cut to 222 transistors (third review, case 4).
+     - The CI log, and the fourth review, case 2.
    * - 13
      - moderate
      - At slow_cold and vicm = 0.27 V the NMOS demodulator and chopper switches have 0.14 V of overdrive.
@@ -189,3 +189,36 @@ results table of the README gives the sign-off figures.
      - No fault was planted.
      - A circuit fault (the Miller capacitors returned to the first-stage outputs) fails ota_phase_margin, and a layout fault (one row of integrating units left off the summing nodes) fails LVS.
      - The faults check of both configurations.
+
+Fourth review
+-------------
+
+This review read the drawn core, the whole circuit at every corner and the
+CI run of f54354d, before the model, the controller's flow and the agreement
+bench were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 36 30 21
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - moderate
+     - The second review's case 1 still read open and named a pending row that no longer existed, although the third review's case 3 had closed it.
+     - The tables above are brought up to date, and each case names the row or run that now covers it.
+     - This document.
+   * - 2
+     - serious
+     - CI took 84 to 91 minutes on 8 cores, about 550 CPU-minutes, against a 30-minute aim and a 120-minute limit, and the model at four corners, one more whole-circuit run and the flow were still to come.
+     - The two sign-off configurations run side by side, and the whole IP gets 32 workers, so that the wakeup bench's corners start with the other runs. The model bench keeps its block runs to about 5 CPU-minutes a corner, and the agreement bench runs one whole-circuit settle run at typ (14 CPU-minutes). The loop itself is unchanged, and its time constant still sets the length of every settled run.
+     - The CI run of a2a49c9: 54 minutes on 8 cores, 397 CPU-minutes, with the CPU-minutes of each long bench in the comments of the sign-off configuration. The 30-minute aim is not met.
+   * - 3
+     - moderate
+     - The whole-circuit decks ran with different numerical settings by corner (xtrtol=2 at slow_hot and slow_cold, the defaults at typ and fast_cold, and the controller's clock-to-output delay at 1 ps in the settle decks and 100 ps in the wakeup decks), and nothing told a reader what each setting moves.
+     - The datasheet's section on simulation settings gives each setting, what it moved and the run that showed it.
+     - The datasheet.
+

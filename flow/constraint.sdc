@@ -1,7 +1,7 @@
 # Controller constraints
 current_design rcf_ctrl
 
-# 40 MHz: dco_tune at fast_cold runs 23.2 MHz at code 0 and 28 % faster at +0.3 V tune, 29.7 MHz in all, so this keeps 35 % margin
+# 40 MHz: the ring at fast_cold runs 22.8 MHz at code 0 and up to about 36 MHz with the whole tune range that the model bench characterises
 set clk_period 25.0
 
 create_clock -name ring -period $clk_period [get_ports clk]

@@ -24,40 +24,49 @@ power-management chip that duty-cycles it, so enable-to-lock time matters as muc
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit f54354d on
-2026-12-21, with the core drawn and extracted (capacitance only) in every bench that uses it.
-That run signed off the core's own configuration (`signoff/rcf_core.toml`, SIGNOFF PASS: DRC
-clean, LVS match, core_lock_error at four corners, the layout fault caught) and ended the whole-IP
-configuration with SIGNOFF OPEN: every row it judged is met but the model and flow rows, which are listed as open, and its circuit fault was caught. Only SIGNOFF PASS is signed off, and the whole IP is not signed
-off: the model and the controller's flow are not built yet. The commits after that run only bring
-these documents up to date; `.ci/run` was not run on them.
+The figures below come from one run of `.ci/run` on a clean clone of commit a2a49c9 on
+2026-12-22, with the core drawn and extracted (capacitance only) in every bench that uses it.
+That run signed off both configurations: the core's own (`signoff/rcf_core.toml`, SIGNOFF PASS:
+DRC clean, LVS match, core_lock_error at four corners, the layout fault caught) and the whole
+IP's (`signoff/ribclock.toml`, SIGNOFF PASS: 22 of 22 spec items met, stretch rows included, and the
+circuit, model and logic faults caught). The commits after that run bring the documents, the
+plots and the configuration's comments up to date; `.ci/run` was not run on them.
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
-| core_lock_error | -1 to 1 % | +0.31 % (slow_cold); -0.15 fast_cold, +0.08 slow_hot, -0.02 typ; schematic core (signoff sim, not a sign-off) +0.21, +0.04, +0.10, +0.08 | extracted core | met |
+| core_lock_error | -1 to 1 % | +0.31 % (slow_cold); -0.15 fast_cold, +0.08 slow_hot, -0.02 typ | extracted core | met |
 | lock_error | -1 to 1 % | +0.31 % (slow_cold); same runs as above, in the whole-IP configuration | extracted core | met |
 | lock_error_mismatch | -1 to 1 % | -0.29 % (typ, 30 samples from -0.29 to +0.18 %, sigma 0.12 %) | extracted core | met |
 | settling | at most 30 us | 19.5 us (slow_hot, code 8); typ 12.0, slow_cold 13.9, fast_cold 8.6; the slower of the two codes that bracket the null | extracted core, controller RTL | met |
 | lock_closed_loop | -1 to 1 % | +0.33 % (slow_cold, code 2); typ +0.11, slow_hot +0.21, fast_cold -0.12 | extracted core, controller RTL | met |
 | lock_wakeup_typical | -1 to 1 % | +0.04 % (typ, code 7 both times, within 1 % 35.8 us after the second enable) | extracted core, controller RTL | met |
-| wakeup_model, wakeup_model_stretch, model_agreement | 150 us, 60 us, -15 to 15 % | no model yet | model | open |
+| wakeup_model | at most 150 us | 49.5 us (slow_hot, code 8); typ 33.7, slow_cold 46.9, fast_cold 24.4 | model | met |
+| wakeup_model_stretch | at most 60 us (stretch) | 49.5 us (slow_hot) | model | met (stretch) |
+| model_agreement | -15 to 15 % | -7.8 % (typ: model 10.39 us, transistors 11.26 us from code 7, interpolated 1 % crossings) | model, extracted core | met |
 | ota_phase_margin | at least 60 deg | 61.6 deg (fast_cold); typ 66.1, slow_hot 70.1, slow_cold 84.1 | schematic OTA | met |
 | cm_phase_margin | at least 55 deg | 63.9 deg (fast_cold); typ 69.3, slow_hot 73.9, slow_cold 76.5 | schematic OTA | met |
 | bias_startup_enable | at most 5 us | 0.41 us (slow_hot); typ 0.34, slow_cold 0.36, fast_cold 0.29 | schematic | met |
 | bias_startup_ramps | 0 | 0 | schematic | met |
 | supply_current | at most 150 uA | 111.8 uA (typ): 106.8 analog, 5.0 controller netlist | extracted core, controller netlist | met |
 | powerdown_current | at most 5 uA | 3.95 uA (fast_cold, 125 C): 3.86 analog, 0.10 controller behind its header | extracted core, controller netlist | met |
-| drift_stretch | -1 to 1 % (stretch) | -0.63 % (fast_cold at 125 C); typ -0.28 / -0.42, slow_hot and slow_cold -0.42 / -0.28, fast_cold -0.13 / -0.63 at -40 / 125 C | extracted core | stretch |
+| drift_stretch | -1 to 1 % (stretch) | -0.63 % (fast_cold at 125 C); typ -0.28 / -0.42, slow_hot and slow_cold -0.42 / -0.28, fast_cold -0.13 / -0.63 at -40 / 125 C | extracted core | met (stretch) |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | no flow yet | flow | open |
+| flow_violations | 0 | 0 (routing, antenna and DRC; the deck's 15 density items are left out and listed) | routed controller | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 11.18 ns (slow), 0.125 ns (fast) | routed controller | met |
 
 The project adds rows of its own to `signoff/ribclock.toml`:
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
 | lock_wakeup_corners | -1 to 1 % | +0.32 % (slow_cold, code 2, 47.3 us); typ +0.04 (code 7, 35.8 us), slow_hot +0.03 (code 9, 28.0 us), fast_cold -0.12 (code 4, 26.2 us); times from the second enable to within 1 % | extracted core, controller RTL | met |
+| lock_error_ref_skew | -1 to 1 % | +0.36 % (slow_cold, ref 100 ps late); typ -0.08 / +0.04, slow_hot +0.03 / +0.13, slow_cold +0.26 / +0.36, fast_cold -0.22 / -0.07 with ref 100 ps early / late | extracted core | met |
 | controller_wake_clear | 0 | 0 wrong outputs (fast_cold and slow_cold) | controller netlist behind its header | met |
 | decision_half_step | 0 | 0 at every corner, and 0 at a quarter step too | extracted core, schematic comparator | met |
+
+The model also estimates the ring's cycle jitter (12 to 21 ps rms) and the Allan deviation of the
+locked frequency (2.9e-6 to 7.2e-6 at 1 ms, 9.1e-8 to 2.3e-7 at 1 s) from `.noise` runs; these
+are estimates, not measurements (Datasheet, Noise). The routed controller's drv and ref leave
+within 2.3 ps of each other at both corners and both edges.
 
 The wakeup bench enables the whole circuit, lets the coarse search run, powers the circuit down
 one drive period into the lock, enables it again 5 us later, and runs the second search and lock
@@ -65,18 +74,19 @@ until the last two chopping periods agree within 0.04 %. Its figures are those o
 the search returned the same code both times at every corner. The wake-up from rest alone (the
 wakeup_once bench, `make`) is not in CI.
 
-That CI run took 91 minutes on 8 cores, against the 30-minute aim. The wakeup bench held it: its four runs need 56 to 71 minutes of one core each, and the settle runs, which yield to them, ended only once they had. The runs are long
-because the extracted core still has 222 transistors (one for each finger) and the loop's time
-constant of about 9 us sets the length of every settled run (Design notes, Whole-circuit runs too
-long for CI on the extracted core; Fewer, wider fingers in the drawn core).
+That CI run took 54 minutes on 8 cores (397 CPU-minutes), against the 30-minute aim. The wakeup
+bench's four runs (26 to 36 CPU-minutes each) and the settle runs (18 to 31 CPU-minutes a corner
+for both codes) hold it. The loop's time constant (4.5 to 11.4 us in the model) sets the length of every settled run,
+and a faster loop is the next step.
 
 What is open is listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
 You need the machine's EDA tools (ngspice 45 with Verilator support, Verilator, Icarus Verilog,
-Yosys, KLayout with its Python module, Magic and Netgen), the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff run`
+Yosys, KLayout with its Python module, Magic, Netgen, OpenROAD and OpenSTA), the OpenROAD flow
+scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, and
+`signoff`, the project's sign-off tool. Only a run of `signoff run`
 whose last line reads SIGNOFF PASS is signed off.
 
 | command | what it does |
@@ -84,6 +94,7 @@ whose last line reads SIGNOFF PASS is signed off.
 | `make` | builds the controller for co-simulation, draws the core and runs the typical wake-up from rest (wakeup_once bench), printing the locked frequency, the code and the time |
 | `make test` | lints the RTL, runs the controller testbench and reset test, and runs the Python tests |
 | `make layout` | draws the core into `build/layout/rcf_core.gds` and its picture `doc/plots/layout_rcf_core.png` |
+| `make flow` | places and routes the controller in the stock OpenROAD flow under `build/flow/orfs` (the flow bench runs it too) |
 | `make signoff` | runs `signoff run signoff/ribclock.toml` over every bench, corner and mismatch sample |
 | `make wakeup-once-corners` | runs the single wake-up from rest (wakeup_once bench) at slow_hot, slow_cold and fast_cold, outside CI |
 | `make crossed` | runs the block benches at four crossed corners, outside CI |
@@ -123,7 +134,9 @@ and the wiring on x. Its RC tracks the filter's, so the correction is a fixed sh
 | rcf_bias | `cells/rcf_bias.spice` | constant-gm beta multiplier, start-up, vicm and vocm |
 | rcf_pwr | `cells/rcf_pwr.spice` | controller supply header, output clamps, clear held until the switched rail is up |
 | ribclock | `cells/ribclock.spice` | the analog top |
-| rcf_ctrl | `rtl/rcf_ctrl.sv` | divider, phase generator, search, lock flag |
+| rcf_ctrl | `rtl/rcf_ctrl.sv`, `flow/` | divider, phase generator, search, lock flag; its OpenROAD flow script and constraints |
+| model | `ribclock/model.py`, `ribclock/model_bench.py` | the loop cycle by cycle (bias wait, search, fine loop), its block runs, the lock error budget |
+| noise | `ribclock/noise.py`, `benches/noise_*.sp` | jitter and Allan deviation estimates from `.noise` runs |
 
 The core (filter, demodulator, OTA, integrating capacitors and reset switches) is drawn by one
 script that places the kit's PCells and draws its own wires. The integrating capacitors (six units
@@ -149,5 +162,19 @@ standard-cell buffers on the switched supply, so every block sees a real driver.
 current in lock comes from its gate-level netlist, synthesised with short waits so that it reaches
 the clock-gated state of lock within a short run; its power-down leakage and its wake-up come from
 the real netlist behind the header.
+
+The controller is also placed and routed by the kit's stock OpenROAD flow (`flow/run_flow.sh`)
+with a 25 ns clock. The flow bench times the routed design one corner at a time at the slow and
+fast corners with a 5 % derate, counts its DRC, routing and antenna violations, and fails if drv
+and ref leave more than 100 ps apart. The lock bench shifts ref by that bound either way for the
+project's row lock_error_ref_skew.
+
+The model steps the loop one ring cycle at a time as the controller sequences it, with
+parameters from block runs that the model bench makes at its own corner: the core's drift at two
+bench-clock frequencies, the ring at every code and at eight tune points, the comparator's
+offset, polarity and delay, and the bias start-up. It prints the wake-up, the forced-code
+settling of both bracketing codes, the lock error budget term by term, and the cycle jitter and
+Allan deviation, which are estimates from `.noise` runs. The agreement bench runs the model and
+one whole-circuit settle run at typ.
 
 The Datasheet, the Design review and the Design notes are in the doc folder.
