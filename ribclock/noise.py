@@ -10,7 +10,8 @@ from ribclock import filter_parts, measure, ngspice, null
 BOLTZMANN = 1.380649e-23
 
 # Demodulated current per unit fractional frequency error into each summing node, the two
-# sides in antiphase, at 1.2 V (architecture, Loop gain)
+# sides in antiphase: the design value 0.339 V/R at 1.2 V, used when the bench runs alone. The
+# model bench passes the figure of its own drift run.
 CURRENT_PER_UNIT_ERROR = 4.96e-6
 
 HARMONICS = 15
