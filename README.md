@@ -102,8 +102,9 @@ whose last line reads SIGNOFF PASS is signed off.
 
 The block benches dco_tune and comp judge no row, so `signoff run` leaves them out. Run them with
 `signoff sim`. `.ci/run` installs what it uses, builds from source, runs `make test`, runs
-`signoff run` on both configurations in `signoff/` (the core alone, `rcf_core.toml`, and the
-whole IP, `ribclock.toml`) and prints `signoff/pending`, the list of what is not met or not built.
+`signoff run` on both configurations in `signoff/` side by side (the core alone, `rcf_core.toml`,
+and the whole IP, `ribclock.toml`), prints their logs, and prints `signoff/pending`, the list of
+what is not met or not built.
 
 ## Design
 
