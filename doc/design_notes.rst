@@ -601,6 +601,22 @@ The comparator fault is caught at slow_cold only
    end of its characterised range, so the loop never locks, and the bench
    prints the model's 1 ms horizon as the wake-up, which fails wakeup_model.
 
+A loop that never locks failed the bench instead of the row
+   The model bench first exited non-zero when the model's loop could not
+   reach the lock frequency, and signoff reported that as an error of the
+   bench, not as a missed row, so the comparator fault would not have
+   counted as caught. The bench now prints the model's 1 ms horizon as the
+   wake-up and exits normally, which fails wakeup_model. A model that does
+   not apply (a late bias, a comparator slower than a ring cycle, or an
+   overshoot above 1 %) still fails the bench.
+
+The current bench needs a loop settled as far as the settle bench
+   A shorter current run, stopped once the last two chopping periods agreed
+   within 0.25 %, was tried to save CI time. It was taken back before any
+   run finished, because the supply current still falls with the loop's
+   time constant well after the frequency is within 1 % (Supply current
+   follows the loop).
+
 Controller flow
 ---------------
 
@@ -620,5 +636,18 @@ The ring has no operating point for .noise
    The ring deck copies stage 2 of rcf_dco with its bank, varactors,
    followers and next-stage loads, biases its input at the switching point
    through 1 MOhm, and takes the slew from a transient of the whole ring. A
-   test compares the copy with the cell line by line. The unselected bank
-   capacitors float, so the deck sets rshunt=1e9.
+   test compares the copy with the cell line by line. A DC feedback around
+   the stage did not converge at fast_cold, so a DC sweep finds the
+   switching point first. The unselected bank capacitors float, and the
+   operating point failed at typ and fast_cold until the deck set
+   rshunt=1e9. Its effect on the transient has not been checked.
+
+The total input noise folded about a hundred times too high
+   Near the drive frequency the total input-referred noise of the held core
+   is dominated by the OTA's voltage noise driving current into the 30 pF
+   integrating capacitors, a path that is never demodulated. Folding the
+   total at the drive harmonics gave an estimate about a hundred times too
+   high. The estimate now folds only the filter resistors' share, replaces
+   the OTA's share by the chopped summing-node voltage times the switched
+   filter's conductance (about 0.75/R), and takes the rest at low
+   frequency.

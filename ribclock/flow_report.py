@@ -244,7 +244,7 @@ def main():
         antenna = antenna_violations(os.path.join(reports, "drt_antennas.log"), route_log)
         drc = drc_items(os.path.join(reports, "6_drc.lyrdb"))
 
-        # Time each corner in its own session
+        # Time each corner in its own OpenSTA run
         corners = {}
         for corner in LIBERTY:
             print(f"flow: timing the routed design at {corner}", flush=True)

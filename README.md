@@ -63,10 +63,12 @@ The project adds rows of its own to `signoff/ribclock.toml`:
 | controller_wake_clear | 0 | 0 wrong outputs (fast_cold and slow_cold) | controller netlist behind its header | met |
 | decision_half_step | 0 | 0 at every corner, and 0 at a quarter step too | extracted core, schematic comparator | met |
 
-The model also estimates the ring's cycle jitter (12 to 21 ps rms) and the Allan deviation of the
-locked frequency (2.9e-6 to 7.2e-6 at 1 ms, 9.1e-8 to 2.3e-7 at 1 s) from `.noise` runs; these
-are estimates, not measurements (Datasheet, Noise). The routed controller's drv and ref leave
-within 2.3 ps of each other at both corners and both edges.
+The model also estimates the ring's cycle jitter (12 to 21 ps rms, from a schematic ring stage)
+and the Allan deviation of the locked frequency (2.9e-6 to 7.2e-6 at 1 ms, 9.1e-8 to 2.3e-7 at
+1 s, from the extracted core held in one phase) with `.noise` runs. These are model estimates,
+not measurements (Datasheet, Noise). In the flow bench, the routed controller's drv and ref leave
+within 2.3 ps of each other at both corners and both edges (routed netlist with the flow's
+parasitics).
 
 The wakeup bench enables the whole circuit, lets the coarse search run, powers the circuit down
 one drive period into the lock, enables it again 5 us later, and runs the second search and lock
