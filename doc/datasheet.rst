@@ -112,7 +112,7 @@ Characteristics
 ---------------
 
 Every figure comes from the run of ``.ci/run`` on a clean clone of commit
-a2a49c9 on 2026-12-22, unless the Source column names another run. Extracted
+414b063 on 2026-12-22, unless the Source column names another run. Extracted
 means the core (filter, demodulator and integrator) drawn and extracted with
 capacitance only, with the other blocks as schematics. Settling and locked
 error with a forced code are the worse of the two runs from the coarse codes

@@ -24,13 +24,14 @@ power-management chip that duty-cycles it, so enable-to-lock time matters as muc
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a2a49c9 on
+The figures below come from one run of `.ci/run` on a clean clone of commit 414b063 on
 2026-12-22, with the core drawn and extracted (capacitance only) in every bench that uses it.
 That run signed off both configurations: the core's own (`signoff/rcf_core.toml`, SIGNOFF PASS:
 DRC clean, LVS match, core_lock_error at four corners, the layout fault caught) and the whole
 IP's (`signoff/ribclock.toml`, SIGNOFF PASS: 22 of 22 spec items met, stretch rows included, and the
-circuit, model and logic faults caught). The commits after that run bring the documents, the
-plots and the configuration's comments up to date; `.ci/run` was not run on them.
+circuit, model and logic faults caught). An earlier run of a2a49c9, which differs only in
+documents and comments, gave the same figures. The commit after 414b063 only names that run in
+the documents and the configuration's comments; `.ci/run` was not run on it.
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
@@ -76,8 +77,8 @@ until the last two chopping periods agree within 0.04 %. Its figures are those o
 the search returned the same code both times at every corner. The wake-up from rest alone (the
 wakeup_once bench, `make`) is not in CI.
 
-That CI run took 54 minutes on 8 cores (397 CPU-minutes), against the 30-minute aim. The wakeup
-bench's four runs (26 to 36 CPU-minutes each) and the settle runs (18 to 31 CPU-minutes a corner
+That CI run took 54 minutes on 8 cores (406 CPU-minutes), against the 30-minute aim. The wakeup
+bench's four runs (27 to 37 CPU-minutes each) and the settle runs (19 to 31 CPU-minutes a corner
 for both codes) hold it. The loop's time constant (4.5 to 11.4 us in the model) sets the length of every settled run,
 and a faster loop is the next step.
 
