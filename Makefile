@@ -88,7 +88,7 @@ wakeup-once-corners: $(COSIM) $(NETLIST) $(LAYOUT)
 
 # Run the decision bench over the mismatch samples, outside CI
 decision-mismatch: $(COSIM) $(NETLIST) $(LAYOUT)
-	signoff sim $(CONFIG) decision --corner typ --samples 30 --out build/decision_mismatch
+	signoff sim -j 4 $(CONFIG) decision --corner typ --samples 30 --out build/decision_mismatch
 
 clean:
 	rm -rf build

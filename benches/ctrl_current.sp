@@ -25,7 +25,7 @@ vci1 ci1 0 {vdd*(floor(forced_code/2)-2*floor(forced_code/4))}
 vci0 ci0 0 {vdd*(forced_code-2*floor(forced_code/2))}
 
 * controller, loaded by its output cells
-xctrl clk en dec force ci3 ci2 ci1 ci0 drv ref chop rst hold cmp c3 c2 c1 c0 ready vdd_logic 0 rcf_ctrl_lock
+xctrl clk en dec force ci3 ci2 ci1 ci0 drv ref chop rst hold cmp c3 c2 c1 c0 ready clk_out vdd_logic 0 rcf_ctrl_lock
 xo1 drv_b drv vdd 0 sg13g2_buf_2
 xo2 ref_b ref vdd 0 sg13g2_buf_2
 xo3 chop_b chop vdd 0 sg13g2_buf_2
@@ -36,6 +36,7 @@ xo7 c3_b c3 vdd 0 sg13g2_buf_1
 xo8 c2_b c2 vdd 0 sg13g2_buf_1
 xo9 c1_b c1 vdd 0 sg13g2_buf_1
 xo10 c0_b c0 vdd 0 sg13g2_buf_1
+xo11 clk_out_b clk_out vdd 0 sg13g2_buf_2
 
 * carry the run length and supply into the control section
 * Lock is reached about 12 cycles after en, and the gated logic repeats every 32 cycles

@@ -22,7 +22,7 @@ vforce force 0 0
 vcode ci 0 0
 
 * controller behind its header
-xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_gates_port
+xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready clk_out vdd 0 rcf_ctrl_gates_port
 
 * load each output with an input inverter of the analog blocks
 xl1 drv_l drv vdd 0 sg13g2_inv_1
@@ -36,6 +36,7 @@ xl8 c1_l c1 vdd 0 sg13g2_inv_1
 xl9 c2_l c2 vdd 0 sg13g2_inv_1
 xl10 c3_l c3 vdd 0 sg13g2_inv_1
 xl11 ready_l ready vdd_chip 0 sg13g2_inv_1
+xl12 clk_out_l clk_out vdd_chip 0 sg13g2_inv_1
 
 * carry the times and supply into the control section
 .csparam t_en={t_en}
@@ -44,7 +45,7 @@ xl11 ready_l ready vdd_chip 0 sg13g2_inv_1
 
 .option method=gear reltol=1e-4
 .control
-save v(en) v(xctrl.vdd_ctrl) v(xctrl.en_ctrl) v(drv) v(ref) v(chop) v(rst) v(hold) v(cmp_clk) v(c0) v(c1) v(c2) v(c3) v(ready)
+save v(en) v(xctrl.vdd_ctrl) v(xctrl.en_ctrl) v(drv) v(ref) v(chop) v(rst) v(hold) v(cmp_clk) v(c0) v(c1) v(c2) v(c3) v(ready) v(clk_out)
 * Hold the step to 1 ns, because longer steps failed to converge at slow_cold when the clear was released.
 tran 0.1n 1.6u 0 1n uic
 
@@ -64,6 +65,7 @@ meas tran c1_end find v(c1) at=$&t_check
 meas tran c2_end find v(c2) at=$&t_check
 meas tran c3_end find v(c3) at=$&t_check
 meas tran ready_end find v(ready) at=$&t_check
+meas tran clk_out_end find v(clk_out) at=$&t_check
 
 * count outputs away from their reset values, and a clear never released
 let low = 0.1 * supply
@@ -71,13 +73,13 @@ let high = 0.9 * supply
 let wrong = 0
 let wrong = wrong + (drv_end gt low) + (ref_end gt low) + (chop_end gt low) + (hold_end gt low)
 let wrong = wrong + (cmp_end gt low) + (c0_end gt low) + (c1_end gt low) + (c2_end gt low)
-let wrong = wrong + (c3_end gt low) + (ready_end gt low) + (rst_end lt high)
+let wrong = wrong + (c3_end gt low) + (ready_end gt low) + (clk_out_end gt low) + (rst_end lt high)
 let wrong = wrong + (en_ctrl_end lt high)
 let wrong_outputs = wrong
 let release_ns = (release - t_en) * 1e9
 let rail_up_ns = (rail_up - t_en) * 1e9
 let rail_at_release_pct = 100 * rail_at_release / supply
-print drv_end ref_end chop_end rst_end hold_end cmp_end c0_end c1_end c2_end c3_end ready_end en_ctrl_end
+print drv_end ref_end chop_end rst_end hold_end cmp_end c0_end c1_end c2_end c3_end ready_end clk_out_end en_ctrl_end
 print rail_up_ns release_ns rail_at_release_pct wrong_outputs
 .endc
 .end

@@ -4,18 +4,21 @@ Search decisions of the core and comparator on a bench clock
 vsupply vdd 0 {vdd}
 xbias vdd ibias vicm vocm vdd 0 rcf_bias
 
-* bench clock with the search timing of the controller, cycles counted from the first drive edge
-* rst falls one cycle before a drive edge, the integrator runs one chopping period, and the
-* comparator is clocked one cycle before the drive edge that ends it. Two steps follow each
-* other, so that both chopping phases of the search are decided.
+* bench clock with the controller's four search windows, cycles counted from the first drive edge
+* rst falls in drive phases 25, 59, 93 and 127, each window integrates 32 cycles to its strobe,
+* and rst is high for the one cycle after the strobe. chop is high in phases 10 to 41 of each
+* 64, so every window holds its two ref edges on either side of one chop edge, two windows a
+* rising one and two a falling one.
 .param cycle=62.5n
 .param edge=100p
 vdrv drv_src 0 pulse(0 {vdd} {cycle} {edge} {edge} {16*cycle-edge} {32*cycle})
 vref ref_src 0 pulse(0 {vdd} {5*cycle} {edge} {edge} {16*cycle-edge} {32*cycle})
-vchop chop_src 0 pulse(0 {vdd} {43*cycle} {edge} {edge} {32*cycle-edge} {64*cycle})
-vrst rst_src 0 pwl(0 {vdd} {32*cycle} {vdd} {32*cycle+edge} 0 {97*cycle} 0 {97*cycle+edge} {vdd}
-+ {128*cycle} {vdd} {128*cycle+edge} 0 {193*cycle} 0 {193*cycle+edge} {vdd})
-vcmp cmp_src 0 pulse(0 {vdd} {96*cycle} {edge} {edge} {cycle-edge} {96*cycle})
+vchop chop_src 0 pulse(0 {vdd} {11*cycle} {edge} {edge} {32*cycle-edge} {64*cycle})
+vrst rst_src 0 pwl(0 {vdd} {26*cycle} {vdd} {26*cycle+edge} 0 {59*cycle} 0 {59*cycle+edge} {vdd}
++ {60*cycle} {vdd} {60*cycle+edge} 0 {93*cycle} 0 {93*cycle+edge} {vdd}
++ {94*cycle} {vdd} {94*cycle+edge} 0 {127*cycle} 0 {127*cycle+edge} {vdd}
++ {128*cycle} {vdd} {128*cycle+edge} 0 {161*cycle} 0 {161*cycle+edge} {vdd})
+vcmp cmp_src 0 pulse(0 {vdd} {58*cycle} {edge} {edge} {cycle-edge} {34*cycle})
 xbdrv drv drv_src vdd 0 sg13g2_buf_2
 xbref ref ref_src vdd 0 sg13g2_buf_2
 xbchop chop chop_src vdd 0 sg13g2_buf_2
@@ -53,7 +56,7 @@ foreach offset 0.015 -0.015 0.0075 -0.0075
   set cycle_now = "$&cycle_now"
   alterparam cycle = $cycle_now
   reset
-  let stop_time = 194 * $cycle_now
+  let stop_time = 162 * $cycle_now
   tran 2n $&stop_time
   let offset = $offset
   print offset >> decision_data.txt
@@ -61,7 +64,7 @@ foreach offset 0.015 -0.015 0.0075 -0.0075
 * integrator output at each strobe, and the latched decision half a cycle later
   let vdiff = v(outp) - v(outn)
   let vhalf = v(vdd)[0] / 2
-  foreach strobe 96 192
+  foreach strobe 58 92 126 160
     let strobe_time = $strobe * $cycle_now
     let read_time = ($strobe + 0.5) * $cycle_now
     let strobe_v = -1e9

@@ -28,8 +28,8 @@ Izp 0 outp dc 0 ac 0
 Izn 0 outn dc 0 ac 0
 
 * integrating capacitors and summing-node resistors
-XCIP sp outn cap_cmim w=141.4u l=141.4u
-XCIN sn outp cap_cmim w=141.4u l=141.4u
+XCIP sp outn cap_cmim w=70.66u l=70.66u
+XCIN sn outp cap_cmim w=70.66u l=70.66u
 XRIP sp vicm 0 rhigh w=0.5u l=1353u
 XRIN sn vicm 0 rhigh w=0.5u l=1353u
 

@@ -16,7 +16,7 @@ vcode ci 0 0
 
 * circuit and controller, the controller as kit cells
 xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
-xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_gates_port
+xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready clk_out vdd 0 rcf_ctrl_gates_port
 
 .option method=trap
 .control

@@ -26,7 +26,7 @@ vci0 ci0 0 {vdd*(forced_code-2*floor(forced_code/2))}
 
 * circuit and controller
 xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
-xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
+xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready clk_out vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
 * Keep the default tolerances here (d_cosim sets trtol=1). The settle command loosens them to
@@ -37,7 +37,7 @@ xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0
 * 0.1 %, method=gear ran 1.5 times as long, and a 2 ns step limit rejected more steps than it
 * saved.
 .option method=trap
-.save v(drv) v(rst) v(en) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
+.save v(drv) v(rst) v(en) v(ready) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
 .control
 set numdgt=12
 
@@ -59,6 +59,7 @@ let e3 = 0
 let e4 = 0
 let e5 = 0
 let trelease = -1
+let tready = -1
 while 1
 
   * collect the new drive edges, each 32 ring cycles apart
@@ -81,7 +82,10 @@ while 1
   if trelease < 0
     meas tran trelease when v(rst)=$&half fall=1
   end
-  if trelease > 0 & k > 5
+  if tready < 0
+    meas tran tready when v(ready)=$&half rise=1
+  end
+  if trelease > 0 & tready > 0 & k > 5
     let spread = abs((e3 - e1) - (e5 - e3)) / ((e5 - e1) / 2)
     if e1 > trelease + 2 * (e2 - e1) & spread < 4e-4
       break
@@ -124,7 +128,8 @@ echo "# settling window" > wakeup_data.txt
 print rp rn cp cn >> wakeup_data.txt
 let enable = 1u
 let code = 0
-print enable stop code >> wakeup_data.txt
+let ready = tready
+print enable stop code ready >> wakeup_data.txt
 
 * summing-node common mode where the bias wait ends
 let sum_cm = -1

@@ -23,7 +23,7 @@ vcode ci 0 0
 
 * circuit and controller
 xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
-xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready vdd 0 rcf_ctrl_port
+xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready clk_out vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
 * Keep the default tolerances (d_cosim sets trtol=1). At xtrtol=2 the typical wake-up ended
@@ -51,6 +51,7 @@ let e4 = 0
 let e5 = 0
 let tdown = -1
 let tsecond = -1
+let tready = -1
 while 1
 
   * collect the new drive edges, each 32 ring cycles apart
@@ -69,7 +70,8 @@ while 1
     let k = k + 1
   end
 
-  * power down for 5 us, one drive period into the first lock
+  * power down for 5 us, two drive periods after the first search's last strobe, in the
+  * first lock and about when ready rises
   if tdown < 0
     let tdecision = -1
     meas tran tdecision when v(cmp_clk)=$&half rise=4
@@ -83,11 +85,15 @@ while 1
     end
   end
 
-  * stop once the second search is over and the last two chopping periods agree within 0.04 %
+  * stop once the second search is over, ready has risen again and the last two chopping
+  * periods agree within 0.04 %
   if tdown > 0 & tsecond < 0
     meas tran tsecond when v(cmp_clk)=$&half rise=8
   end
-  if tsecond > 0 & e1 > tsecond + 2 * (e5 - e4)
+  if tsecond > 0 & tready < 0
+    meas tran tready when v(ready)=$&half rise=1 td=$&tup
+  end
+  if tsecond > 0 & tready > 0 & e1 > tsecond + 2 * (e5 - e4)
     let spread = abs((e3 - e1) - (e5 - e3)) / ((e5 - e1) / 2)
     if spread < 4e-4
       break
@@ -138,6 +144,7 @@ meas tran b2 find v(c2) at=$&tcode
 meas tran b1 find v(c1) at=$&tcode
 meas tran b0 find v(c0) at=$&tcode
 let code = 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
-print enable stop code >> wakeup_data.txt
+let ready = tready
+print enable stop code ready >> wakeup_data.txt
 .endc
 .end

@@ -43,4 +43,9 @@ XR5 t4 vicm vss rppd w=0.5e-6 l=58e-6 ; same as XR1
 XR6 vicm vss vss rppd w=0.5e-6 l=58e-6 ; same as XR1
 XPD4 vicm en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; grounds vicm in power-down
 
+* steady vocm at start-up
+* The integrator outputs swing by most of the supply in the first microsecond after enable,
+* and through C_int and vicm they pulled the divider and with it the CMFB's reference.
+XCVO vocm vss cap_cmim w=51.6u l=51.6u ; 4 pF, 0.18 us with the 45 kOhm tap
+
 .ends rcf_bias

@@ -8,22 +8,18 @@ xdemod ap an ref sp sn vdd vss rcf_demod
 * chopped OTA
 xota sp sn outp outn chop rst ibias vocm en vdd vss rcf_ota
 
-* integrating capacitors, 6 x 5 pF units per side, top plate on the summing node
-xcip1 sp outn cap_cmim w=57.7u l=57.7u
-xcip2 sp outn cap_cmim w=57.7u l=57.7u
-xcip3 sp outn cap_cmim w=57.7u l=57.7u
-xcip4 sp outn cap_cmim w=57.7u l=57.7u
-xcip5 sp outn cap_cmim w=57.7u l=57.7u
-xcip6 sp outn cap_cmim w=57.7u l=57.7u
-xcin1 sn outp cap_cmim w=57.7u l=57.7u
-xcin2 sn outp cap_cmim w=57.7u l=57.7u
-xcin3 sn outp cap_cmim w=57.7u l=57.7u
-xcin4 sn outp cap_cmim w=57.7u l=57.7u
-xcin5 sn outp cap_cmim w=57.7u l=57.7u
-xcin6 sn outp cap_cmim w=57.7u l=57.7u
+* integrating capacitors, 4 x 1.875 pF units per side, top plate on the summing node
+xcip1 sp outn cap_cmim w=35.3u l=35.3u ; 7.5 pF a side sets a loop time constant under 3 us at slow_hot
+xcip2 sp outn cap_cmim w=35.3u l=35.3u
+xcip3 sp outn cap_cmim w=35.3u l=35.3u
+xcip4 sp outn cap_cmim w=35.3u l=35.3u
+xcin1 sn outp cap_cmim w=35.3u l=35.3u
+xcin2 sn outp cap_cmim w=35.3u l=35.3u
+xcin3 sn outp cap_cmim w=35.3u l=35.3u
+xcin4 sn outp cap_cmim w=35.3u l=35.3u
 
 * summing-node DC paths
-xrdp sp vicm vss rhigh w=0.5u l=1235u ; 4 MOhm, 120 us with C_int, far below the 250 kHz chopping
+xrdp sp vicm vss rhigh w=0.5u l=1235u ; 4 MOhm, 30 us with C_int, far below the 250 kHz chopping
 xrdn sn vicm vss rhigh w=0.5u l=1235u ; same as xrdp
 
 * buffer rst
@@ -33,8 +29,8 @@ xrcn rsti rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xrcp rsti rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS
 
 * reset summing nodes to vicm
-xssp sp rsti vicm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 35 pF settles in 0.1 us at slow_cold, small off leakage
-xssn sn rsti vicm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xssp
+xssp sp rsti vicm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; the filter current across it at release lands on C_int, so low on-resistance
+xssn sn rsti vicm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; same as xssp
 
 * short the outputs together in reset
 * The CMFB holds their common mode at vocm, which is a high-impedance divider

@@ -3,10 +3,10 @@
 
 * delay ref
 * The summing-node impedance, the switch and driver resistance and the rppd body pull the
-* null about 0.5 % low at every corner. A later reference edge raises it by 11.8 dt/T, so
+* null about 1.3 % low at every corner. A later reference edge raises it by 11.8 dt/T, so
 * ref is delayed by an rppd and cmim pair whose RC tracks the filter's, and the correction
 * stays a fixed fraction of the period.
-XRD ref refd vss rppd w=0.5u l=22u ; 11.4 kOhm, raises the null about 0.6 % with XCD and its wiring
+XRD ref refd vss rppd w=0.5u l=35u ; 18.2 kOhm, raises the null about 0.9 % with XCD and its wiring
 XCD refd vss cap_cmim w=6.3u l=6.3u ; 60 fF, well above the inverter gate it drives
 
 * buffer ref

@@ -71,9 +71,16 @@ XCB2 yb gb cap_cmim w=25.8u l=25.8u ; 1 pF, over ten times the NMOS gate
 XRB1 ga vb7 vss rhigh w=0.5u l=1353u ; 4 MOhm, 4 us against the 0.4 us edge current
 XRB2 gb vb7 vss rhigh w=0.5u l=1353u ; 4 MOhm, 4 us against the 0.4 us edge current
 
+* hold the output NMOS gates at their bias in reset
+* At enable ya falls from vdd and kicks ga below ground through the 1 pF, and the 4 MOhm
+* takes about 7 us at slow_cold to bring it back. These switches charge the coupling
+* capacitors at the operating point before the first release.
+XGRA ga rst_a vb7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 pF in a few ns, small channel charge
+XGRB gb rst_a vb7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as XGRA
+
 * Miller compensation
-XRZ1 ya ma vss rppd w=0.5u l=11.4u ; 6 kOhm, zero near the second pole
-XRZ2 yb mb vss rppd w=0.5u l=11.4u ; 6 kOhm, zero near the second pole
+XRZ1 ya ma vss rppd w=0.5u l=15.2u ; 8 kOhm, zero near the second pole
+XRZ2 yb mb vss rppd w=0.5u l=15.2u ; 8 kOhm, zero near the second pole
 XCC1 ma outp cap_cmim w=16.4u l=16.4u ; 0.45 pF, 25 MHz with the pair gm
 XCC2 mb outn cap_cmim w=16.4u l=16.4u ; 0.45 pF, 25 MHz with the pair gm
 

@@ -1,5 +1,5 @@
 * Controller power switch, clear and output clamps
-.subckt rcf_pwr en drv ref chop rst hold cmp_clk c0 c1 c2 c3 ready vdd_ctrl en_ctrl vdd vss
+.subckt rcf_pwr en drv ref chop rst hold cmp_clk c0 c1 c2 c3 ready clk_out vdd_ctrl en_ctrl vdd vss
 
 * buffer en
 * NMOS that are off in power-down stay at 0.13 um and PMOS grow long, because the kit's NMOS
@@ -27,8 +27,8 @@ XGP2 good_b en_on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 * to its reset value from a cleared driver.
 XBN clamp_b good_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
 XBP clamp_b good_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, off in power-down
-XAN clamp clamp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opens eleven clamps
-XAP clamp clamp_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; closes eleven clamps
+XAN clamp clamp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opens twelve clamps
+XAP clamp clamp_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; closes twelve clamps
 XKDRV drv clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds a static level
 XKREF ref clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; same as XKDRV, equal load on drv and ref
 XKCHP chop clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds a static level
@@ -40,6 +40,7 @@ XKC1 c1 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 XKC2 c2 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds a static level
 XKC3 c3 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds a static level
 XKRDY ready clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds a static level
+XKCLK clk_out clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds a static level
 
 * delay the release of the clear
 * The rail passes the sense point before it is fully up, so the clear is held 25 ns longer.

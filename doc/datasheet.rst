@@ -5,8 +5,8 @@ Ribclock-fll gives you a 16 MHz clock from an RC time constant on IHP SG13G2,
 without a crystal or trim. A frequency-locked loop holds a three-stage
 RC-loaded inverter ring at the null of a single-pole RC filter, so the
 frequency follows 1/(RC) of the filter and not the delay of a comparator or
-the supply. You enable it with ``en``, and it finds its coarse code and locks
-within tens of microseconds.
+the supply. You enable it with ``en``, and it finds its coarse code, locks
+and raises ``ready`` within 20 us.
 
 Operation
 ---------
@@ -26,18 +26,24 @@ and 5.00 pF of cap_cmim per side, which puts the ring at 16.0 MHz. The lock
 error below is measured against this null, computed by the model from the
 resistors and capacitors of the same run.
 
-After ``en`` rises, the controller holds the integrator in reset for 96 ring
+After ``en`` rises, the controller holds the integrator in reset for 24 ring
 cycles while the bias starts, then runs a 4-bit binary search of the coarse
-capacitor bank, one bit per 96 cycles, on the comparator's decisions. The
-fine loop then locks, and ``ready`` rises 1024 ring cycles after the search.
-When ``en`` falls, the ring stops and every flip-flop of the controller is
-cleared, and the controller's supply is switched off.
+capacitor bank, one bit per 34 cycles, on the comparator's decisions. The
+fine loop then locks, and ``ready`` rises 64 ring cycles after the search,
+once the frequency is within 1 % of its final value. The clock leaves the IP
+on ``clk_out`` through a glitch-free gate that opens with ``ready``, so you
+never see the search's frequencies. When ``en`` falls, the ring stops and
+every flip-flop of the controller is cleared, and the controller's supply is
+switched off.
 
 Using the IP
 ------------
 
 Hold ``en`` low while the supply ramps. Raise it to wake the IP, and take the
-clock once ``ready`` is high. Store ``code`` once ``ready`` has risen if you
+clock from ``clk_out``, which stays low until ``ready`` rises and then starts
+with a whole high phase. When you lower ``en`` during a high phase of
+``clk_out``, that phase can end early (a short last pulse of up to half a
+ring period), so stop using the clock before you lower ``en``. Store ``code`` once ``ready`` has risen if you
 want a warm start: with ``force`` high, the code on ``code_in`` is used and
 the search is skipped. ``force`` is read in the last cycle of the bias wait,
 and a forced code follows ``code_in`` until then. Later changes of either
@@ -63,12 +69,13 @@ Pins
    * - code_in[3:0]
      - input
      - coarse code for a warm start
-   * - clk
+   * - clk_out
      - output
-     - ring clock, 16 MHz when locked
+     - ring clock, 16 MHz when locked, held low until ``ready``
    * - ready
      - output
-     - high once the search and the settling count are done
+     - high 64 ring cycles after the search (or after the bias wait with
+       ``force``), once the frequency is within 1 %
    * - code[3:0]
      - output
      - coarse code in use, to be stored for a later warm start
@@ -92,6 +99,32 @@ Controller timing
      - 10 (chopping period 64 cycles)
    * - hold high
      - 14 and 30
+
+The wake-up is counted in ring cycles from the release of ``en`` by the
+controller's synchroniser, whose second cycle is the first drive phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Ring cycles
+   * - bias wait, rst high
+     - 24
+   * - search step: rst low, integrate to the strobe
+     - 32 (one drive period)
+   * - search step: strobe to decision
+     - 1
+   * - search step: decision taken, rst high
+     - 1
+   * - search, four steps
+     - 4 x 34 (136)
+   * - ready after the last rst falls
+     - 64
+
+Each search window holds its two ``ref`` edges on either side of its one
+``chop`` edge, so the chopped offset of the OTA cancels within the window,
+and rst is released 9 to 15 cycles after a drive edge, where little filter
+current crosses the reset switches.
 
 The controller is placed and routed by the kit's stock OpenROAD flow with a
 25 ns clock, faster than the ring at fast_cold with code 0 and the whole

@@ -266,7 +266,8 @@ Routing channel clash after the finger change
    "stub order loops through vdd" in the channel between the transistor
    rows: the stubs of vdd and of the filter's mid_p and mid_n met so that no
    track order could separate them. One micron of space after XT3N in the
-   NMOS row clears it.
+   NMOS row clears it. The channel router has since been taken out of the
+   script, whose wires are now drawn net by net.
 
 Bends that LVS measures longer than the model
    Magic counts about 1.18 um per bend where the kit's model counts 0.73 um,
@@ -318,14 +319,13 @@ passives (both at the ends of the range that the transistors favour least).
 With the core drawn with its present fingers, the lock error of the
 extracted core lay between -0.20 and +0.10 %, the bias started within
 0.37 us with no ramp failure, and the comparator made no wrong decision
-there. Two failures are open.
+there. One failure is open.
 
 OTA margin at fast transistors, hot and low supply
    The differential phase margin was 58.7 deg against 60 at ff, 125 C and
    1.08 V with bcs passives (ota_stb, schematic OTA), with the unity-gain
-   frequency at 22.4 MHz; it was 59.0 deg before the OTA's cascodes and
-   output PMOS took wider fingers. The cause has not been analysed yet, and
-   the case is listed as open.
+   frequency at 22.4 MHz. It is closed by the larger Miller zero resistors
+   (Faster wake-up, OTA margin at fast transistors, hot and low supply).
 
 Coarse bank not monotonic at slow transistors, cold and high supply
    At ss, -40 C and 1.32 V with wcs passives, code 15 ran at 12.06 MHz and
@@ -617,6 +617,108 @@ The current bench needs a loop settled as far as the settle bench
    time constant well after the frequency is within 1 % (Supply current
    follows the loop).
 
+Faster wake-up
+--------------
+
+The integrating capacitors went from 30 to 7.5 pF a side, the bias wait from
+96 to 24 ring cycles and each search step from 96 to 34 cycles, so that the
+wake-up with the search fits in 20 us at every corner.
+
+The summing-node term grew fourfold
+   With 7.5 pF and nothing else changed, the lock bench on the schematic core
+   gave -0.68, -0.72, -0.55 and -0.69 % at typ, slow_hot, slow_cold and
+   fast_cold, against +0.09 to +0.21 % at 30 pF, because the summing node's
+   1/(w_u C_int) rose from about 210 to 850 Ohm. The reference delay XRD was
+   lengthened. At 50 um the schematic core lay within -0.12 to +0.13 %, but
+   the redrawn core, whose extraction now raises the null where the old one
+   lowered it, lay at +0.49 to +1.15 %. At 35 um the extracted core gives
+   -0.16, -0.13, +0.25 and -0.26 % (signoff run of the core configuration).
+   The spread is wider than at 30 pF because the OTA's crossover runs from
+   17 MHz at slow_hot to 37 MHz at fast_cold and does not track 1/R, which
+   the fixed share of the period that the delay adds cannot follow.
+
+The output stage started about 14 us after enable at slow_cold
+   At enable ya falls from the supply and kicks the output NMOS gate (ga)
+   below ground through its 1 pF coupling capacitor, and the 4 MOhm bias
+   resistor takes about 7 us at slow_cold to bring it back. With rst released
+   1.8 us after enable and the filter driven at the null, the summing nodes
+   differed by a median of 542 mV in the first drive period and came back
+   to 14 mV only 11.6 us after enable, so every search window at slow_cold
+   would have run without a virtual ground (core and bias from enable,
+   schematic). At 30 pF the first search window came late enough to hide it.
+   XGRA and XGRB now tie ga and gb to vb7 while rst is high. The same run
+   then gives a median of 5 mV from the first drive period on, the level of
+   the demodulator's edge spikes.
+
+A release step set by the filter current across the reset switches
+   With 36-cycle steps (rst high for 3 cycles) the decision bench gave window
+   centres of -7, +1, +3 and +13 mV at typ (schematic core), because the
+   filter current that flows through the summing-node reset switches at the
+   release is left on the integrating capacitors. The step moves with the
+   release's place in the drive period, and the fourth window, released
+   3 cycles after a drive edge where that current is largest, is the one
+   that decides the last bit. The reset switches went from 2 to 8 um, and the
+   steps to 34 cycles with rst high for the one cycle after each strobe, so
+   that every release falls 9 to 15 cycles after a drive edge. The centres
+   are then -4, +1, +2 and +3 mV, and every half-step strobe lies 11.6 mV or
+   more from zero at every corner (decision bench, schematic core). One cycle of rst is enough to discharge
+   7.5 pF through about 400 Ohm.
+
+A 24-cycle bias wait broke the window rule with 36-cycle steps
+   Each 32-cycle window must hold its two ref edges on either side of its one
+   chop edge, so that the chopped OTA offset charge of the two cancels. With
+   36-cycle steps the window start moves by 4 cycles a step, and a 24-cycle
+   wait put the last window's chop edge before both of its ref edges. With
+   34-cycle steps it moves by 2, and 24 cycles places the four windows at
+   drive phases 25, 59, 93 and 127, all of which keep the rule, which the
+   controller testbench checks for every window.
+
+A release in the middle of a half period left the ripple in the hold
+   The forced-code settle run at typ (code 7) fell to 13.0 MHz in the first
+   drive period after the bias wait and took 6.9 us to come within 1 %. The
+   integrator was released 7 cycles after a drive edge, so the next hold,
+   in cycle 14 or 30, held the ripple from the release to that cycle (about
+   0.3 V differential at 7.5 pF) on top of the loop's own tune. The fine
+   loop now starts one cycle before a drive edge (drive phase 15 or 31),
+   where the ripple is back near its start value and little filter current
+   crosses the reset switches, after the search as well as with a forced
+   code.
+
+One hold sample in the bias wait caught the outputs before they settled
+   In the wakeup bench at typ the ring ran at 14.05 MHz through the first
+   search window, where code 8 runs at 15.8 MHz. With a 24-cycle bias wait
+   only one hold pulse falls in the wait, about 1.2 us after enable, and it
+   held both outputs at 0.21 V while their common mode was still swinging
+   on its way to about 0.55 V. The DCO's followers run far from their
+   operating point there. The hold now follows the shorted outputs whenever
+   rst is high, in the bias wait, between search windows and before the
+   fine loop, and does not sample inside a search window, so each window
+   runs at the trial code's zero-tune frequency.
+
+The integrator's common mode swung for a microsecond after enable
+   Even with the hold following the shorted outputs, the first search
+   window at typ held a common mode of 0.46 V against about 0.64 V in the
+   later windows, and the ring ran at 15.0 MHz there. In the first
+   microsecond after enable the outputs' common mode went from 1.18 to 0.29
+   and back to 0.6 V: through the integrating capacitors and the reset
+   switches it pulled vicm, and through the divider vocm, which is the
+   CMFB's own reference. A 4 pF cmim on vocm in rcf_bias holds the reference
+   and cuts the swing to 1.17, 0.45 and 0.61 V, and the first window then
+   holds 0.64 V (wakeup deck at typ, first 7.5 us). From rest, the first
+   window's decision at typ still went the wrong way (its strobe read
+   +38 mV with the ring about 4 % slow), while the same window after the
+   bench's 5 us power-down decided right. That search still ended at code
+   8, next to the null. The bias wait is not lengthened, because 32 more
+   cycles at the slow corners would put ready past 20 us.
+
+OTA margin at fast transistors, hot and low supply
+   With 7.5 pF the differential margin at ff, 125 C and 1.08 V with bcs
+   passives rose from 58.7 to 59.9 deg, still under 60. The Miller zero
+   resistors went from 6 to 8 kOhm, which moves the zero from about 130 to
+   75 MHz and gives 63.5 deg there, 67.1 deg at fast_cold and at least 63.5
+   at every locked and crossed corner (ota_stb, schematic OTA, eight
+   corners). The miller_zero_bypassed fault still drops fast_cold to 44.0 deg.
+
 Controller flow
 ---------------
 
@@ -644,7 +746,7 @@ The ring has no operating point for .noise
 
 The total input noise folded about a hundred times too high
    Near the drive frequency the total input-referred noise of the held core
-   is dominated by the OTA's voltage noise driving current into the 30 pF
+   is dominated by the OTA's voltage noise driving current into the
    integrating capacitors, a path that is never demodulated. Folding the
    total at the drive harmonics gave an estimate about a hundred times too
    high. The estimate now folds only the filter resistors' share, replaces

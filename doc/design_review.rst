@@ -37,7 +37,7 @@ First review
    * - 4
      - serious
      - A 50 MHz second stage into the hold load needs about 105 uA, so the supply passes 150 uA, while a cheaper one leaves the error sum past -1 %.
-     - Class-AB output, C_int = 30 pF and a varactor gain of 0.4 per volt, which halves the bandwidth needed. The hold capacitors hang behind the switch resistance.
+     - Class-AB output, C_int = 30 pF (7.5 pF since the fifth review) and a varactor gain of 0.4 per volt, which halves the bandwidth needed. The hold capacitors hang behind the switch resistance.
      - ota_phase_margin with hold tracking, lock_error and supply_current.
    * - 5
      - serious
@@ -222,3 +222,57 @@ bench were built.
      - The datasheet's section on simulation settings gives each setting, what it moved and the run that showed it.
      - The datasheet.
 
+
+Fifth review
+------------
+
+This review read the plan for a faster wake-up (7.5 pF integrating
+capacitors, a 24-cycle bias wait, 34-cycle search steps, ready 64 cycles
+after the search and a gated output clock) before it was built. It worked
+its cases by hand, with the cycle model on the block figures of the last CI
+run, and with three short runs of the schematic core and bias at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 36 30 21
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - At enable the class-AB output NMOS gate is kicked below ground through its 1 pF coupling capacitor and recovers through 4 MOhm in about 7 us at slow_cold. With rst released 1.8 us after enable, the summing nodes differed by a median of 542 mV in the first drive period and came back to 14 mV only 11.6 us after enable, so the search windows would run without a virtual ground.
+     - XGRA and XGRB tie the output NMOS gates to their bias while rst is high. The same run then gives a median of 5 mV from the first drive period.
+     - The core start-up run at slow_cold (Design notes, Faster wake-up) and the wakeup bench at every corner.
+   * - 2
+     - moderate
+     - The filter current across the summing-node reset switches at the release is left on the integrating capacitors. At 7.5 pF it would add 6 to 13 mV to the search decisions, against last-bit decisions of 3 to 8 mV in the model.
+     - The reset switches went from 2 to 8 um, and the search steps to 34 cycles with every release 9 to 15 cycles after a drive edge. Window centres at typ fell from -7 to +13 mV to -4 to +3 mV.
+     - decision_half_step at every corner, and make decision-mismatch (0 wrong half-step decisions in 30 samples at typ).
+   * - 3
+     - moderate
+     - The summing-node term is four times larger and follows the OTA's crossover (17 MHz at slow_hot to 37 MHz at fast_cold), not 1/R, so the reference delay cannot cancel it at every corner.
+     - The reference delay was lengthened to 35 um of rppd, which centres the extracted core at -0.26 to +0.25 %. A bias that makes the pair's gm track 1/R was not built.
+     - core_lock_error, lock_error, lock_error_mismatch and lock_error_ref_skew.
+   * - 4
+     - moderate
+     - The hold samples twice in one chop state, so the held tune alternates every drive period by about 3.3 times the OTA's offset, about +-0.8 % of the ring frequency at typ for a 3-sigma offset (hand estimate).
+     - Not fixed. A hold that averages one sample from each chop state would cancel it.
+     - Listed in the pending list (chop_tune_ripple). No closed-loop run has mismatch.
+   * - 5
+     - moderate
+     - ready after a fixed 64 cycles leaves about 1 us of margin at slow_hot when the search ends one code beyond the bracketing pair (model).
+     - Not changed. The count is kept so that ready falls within 20 us at the slow corners.
+     - ready_time_corners and ready_clock_error at every corner with the nominal search. No run forces a search one code off.
+   * - 6
+     - moderate
+     - The model kept a 24-cycle bias wait with 36-cycle steps and counted the synchroniser into the drive phase, so its windows fell 7 cycles off the controller's, and 24 cycles with 36-cycle steps broke the rule that each window holds its two ref edges on either side of its chop edge.
+     - The model takes the controller's timing (24-cycle wait, 34-cycle steps, synchroniser offset, hold idle in the windows, fine loop released before a drive edge), and 34-cycle steps keep the window rule with a 24-cycle wait.
+     - The model test of the sequence's length (the fine loop from cycle 178, as in the controller testbench) and the controller testbench's window check.
+   * - 7
+     - minor
+     - clk_out had no clamp in rcf_pwr and no place in the co-simulation output vector, and it can end with a short high pulse when en falls.
+     - A twelfth clamp, a twelfth output bit, and clk_out checked in ctrl_wake. The short last pulse is stated in the datasheet.
+     - controller_wake_clear and the controller testbench's clk_out checks.

@@ -3,6 +3,8 @@
 import os
 import sys
 
+from itertools import combinations
+
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -11,6 +13,9 @@ PNG = os.path.join(ROOT, "doc/plots/layout_rcf_core.png")
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# Length of the reference-delay rppd xdemod.XRD (um), as in the demodulator's schematic
+REF_DELAY_LENGTH = 35.0
 
 # Transistors as in the schematics: kit cell, w (um), l (um), fingers, nets d g s b
 MOS = {
@@ -96,6 +101,8 @@ MOS = {
     "xota.XOP2": ("pmos", 24, 0.5, 3, "outn yb vdd vdd"),
     "xota.XON1": ("nmos", 12, 0.5, 6, "outp ga vss vss"),
     "xota.XON2": ("nmos", 12, 0.5, 6, "outn gb vss vss"),
+    "xota.XGRA": ("nmos", 1, 0.13, 1, "ga rst_a vb7 vss"),
+    "xota.XGRB": ("nmos", 1, 0.13, 1, "gb rst_a vb7 vss"),
     "xota.XEA": ("nmos", 8, 1, 2, "dm cs te vss"),
     "xota.XEB": ("nmos", 8, 1, 2, "dr vocm te vss"),
     "xota.XET": ("nmos", 4, 1, 2, "te vbn vss vss"),
@@ -119,8 +126,8 @@ MOS = {
     "xrbp": ("pmos", 2, 0.13, 1, "rstb rst vdd vdd"),
     "xrcn": ("nmos", 2, 0.13, 1, "rsti rstb vss vss"),
     "xrcp": ("pmos", 4, 0.13, 1, "rsti rstb vdd vdd"),
-    "xssp": ("nmos", 2, 0.13, 1, "sp rsti vicm vss"),
-    "xssn": ("nmos", 2, 0.13, 1, "sn rsti vicm vss"),
+    "xssp": ("nmos", 8, 0.13, 2, "sp rsti vicm vss"),
+    "xssn": ("nmos", 8, 0.13, 2, "sn rsti vicm vss"),
     "xsoen": ("nmos", 20, 0.13, 2, "outp rsti outn vss"),
     "xsoep": ("pmos", 40, 0.13, 4, "outp rstb outn vdd"),
 }
@@ -139,23 +146,23 @@ RES = {
     "xfilter.XRN3": ("rppd", 0.5, 29.63, 0, "rn2 rn3"),
     "xfilter.XRN4": ("rppd", 0.5, 29.63, 0, "rn3 rn4"),
     "xfilter.XRN5": ("rppd", 0.5, 29.63, 0, "rn4 xn"),
-    "xdemod.XRD": ("rppd", 0.5, 22, 0, "ref refd"),
+    "xdemod.XRD": ("rppd", 0.5, REF_DELAY_LENGTH, 0, "ref refd"),
     "xrdp": ("rhigh", 0.5, 1235, 13, "sp vicm"),
     "xrdn": ("rhigh", 0.5, 1235, 13, "sn vicm"),
     "xota.XBCR": ("rppd", 0.5, 486, 5, "rcn vss"),
     "xota.XBPR": ("rppd", 0.5, 272, 3, "vdd rcp"),
     "xota.XRB1": ("rhigh", 0.5, 1353, 15, "ga vb7"),
     "xota.XRB2": ("rhigh", 0.5, 1353, 15, "gb vb7"),
-    "xota.XRZ1": ("rppd", 0.5, 11.4, 0, "ya ma"),
-    "xota.XRZ2": ("rppd", 0.5, 11.4, 0, "yb mb"),
+    "xota.XRZ1": ("rppd", 0.5, 15.2, 0, "ya ma"),
+    "xota.XRZ2": ("rppd", 0.5, 15.2, 0, "yb mb"),
     "xota.XRS1": ("rhigh", 0.5, 676, 7, "outp cs"),
     "xota.XRS2": ("rhigh", 0.5, 676, 7, "outn cs"),
 }
 
 # Capacitors: side of one square cap_cmim unit (um), units, nets with the top plate first
 CAP = {
-    "xcip": (57.7, 6, "sp outn"),
-    "xcin": (57.7, 6, "sn outp"),
+    "xcip": (35.3, 4, "sp outn"),
+    "xcin": (35.3, 4, "sn outp"),
     "xfilter.XCP": (28.815, 4, "xp ap"),
     "xfilter.XCN": (28.815, 4, "xn an"),
     "xdemod.XCD": (6.3, 1, "refd vss"),
@@ -176,30 +183,37 @@ PORTS = {
 CORE_PORTS = "drv ref chop rst outp outn ibias vicm vocm en vdd vss".split()
 PROBES = {"xp": "xfilter.xp", "xn": "xfilter.xn", "ap": "ap", "an": "an", "sp": "sp", "sn": "sn"}
 
-# Placement, left to right; a name ending in /2 is half of that device, and +N
-# leaves N um of extra space
+# Placement, left to right, each transistor with the place of its gate stub (um
+# from the left end of its gate bar); a name ending in /2 is half of that device,
+# and +N leaves N um of extra space. The 1.02 um gap in the PMOS row matches the
+# extra width of the two-finger summing-node switches, so that the rows stay in
+# step to the right of them.
 NMOS_ROW = """
-    xfilter.XI1N xfilter.XT2N xfilter.XC2N xfilter.XK1N xfilter.XK2N xfilter.XT3N +1 xfilter.XC3N
-    xfilter.XDPN xfilter.XDNN
-    xdemod.XI1N xdemod.XT2N xdemod.XC2N xdemod.XK1N xdemod.XK2N xdemod.XT3N xdemod.XC3N
-    xdemod.XGSN xdemod.XGCN xdemod.XSPP xdemod.XSNP xdemod.XSPN xdemod.XSNN
-    xssp xssn xrbn xrcn xota.XIC1 xota.XIC3 xota.XIC4 xota.XIC2
-    xota.XENA xota.XENC xota.XCHA xota.XCHC xota.XRSA xota.XRSC xota.XPD2 xota.XPD3
-    xota.XBNR xota.XBPN xota.XBCD xota.XB7D
-    xota.XFS1/2 xota.XFS2/2 xota.XFS2/2 xota.XFS1/2 xota.XOC1 xota.XOC4 xota.XOC3 xota.XOC2
-    xota.XNC1 xota.XNC2 xota.XREN xota.XET xota.XEA xota.XEB
-    xota.XON1 xota.XON2 xota.XPD7 xota.XPD8 xsoen
+    xfilter.XI1N:0.2 xfilter.XT2N:0.2 xfilter.XC2N:0.2 xfilter.XK1N:0.2 xfilter.XK2N:0.15
+    xfilter.XT3N:0.3 +1 xfilter.XC3N:0.2 xfilter.XDPN:0.55 xfilter.XDNN:0.655
+    xdemod.XI1N:0.2 xdemod.XT2N:0.2 xdemod.XC2N:0.2 xdemod.XK1N:0.2 xdemod.XK2N:0.2
+    xdemod.XT3N:0.35 xdemod.XC3N:0.2 xdemod.XGSN:0.2 xdemod.XGCN:0.15
+    xdemod.XSPP:0.8 xdemod.XSNP:1.45 xdemod.XSPN:0.95 xdemod.XSNN:1.65
+    xssp:0.2 xssn:0.2 xrbn:0.2 xrcn:0.2 xota.XIC1:0.2 xota.XIC3:0.2 xota.XIC4:0.2 xota.XIC2:0.2
+    xota.XENA:0.2 xota.XENC:0.2 xota.XCHA:0.2 xota.XCHC:0.2 xota.XRSA:0.2 xota.XRSC:0.2
+    xota.XPD2:0.2 xota.XPD3:0.2 xota.XBNR:1 xota.XBPN:0.95 xota.XBCD:0.7 xota.XB7D:0.45
+    xota.XFS1/2:2.7 xota.XFS2/2:2.5 xota.XFS2/2:2.95 xota.XFS1/2:3.2
+    xota.XOC1:0.2 xota.XOC4:0.2 xota.XOC3:0.2 xota.XOC2:0.2 xota.XNC1:2.7 xota.XNC2:2.7
+    xota.XREN:0.2 xota.XET:1.3 xota.XEA:1.3 xota.XEB:1.15
+    xota.XON1:2.55 xota.XON2:2.3 xota.XGRA:0.2 xota.XGRB:0.2 xota.XPD7:0.2 xota.XPD8:0.2 xsoen:0.45
 """.split()
 PMOS_ROW = """
-    xfilter.XI1P xfilter.XT2P xfilter.XC2P xfilter.XK1P xfilter.XK2P xfilter.XT3P xfilter.XC3P
-    xfilter.XDPP xfilter.XDNP
-    xdemod.XI1P xdemod.XT2P xdemod.XC2P xdemod.XK1P xdemod.XK2P xdemod.XT3P xdemod.XC3P
-    xdemod.XGSP xdemod.XGCP
-    xrbp xrcp xota.XENB xota.XEND xota.XCHB xota.XCHD xota.XRSB xota.XRSD xota.XPD1
-    xota.XBD xota.XBN xota.XBC xota.XB7 xota.XBPD xota.XIT
-    xota.XIP1/2 xota.XIP2/2 xota.XIP2/2 xota.XIP1/2
-    xota.XTS1 xota.XTS2 xota.XTM1 xota.XTM2 xota.XPC1 xota.XPC2
-    xota.XPD4 xota.XPD5 xota.XPD6 xota.XED1 xota.XED2 xota.XREP xota.XOP1 xota.XOP2 xsoep
+    xfilter.XI1P:0.2 xfilter.XT2P:0.2 xfilter.XC2P:0.2 xfilter.XK1P:0.2 xfilter.XK2P:0.2
+    xfilter.XT3P:0.45 xfilter.XC3P:0.45 xfilter.XDPP:1.95 xfilter.XDNP:2.2
+    xdemod.XI1P:0.2 xdemod.XT2P:0.2 xdemod.XC2P:0.2 xdemod.XK1P:0.2 xdemod.XK2P:0.2
+    xdemod.XT3P:0.55 xdemod.XC3P:0.45 xdemod.XGSP:2 xdemod.XGCP:1.95
+    +1.02 xrbp:0.2 xrcp:0.25 xota.XENB:0.2 xota.XEND:0.2 xota.XCHB:0.2 xota.XCHD:0.2
+    xota.XRSB:0.2 xota.XRSD:0.2 xota.XPD1:0.2
+    xota.XBD:3.4 xota.XBN:1.2 xota.XBC:0.65 xota.XB7:1.3 xota.XBPD:0.35 xota.XIT:5.45
+    xota.XIP1/2:0.8 xota.XIP2/2:0.8 xota.XIP2/2:0.8 xota.XIP1/2:0.8
+    xota.XTS1:1.3 xota.XTS2:1.3 xota.XTM1:1.3 xota.XTM2:1.3 xota.XPC1:0.8 xota.XPC2:0.8
+    xota.XPD4:0.2 xota.XPD5:0.2 xota.XPD6:0.2 xota.XED1:0.6 xota.XED2:0.6 xota.XREP:0.2
+    xota.XOP1:1.25 xota.XOP2:1.25 xsoep:0.95
 """.split()
 # Filter rppd slots right of the rhigh pair, left to right; "-" stays empty
 FILTER_SLOTS = "XRP1 XRN1 XRN2 XRP2 XRN3 - XRP3 XRP4 XRN4 XRP5 XRN5".split()
@@ -207,6 +221,82 @@ FILTER_SLOTS = "XRP1 XRN1 XRN2 XRP2 XRN3 - XRP3 XRP4 XRN4 XRP5 XRN5".split()
 RES_BLOCK = "xrdp xrdn xota.XRB1 xota.XRB2 xota.XRS1 xota.XRS2 xota.XBCR xota.XBPR xota.XRZ1 xota.XRZ2 xdemod.XRD".split()
 # Single capacitors beside the filter array, left to right
 CAP_ROW = "xota.XCB1 xota.XCC1 xota.XCS1 xdemod.XCD xota.XCS2 xota.XCC2 xota.XCB2".split()
+
+# Wiring, net by net. Channel 0 lies between the bottom band and the NMOS row,
+# channel 1 between the rows and channel 2 above the PMOS row. Each net has a
+# Metal3 track in the channels where it has stubs (counted from the bottom, "-"
+# for none) and Metal4 spines as x/lowest/highest, where -1 is the bottom band
+# and 3 the top band.
+WIRES = """
+    vdd               -  9 17   61.84/1/2
+    vss               4  -  7   223.935/-1/2
+    drv               -  0  0   1.725/1/2
+    ref               -  -  17
+    chop              -  3  3   62.705/1/2
+    rst               -  1  0   57.495/1/2
+    en                -  2  2   59.245/1/2
+    ibias             - 14  3   86.005/1/2
+    vicm              7  - 11   40.31/0/2
+    vocm              -  2  -
+
+    xfilter.drvb      5 11  0   3.755/0/2
+    xfilter.mid_p     6 10  0   7.215/0/2
+    xfilter.mid_n     7 12  1   8.06/0/2
+    xfilter.pre_p     5  4  0   13.235/0/2
+    xfilter.pre_n     6  4  2   15.26/0/2
+    xfilter.out_p     2 13  -   12.53/0/1
+    xfilter.out_n     3 14  -   14.45/0/1
+    ap                9  -  -   23.8/-1/0 134.245/-1/0
+    an                5  -  -   60.615/-1/0 97.43/-1/0
+
+    xdemod.refd       1  0  8   227.06/-1/2
+    xdemod.refb       5  4  0   28.4/0/2
+    xdemod.mid_p      6  5  1   30.43/0/2
+    xdemod.mid_n      7  6  0   31.95/0/2
+    xdemod.pre_p      8  7  2   37.95/0/2
+    xdemod.pre_n     10  8  1   41.09/0/2
+    xdemod.gate_s    11 10  -   39.085/0/1
+    xdemod.gate_c    12 11  -   35.445/0/1
+
+    sp               13  - 12   47.4/0/3
+    sn                6  - 13   52.4/0/3
+    outp             10 17 12   133/0/3 193.86/-1/2 213.26/-1/2
+    outn             18 18 18   131/0/3 233.66/-1/2 244.76/-1/2
+
+    rsti              8  4  -   45.05/0/1
+    rstb              7  7  1   54.83/0/2
+    xota.rst_a       13  7  -   69.46/0/1
+    xota.rst_b       15  7  2   67.01/0/2
+    xota.chop_a       7  5  -   64.98/0/1
+    xota.chop_b      14  6  4   63.55/0/2
+    xota.en_b        11  8  2   64.275/0/2
+    xota.en_on       12 13  0   151.895/0/2
+    xota.vb7         17 12 14   71.605/0/2
+    xota.vbn         16 10  -   81.855/0/1
+    xota.vcn          6 11  -   86.67/0/1
+    xota.vcp          7 15  4   93.35/0/2
+    xota.rcn         11  - 13   76.85/0/2
+    xota.rcp          - 14 13   92.47/1/2
+    xota.ts           - 14  -
+    xota.g1           8  -  5   112.295/0/2
+    xota.g2          10  -  6   115.575/0/2
+    xota.fa          13 15  -   101.88/0/1
+    xota.fb          11 16  -   103.29/0/1
+    xota.ca           5  -  -
+    xota.cb           6  -  -
+    xota.ua           - 14  -
+    xota.ub           - 15  -
+    xota.ya           5 16  9   187.26/-1/2
+    xota.yb           6 14 10   286.36/-1/2
+    xota.ma           0  - 13   206.66/-1/2
+    xota.mb           0  - 14   257.56/-1/2
+    xota.ga           0  2 15   165.06/-1/2
+    xota.gb           2  3 11   264.16/-1/2
+    xota.cs           0  1 16   217.76/-1/2 238.16/-1/2
+    xota.te           7  -  -
+    xota.dm           8 15  3   152.74/0/2
+    xota.dr           7 13  0   161.885/0/2
+"""
 
 # Drawing pitches (um)
 DEVICE_GAP = 0.6
@@ -224,15 +314,20 @@ BLOCK_GAP = 3.0
 ROW_GAP = 0.7
 FILTER_Y = 12.5
 FILTER_SPINE_GAP = 5.0
-SUMMING_Y = 16.0
-SUMMING_SPINE_GAP = 3.0
 
-# Column gaps of the capacitor arrays. The gap between the B columns is as wide
+# Column gaps of the filter array. The gap between the B columns is as wide
 # as the others, so that the top plates of both sides have the same open edges.
 FILTER_GAP = 8.0
 FILTER_INNER_GAP = 8.0
-SUMMING_GAP = 8.0
-SUMMING_INNER_GAP = 8.0
+
+# Integrating capacitor array. The middle gap between its rows holds the buses of
+# both sides, and the centre gap between its columns the drops of sp and sn.
+SUMMING_X = -29.2
+SUMMING_Y = 16.0
+SUMMING_GAP = 3.0
+SUMMING_CENTRE_GAP = 11.0
+SUMMING_MIDDLE_GAP = 12.0
+SUMMING_EXIT_Y = 3.0
 
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -310,7 +405,9 @@ class Mos:
     """One transistor (or half of one) with its gate, source and drain straps."""
 
     def __init__(self, entry):
+        entry, _, tap = entry.partition(":")
         self.name, _, part = entry.partition("/")
+        self.tap = float(tap or 0)
         kind, w, l, fingers, nets = MOS[self.name]
         share = int(part or 1)
         self.kind, self.w, self.l, self.fingers = kind, w / share, l, fingers // share
@@ -329,6 +426,7 @@ class Mos:
         self.left = min(box.left, self.stripes[0] - 0.145, low)
         self.right = max(box.right, high)
         self.top = self.gate_y + 0.3
+        assert 0 <= self.tap <= high - low - 0.29, entry
 
     def draw(self, x):
         """Place at x (the row's device bottom is y = 0); return its terminals."""
@@ -358,9 +456,9 @@ class Mos:
         rect("m2", x + drains[0] - 0.145, wf / 2 - 0.1, x + drains[-1] + 0.145, wf / 2 + 0.1)
 
         return [
-            (self.gate, x + low + 0.145, x + high - 0.145, gy + 0.105, "m1", "up"),
-            (self.source, x + sources[0], x + sources[0], -0.345, "m1", "down"),
-            (self.drain, x + drains[0], x + drains[0], wf / 2, "m2", "down"),
+            (self.gate, grid(x + low + 0.145 + self.tap), gy + 0.105, "m1", "up"),
+            (self.source, x + sources[0], -0.345, "m1", "down"),
+            (self.drain, x + drains[0], wf / 2, "m2", "down"),
         ]
 
 
@@ -399,9 +497,9 @@ def draw_row(entries, kind, base):
             rect("nwell", x0 - 0.5, -2.5, x1 + 0.5, max(d.finger_width for d in devices) + 0.4)
         else:
             put(pcell("ptap1", w=f"{length:g}u", l="1u"), x0, -2.2)
-        terminals.append((net, x0 + 0.4, x0 + 0.4, -1.7, "m1", "down"))
+        terminals.append((net, x0 + 0.4, -1.7, "m1", "down"))
     frame = db.DCplxTrans()
-    return [(net, low, high, y + base, layer, side) for net, low, high, y, layer, side in terminals]
+    return [(net, x, y + base, layer, side) for net, x, y, layer, side in terminals]
 
 
 # resistors
@@ -504,7 +602,7 @@ def filter_band(x):
     put(hp_cell, hx, y_near - hp_low[1])
     mp = (hx + hp_low[0], y_near)
     rect("m1", mp[0] - 0.13, y_near - 0.13, heads[chain_p[0]][0][0] + 0.13, y_near + 0.13)
-    terminals.append(("xfilter.out_p", mp[0], mp[0], y_near - hp_low[1] + hp_high[1], "m1", "up"))
+    terminals.append(("xfilter.out_p", mp[0], y_near - hp_low[1] + hp_high[1], "m1", "up"))
     hn_cell, (hn_low, hn_high) = resistor_cell("xfilter.XHN")
     hx = x + SEGMENT_PITCH
     put(hn_cell, hx, y_far - hn_high[1])
@@ -513,7 +611,7 @@ def filter_band(x):
     via(mn[0], mn[1], 1, 3)
     via(first_n[0], first_n[1], 1, 3)
     rect("m3", mn[0] - 0.12, y_far - 0.12, first_n[0] + 0.12, y_far + 0.12)
-    terminals.append(("xfilter.out_n", mn[0], mn[0], y_far - hn_high[1] + hn_low[1], "m1", "up"))
+    terminals.append(("xfilter.out_n", mn[0], y_far - hn_high[1] + hn_low[1], "m1", "up"))
 
     # capacitor columns A B B A, both rows of a column on one strap
     columns = [x + (len(FILTER_SLOTS) + 2) * SEGMENT_PITCH + BLOCK_GAP]
@@ -586,60 +684,76 @@ def bottom_exit(x, plate_edge, exit_y, low):
     via(x, exit_y, low, 5)
 
 
-def summing_caps(x):
-    """Integrating capacitors in columns A B B A (A: sp over outn, B: sn over outp).
+def summing_caps():
+    """Integrating capacitors in rows A B B A and B A A B (A: sp over outn, B: sn over outp).
 
-    sp joins its columns along the far edge, and sn runs the same length along
-    the near edge, so that both summing nodes see the same wiring. Each runs
-    over a Metal5 strip of its own bottom plate, which turns its fringe into
-    a little more C_int. Return the exits on the near side.
+    Every unit reaches into the middle gap with a TopMetal1 tab from its top plate
+    and a Metal5 tab from its bottom plate. The near row's tabs sit 10 and 14 um
+    into their columns and the far row's 10 and 14 um from the other edge, so a
+    half turn about the array's centre maps the plates, tabs and top-plate buses
+    of one side onto those of the other. Only the drops to the near side break
+    that. Return the exits on the near side.
     """
-    side, units, _ = CAP["xcip"]
-    rows = units // 2
-    near = SUMMING_Y
-    far = near + rows * side + (rows - 1) * ROW_GAP
-    margin = 0.6
-    columns = [x]
-    for gap in (SUMMING_GAP, SUMMING_INNER_GAP, SUMMING_GAP):
+    side = CAP["xcip"][0]
+    columns = [SUMMING_X]
+    for gap in (SUMMING_GAP, SUMMING_CENTRE_GAP, SUMMING_GAP):
         columns.append(columns[-1] + side + gap)
-    far_spine = far + margin + SUMMING_SPINE_GAP
-    near_spine = near - margin - SUMMING_SPINE_GAP
+    rows = [SUMMING_Y, SUMMING_Y + side + SUMMING_MIDDLE_GAP]
+    middle = SUMMING_Y + side
+    bus_y = {"sp": middle + 3.5, "outn": middle + 3.5, "sn": middle + 8.5, "outp": middle + 8.5}
+    sides = {"A": ("sp", "outn"), "B": ("sn", "outp")}
 
-    # plates, with the A bottom plates up to the far strip and the B ones down to the near strip
-    for k, cx in enumerate(columns):
-        for row in range(rows):
-            cmim(side, side, cx, near + row * (side + ROW_GAP))
-        low = near_spine - 3.5 if k in (1, 2) else near - margin
-        high = far_spine + 3.5 if k in (0, 3) else far + margin
-        rect("m5", cx - margin, low, cx + side + margin, high)
+    # units and their tabs
+    reach = {net: [] for net in bus_y}
+    tabs = [[], []]
+    for row, (y, pattern) in enumerate(zip(rows, ("ABBA", "BAAB"))):
+        for cx, unit in zip(columns, pattern):
+            top_net, bottom_net = sides[unit]
+            cmim(side, side, cx, y)
+            tx = grid(cx + 10.0 if row == 0 else cx + side - 10.0)
+            bx = grid(cx + 14.0 if row == 0 else cx + side - 14.0)
+            ty, by = bus_y[top_net], bus_y[bottom_net]
+            if row == 0:
+                rect("tm1", tx - 1.0, y + side - 1.0, tx + 1.0, ty + 1.0)
+                rect("m5", bx - 0.5, y + side, bx + 0.5, by + 0.5)
+            else:
+                rect("tm1", tx - 1.0, ty - 1.0, tx + 1.0, y + 1.0)
+                rect("m5", bx - 0.5, by - 0.5, bx + 0.5, y)
+            via(bx, by, 4, 5)
+            tabs[row].append((tx, ty))
+            reach[top_net].append(tx)
+            reach[bottom_net].append(bx)
 
-    # straps over the columns, the A straps at the inner edges of their columns
-    straps = [grid(columns[0] + side - 1.5), grid(columns[1] + 1.5), grid(columns[2] + side - 1.5), grid(columns[3] + 1.5)]
-    for sx in straps:
-        for row in range(rows):
-            ry = near + row * (side + ROW_GAP)
-            vias_tv2(sx - 0.5, ry + 1.1, sx + 0.5, ry + side - 1.1)
-    exit_y = 3.0
-    rect("tm2", straps[0] - 1.0, exit_y - 1.0, straps[0] + 1.0, far_spine + 2.0)
-    rect("tm2", straps[3] - 1.0, near + 0.545, straps[3] + 1.0, far_spine + 2.0)
-    rect("tm2", straps[1] - 1.0, exit_y - 1.0, straps[1] + 1.0, far - 0.545)
-    rect("tm2", straps[2] - 1.0, near_spine - 2.0, straps[2] + 1.0, far - 0.545)
-    via(straps[0], exit_y, 4, 7)
-    via(straps[1], exit_y, 4, 7)
+    # top plates onto their buses, row by row
+    for row in range(2):
+        for tx, ty in tabs[row]:
+            square("tv2", tx, ty, 0.45)
 
-    # spines of equal length over their Metal5 strips
-    length = straps[3] - straps[0]
-    rect("tm2", straps[0] - 1.0, far_spine, straps[3] + 1.0, far_spine + 2.0)
-    rect("tm2", straps[1] - 1.0, near_spine - 2.0, straps[1] + length + 1.0, near_spine)
-    rect("m5", columns[0] - margin, far_spine - 1.5, columns[3] + side + margin, far_spine + 3.5)
-    rect("m5", columns[1] - margin, near_spine - 3.5, straps[1] + length + 2.5, near_spine + 1.5)
+    # sp and sn drop through the centre gap on TopMetal1
+    centre = (columns[1] + side + columns[2]) / 2
+    exits = []
+    for net, x in (("sp", grid(centre - 2.5)), ("sn", grid(centre + 2.5))):
+        square("tv2", x, bus_y[net], 0.45)
+        rect("tm1", x - 1.0, SUMMING_EXIT_Y, x + 1.0, bus_y[net] + 1.0)
+        via(x, SUMMING_EXIT_Y, 4, 6)
+        reach[net].append(x)
+        exits.append((net, x))
 
-    # bottom plates leave beside the near strip and at the right of column 3
-    outp_x = grid(straps[1] + length - 2.0)
-    outn_x = grid(columns[3] + side - 3.0)
-    bottom_exit(outp_x, near_spine - 3.5, exit_y, 4)
-    bottom_exit(outn_x, near - margin, exit_y, 4)
-    return [("sp", straps[0]), ("sn", straps[1]), ("outp", outp_x), ("outn", outn_x)]
+    # outn and outp drop beyond the right column on Metal5
+    right = columns[3] + side
+    for net, x in (("outn", grid(right + 2.0)), ("outp", grid(right + 4.0))):
+        rect("m5", x - 0.5, SUMMING_EXIT_Y, x + 0.5, bus_y[net])
+        via(x, bus_y[net], 4, 5)
+        via(x, SUMMING_EXIT_Y, 4, 5)
+        reach[net].append(x)
+        exits.append((net, x))
+
+    # buses across the middle gap
+    for net in ("sp", "sn"):
+        rect("tm2", min(reach[net]) - 1.0, bus_y[net] - 1.0, max(reach[net]) + 1.0, bus_y[net] + 1.0)
+    for net in ("outn", "outp"):
+        rect("m4", min(reach[net]) - 0.5, bus_y[net] - 0.5, max(reach[net]) + 0.5, bus_y[net] + 0.5)
+    return exits
 
 
 def single_cap(name, x):
@@ -653,186 +767,95 @@ def single_cap(name, x):
     return [(top_net, xt), (bottom_net, xb)], x + side + MIM_GAP
 
 
-# routing
+# wiring
 
-class Channel:
-    """Metal3 tracks between two rows, fed by Metal2 stubs from below ("up") and above ("down").
-
-    Nets fed from one side only take the outer tracks of their side, so a
-    stub from below and a stub from above may share an x unless both nets are
-    fed from both sides; then the net fed from below gets the lower track.
-    """
-
-    def __init__(self, index):
-        self.index = index
-        self.terminals = []
-        self.tracks = {}
-        self.count = 0
-
-    def zone(self, net):
-        sides = {t[5] for t in self.terminals if t[0] == net}
-        return 1 if len(sides) == 2 else 2 if sides == {"down"} else 0
-
-    def clash(self, net, x, side, others, strict):
-        """Stubs that a stub at x would meet; None where no track order can separate them."""
-        order = []
-        for other, ox, _, _, oside in others:
-            if abs(x - ox) >= STUB_CLEARANCE or (other == net and abs(x - ox) < 0.001):
-                continue
-            if oside == side or other == net:
-                return None
-            if self.zone(net) != 1 or self.zone(other) != 1:
-                if strict:
-                    return None
-                continue
-            if strict:
-                return None
-            order.append((net, other) if side == "up" else (other, net))
-        return order
-
-    def resolve(self):
-        """Fix each flexible stub, away from the other stubs where it can."""
-        fixed = [t for t in self.terminals if t[1] == t[2]]
-        chosen = [(t[0], t[1], t[3], t[4], t[5]) for t in fixed]
-        self.order = []
-        for index, (net, x, _, _, side) in enumerate(chosen):
-            found = self.clash(net, x, side, chosen[index + 1:], False)
-            if found is None:
-                raise SystemExit(f"channel {self.index}: stubs meet at x={x:.3f} ({net})")
-            self.order += found
-        for net, low, high, y, layer, side in sorted((t for t in self.terminals if t[1] != t[2]), key=lambda t: t[1]):
-            middle = grid((low + high) / 2)
-            options = [grid(low + k * 0.05) for k in range(int((high - low) / 0.05) + 1)]
-            options += [c[1] for c in chosen if c[0] == net and low <= c[1] <= high]
-            options.sort(key=lambda value: abs(value - middle))
-            for strict in (True, False):
-                for x in options:
-                    found = self.clash(net, x, side, chosen, strict)
-                    if found is not None:
-                        break
-                if found is not None:
-                    break
-            else:
-                raise SystemExit(f"channel {self.index}: no room for the gate stub of {net} near x={middle:.3f}")
-            self.order += found
-            chosen.append((net, x, y, layer, side))
-        self.stubs = chosen
-
-    def assign(self, spans):
-        """Left-edge tracks, zone by zone; in the middle zone below-fed nets go under above-fed ones."""
-        self.spans = spans
-        base = 0
-        for zone in (0, 1, 2):
-            nets = sorted((n for n in spans if self.zone(n) == zone), key=lambda n: spans[n][0])
-            if zone == 1:
-                nets = self.ranked(nets)
-            rows = []
-            for net in nets:
-                x0, x1 = spans[net]
-                floor = max([self.tracks[a] - base + 1 for a, b in self.order if b == net and a in self.tracks] + [0])
-                for index in range(floor, len(rows) + 1):
-                    if index == len(rows):
-                        rows.append([])
-                    if all(x1 + 0.9 <= a or b + 0.9 <= x0 for a, b in rows[index]):
-                        rows[index].append((x0, x1))
-                        self.tracks[net] = base + index
-                        break
-            base += len(rows)
-        self.count = base
-
-    def ranked(self, nets):
-        """Nets in an order that puts every constrained net after those below it."""
-        done, result = set(), []
-
-        def visit(net, path):
-            if net in done:
-                return
-            if net in path:
-                raise SystemExit(f"channel {self.index}: stub order loops through {net}")
-            for a, b in self.order:
-                if b == net and a in nets:
-                    visit(a, path | {net})
-            done.add(net)
-            result.append(net)
-
-        for net in nets:
-            visit(net, set())
-        return result
-
-    def height(self):
-        return 1.0 + max(self.count - 1, 0) * TRACK_PITCH
-
-    def track_y(self, net):
-        return self.bottom + 0.5 + self.tracks[net] * TRACK_PITCH
-
-
-def route(channels, forced):
-    """Spines, tracks and stubs. `forced` holds (net, x, end index) of band exits."""
-    places = {}
-    for channel in channels:
-        channel.resolve()
-        for net, x, *_ in channel.stubs:
-            places.setdefault(net, {}).setdefault(channel.index, []).append(x)
-    for net, x, end in forced:
-        places.setdefault(net, {}).setdefault(0 if end < 0 else len(channels) - 1, [])
-
-    spines = []
-    for net, x, end in forced:
-        used = places[net]
-        spines.append((net, x, min(min(used), end), max(max(used), end)))
-    for a in spines:
-        for b in spines:
-            if a is not b and abs(a[1] - b[1]) < SPINE_PITCH and not (a[3] < b[2] or a[2] > b[3]):
-                raise SystemExit(f"exits of {a[0]} and {b[0]} meet at x={a[1]:.3f}")
-    taken = list(spines)
-    for net, used in sorted(places.items()):
-        if len(used) < 2 or any(f[0] == net for f in forced):
+def wires():
+    """WIRES as {net: ([track or None for each channel], [(x, lowest, highest), ...])}."""
+    table = {}
+    for line in WIRES.strip().splitlines():
+        fields = line.split()
+        if not fields:
             continue
-        xs = sorted(x for values in used.values() for x in values)
-        middle = xs[len(xs) // 2]
-        low, high = min(used), max(used)
-        for step in range(2000):
-            x = grid(middle + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1))
-            if all(abs(x - t[1]) >= SPINE_PITCH or t[3] < low or t[2] > high for t in taken):
-                break
-        spine = (net, x, low, high)
-        spines.append(spine)
-        taken.append(spine)
-
-    for channel in channels:
-        spans = {}
-        for net, x, *_ in channel.stubs:
-            x0, x1 = spans.get(net, (x, x))
-            spans[net] = (min(x0, x), max(x1, x))
-        for net, x, low, high in spines:
-            if net in places and channel.index in places[net] and low <= channel.index <= high:
-                x0, x1 = spans.get(net, (x, x))
-                spans[net] = (min(x0, x), max(x1, x))
-        channel.assign(spans)
-    return spines
+        tracks = [None if t == "-" else int(t) for t in fields[1:4]]
+        spines = []
+        for entry in fields[4:]:
+            x, low, high = entry.split("/")
+            spines.append((float(x), int(low), int(high)))
+        table[fields[0]] = (tracks, spines)
+    return table
 
 
-def draw_routes(channels, spines, exits_y):
-    for channel in channels:
-        for net, (x0, x1) in channel.spans.items():
-            y = channel.track_y(net)
-            rect("m3", x0 - 0.3, y - TRACK_WIDTH / 2, x1 + 0.3, y + TRACK_WIDTH / 2)
-        for net, x, y, layer, side in channel.stubs:
-            ty = channel.track_y(net)
+def draw_wiring(terminals, bottoms, exits, exit_y):
+    """Stubs, tracks and spines of every net; stop where two nets would meet.
+
+    `terminals` holds (net, x, y, layer) for each channel, and `exits` the
+    (net, x, band) of the band exits, with their heights in `exit_y`.
+    Return the span of each net's track in each channel.
+    """
+    table = wires()
+
+    def track_y(net, channel):
+        tracks = table[net][0] if net in table else [None] * 3
+        if tracks[channel] is None:
+            raise SystemExit(f"{net} has stubs in channel {channel} but no track there")
+        return bottoms[channel] + 0.5 + tracks[channel] * TRACK_PITCH
+
+    # spans of the tracks
+    spans = [{}, {}, {}]
+    for channel, group in enumerate(terminals):
+        for net, x, y, layer in group:
+            track_y(net, channel)
+            low, high = spans[channel].get(net, (x, x))
+            spans[channel][net] = (min(low, x), max(high, x))
+    for net, (tracks, spines) in table.items():
+        for x, low, high in spines:
+            for channel in range(max(low, 0), min(high, 2) + 1):
+                if tracks[channel] is not None:
+                    a, b = spans[channel].get(net, (x, x))
+                    spans[channel][net] = (min(a, x), max(b, x))
+
+    # check the tracks, stubs, spines and exits
+    for channel in range(3):
+        for a, b in combinations(sorted(spans[channel]), 2):
+            if table[a][0][channel] == table[b][0][channel]:
+                (a0, a1), (b0, b1) = spans[channel][a], spans[channel][b]
+                if a1 + 0.9 > b0 and b1 + 0.9 > a0:
+                    raise SystemExit(f"channel {channel}: {a} and {b} share a track and overlap")
+        stubs = [(net, x, min(y, track_y(net, channel)), max(y, track_y(net, channel))) for net, x, y, _ in terminals[channel]]
+        for a, b in combinations(stubs, 2):
+            if a[0] != b[0] and abs(a[1] - b[1]) < STUB_CLEARANCE and a[2] < b[3] + 0.5 and b[2] < a[3] + 0.5:
+                raise SystemExit(f"channel {channel}: stubs of {a[0]} and {b[0]} meet at x={a[1]:.3f}")
+    spines = [(net, x, low, high) for net, (_, entries) in table.items() for x, low, high in entries]
+    for a, b in combinations(spines, 2):
+        if a[0] != b[0] and abs(a[1] - b[1]) < SPINE_PITCH and a[2] <= b[3] and b[2] <= a[3]:
+            raise SystemExit(f"spines of {a[0]} and {b[0]} meet at x={a[1]:.3f}")
+    for net, x, band in exits:
+        if not any(n == net and abs(sx - x) < 0.001 and band in (low, high) for n, sx, low, high in spines):
+            raise SystemExit(f"exit of {net} at x={x:.3f} has no spine")
+
+    # stubs
+    for channel, group in enumerate(terminals):
+        for net, x, y, layer in group:
+            ty = track_y(net, channel)
             if layer == "m1":
                 square("v1", x, y, 0.095)
             rect("m2", x - 0.12, min(y, ty) - 0.145, x + 0.12, max(y, ty) + 0.145)
             square("v2", x, ty, 0.095)
+
+    # tracks
+    for channel in range(3):
+        for net, (x0, x1) in spans[channel].items():
+            y = track_y(net, channel)
+            rect("m3", x0 - 0.3, y - TRACK_WIDTH / 2, x1 + 0.3, y + TRACK_WIDTH / 2)
+
+    # spines
     for net, x, low, high in spines:
-        ys = [c.track_y(net) for c in channels if net in c.tracks and low <= c.index <= high]
-        if low < 0:
-            ys.append(exits_y[low])
-        if high >= len(channels):
-            ys.append(exits_y[high])
+        channels = [c for c in range(max(low, 0), min(high, 2) + 1) if table[net][0][c] is not None]
+        ys = [track_y(net, c) for c in channels] + [exit_y[end] for end in (low, high) if end in exit_y]
         rect("m4", x - 0.12, min(ys) - 0.145, x + 0.12, max(ys) + 0.145)
         for c in channels:
-            if net in c.tracks and low <= c.index <= high:
-                square("v3", x, c.track_y(net), 0.095)
+            square("v3", x, track_y(net, c), 0.095)
+    return spans
 
 
 def label(net, x, y, port):
@@ -842,54 +865,14 @@ def label(net, x, y, port):
     top.shapes(LAYER["m3pin" if port else "m3text"]).insert(text)
 
 
-# layout passes
-
-def draw(offsets):
-    """Draw everything at the given y offsets; return the channels and the band exits."""
-    global frame
-    top.clear()
-    channels = [Channel(k) for k in range(3)]
-    forced = []
-
-    # bottom band, mirrored so that its near side faces channel 0
-    frame = db.DCplxTrans(1, 0, True, 0, offsets["bottom"])
-    band, exits, x_labels, x_end = filter_band(-4.0)
-    forced += [(net, ex, -1) for net, ex in exits]
-    x = x_end + 4.0
-    for name in CAP_ROW:
-        pairs, x = single_cap(name, x)
-        forced += [(net, px, -1) for net, px in pairs]
-    channels[0].terminals += [(n, a, b, offsets["bottom"] - y, layer, s) for n, a, b, y, layer, s in band]
-    frame = db.DCplxTrans()
-    for name, lx, ly in x_labels:
-        label(name, lx, offsets["bottom"] - ly, False)
-
-    # transistor rows
-    for t in draw_row(NMOS_ROW, "nmos", offsets["nmos"]):
-        channels[0 if t[5] == "down" else 1].terminals.append(t)
-    for t in draw_row(PMOS_ROW, "pmos", offsets["pmos"]):
-        channels[1 if t[5] == "down" else 2].terminals.append(t)
-
-    # top band: integrating capacitors over the resistor block
-    frame = db.DCplxTrans(0, offsets["top"])
-    forced += [(net, ex, 3) for net, ex in summing_caps(2.0)]
-    x = 2.0
-    for name in RES_BLOCK:
-        first, last, x = resistor(name, x, 1.5)
-        x += CHAIN_GAP
-        for net, (hx, hy) in zip(RES[name][4].split(), (first, last)):
-            channels[2].terminals.append((flat(name, net), hx, hx, offsets["top"] + hy, "m1", "down"))
-    frame = db.DCplxTrans()
-    return channels, forced
-
+# cell
 
 def build():
-    # draw once to count the tracks, then again at the final heights
-    channels, forced = draw({"bottom": 0.0, "nmos": 20.0, "pmos": 40.0, "top": 60.0})
-    route(channels, forced)
-    heights = [c.height() for c in channels]
-
-    # stack bottom band, channel 0, NMOS row, channel 1, PMOS row, channel 2, top band
+    """Stack the bottom band, channel 0, the NMOS row, channel 1, the PMOS row, channel 2 and the top band."""
+    global frame
+    table = wires()
+    counts = [1 + max(t[0][c] for t in table.values() if t[0][c] is not None) for c in range(3)]
+    heights = [1.0 + (n - 1) * TRACK_PITCH for n in counts]
     nmos_top = max(Mos(e).top for e in NMOS_ROW if not e.startswith("+"))
     pmos_top = max(Mos(e).top for e in PMOS_ROW if not e.startswith("+"))
     offsets = {"bottom": 0.0}
@@ -897,20 +880,48 @@ def build():
     offsets["pmos"] = offsets["nmos"] + nmos_top + heights[1] + 3.1
     offsets["top"] = offsets["pmos"] + pmos_top + heights[2] + 0.5
     bottoms = [0.0, offsets["nmos"] + nmos_top + 0.1, offsets["pmos"] + pmos_top + 0.1]
+    terminals = [[], [], []]
+    exits = []
 
-    channels, forced = draw(offsets)
-    spines = route(channels, forced)
-    for channel, bottom in zip(channels, bottoms):
-        channel.bottom = bottom
-    draw_routes(channels, spines, {-1: offsets["bottom"] - 3.0, 3: offsets["top"] + 3.0})
+    # bottom band, mirrored so that its near side faces channel 0
+    frame = db.DCplxTrans(1, 0, True, 0, offsets["bottom"])
+    band, band_exits, x_labels, x_end = filter_band(-4.0)
+    exits += [(net, ex, -1) for net, ex in band_exits]
+    x = x_end + 4.0
+    for name in CAP_ROW:
+        pairs, x = single_cap(name, x)
+        exits += [(net, px, -1) for net, px in pairs]
+    terminals[0] += [(net, tx, offsets["bottom"] - ty, layer) for net, tx, ty, layer, _ in band]
+    frame = db.DCplxTrans()
+    for name, lx, ly in x_labels:
+        label(name, lx, offsets["bottom"] - ly, False)
+
+    # transistor rows
+    for net, tx, ty, layer, side in draw_row(NMOS_ROW, "nmos", offsets["nmos"]):
+        terminals[0 if side == "down" else 1].append((net, tx, ty, layer))
+    for net, tx, ty, layer, side in draw_row(PMOS_ROW, "pmos", offsets["pmos"]):
+        terminals[1 if side == "down" else 2].append((net, tx, ty, layer))
+
+    # top band: integrating capacitors over the resistor block
+    frame = db.DCplxTrans(0, offsets["top"])
+    exits += [(net, ex, 3) for net, ex in summing_caps()]
+    x = 2.0
+    for name in RES_BLOCK:
+        first, last, x = resistor(name, x, 1.5)
+        x += CHAIN_GAP
+        for net, (hx, hy) in zip(RES[name][4].split(), (first, last)):
+            terminals[2].append((flat(name, net), hx, offsets["top"] + hy, "m1"))
+    frame = db.DCplxTrans()
+
+    exit_y = {-1: offsets["bottom"] - 3.0, 3: offsets["top"] + SUMMING_EXIT_Y}
+    spans = draw_wiring(terminals, bottoms, exits, exit_y)
 
     # labels on the tracks
     for name in CORE_PORTS + list(PROBES):
         net = PROBES.get(name, name)
-        for channel in channels:
-            if net in channel.tracks:
-                x0, _ = channel.spans[net]
-                label(name, x0, channel.track_y(net), name in CORE_PORTS)
+        for channel in range(3):
+            if net in spans[channel]:
+                label(name, spans[channel][net][0], bottoms[channel] + 0.5 + table[net][0][channel] * TRACK_PITCH, name in CORE_PORTS)
                 break
         else:
             if name in CORE_PORTS:
@@ -929,7 +940,8 @@ def picture():
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(PNG, 700, 780, 0, 0, 0, db.DBox(), False)
+    box = top.dbbox()
+    view.save_image_with_options(PNG, 700, round(700 * box.height() / box.width()), 0, 0, 0, db.DBox(), False)
 
 
 def main():

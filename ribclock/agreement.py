@@ -24,6 +24,7 @@ def model_crossing(parameters, code):
     """The model's interpolated 1 % crossing from enable, with the code forced."""
     ring = model.Ring(parameters, code=code)
     model.release(parameters, ring)
+    ring.align()
     final = model.fine_loop(parameters, ring)
     return measure.crossing_time(ring.edges, final, model.SETTLE_TOLERANCE, 0.0)
 

@@ -9,7 +9,7 @@ import sys
 
 from ribclock import measure
 
-STROBES = 2
+STROBES = 4
 
 
 def read_runs(path):

@@ -143,6 +143,18 @@ def crossing_time(edges, target, tolerance, start, cycles=null.CYCLES_PER_DRIVE)
     return time_out + share * (time_in - time_out) - start
 
 
+def error_after(frequencies, final, start):
+    """Error of the drive period farthest from `final` among those that end after `start`.
+
+    Returns a signed fraction. A period that straddles `start` counts, because
+    part of it lies after `start`.
+    """
+    errors = [frequency / final - 1.0 for end, frequency in frequencies if end > start]
+    if not errors:
+        raise ValueError(f"no drive period ends after {start}")
+    return max(errors, key=abs)
+
+
 def bracketing_codes(codes, frequencies, target):
     """The two adjacent codes whose frequencies lie either side of `target`.
 

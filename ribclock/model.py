@@ -8,12 +8,14 @@ from ribclock import measure, null, report
 CYCLES_PER_DRIVE = null.CYCLES_PER_DRIVE
 HOLD_CYCLES = (14, 30)
 ENABLE_SYNC_CYCLES = 2
-BIAS_WAIT_CYCLES = 96
+BIAS_WAIT_CYCLES = 24
 SEARCH_BITS = 4
-FIRST_RESET_CYCLES = 32
-RESET_CYCLES = 31
-INTEGRATE_CYCLES = 64
+FIRST_RESET_CYCLES = 2
+RESET_CYCLES = 1
+INTEGRATE_CYCLES = 32
 DECISION_CYCLES = 1
+READY_WAIT_CYCLES = 64
+RELEASE_PHASE = 15
 CODES = 16
 
 SETTLE_TOLERANCE = report.SETTLE_TOLERANCE
@@ -93,6 +95,8 @@ class Ring:
     held: float = 0.0
     cycles: int = 0
     edges: list = field(default_factory=list)
+    mark: int = -1
+    marked: float = float("nan")
 
     def __post_init__(self):
         self.limit = tune_limit(self.parameters)
@@ -100,8 +104,11 @@ class Ring:
     def frequency(self):
         return ring_frequency(self.parameters, self.code, self.held)
 
-    def cycle(self, reset):
-        """One ring cycle: the integrator drifts, or is held at zero in reset."""
+    def cycle(self, reset, hold=True):
+        """One ring cycle: the integrator drifts, or is held at zero in reset.
+
+        Without `hold` the hold does not sample, as in the search.
+        """
         frequency = self.frequency()
         duration = 1.0 / frequency
         if reset:
@@ -111,17 +118,25 @@ class Ring:
             self.integrator = min(max(self.integrator, -self.limit), self.limit)
         self.time += duration
         self.cycles += 1
+        if self.cycles == self.mark:
+            self.marked = self.time
 
         # Latch the integrator when the hold pulse ends
-        phase = (self.cycles - 1) % CYCLES_PER_DRIVE
-        if phase - 1 in HOLD_CYCLES:
+        # The drive phase starts when en has passed the synchroniser.
+        phase = (self.cycles - 1 - ENABLE_SYNC_CYCLES) % CYCLES_PER_DRIVE
+        if hold and phase - 1 in HOLD_CYCLES:
             self.held = self.integrator
         if phase == 0:
             self.edges.append(self.time)
 
-    def run(self, cycles, reset=False):
+    def run(self, cycles, reset=False, hold=True):
         for _ in range(cycles):
-            self.cycle(reset)
+            self.cycle(reset, hold)
+
+    def align(self):
+        """Hold the integrator in reset until the next cycle is in drive phase 15 or 31."""
+        while (self.cycles - ENABLE_SYNC_CYCLES) % (CYCLES_PER_DRIVE // 2) != RELEASE_PHASE:
+            self.cycle(reset=True)
 
 
 # DCO
@@ -213,9 +228,11 @@ def decide(parameters, integrator, offset):
 def search(parameters, ring, offset):
     """Binary search, most significant bit first; returns the code and the decisions.
 
-    Each trial integrates for one chopping period from reset, with the fine
-    loop closed through the hold, and the comparator is strobed at its end.
-    A set bit slows the ring, so dec high (ring still fast) keeps it.
+    Each trial integrates for one drive period from reset, with the hold
+    idle so the ring keeps the zero tune of the bias wait, and the comparator
+    is strobed at its end. A set bit slows the ring, so dec high (ring still
+    fast) keeps it. After the last decision the integrator stays in reset
+    until the cycle before a drive edge.
     """
     cycle_time = min(1.0 / frequency for frequency in parameters.code_rings)
     if parameters.comparator_delay >= cycle_time:
@@ -225,14 +242,15 @@ def search(parameters, ring, offset):
     decisions = []
     for bit in reversed(range(SEARCH_BITS)):
         ring.code = code | (1 << bit)
-        ring.run(FIRST_RESET_CYCLES if bit == SEARCH_BITS - 1 else RESET_CYCLES, reset=True)
-        ring.run(INTEGRATE_CYCLES)
+        ring.run(FIRST_RESET_CYCLES if bit == SEARCH_BITS - 1 else RESET_CYCLES, reset=True, hold=False)
+        ring.run(INTEGRATE_CYCLES, hold=False)
         keep = decide(parameters, ring.integrator, offset)
         decisions.append((ring.code, ring.integrator, keep))
-        ring.run(DECISION_CYCLES)
+        ring.run(DECISION_CYCLES, hold=False)
         code = ring.code if keep else code
     ring.code = code
     ring.run(RESET_CYCLES, reset=True)
+    ring.align()
     return code, decisions
 
 
@@ -270,6 +288,20 @@ def settling_time(ring, final):
     return measure.settling_time(frequencies, final, SETTLE_TOLERANCE, 0.0)
 
 
+def run_wakeup(parameters, offset):
+    """Ring after a wake-up with the search, its code and decisions, and the final frequency.
+
+    The ring's mark is the cycle in which ready rises, READY_WAIT_CYCLES
+    after the fine loop starts.
+    """
+    ring = Ring(parameters, code=0)
+    release(parameters, ring)
+    code, decisions = search(parameters, ring, offset)
+    ring.mark = ring.cycles + READY_WAIT_CYCLES
+    final = fine_loop(parameters, ring)
+    return ring, code, decisions, final
+
+
 def wakeup(parameters, offset=None):
     """Enable to within 1 % of the final frequency, search included.
 
@@ -277,11 +309,24 @@ def wakeup(parameters, offset=None):
     comparator's own offset.
     """
     offset = parameters.comparator_offset if offset is None else offset
-    ring = Ring(parameters, code=0)
-    release(parameters, ring)
-    code, decisions = search(parameters, ring, offset)
-    final = fine_loop(parameters, ring)
+    ring, code, decisions, final = run_wakeup(parameters, offset)
     return settling_time(ring, final), code, decisions
+
+
+def ready(parameters, offset=None):
+    """Time from enable at which ready rises, and the largest error of a drive period after it.
+
+    The error is that of every drive period that ends after ready, against
+    the final frequency, signed as the one farthest from it.
+    """
+    offset = parameters.comparator_offset if offset is None else offset
+    ring, _, _, final = run_wakeup(parameters, offset)
+    edges = [edge for edge in ring.edges]
+    errors = [CYCLES_PER_DRIVE / (end - start) / final - 1.0
+              for start, end in zip(edges, edges[1:]) if end > ring.marked]
+    if not errors:
+        raise LoopError("ready rises after the last drive period of the run")
+    return ring.marked, max(errors, key=abs)
 
 
 def worst_wakeup(parameters):
@@ -303,6 +348,7 @@ def forced_settling(parameters, code):
     """Enable to within 1 % of the final frequency with the code forced, no search."""
     ring = Ring(parameters, code=code)
     release(parameters, ring)
+    ring.align()
     final = fine_loop(parameters, ring)
     return settling_time(ring, final)
 

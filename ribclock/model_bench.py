@@ -9,7 +9,7 @@ from ribclock import lock_budget, measure, model, ngspice, noise, report
 
 TUNE_FRACTIONS = (-0.7, -0.45, -0.25, -0.1, 0.1, 0.25, 0.45, 0.7)
 COMPARATOR_LARGE = 0.02
-INTEGRATING_CAPACITANCE = 30e-12
+INTEGRATING_CAPACITANCE = 7.5e-12
 
 
 def block_run(root, folder, name, deck, edits=()):
@@ -219,6 +219,7 @@ def loop_lines(parameters):
     faster, slower = measure.bracketing_codes(list(range(model.CODES)), parameters.code_rings,
                                               parameters.lock_ring)
     release = model.release(parameters, model.Ring(parameters, code=0))
+    ready, ready_error = model.ready(parameters, offset)
     return [
         ("release_us", release * 1e6),
         ("search_code", code),
@@ -227,6 +228,8 @@ def loop_lines(parameters):
         ("wakeup_offset_minus_us", minus * 1e6),
         ("search_code_offset_minus", minus_code),
         ("wakeup_us", time * 1e6),
+        ("ready_us", ready * 1e6),
+        ("ready_error_pct", 100 * ready_error),
         ("code_above", faster),
         ("code_below", slower),
         ("settle_above_us", model.forced_settling(parameters, faster) * 1e6),

@@ -61,36 +61,47 @@ def lock(folder):
     }
 
 
-def wake(edges, model, enable, stop):
-    """Settling time and final error of one wake-up between enable and stop."""
+def wake(edges, model, enable, stop, ready=None):
+    """Settling time and final frequency of one wake-up between enable and stop.
+
+    With the time at which ready rose, also the error against the final
+    frequency of the drive period farthest from it after ready.
+    """
     window = [t for t in edges if enable < t <= stop]
     frequencies = measure.period_frequencies(window)
     final = measure.settled_frequency(frequencies, FINAL_PERIODS, FINAL_AGREEMENT, CHOP_PERIODS)
     settle = measure.settling_time(frequencies, final, SETTLE_TOLERANCE, enable)
-    return final, settle
+    if ready is None:
+        return final, settle
+    if not enable < ready < stop:
+        raise ValueError(f"ready at {ready} lies outside the wake-up from {enable} to {stop}")
+    return final, settle, measure.error_after(frequencies, final, ready)
 
 
 def wakeup(folder):
     """Locked frequency and wake time of each wake-up in the run."""
     path = os.path.join(folder, "wakeup_data.txt")
-    measure.read_figures(path, {"rp", "rn", "cp", "cn", "enable", "stop", "code"})
+    measure.read_figures(path, {"rp", "rn", "cp", "cn", "enable", "stop", "code", "ready"})
     data = measure.read_figures(path)
     edges = [value for _, value in measure.read_figures(os.path.join(folder, "edges.txt"), {"tedge"})]
     model = null.ring_frequency(filter_sides(data))
     enables = [value for name, value in data if name == "enable"]
     stops = [value for name, value in data if name == "stop"]
     codes = [value for name, value in data if name == "code"]
-    if not enables or len(enables) != len(stops) or len(codes) != len(stops):
+    readies = [value for name, value in data if name == "ready"]
+    if not enables or len(enables) != len(stops) or len(codes) != len(stops) or len(readies) != len(stops):
         raise ValueError("wake-up windows are incomplete")
 
     lines = [("model_mhz", model / 1e6)]
     lines += [("first_code", value) for name, value in data if name == "first_code"]
-    for enable, stop, code in zip(enables, stops, codes):
-        final, settle = wake(edges, model, enable, stop)
+    for enable, stop, code, ready in zip(enables, stops, codes, readies):
+        final, settle, ready_error = wake(edges, model, enable, stop, ready)
         lines += [
             ("locked_mhz", final / 1e6),
             ("code", code),
             ("wake_us", settle * 1e6),
+            ("ready_us", (ready - enable) * 1e6),
+            ("ready_error_pct", 100 * ready_error),
             ("freq_error_pct", measure.error_pct(final, model)),
         ]
     return lines

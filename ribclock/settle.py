@@ -67,7 +67,7 @@ def settle_run(root, folder, code, corner):
     """Settle the whole circuit from one forced code, in a folder of its own."""
     run_folder = os.path.join(folder, f"code_{code}")
     os.makedirs(run_folder, exist_ok=True)
-    ngspice.run(settle_deck(root, code, corner), run_folder, "settle", may_fail=("tedge", "trelease"))
+    ngspice.run(settle_deck(root, code, corner), run_folder, "settle", may_fail=("tedge", "trelease", "tready"))
     return dict(report.wakeup(run_folder))
 
 
@@ -129,7 +129,7 @@ def main(argv):
     os.makedirs(controller_folder, exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
         circuit = pool.submit(ngspice.run, settle_deck(root, code, corner), folder, "settle",
-                              ("tedge", "trelease"))
+                              ("tedge", "trelease", "tready"))
         controller = pool.submit(logic_current.run, root, controller_folder, model, code)
         circuit.result()
         logic = controller.result()

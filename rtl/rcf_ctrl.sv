@@ -2,8 +2,8 @@
 `timescale 1ns/1ps
 
 module rcf_ctrl #(
-  parameter int unsigned BIAS_WAIT = 96,
-  parameter int unsigned READY_WAIT = 1024
+  parameter int unsigned BIAS_WAIT = 24,
+  parameter int unsigned READY_WAIT = 64
 ) (
   input  logic       clk,
   input  logic       en,
@@ -17,7 +17,8 @@ module rcf_ctrl #(
   output logic       hold,
   output logic       cmp_clk,
   output logic [3:0] code,
-  output logic       ready
+  output logic       ready,
+  output logic       clk_out
 );
 
   // Release en on the ring clock
@@ -44,20 +45,28 @@ module rcf_ctrl #(
   assign phase_next = phase + 6'd1;
   assign drive_next = phase_next[4:0];
 
-  // Launch drv, ref, chop and hold from one bank of flip-flops
+  // Launch drv, ref, chop and the hold phases from one bank of flip-flops
+  logic searching;
+  logic hold_phase;
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
       drv     <= 1'b0;
       ref_phase <= 1'b0;
       chop    <= 1'b0;
-      hold    <= 1'b0;
+      hold_phase <= 1'b0;
     end else begin
       drv     <= drive_next < 5'd16;
       ref_phase <= drive_next >= 5'd4 && drive_next < 5'd20;
       chop    <= phase_next >= 6'd10 && phase_next < 6'd42;
-      hold    <= drive_next == 5'd14 || drive_next == 5'd30;
+      hold_phase <= (drive_next == 5'd14 || drive_next == 5'd30) && !searching;
     end
   end
+
+  // Track the shorted integrator outputs whenever rst is high
+  // The held tune is then zero, at the outputs' settled common mode, wherever the
+  // integrator is released, and the search windows see the trial code alone, because
+  // the hold does not sample between its resets.
+  assign hold = hold_phase | rst;
 
   // Gate the sequencer clock once ready
   logic seq_enable;
@@ -68,21 +77,46 @@ module rcf_ctrl #(
     .gclk   (seq_clk)
   );
 
+  // Pass the ring clock out once ready
+  rcf_clock_gate u_out_gate (
+    .clk    (clk),
+    .enable (ready),
+    .gclk   (clk_out)
+  );
+
   // Sequence the wake-up
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     WAIT_BIAS,
     SEARCH,
+    ALIGN,
     SETTLE,
     LOCKED
   } state_t;
 
-  state_t      state;
-  logic [10:0] count;
-  logic [1:0]  bit_index;
-  logic [6:0]  step_count;
-  logic        done;
+  // Keep one count width for every wait, so that a netlist built with short waits has the
+  // same flip-flops as the real one
+  localparam int unsigned COUNT_BITS = 7;
+  if (BIAS_WAIT < 1 || BIAS_WAIT > 2 ** COUNT_BITS ||
+      READY_WAIT < 1 || READY_WAIT > 2 ** COUNT_BITS) begin : g_wait_range
+    $error("BIAS_WAIT and READY_WAIT must lie between 1 and 128");
+  end
+
+  // Search step cycles, counted from the strobe
+  localparam logic [5:0] STROBE = 6'd0;
+  localparam logic [5:0] DECIDE = 6'd1;
+  localparam logic [5:0] RELEASE = 6'd2;
+  localparam logic [5:0] STEP_END = 6'd33;
+
+  state_t                state;
+  logic [COUNT_BITS-1:0] count;
+  logic [1:0]            bit_index;
+  logic [5:0]            step_count;
+  logic [5:0]            step_next;
+  logic                  done;
 
   assign seq_enable = state != LOCKED;
+  assign searching = state == SEARCH;
+  assign step_next = step_count == STEP_END ? STROBE : step_count + 6'd1;
 
   always_ff @(posedge seq_clk or negedge run_n) begin
     if (!run_n) begin
@@ -99,54 +133,67 @@ module rcf_ctrl #(
       case (state)
 
         // Hold the integrator while the bias starts
+        // The wait sets where the search windows fall in the drive period. With 24 cycles
+        // every window holds its two reference edges on either side of its one chop edge,
+        // so the chopped offset charge of the two cancels, and rst is released 9 to 15
+        // cycles after a drive edge, where little filter current crosses the reset switches.
         WAIT_BIAS: begin
-          count <= count + 11'd1;
+          count <= count + 1'b1;
           if (force_code) code <= code_in;
-          if (count == 11'(BIAS_WAIT - 1)) begin
+          if (count == COUNT_BITS'(BIAS_WAIT - 1)) begin
             count <= '0;
             if (force_code) begin
-              rst   <= 1'b0;
-              state <= SETTLE;
+              state <= ALIGN;
             end else begin
               code       <= 4'b1000;
               bit_index  <= 2'd3;
-              step_count <= '0;
+              step_count <= STROBE;
               state      <= SEARCH;
             end
           end
         end
 
-        // Try one bit per 96-cycle step, most significant first
-        // The comparator is strobed on the drive edge that ends the
-        // integration, and its decision is taken one cycle later together
-        // with the next reset, so the reset never reaches it mid-decision.
-        // A last reset period follows the final bit, so the fine loop
-        // starts from zero tune on a drive edge.
+        // Try one bit per 34-cycle step, most significant first
+        // The integrator runs one drive period from its release to the strobe, and the
+        // decision is taken one cycle after the strobe together with the next reset, so
+        // the reset never reaches the comparator mid-decision. The first step starts from
+        // the bias wait, which has no strobe to decide on.
         SEARCH: begin
-          step_count <= step_count + 7'd1;
-          if (step_count == 7'd31) begin
-            rst <= 1'b0;
-            if (done) state <= SETTLE;
-          end
-          if (step_count == 7'd95) cmp_clk <= 1'b1;
-          if (step_count == 7'd96) begin
-            cmp_clk    <= 1'b0;
-            rst        <= 1'b1;
-            step_count <= 7'd1;
-            if (!dec) code[bit_index] <= 1'b0;
-            if (bit_index == 2'd0) begin
-              done <= 1'b1;
-            end else begin
-              code[bit_index - 2'd1] <= 1'b1;
-              bit_index              <= bit_index - 2'd1;
+          step_count <= step_next;
+          cmp_clk    <= step_next == STROBE;
+          if (step_next == DECIDE) begin
+            rst <= 1'b1;
+            if (cmp_clk) begin
+              if (!dec) code[bit_index] <= 1'b0;
+              if (bit_index == 2'd0) begin
+                done <= 1'b1;
+              end else begin
+                code[bit_index - 2'd1] <= 1'b1;
+                bit_index              <= bit_index - 2'd1;
+              end
             end
+          end
+          if (step_next == RELEASE) begin
+            if (done) state <= ALIGN;
+            else      rst <= 1'b0;
+          end
+        end
+
+        // Release the fine loop one cycle before a drive edge
+        // The hold then samples the integrator where its ripple is back near its start
+        // value, and little filter current crosses the reset switches as they open.
+        ALIGN: begin
+          if (phase[3:0] == 4'd14) begin
+            rst   <= 1'b0;
+            count <= '0;
+            state <= SETTLE;
           end
         end
 
         // Let the fine loop lock before flagging ready
         SETTLE: begin
-          count <= count + 11'd1;
-          if (count == 11'(READY_WAIT - 1)) begin
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(READY_WAIT - 1)) begin
             ready <= 1'b1;
             state <= LOCKED;
           end

@@ -3,7 +3,7 @@
 
 module rcf_ctrl_cosim (
   input  logic [7:0]  inputs,
-  output logic [10:0] outputs
+  output logic [11:0] outputs
 );
 
   // Unpack the inputs
@@ -22,6 +22,7 @@ module rcf_ctrl_cosim (
   logic       cmp_clk;
   logic [3:0] code;
   logic       ready;
+  logic       clk_out;
 
   rcf_ctrl u_ctrl (
     .clk        (clk),
@@ -36,10 +37,11 @@ module rcf_ctrl_cosim (
     .hold       (hold),
     .cmp_clk    (cmp_clk),
     .code       (code),
-    .ready      (ready)
+    .ready      (ready),
+    .clk_out    (clk_out)
   );
 
   // Pack the outputs
-  assign outputs = {drv, ref_phase, chop, rst, hold, cmp_clk, code, ready};
+  assign outputs = {drv, ref_phase, chop, rst, hold, cmp_clk, code, ready, clk_out};
 
 endmodule

@@ -69,4 +69,6 @@ def test_model_crossing_lies_within_a_drive_period_of_the_period_measure():
     p = parameters([ring * LOCK / (rings[7] / 1.03) for ring in rings])
     crossing = agreement.model_crossing(p, 7)
     period_end = model.forced_settling(p, 7)
-    assert 0 < period_end - crossing < 1.5 * 32 / LOCK
+    # the crossing is placed between period midpoints, so it may fall up to half a period past
+    # the end of the last period outside the band
+    assert -0.5 * 32 / LOCK < period_end - crossing < 1.5 * 32 / LOCK

@@ -185,3 +185,16 @@ def test_crossing_time_fails_on_too_few_or_disordered_edges():
         measure.crossing_time([0.0, 2e-6], 16.0e6, 0.01, 0.0)
     with pytest.raises(ValueError):
         measure.crossing_time([0.0, 2e-6, 1e-6, 3e-6], 16.0e6, 0.01, 0.0)
+
+
+def test_error_after_picks_the_period_farthest_from_final_in_both_orders():
+    early = [(1e-6, 16.2e6), (2e-6, 15.9e6), (3e-6, 16.0e6)]
+    late = [(1e-6, 15.9e6), (2e-6, 16.2e6), (3e-6, 16.0e6)]
+    assert measure.error_after(early, 16e6, 0.5e-6) == pytest.approx(0.0125)
+    assert measure.error_after(late, 16e6, 0.5e-6) == pytest.approx(0.0125)
+    assert measure.error_after(early, 16e6, 1.5e-6) == pytest.approx(-0.00625)
+
+
+def test_error_after_the_last_period_fails():
+    with pytest.raises(ValueError):
+        measure.error_after([(1e-6, 16e6)], 16e6, 2e-6)

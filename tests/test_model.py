@@ -136,7 +136,7 @@ def test_wakeup_is_the_sequence_and_the_fine_settling():
     model.release(p, ring)
     code, _ = model.search(p, ring, 0.0)
     assert code == 5
-    assert ring.cycles == 514
+    assert ring.cycles == 177
     search_end = ring.time
     tau = model.time_constant(p, 5)
     time, wake_code, _ = model.wakeup(p)
@@ -254,13 +254,32 @@ def test_x_loading_counts_the_antiphase_wire_twice():
 def test_budget_terms_have_known_sizes_and_signs():
     print("budget: terms of a nominal filter")
     terms = {name: value for name, value, _ in lock_budget.terms(NETLIST, [(82e3, 5e-12)] * 2, 16e6)}
-    assert terms["summing_node"] == pytest.approx(-0.259, abs=0.002)
+    assert terms["summing_node"] == pytest.approx(-1.035, abs=0.002)
     assert terms["wiring_x"] == pytest.approx(-0.54, abs=0.001)
     assert terms["rppd_body"] == pytest.approx(-0.152, abs=0.001)
-    assert 0.5 < terms["reference_delay"] < 1.5
+    assert 1.4 < terms["reference_delay"] < 2.2
 
 
 def test_budget_fails_without_x_nodes():
     print("budget: a netlist without x")
     with pytest.raises(ValueError):
         lock_budget.terms("Cw1 a b 1e-15\n", [(82e3, 5e-12)] * 2, 16e6)
+
+
+def test_ready_rises_sixty_four_cycles_into_the_fine_loop():
+    print("model: ready 64 ring cycles after the fine loop starts")
+    p = parameters(step=0.94, lock=20e6 * 0.94 ** 5 / 1.03, drift_gain=4 * GAIN)
+    ring = model.Ring(p, code=0)
+    model.release(p, ring)
+    model.search(p, ring, 0.0)
+    start = ring.time
+    time, error = model.ready(p)
+    assert time == pytest.approx(start + model.READY_WAIT_CYCLES / p.lock_ring, rel=0.05)
+    assert abs(error) < 0.01
+
+
+def test_ready_of_a_slow_loop_shows_the_ring_still_fast():
+    print("model: ready long before a slow loop has locked")
+    p = parameters(step=0.94, lock=20e6 * 0.94 ** 5 / 1.03, drift_gain=GAIN / 20)
+    _, error = model.ready(p)
+    assert error > 0.01

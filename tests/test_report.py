@@ -32,6 +32,30 @@ def test_wakeup_settles_ten_microseconds_after_enable():
     assert lines["freq_error_pct"] == pytest.approx(0.0, abs=1e-6)
     assert lines["wake_us"] == pytest.approx(10.0, abs=2.1)
     assert lines["code"] == 8 and lines["first_code"] == 9
+    assert lines["ready_us"] == pytest.approx(12.0, abs=1e-6)
+    assert lines["ready_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ready_while_the_ring_runs_fast_shows_its_error():
+    lines = dict(report.wakeup(f"{CASES}/wakeup_early_ready"))
+    assert lines["ready_us"] == pytest.approx(4.0, abs=1e-6)
+    assert lines["ready_error_pct"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_wakeup_needs_the_time_of_ready(tmp_path):
+    shutil.copy(f"{CASES}/wakeup_good/edges.txt", tmp_path)
+    text = open(f"{CASES}/wakeup_good/wakeup_data.txt").read()
+    (tmp_path / "wakeup_data.txt").write_text(text[:text.index("ready")])
+    with pytest.raises(ValueError):
+        report.wakeup(str(tmp_path))
+
+
+def test_ready_outside_the_wake_up_fails(tmp_path):
+    shutil.copy(f"{CASES}/wakeup_good/edges.txt", tmp_path)
+    text = open(f"{CASES}/wakeup_good/wakeup_data.txt").read()
+    (tmp_path / "wakeup_data.txt").write_text(text[:text.index("ready")] + "ready = 2e-04\n")
+    with pytest.raises(ValueError):
+        report.wakeup(str(tmp_path))
 
 
 def test_wakeup_needs_its_windows(tmp_path):

@@ -28,8 +28,8 @@ def lock_case(name, rings):
         stream.write(HEADER + "\n".join(lines) + "\n")
 
 
-def wakeup_case(name):
-    """A ring 20 % fast for the first 10 us after enable, then on the model null."""
+def wakeup_case(name, ready=5.8e-05):
+    """A ring 20 % fast for the first 10 us after enable, then on the model null, ready at `ready`."""
     edges = [46e-6]
     while edges[-1] < 120e-6:
         ring = MODEL * (1.2 if edges[-1] < 56e-6 else 1.0)
@@ -39,7 +39,7 @@ def wakeup_case(name):
         stream.write(HEADER + "".join(f"tedge = {edge:.12e}\n" for edge in edges))
     with open(os.path.join(HERE, name, "wakeup_data.txt"), "w") as stream:
         stream.write(HEADER + "rp = 82000\nrn = 82000\ncp = 5e-12\ncn = 5e-12\nfirst_code = 9\n"
-                     "enable = 4.6e-05\nstop = 1.159e-04\ncode = 8\n")
+                     f"enable = 4.6e-05\nstop = 1.159e-04\ncode = 8\nready = {ready:.12e}\n")
 
 
 def creeping_case(name):
@@ -56,7 +56,7 @@ def creeping_case(name):
         stream.write(HEADER + "".join(f"tedge = {edge:.12e}\n" for edge in edges))
     with open(os.path.join(HERE, name, "wakeup_data.txt"), "w") as stream:
         stream.write(HEADER + "rp = 82000\nrn = 82000\ncp = 5e-12\ncn = 5e-12\n"
-                     f"enable = 1e-06\nstop = {edges[-1]:.12e}\ncode = 0\n")
+                     f"enable = 1e-06\nstop = {edges[-1]:.12e}\ncode = 0\nready = 3e-05\n")
 
 
 def scan_case(name, steps):
@@ -91,9 +91,10 @@ if __name__ == "__main__":
     lock_case("lock_good", [MODEL / 0.98, MODEL / 1.02])
     lock_case("lock_same_sign", [MODEL * 1.05, MODEL * 1.09])
     wakeup_case("wakeup_good")
+    wakeup_case("wakeup_early_ready", ready=5.0e-05)
     creeping_case("wakeup_creeping")
     scan_case("scan_good", [0.03, 0.031, 0.032, 0.033, 0.034, 0.035, 0.036, 0.04,
                             0.037, 0.036, 0.035, 0.034, 0.033, 0.032, 0.031])
-    decision_case("decision_good", [(1, 1), (0, 0), (1, 1), (1, 0)])
-    decision_case("decision_wrong_half", [(1, 1), (1, 0), (1, 1), (0, 0)])
+    decision_case("decision_good", [(1, 1, 1, 1), (0, 0, 0, 0), (1, 1, 1, 1), (0, 0, 0, 1)])
+    decision_case("decision_wrong_half", [(1, 1, 1, 1), (1, 0, 0, 0), (1, 1, 1, 1), (0, 0, 0, 0)])
     print(f"cases: written to {HERE}")

@@ -8,7 +8,7 @@ module rcf_ctrl_reset_tb;
   logic       dec = 1'bx;
   logic       force_code = 1'b0;
   logic [3:0] code_in = 4'bxxxx;
-  logic       drv, ref_phase, chop, rst, hold, cmp_clk, ready;
+  logic       drv, ref_phase, chop, rst, hold, cmp_clk, ready, clk_out;
   logic [3:0] code;
 
   rcf_ctrl dut (.*);
@@ -16,9 +16,9 @@ module rcf_ctrl_reset_tb;
   int unknowns = 0;
 
   task automatic check(input string when);
-    logic [10:0] outputs;
-    outputs = {drv, ref_phase, chop, rst, hold, cmp_clk, code, ready};
-    for (int i = 0; i < 11; i++) begin
+    logic [11:0] outputs;
+    outputs = {drv, ref_phase, chop, rst, hold, cmp_clk, code, ready, clk_out};
+    for (int i = 0; i < 12; i++) begin
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
         unknowns++;
         $display("unknown output bit %0d %s", i, when);

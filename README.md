@@ -122,33 +122,40 @@ capacitors of each run (`ribclock/null.py`).
 Each filter resistor is 6.07 kOhm of rhigh in series with 75.9 kOhm of rppd in five segments,
 82.0 kOhm in all. This departs from an all-rppd filter. The rhigh share (7.5 %) cancels the
 first-order temperature coefficient of the rppd, which had moved the locked frequency by -2.1 %
-at 125 C. The reference reaches the demodulator through an 11.4 kOhm rppd and a 60 fF cmim, a
-delay that moves the null by about +0.6 % to cancel the summing-node impedance, the rppd body
+at 125 C. The reference reaches the demodulator through an 18.2 kOhm rppd and a 60 fF cmim, a
+delay that moves the null by about +0.9 % to cancel the summing-node impedance, the rppd body
 and the wiring on x. Its RC tracks the filter's, so the correction is a fixed share of the period
-(Design notes, Lock error of the core).
+(Design notes, Lock error of the core, and Faster wake-up).
+
+The integrating capacitors are 7.5 pF a side, which gives the fine loop a time constant of at
+most 3 us at every corner (model). After `en` rises the controller holds the integrator in reset
+for 24 ring cycles, searches the coarse bank one bit per 34 cycles, releases the fine loop one
+cycle before a drive edge, and raises `ready` 64 cycles later. The clock leaves the IP on
+`clk_out`, the ring clock through a glitch-free gate that opens with `ready`.
 
 | block | file | contents |
 |---|---|---|
 | rcf_filter | `cells/rcf_filter.spice` | drive chain, rhigh and rppd resistors, four 1.25 pF cap_cmim units a side |
 | rcf_demod | `cells/rcf_demod.spice` | reference delay, NMOS switch quad with a drive chain matched to the filter's |
 | rcf_ota | `cells/rcf_ota.spice` | chopped PMOS-input folded cascode, class-AB second stage, CMFB, reset equaliser |
-| rcf_core | `cells/rcf_core.spice`, `layout/rcf_core.py` | the three above, 30 pF integrating capacitors, reset switches; drawn as one cell |
+| rcf_core | `cells/rcf_core.spice`, `layout/rcf_core.py` | the three above, 7.5 pF integrating capacitors a side, reset switches; drawn as one cell |
 | rcf_comp | `cells/rcf_comp.spice` | StrongARM latch with SR output |
 | rcf_dco | `cells/rcf_dco.spice` | sample-and-hold, level-shifting followers, three RC-loaded stages, 4-bit bank, varactors |
 | rcf_bias | `cells/rcf_bias.spice` | constant-gm beta multiplier, start-up, vicm and vocm |
 | rcf_pwr | `cells/rcf_pwr.spice` | controller supply header, output clamps, clear held until the switched rail is up |
 | ribclock | `cells/ribclock.spice` | the analog top |
-| rcf_ctrl | `rtl/rcf_ctrl.sv`, `flow/` | divider, phase generator, search, lock flag; its OpenROAD flow script and constraints |
+| rcf_ctrl | `rtl/rcf_ctrl.sv`, `flow/` | divider, phase generator, search, ready, gated output clock; its OpenROAD flow script and constraints |
 | model | `ribclock/model.py`, `ribclock/model_bench.py` | the loop cycle by cycle (bias wait, search, fine loop), its block runs, the lock error budget |
 | noise | `ribclock/noise.py`, `benches/noise_*.sp` | jitter and Allan deviation estimates from `.noise` runs |
 
 The core (filter, demodulator, OTA, integrating capacitors and reset switches) is drawn by one
-script that places the kit's PCells and draws its own wires. The integrating capacitors (six units
-a side) and the filter capacitors (four units a side) are in common centroid, the two filter
-resistors are interdigitated, and the OTA's input pair and folding sinks are in common centroid.
-Fingers are at most 10 um wide, since the kit's PMOS model loses current above about 12 um, and
-devices that mirror one another keep one finger width; the extraction, which gives one transistor
-a finger, holds 222 transistors.
+script that places the kit's PCells and draws each net's wires from its own table of tracks and
+spines. The integrating capacitors (four 1.875 pF units a side in a 2 x 4 array) and the filter
+capacitors (four units a side) are in common centroid, the two filter resistors are
+interdigitated, and the OTA's input pair and folding sinks are in common centroid. Fingers are at
+most 10 um wide, since the kit's PMOS model loses current above about 12 um, and devices that
+mirror one another keep one finger width; the extraction, which gives one transistor a finger,
+holds 226 transistors. The cell is 318 by 240 um.
 Every bench that uses the core simulates its capacitance extraction.
 
 ![Layout of rcf_core](doc/plots/layout_rcf_core.png)
