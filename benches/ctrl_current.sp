@@ -2,7 +2,7 @@ Supply current of the controller in lock, from its short-wait netlist
 .include $ROOT/build/flow/rcf_ctrl_lock_gates.spice
 .param ring=16e6
 .param forced_code=8
-.param cycles=48
+.param cycles=56
 .param window=32
 
 * supplies: the controller's own, and the bench's drivers and loads
@@ -39,8 +39,9 @@ xo10 c0_b c0 vdd 0 sg13g2_buf_1
 xo11 clk_out_b clk_out vdd 0 sg13g2_buf_2
 
 * carry the run length and supply into the control section
-* Lock is reached about 12 cycles after en, and the gated logic repeats every 32 cycles
-* (one drive period, one chop edge), so the window is the last 32 of 50 cycles.
+* Lock is reached about 22 cycles after en, once the fine loop has waited for drive phase 15,
+* and the gated logic repeats every 32 cycles (one drive period, one chop edge), so the window
+* is the last 32 of 58 cycles.
 .csparam stop={(cycles+2)/ring}
 .csparam from={(cycles+2-window)/ring}
 .csparam supply={vdd}

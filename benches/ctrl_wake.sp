@@ -71,7 +71,7 @@ meas tran clk_out_end find v(clk_out) at=$&t_check
 let low = 0.1 * supply
 let high = 0.9 * supply
 let wrong = 0
-let wrong = wrong + (drv_end gt low) + (ref_end gt low) + (chop_end gt low) + (hold_end gt low)
+let wrong = wrong + (drv_end gt low) + (ref_end gt low) + (chop_end gt low) + (hold_end lt high)
 let wrong = wrong + (cmp_end gt low) + (c0_end gt low) + (c1_end gt low) + (c2_end gt low)
 let wrong = wrong + (c3_end gt low) + (ready_end gt low) + (clk_out_end gt low) + (rst_end lt high)
 let wrong = wrong + (en_ctrl_end lt high)

@@ -27,7 +27,10 @@ xloadp outp 0 cparasitic c=1.3p
 xloadn outn 0 cparasitic c=1.3p
 
 * Tighten reltol, because the default of 1e-3 moved the null by 0.1 %
-.option method=trap reltol=1e-4
+* Damp the trapezoidal rule a little (xmu=0.49): without it the run at fast_cold with ref
+* 100 ps early stopped with "timestep too small" at 3.5 us, and with it the other runs moved
+* by under 0.01 %.
+.option method=trap reltol=1e-4 xmu=0.49
 .control
 set numdgt=12
 echo "# lock bench samples" > lock_data.txt

@@ -21,6 +21,14 @@ xcore drv ref chop rst outp outn ibias vicm vocm vdd vdd 0 rcf_core
 xloadp outp 0 cparasitic c=1.3p
 xloadn outn 0 cparasitic c=1.3p
 
+* DC feedback around the held integrator for its operating point
+* With no DC path across the integrating capacitors the outputs sat wherever microvolts of
+* input offset put them, 51 to 85 mV apart at two corners. 1 GOhm across each capacitor fixes
+* the operating point, puts its pole near 20 Hz, far below the drive harmonics, and adds a
+* current noise 250 times below that of the 4 MOhm summing-node resistors.
+rdcp outp xcore.sn 1g
+rdcn outn xcore.sp 1g
+
 * noise input between the summing nodes
 * It carries no DC current and only names the input that the noise is referred to. A current
 * of this source stands for a demodulated current of the same size into each side.

@@ -6,7 +6,7 @@
 * null about 1.3 % low at every corner. A later reference edge raises it by 11.8 dt/T, so
 * ref is delayed by an rppd and cmim pair whose RC tracks the filter's, and the correction
 * stays a fixed fraction of the period.
-XRD ref refd vss rppd w=0.5u l=35u ; 18.2 kOhm, raises the null about 0.9 % with XCD and its wiring
+XRD ref refd vss rppd w=0.5u l=37u ; 19.2 kOhm, raises the null about 1.0 % with XCD and its wiring
 XCD refd vss cap_cmim w=6.3u l=6.3u ; 60 fF, well above the inverter gate it drives
 
 * buffer ref

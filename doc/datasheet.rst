@@ -542,8 +542,15 @@ Limitations
 -----------
 
 The model's wake-up takes the comparator's systematic offset only, not its
-mismatch offset. The model's search and the transistors' chose different
-codes at slow_hot, where code 9 lies 0.34 % from the null. The controller's
-current comes from its gate-level netlist at the corner. The wake-up from
-rest alone (make, make wakeup-once-corners) and the decision bench's
-mismatch run (make decision-mismatch) run outside CI.
+mismatch offset. The controller's current comes from its gate-level netlist
+at the corner. The wake-up from rest alone (make, make wakeup-once-corners)
+and the decision bench's mismatch run (make decision-mismatch) run outside
+CI. From rest, the first search decision at typ went the wrong way while the
+integrator's common mode was still settling, and the search still ended
+next to the null (Design notes, Faster wake-up). ``ready`` rises after a
+fixed count, not on a lock test, so a search that ends two codes from the
+null could raise it with the frequency still more than 1 % off (Design
+review, fifth review, case 5). The hold samples twice in one chop state, so
+with the OTA's mismatch offset the ring's frequency alternates from one
+drive period to the next about its locked average. No closed-loop run has
+mismatch, so its size is a hand estimate (about +-0.8 % at 3 sigma at typ).

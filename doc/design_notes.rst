@@ -631,8 +631,9 @@ The summing-node term grew fourfold
    1/(w_u C_int) rose from about 210 to 850 Ohm. The reference delay XRD was
    lengthened. At 50 um the schematic core lay within -0.12 to +0.13 %, but
    the redrawn core, whose extraction now raises the null where the old one
-   lowered it, lay at +0.49 to +1.15 %. At 35 um the extracted core gives
-   -0.16, -0.13, +0.25 and -0.26 % (signoff run of the core configuration).
+   lowered it, lay at +0.49 to +1.15 %. At 35 um the extracted core gave
+   -0.16, -0.13, +0.25 and -0.26 % (signoff run of the core configuration),
+   and 37 um is used (below).
    The spread is wider than at 30 pF because the OTA's crossover runs from
    17 MHz at slow_hot to 37 MHz at fast_cold and does not track 1/R, which
    the fixed share of the period that the delay adds cannot follow.
@@ -710,6 +711,32 @@ The integrator's common mode swung for a microsecond after enable
    bench's 5 us power-down decided right. That search still ended at code
    8, next to the null. The bias wait is not lengthened, because 32 more
    cycles at the slow corners would put ready past 20 us.
+
+Benches that the new sequence broke in the first CI run
+   Three benches failed in the first CI run of this sequence. The
+   controller's wake-up bench counted hold as an output off its reset value,
+   but hold now follows rst and is high while the controller is cleared, so
+   it is checked high like rst. The current bench's short-wait netlist now
+   waits for drive phase 15 before its fine loop, so it reaches lock about
+   22 cycles after en instead of 12, and its run went from 50 to 58 cycles.
+   The noise deck's held integrator has no DC path across its capacitors,
+   and its operating point put the outputs 51 and 85 mV apart at two
+   corners, past the deck's 50 mV check. 1 GOhm across each integrating
+   capacitor, in the deck only, now fixes the operating point.
+
+The lock bench stopped at fast_cold with ref 100 ps early
+   With the reference delay at 37 um the lock run at fast_cold with ref
+   100 ps early stopped with "timestep too small" 3.5 us in, at the bias's
+   static en_b node, every time it was run. xmu=0.49 in the deck damps the
+   trapezoidal rule a little. The run then completes, and the other eleven
+   runs of the corners and skews moved by under 0.01 %.
+
+The reference delay moved from 35 to 37 um
+   At 35 um the extracted core lay at -0.26 to +0.24 % over the corners but
+   the 30 mismatch samples reached -0.52 % (CI run of 0c72b57). 2 um more of
+   rppd raises the null by about 0.1 %, which gives -0.16 to +0.36 % over
+   the corners and -0.41 to +0.40 % over the samples (signoff run of the
+   core configuration and signoff sim of the lock bench).
 
 OTA margin at fast transistors, hot and low supply
    With 7.5 pF the differential margin at ff, 125 C and 1.08 V with bcs

@@ -254,7 +254,7 @@ run, and with three short runs of the schematic core and bias at slow_cold.
    * - 3
      - moderate
      - The summing-node term is four times larger and follows the OTA's crossover (17 MHz at slow_hot to 37 MHz at fast_cold), not 1/R, so the reference delay cannot cancel it at every corner.
-     - The reference delay was lengthened to 35 um of rppd, which centres the extracted core at -0.26 to +0.25 %. A bias that makes the pair's gm track 1/R was not built.
+     - The reference delay was lengthened to 37 um of rppd, which puts the extracted core at -0.16 to +0.36 % over the corners and -0.41 to +0.40 % over the 30 mismatch samples. A bias that makes the pair's gm track 1/R was not built.
      - core_lock_error, lock_error, lock_error_mismatch and lock_error_ref_skew.
    * - 4
      - moderate

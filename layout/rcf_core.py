@@ -15,7 +15,7 @@ sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 # Length of the reference-delay rppd xdemod.XRD (um), as in the demodulator's schematic
-REF_DELAY_LENGTH = 35.0
+REF_DELAY_LENGTH = 37.0
 
 # Transistors as in the schematics: kit cell, w (um), l (um), fingers, nets d g s b
 MOS = {

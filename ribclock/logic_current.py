@@ -3,11 +3,11 @@
 In lock the sequencer's clock is gated, so only the divider, the phase
 generator, the synchroniser and the output clock gate are clocked. The
 netlist synthesised with BIAS_WAIT and READY_WAIT of 4 (flow/synth_lock.ys)
-has the same 38 flip-flops and 2 latches and reaches that state after about
-12 ring cycles instead of about 86 with the code forced, so one drive period
+has the same 39 flip-flops and 2 latches and reaches that state after about
+22 ring cycles instead of about 98 with the code forced, so one drive period
 of it in lock gives the gated current of the real netlist. The waits change
 only the sequencer's compare constants, which are static in lock, and ABC
-maps the logic around them a little differently (189 cells against 197).
+maps the logic around them a little differently (about 200 cells each).
 The deck prints the current as idd_logic_ua and whether ready was high over
 the window as locked."""
 

@@ -11,7 +11,7 @@ power-management chip that duty-cycles it, so enable-to-lock time matters as muc
 ```
  en ──► rcf_pwr (header, output clamps, delayed clear) ──► vdd_ctrl, en_ctrl
           │
- en_ctrl ──► rcf_ctrl (SystemVerilog on vdd_ctrl, clocked by the ring, cleared by en_ctrl)
+ en_ctrl ──► rcf_ctrl (SystemVerilog on vdd_ctrl, clocked by the ring, cleared by en_ctrl) ──► clk_out, ready, code[3:0]
          │ drv    │ ref     │ chop, rst      │ hold, code[3:0]     ▲ dec       ▲ clk
          ▼        ▼         ▼                ▼                     │           │
  ┌──────────────── rcf_core (drawn) ────────────────┐       ┌─────┴────┐ ┌────┴─────────┐
@@ -122,8 +122,8 @@ capacitors of each run (`ribclock/null.py`).
 Each filter resistor is 6.07 kOhm of rhigh in series with 75.9 kOhm of rppd in five segments,
 82.0 kOhm in all. This departs from an all-rppd filter. The rhigh share (7.5 %) cancels the
 first-order temperature coefficient of the rppd, which had moved the locked frequency by -2.1 %
-at 125 C. The reference reaches the demodulator through an 18.2 kOhm rppd and a 60 fF cmim, a
-delay that moves the null by about +0.9 % to cancel the summing-node impedance, the rppd body
+at 125 C. The reference reaches the demodulator through a 19.2 kOhm rppd and a 60 fF cmim, a
+delay that moves the null by about +1.0 % to cancel the summing-node impedance, the rppd body
 and the wiring on x. Its RC tracks the filter's, so the correction is a fixed share of the period
 (Design notes, Lock error of the core, and Faster wake-up).
 
