@@ -32,7 +32,9 @@ xloadn outn 0 cparasitic c=1.3p
 xcomp outp outn cmp_clk dec vdd 0 rcf_comp
 xloaddec dec_buf dec vdd 0 sg13g2_buf_1
 
-.option method=trap reltol=1e-4
+* Gear, because the trapezoidal rule rang on the bias's static en_b node and stopped three of
+* the four runs at fast_cold with "timestep too small"; gear moved the strobes by under 0.2 mV.
+.option method=gear reltol=1e-4
 .control
 set numdgt=12
 echo "# decision bench" > decision_data.txt

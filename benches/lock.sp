@@ -27,10 +27,9 @@ xloadp outp 0 cparasitic c=1.3p
 xloadn outn 0 cparasitic c=1.3p
 
 * Tighten reltol, because the default of 1e-3 moved the null by 0.1 %
-* Damp the trapezoidal rule a little (xmu=0.49): without it the run at fast_cold with ref
-* 100 ps early stopped with "timestep too small" at 3.5 us, and with it the other runs moved
-* by under 0.01 %.
-.option method=trap reltol=1e-4 xmu=0.49
+* Gear, because the trapezoidal rule rang on the bias's static en_b node and stopped runs at
+* fast_cold with "timestep too small", even with xmu=0.49; gear moved the null by under 0.02 %.
+.option method=gear reltol=1e-4
 .control
 set numdgt=12
 echo "# lock bench samples" > lock_data.txt

@@ -731,6 +731,21 @@ The lock bench stopped at fast_cold with ref 100 ps early
    trapezoidal rule a little. The run then completes, and the other eleven
    runs of the corners and skews moved by under 0.01 %.
 
+The trapezoidal rule stopped the lock and decision benches at fast_cold
+   xmu=0.49 did not cure it. In the CI run of ea5b9f2 the decision bench at
+   fast_cold stopped with "timestep too small" at the same en_b node in
+   three of its four runs (1.9 to 3.4 us in), and so did the drift bench's
+   lock run at fast_cold and 125 C, with xmu=0.49, 1.9 us in. en_b is held
+   low by a minimum NMOS and loaded by seven gates, a time constant of some
+   tens of ps against steps of about a nanosecond, which is where the
+   trapezoidal rule rings. Both decks now run method=gear at reltol 1e-4,
+   which damps such nodes: the failing runs completed (decision: every
+   decision right, strobes within 0.2 mV of the trapezoidal runs that had
+   completed; drift lock 62 s), and the lock error at typ, fast_cold,
+   slow_cold and fast_cold with ref 100 ps early moved by 0.006 to 0.014 %
+   (run by hand on the decks of that CI run). A lock run took about 50 s of
+   CPU time with gear.
+
 The reference delay moved from 35 to 37 um
    At 35 um the extracted core lay at -0.26 to +0.24 % over the corners but
    the 30 mismatch samples reached -0.52 % (CI run of 0c72b57). 2 um more of
