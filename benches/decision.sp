@@ -34,7 +34,9 @@ xloaddec dec_buf dec vdd 0 sg13g2_buf_1
 
 * Gear, because the trapezoidal rule rang on the bias's static en_b node and stopped three of
 * the four runs at fast_cold with "timestep too small"; gear moved the strobes by under 0.2 mV.
-.option method=gear reltol=1e-4
+* rshunt 1 TOhm from every node (1.2 pA at most), as in the lock bench, where gear alone still
+* stopped one mismatch sample on the same node.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set numdgt=12
 echo "# decision bench" > decision_data.txt

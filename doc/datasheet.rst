@@ -494,9 +494,9 @@ compare the corners.
    * - reltol=1e-4
      - lock and decision benches
      - the default of 1e-3 moved the null by 0.1 %
-   * - method=gear, reltol=1e-4
-     - block benches (comparator, DCO tuning, bias start-up, OTA stability, controller netlist)
-     - gear ran a whole-circuit run 1.5 times as long, so those keep trap
+   * - method=gear, reltol=1e-4 (rshunt=1e12 in the lock and decision benches)
+     - lock and decision benches, and the block benches (comparator, DCO tuning, bias start-up, OTA stability, controller netlist)
+     - against the trapezoidal rule, the lock error by 0.006 to 0.014 % and the decision bench's strobes by under 0.2 mV (decks of the CI run of ea5b9f2, run by hand at four corners); the trapezoidal rule rang on the bias's enable node and stopped runs at fast_cold. rshunt moved the lock error by under 0.001 % and let mismatch sample 28, which gear alone stopped in the CI run of b5cfa24, complete. Gear ran a whole-circuit settle run 1.5 times as long, so the whole-circuit runs keep trap
 
 Curves
 ------
@@ -533,10 +533,11 @@ folder of the CI run named above.
 
 .. figure:: plots/layout_rcf_core.png
 
-   Layout of rcf_core, 292.8 by 337.0 um, drawn by ``layout/rcf_core.py``:
-   the integrating capacitors at the top with the bent resistors under part
-   of them, the transistor rows in the middle, and the filter capacitors,
-   filter resistors and small capacitors at the bottom.
+   Layout of rcf_core, 318.4 by 240.4 um, drawn by ``layout/rcf_core.py``:
+   the eight integrating capacitors in a common-centroid block at the top
+   with the bent resistors under part of them, the transistor rows in the
+   middle, and the filter capacitors, filter resistors and small capacitors
+   at the bottom.
 
 Limitations
 -----------

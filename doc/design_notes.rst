@@ -746,6 +746,18 @@ The trapezoidal rule stopped the lock and decision benches at fast_cold
    (run by hand on the decks of that CI run). A lock run took about 50 s of
    CPU time with gear.
 
+   Gear alone still stopped one run: in the CI run of b5cfa24 mismatch
+   sample 28 at typ stopped 2.38 us in with "timestep too small" at the same
+   node. The cause was not found: en_b is the first internal node of the
+   netlist, so it may only be the first to fail the convergence test. Any of
+   rshunt 1e12, gmin 1e-11, abstol 1e-10, vntol 1e-5 or chgtol 1e-16 let that
+   run complete. Both decks now add rshunt=1e12, a 1 TOhm path from every
+   node to ground (1.2 pA at most): with it sample 28, the decision bench at
+   fast_cold (every decision right), the drift lock at fast_cold and 125 C,
+   and the lock runs at typ and at fast_cold with ref 100 ps early completed,
+   and the lock error moved by under 0.001 % (run by hand on the decks of
+   that CI run).
+
 The reference delay moved from 35 to 37 um
    At 35 um the extracted core lay at -0.26 to +0.24 % over the corners but
    the 30 mismatch samples reached -0.52 % (CI run of 0c72b57). 2 um more of
