@@ -2,11 +2,11 @@
 .subckt rcf_demod ap an ref sp sn vdd vss
 
 * delay ref
-* The summing-node impedance, the switch and driver resistance and the rppd body pull the
-* null about 1.3 % low at every corner. A later reference edge raises it by 11.8 dt/T, so
-* ref is delayed by an rppd and cmim pair whose RC tracks the filter's, and the correction
-* stays a fixed fraction of the period.
-XRD ref refd vss rppd w=0.5u l=37u ; 19.2 kOhm, raises the null about 1.0 % with XCD and its wiring
+* The summing-node impedance, the switch and driver resistance, the rppd body and the wiring
+* on x pull the null about 2.0 % low at typ (lock error budget). A later reference edge raises
+* it by 11.8 dt/T, so ref is delayed by an rppd and cmim pair whose RC tracks the filter's,
+* and the correction stays a fixed fraction of the period.
+XRD ref refd vss rppd w=0.5u l=37u ; 19.2 kOhm, 37 um centres the extracted core; +2.6 % at typ with XCD and its wiring (budget)
 XCD refd vss cap_cmim w=6.3u l=6.3u ; 60 fF, well above the inverter gate it drives
 
 * buffer ref

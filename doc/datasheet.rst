@@ -128,9 +128,9 @@ current crosses the reset switches.
 
 The controller is placed and routed by the kit's stock OpenROAD flow with a
 25 ns clock, faster than the ring at fast_cold with code 0 and the whole
-characterised tune (about 36 MHz), and the routed design keeps 11.2 ns
-of setup slack. Its routed drv and ref leave within 2.3 ps of each
-other at both corners and both edges, against the 100 ps that the lock error
+characterised tune (about 36 MHz), and the routed design keeps 6.21 ns
+of setup slack and 0.123 ns of hold slack (CI run of c3da773). Its routed
+drv and ref leave within 1.7 ps of each other at both corners and both edges, against the 100 ps that the lock error
 figure with ref skew assumes.
 
 Conditions
@@ -145,14 +145,16 @@ Characteristics
 ---------------
 
 Every figure comes from the run of ``.ci/run`` on a clean clone of commit
-414b063 on 2026-12-22, unless the Source column names another run. Extracted
+c3da773 on 2026-12-22, unless the Source column names another run. Extracted
 means the core (filter, demodulator and integrator) drawn and extracted with
 capacitance only, with the other blocks as schematics. Settling and locked
 error with a forced code are the worse of the two runs from the coarse codes
 that bracket the null (a warm start), each run until its last two chopping
-periods agree within 0.04 %. The wake-up figures are those of the second lock
-of the wakeup bench: enable, search, power-down one drive period into the
-lock, enable again 5 us later, second search and lock.
+periods agree within 0.04 %. The wake-up figures are those of the second
+lock of the wakeup bench: enable, search, power-down two drive periods after
+the last strobe, enable again 5 us later, second search and lock. The rows
+marked as the project's are rows that the project adds to the sign-off
+configuration; the specification sets no limit for them.
 
 .. list-table::
    :header-rows: 1
@@ -166,94 +168,122 @@ lock, enable again 5 us later, second search and lock.
      - Source
    * - Lock error of the core (%)
      - -1 to 1
-     - -0.02
-     - +0.08
-     - +0.31
-     - -0.15
+     - -0.07
+     - -0.03
+     - +0.34
+     - -0.17
      - extracted, lock bench
    * - Lock error with ref 100 ps early, late (%)
      - -1 to 1
-     - -0.08, +0.04
-     - +0.03, +0.13
-     - +0.26, +0.36
-     - -0.22, -0.07
+     - -0.13, -0.01
+     - -0.08, +0.02
+     - +0.29, +0.39
+     - -0.25, -0.10
      - extracted, lock bench
    * - Lock error over 30 mismatch samples (%)
      - -1 to 1
-     - -0.29 to +0.18 (sigma 0.12)
+     - -0.42 to +0.39 (sigma 0.19)
      - 
      - 
      - 
      - extracted, lock bench
    * - Settling from enable, coarse code forced (us)
-     - at most 30
-     - 12.0 (code 7)
-     - 19.5 (code 8)
-     - 13.9 (code 2)
-     - 8.6 (code 5)
+     - at most 30 (10 in the project's row settling_fast)
+     - 3.94 (code 7)
+     - 4.88 (code 8)
+     - 7.08 (code 2)
+     - 3.23 (code 5)
      - extracted, settle bench
    * - Locked frequency against the model null, code forced (%)
      - -1 to 1
-     - +0.11
-     - +0.21
-     - +0.33
-     - -0.12
+     - +0.05
+     - +0.28
+     - +0.45
+     - +0.01
      - extracted, settle bench
-   * - Locked frequency after the second wake-up (%)
-     - -1 to 1
-     - +0.04 (code 7)
-     - +0.03 (code 9)
-     - +0.32 (code 2)
-     - -0.12 (code 4)
+   * - Second enable to every drive period within 1 %, search included (us)
+     - at most 20 (project's row)
+     - 12.3 (code 8)
+     - 16.9 (code 8)
+     - 17.5 (code 2)
+     - 9.5 (code 3)
      - extracted, wakeup bench
-   * - Second enable to within 1 % (us)
-     - none
-     - 35.8
-     - 28.0
-     - 47.3
-     - 26.2
+   * - Second enable to the rise of ready (us)
+     - at most 20 (project's row)
+     - 15.3
+     - 18.0
+     - 18.7
+     - 11.9
+     - extracted, wakeup bench
+   * - Frequency from the rise of ready, worst drive period against the settled frequency (%)
+     - -1 to 1 (project's row)
+     - -0.04
+     - +0.50
+     - -0.40
+     - +0.02
+     - extracted, wakeup bench
+   * - Locked frequency after the second wake-up, against the model null (%)
+     - -1 to 1
+     - +0.07
+     - +0.10
+     - +0.48
+     - -0.00
      - extracted, wakeup bench
    * - Wake-up from enable to within 1 %, search included (us)
      - at most 150 (60 stretch)
-     - 33.7
-     - 49.5
-     - 46.9
-     - 24.4
+     - 11.4
+     - 16.9
+     - 15.2
+     - 8.4
+     - model
+   * - Loop time constant at the search's code (us)
+     - at most 3 (project's row)
+     - 1.79
+     - 2.89
+     - 1.84
+     - 1.14
+     - model
+   * - Overshoot after a one-coarse-step disturbance (% of the step)
+     - at most 1 (project's row)
+     - 0
+     - 0
+     - 0
+     - 0
      - model
    * - Model settling against transistors, code forced (%)
      - -15 to 15
-     - -7.8
+     - -12.4
      - 
      - 
      - 
      - model and extracted, agreement bench
    * - Supply current, locked (uA)
      - at most 150
-     - 111.8
+     - 98.4
      - 
      - 
      - 
      - extracted and controller netlist, current bench
    * - OTA differential phase margin (deg)
      - at least 60
-     - 66.1
-     - 70.1
-     - 84.1
-     - 61.6
+     - 71.8
+     - 75.5
+     - 91.6
+     - 67.1
      - schematic OTA, ota_stb bench
    * - Common-mode loop phase margin (deg)
      - at least 55
-     - 69.3
-     - 73.9
-     - 76.5
-     - 63.9
+     - 70.9
+     - 75.2
+     - 78.3
+     - 65.7
      - schematic OTA, ota_stb bench
    * - Bias start-up from enable (us)
      - at most 5
-     - 0.34
-     - 0.41
-     - 0.36
-     - 0.29
+     - 0.33
+     - 0.40
+     - 0.35
+     - 0.33
      - schematic, startup bench
    * - Supply ramps with the bias off after 5 us
      - 0
@@ -267,14 +297,14 @@ lock, enable again 5 us later, second search and lock.
      - 
      - 
      - 
-     - 3.95
+     - 3.96
      - extracted and controller netlist, powerdown bench
    * - Drift at -40 C and 125 C against 27 C (%)
      - -1 to 1 (stretch)
-     - -0.28, -0.42
-     - -0.42, -0.28
-     - -0.42, -0.28
-     - -0.13, -0.63
+     - -0.24, -0.51
+     - -0.38, -0.39
+     - -0.38, -0.39
+     - -0.09, -0.72
      - extracted, drift bench
    * - Wrong search decisions at half a coarse step
      - 0
@@ -283,11 +313,21 @@ lock, enable again 5 us later, second search and lock.
      - 0
      - 0
      - extracted, decision bench
+   * - Smallest half-step strobe (mV)
+     - none
+     - 10.4
+     - 8.6
+     - 4.8
+     - 13.3
+     - extracted, decision bench
 
-The supply current is 106.8 uA of analog blocks and 5.0 uA
-of the controller's netlist in lock. The power-down current is
-3.86 uA of analog blocks and 0.10 uA of the controller's
-cells behind their header.
+The supply current is 92.6 uA of analog blocks and 5.8 uA of the
+controller's netlist in lock. The power-down current is 3.86 uA of analog
+blocks and 0.10 uA of the controller's cells behind their header.
+
+At fast_cold the wakeup bench's search ended at code 3, one code beyond the
+pair 4 and 5 that brackets the null, the same code both times, and the loop
+still pulled the ring within 1 % by 9.5 us.
 
 Model against transistors
 -------------------------
@@ -308,52 +348,59 @@ start-up.
    * - Corner
      - Wake-up, model (us, code)
      - Second wake-up, transistors (us, code)
+     - ready, model and transistors (us)
      - Settling from the two bracketing codes, model (us)
      - Settling from the two bracketing codes, transistors (us)
      - Loop time constant, model (us)
    * - typ
-     - 33.7 (7)
-     - 35.8 (7)
-     - 9.9 (code 7), 10.2 (code 8)
-     - 12.0 (code 7), 8.4 (code 8)
-     - 7.0
+     - 11.4 (7)
+     - 12.3 (8)
+     - 14.3, 15.3
+     - 4.1 (code 7), 2.2 (code 8)
+     - 3.9 (code 7), 2.0 (code 8)
+     - 1.79
    * - slow_hot
-     - 49.5 (8)
-     - 28.0 (9)
-     - 19.1 (code 8), 0 (code 9)
-     - 19.5 (code 8), 2.9 (code 9)
-     - 11.4
+     - 16.9 (8)
+     - 16.9 (8)
+     - 18.0, 18.0
+     - 5.0 (code 8), 0 (code 9)
+     - 4.9 (code 8), 2.6 (code 9)
+     - 2.89
    * - slow_cold
-     - 46.9 (2)
-     - 47.3 (2)
-     - 14.4 (code 2), 0 (code 3)
-     - 13.9 (code 2), 7.1 (code 3)
-     - 7.2
+     - 15.2 (2)
+     - 17.5 (2)
+     - 18.7, 18.7
+     - 5.0 (code 2), 0 (code 3)
+     - 7.1 (code 2), 2.4 (code 3)
+     - 1.84
    * - fast_cold
-     - 24.4 (4)
-     - 26.2 (4)
-     - 0 (code 4), 9.9 (code 5)
-     - 3.6 (code 4), 8.6 (code 5)
-     - 4.5
+     - 8.4 (4)
+     - 9.5 (3)
+     - 12.3, 11.9
+     - 0 (code 4), 3.5 (code 5)
+     - 1.5 (code 4), 3.2 (code 5)
+     - 1.14
 
 The model's wake-up starts from rest and takes the slower of its runs with
 the comparator's systematic offset at either sign. The transistors' starts at
-the second enable of the wakeup bench, after a power-down one drive period
-into the first lock. A model time of 0 means that the code's zero-tune
-frequency lies within 1 % of the lock frequency, while on transistors the
-ring still leaves the band for a few drive periods after the release of the
-integrator. At slow_hot the model's search ends at code 8 and the
-transistors' at code 9, which lies 0.34 % from the lock frequency, so the
-decision there turns on about 2 mV.
+the second enable of the wakeup bench, after a power-down two drive periods
+after the first search's last strobe. A model time of 0 means that the
+code's zero-tune frequency lies within 1 % of the lock frequency, while on
+transistors the ring still leaves the band for a few drive periods after the
+release of the integrator. At typ the model's search ends at code 7 and the
+transistors' at code 8, the other code of the bracketing pair. At fast_cold
+the model's ends at code 4 and the transistors' at code 3, one code beyond
+the pair; the fine loop pulls either code to the lock, and the wake-up and
+ready figures above include that search.
 
 The agreement bench runs the model and one whole-circuit settle run at typ
 from the bracketing code farther from the lock frequency. It compares the two
 1 % crossings, each interpolated between the middles of the drive periods,
 because the period-end figure of the settle bench moves in steps of one drive
-period (2 us). At typ the model gives 10.39 us against
-11.26 us (-7.8 %). The model's loop is slower than
-the transistors' after the first drive period and faster in it (Design notes,
-The model's loop is slower than the transistors').
+period (2 us). At typ the model gives 3.61 us against 4.12 us (-12.4 %), with
+code 7. The model's loop is slower than the transistors' after the first
+drive period and faster in it (Design notes, The model's loop is slower than
+the transistors').
 
 Lock error budget
 -----------------
@@ -371,11 +418,11 @@ extracted figure. Each term is an estimate from the source named.
      - fast_cold
      - Source
    * - Summing-node impedance
-     - -0.26
-     - -0.23
-     - -0.23
-     - -0.29
-     - design value, 1/(w_u C_int) at 25 MHz and 30 pF against the run's R
+     - -1.04
+     - -0.93
+     - -0.93
+     - -1.16
+     - design value, 1/(w_u C_int) at 25 MHz and 7.5 pF against the run's R
    * - rppd body on x
      - -0.15
      - -0.14
@@ -395,10 +442,10 @@ extracted figure. Each term is an estimate from the source named.
      - -0.04
      - design value from a schematic run at typ
    * - Reference delay
-     - +1.54
-     - +1.46
-     - +1.46
-     - +1.63
+     - +2.59
+     - +2.46
+     - +2.46
+     - +2.76
      - design values of the delay, wiring on its node from the extracted netlist
    * - Comparator and OTA offset after chopping
      - 0 (+-0.05)
@@ -407,20 +454,24 @@ extracted figure. Each term is an estimate from the source named.
      - 0 (+-0.05)
      - design value; the comparator acts only in the search
    * - Sum
-     - +0.35
-     - +0.38
-     - +0.38
-     - +0.32
+     - +0.63
+     - +0.68
+     - +0.69
+     - +0.57
      - 
    * - Extracted core, lock bench
-     - -0.02
-     - +0.08
-     - +0.31
-     - -0.15
+     - -0.07
+     - -0.03
+     - +0.34
+     - -0.17
      - extracted
 
-The terms leave -0.37 % unexplained at typ. The capacitance on the
-demodulator's inputs and the summing nodes has no term of its own.
+The terms leave -0.70 % unexplained at typ (-0.72 at slow_hot, -0.34 at
+slow_cold, -0.74 at fast_cold). The capacitance on the demodulator's inputs
+and the summing nodes has no term of its own, and the reference delay's
+term scales a schematic run with 9.3 kOhm and 60 fF by its RC, which the
+extracted wiring on its node more than doubles. The 37 um length was set on
+the extracted core's lock error, not on this sum.
 
 Noise
 -----
@@ -432,6 +483,7 @@ point, never measurements. The Allan deviations follow the reference's white
 frequency noise (the filter resistors, the chopped OTA noise through the
 switched filter, and the 4 MOhm resistors), because 1 ms and 1 s lie far
 beyond the loop's time constant. The cycle jitter is that of the free ring.
+The figures are those of the model bench in the CI run of c3da773.
 
 .. list-table::
    :header-rows: 1
@@ -448,14 +500,14 @@ beyond the loop's time constant. The cycle jitter is that of the free ring.
      - 12.1
    * - Allan deviation at 1 ms
      - 4.5e-6
-     - 7.2e-6
-     - 4.9e-6
+     - 7.3e-6
+     - 5.0e-6
      - 2.9e-6
    * - Allan deviation at 1 s
      - 1.4e-7
      - 2.3e-7
      - 1.6e-7
-     - 9.1e-8
+     - 9.3e-8
 
 The poly resistors make noise in ``.noise``: a single rppd and rhigh each
 read 4kTR within 0.1 % in every run. The estimates leave out folding beyond

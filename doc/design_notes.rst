@@ -321,6 +321,22 @@ extracted core lay between -0.20 and +0.10 %, the bias started within
 0.37 us with no ramp failure, and the comparator made no wrong decision
 there. One failure is open.
 
+CI still over its 30-minute aim
+   The faster loop cut every whole-circuit run, but the CI run of c3da773
+   took 34.7 minutes on 8 cores: 243 CPU-minutes fill eight cores for 30
+   minutes alone. The settle bench took 59 CPU-minutes over its four
+   corners, the wakeup bench 53, the lock bench with its 30 mismatch
+   samples 32, the model bench 18, the comparator fault, which runs the
+   model bench again at four corners once every row is done, 18 (and the
+   last 3 minutes of wall time), and the current bench 18, 11 of them in
+   the controller's gate netlist at reltol 1e-4. Each settled run still
+   needs two 4 us chopping periods that agree within 0.04 % after the loop
+   has settled, so its length no longer follows the loop's time constant.
+   Looser step control was tried on the settle runs: xtrtol=2 is kept where
+   every run completed (slow_hot, slow_cold), and it stopped runs at typ and
+   fast_cold with "timestep too small" (Datasheet, Simulation settings).
+   No further cut was made.
+
 OTA margin at fast transistors, hot and low supply
    The differential phase margin was 58.7 deg against 60 at ff, 125 C and
    1.08 V with bcs passives (ota_stb, schematic OTA), with the unity-gain
@@ -622,7 +638,13 @@ Faster wake-up
 
 The integrating capacitors went from 30 to 7.5 pF a side, the bias wait from
 96 to 24 ring cycles and each search step from 96 to 34 cycles, so that the
-wake-up with the search fits in 20 us at every corner.
+wake-up with the search fits in 20 us at every corner. In the CI run of
+c3da773 the second wake-up came within 1 % by 12.3, 16.9, 17.5 and 9.5 us at
+typ, slow_hot, slow_cold and fast_cold, ready rose by 15.3, 18.0, 18.7 and
+11.9 us with the clock within 0.50 %, the forced-code settling took 3.2 to
+7.1 us, and the model's loop time constant is 1.1 to 2.9 us with no
+overshoot. That run took 34.7 minutes on 8 cores (243 CPU-minutes), against
+54 minutes (406 CPU-minutes) for the loop with 30 pF.
 
 The summing-node term grew fourfold
    With 7.5 pF and nothing else changed, the lock bench on the schematic core

@@ -215,7 +215,7 @@ bench were built.
      - serious
      - CI took 84 to 91 minutes on 8 cores, about 550 CPU-minutes, against a 30-minute aim and a 120-minute limit, and the model at four corners, one more whole-circuit run and the flow were still to come.
      - The two sign-off configurations run side by side, and the whole IP gets 32 workers, so that the wakeup bench's corners start with the other runs. The model bench keeps its block runs to about 5 CPU-minutes a corner, and the agreement bench runs one whole-circuit settle run at typ (14 CPU-minutes). The loop itself is unchanged, and its time constant still sets the length of every settled run.
-     - The CI run of 414b063: 54 minutes on 8 cores, 406 CPU-minutes, with the CPU-minutes of each long bench in the comments of the sign-off configuration. The 30-minute aim is not met.
+     - The CI run of 414b063: 54 minutes on 8 cores, 406 CPU-minutes. After the faster loop of the fifth review, the CI run of c3da773: 34.7 minutes on 8 cores, 243 CPU-minutes, with the CPU-minutes of each long bench in the comments of the sign-off configuration. The 30-minute aim is not met.
    * - 3
      - moderate
      - The whole-circuit decks ran with different numerical settings by corner (xtrtol=2 at slow_hot and slow_cold, the defaults at typ and fast_cold, and the controller's clock-to-output delay at 1 ps in the settle decks and 100 ps in the wakeup decks), and nothing told a reader what each setting moves.
@@ -265,7 +265,7 @@ run, and with three short runs of the schematic core and bias at slow_cold.
      - moderate
      - ready after a fixed 64 cycles leaves about 1 us of margin at slow_hot when the search ends one code beyond the bracketing pair (model).
      - Not changed. The count is kept so that ready falls within 20 us at the slow corners.
-     - ready_time_corners and ready_clock_error at every corner with the nominal search. No run forces a search one code off.
+     - ready_time_corners and ready_clock_error at every corner with the nominal search. In the CI run of c3da773 the wakeup bench's search at fast_cold ended at code 3, one code beyond the pair 4 and 5, and ready rose at 11.9 us with the clock within 0.02 %; no run forces a search one code off at slow_hot.
    * - 6
      - moderate
      - The model kept a 24-cycle bias wait with 36-cycle steps and counted the synchroniser into the drive phase, so its windows fell 7 cycles off the controller's, and 24 cycles with 36-cycle steps broke the rule that each window holds its two ref edges on either side of its chop edge.

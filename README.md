@@ -24,63 +24,74 @@ power-management chip that duty-cycles it, so enable-to-lock time matters as muc
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 414b063 on
+The figures below come from one run of `.ci/run` on a clean clone of commit c3da773 on
 2026-12-22, with the core drawn and extracted (capacitance only) in every bench that uses it.
 That run signed off both configurations: the core's own (`signoff/rcf_core.toml`, SIGNOFF PASS:
 DRC clean, LVS match, core_lock_error at four corners, the layout fault caught) and the whole
-IP's (`signoff/ribclock.toml`, SIGNOFF PASS: 22 of 22 spec items met, stretch rows included, and the
-circuit, model and logic faults caught). An earlier run of a2a49c9, which differs only in
-documents and comments, gave the same figures. The commit after 414b063 only names that run in
-the documents and the configuration's comments; `.ci/run` was not run on it.
+IP's (`signoff/ribclock.toml`, SIGNOFF PASS: 28 of 28 spec items met, stretch rows included, and
+the circuit, model and logic faults caught). The commit after c3da773 changes only documents and
+comments, and names that run; `.ci/run` was not run on it.
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
-| core_lock_error | -1 to 1 % | +0.31 % (slow_cold); -0.15 fast_cold, +0.08 slow_hot, -0.02 typ | extracted core | met |
-| lock_error | -1 to 1 % | +0.31 % (slow_cold); same runs as above, in the whole-IP configuration | extracted core | met |
-| lock_error_mismatch | -1 to 1 % | -0.29 % (typ, 30 samples from -0.29 to +0.18 %, sigma 0.12 %) | extracted core | met |
-| settling | at most 30 us | 19.5 us (slow_hot, code 8); typ 12.0, slow_cold 13.9, fast_cold 8.6; the slower of the two codes that bracket the null | extracted core, controller RTL | met |
-| lock_closed_loop | -1 to 1 % | +0.33 % (slow_cold, code 2); typ +0.11, slow_hot +0.21, fast_cold -0.12 | extracted core, controller RTL | met |
-| lock_wakeup_typical | -1 to 1 % | +0.04 % (typ, code 7 both times, within 1 % 35.8 us after the second enable) | extracted core, controller RTL | met |
-| wakeup_model | at most 150 us | 49.5 us (slow_hot, code 8); typ 33.7, slow_cold 46.9, fast_cold 24.4 | model | met |
-| wakeup_model_stretch | at most 60 us (stretch) | 49.5 us (slow_hot) | model | met (stretch) |
-| model_agreement | -15 to 15 % | -7.8 % (typ: model 10.39 us, transistors 11.26 us from code 7, interpolated 1 % crossings) | model, extracted core | met |
-| ota_phase_margin | at least 60 deg | 61.6 deg (fast_cold); typ 66.1, slow_hot 70.1, slow_cold 84.1 | schematic OTA | met |
-| cm_phase_margin | at least 55 deg | 63.9 deg (fast_cold); typ 69.3, slow_hot 73.9, slow_cold 76.5 | schematic OTA | met |
-| bias_startup_enable | at most 5 us | 0.41 us (slow_hot); typ 0.34, slow_cold 0.36, fast_cold 0.29 | schematic | met |
+| core_lock_error | -1 to 1 % | +0.34 % (slow_cold); -0.17 fast_cold, -0.03 slow_hot, -0.07 typ | extracted core | met |
+| lock_error | -1 to 1 % | +0.34 % (slow_cold); same runs as above, in the whole-IP configuration | extracted core | met |
+| lock_error_mismatch | -1 to 1 % | -0.42 % (typ, 30 samples from -0.42 to +0.39 %, sigma 0.19 %) | extracted core | met |
+| settling | at most 30 us | 7.08 us (slow_cold, code 2); typ 3.94, slow_hot 4.88, fast_cold 3.23; the slower of the two codes that bracket the null | extracted core, controller RTL | met |
+| lock_closed_loop | -1 to 1 % | +0.45 % (slow_cold, code 2); typ +0.05, slow_hot +0.28, fast_cold +0.01 | extracted core, controller RTL | met |
+| lock_wakeup_typical | -1 to 1 % | +0.07 % (typ, code 8 both times) | extracted core, controller RTL | met |
+| wakeup_model | at most 150 us | 16.9 us (slow_hot, code 8); typ 11.4, slow_cold 15.2, fast_cold 8.4 | model | met |
+| wakeup_model_stretch | at most 60 us (stretch) | 16.9 us (slow_hot) | model | met (stretch) |
+| model_agreement | -15 to 15 % | -12.4 % (typ: model 3.61 us, transistors 4.12 us from code 7, interpolated 1 % crossings) | model, extracted core | met |
+| ota_phase_margin | at least 60 deg | 67.1 deg (fast_cold); typ 71.8, slow_hot 75.5, slow_cold 91.6 | schematic OTA | met |
+| cm_phase_margin | at least 55 deg | 65.7 deg (fast_cold); typ 70.9, slow_hot 75.2, slow_cold 78.3 | schematic OTA | met |
+| bias_startup_enable | at most 5 us | 0.40 us (slow_hot); typ 0.33, slow_cold 0.35, fast_cold 0.33 | schematic | met |
 | bias_startup_ramps | 0 | 0 | schematic | met |
-| supply_current | at most 150 uA | 111.8 uA (typ): 106.8 analog, 5.0 controller netlist | extracted core, controller netlist | met |
-| powerdown_current | at most 5 uA | 3.95 uA (fast_cold, 125 C): 3.86 analog, 0.10 controller behind its header | extracted core, controller netlist | met |
-| drift_stretch | -1 to 1 % (stretch) | -0.63 % (fast_cold at 125 C); typ -0.28 / -0.42, slow_hot and slow_cold -0.42 / -0.28, fast_cold -0.13 / -0.63 at -40 / 125 C | extracted core | met (stretch) |
+| supply_current | at most 150 uA | 98.4 uA (typ): 92.6 analog, 5.8 controller netlist | extracted core, controller netlist | met |
+| powerdown_current | at most 5 uA | 3.96 uA (fast_cold, 125 C): 3.86 analog, 0.10 controller behind its header | extracted core, controller netlist | met |
+| drift_stretch | -1 to 1 % (stretch) | -0.72 % (fast_cold at 125 C); typ -0.24 / -0.51, slow_hot and slow_cold -0.38 / -0.39, fast_cold -0.09 / -0.72 at -40 / 125 C | extracted core | met (stretch) |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL | met |
 | flow_violations | 0 | 0 (routing, antenna and DRC; the deck's 15 density items are left out and listed) | routed controller | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 11.18 ns (slow), 0.125 ns (fast) | routed controller | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 6.21 ns (slow), 0.123 ns (fast) | routed controller | met |
 
 The project adds rows of its own to `signoff/ribclock.toml`:
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
-| lock_wakeup_corners | -1 to 1 % | +0.32 % (slow_cold, code 2, 47.3 us); typ +0.04 (code 7, 35.8 us), slow_hot +0.03 (code 9, 28.0 us), fast_cold -0.12 (code 4, 26.2 us); times from the second enable to within 1 % | extracted core, controller RTL | met |
-| lock_error_ref_skew | -1 to 1 % | +0.36 % (slow_cold, ref 100 ps late); typ -0.08 / +0.04, slow_hot +0.03 / +0.13, slow_cold +0.26 / +0.36, fast_cold -0.22 / -0.07 with ref 100 ps early / late | extracted core | met |
+| wakeup_time_corners | at most 20 us | 17.5 us (slow_cold, code 2); typ 12.3 (code 8), slow_hot 16.9 (code 8), fast_cold 9.5 (code 3); second enable to every drive period within 1 % of the settled frequency | extracted core, controller RTL | met |
+| ready_time_corners | at most 20 us | 18.7 us (slow_cold); typ 15.3, slow_hot 18.0, fast_cold 11.9; second enable to the rise of ready | extracted core, controller RTL | met |
+| ready_clock_error | -1 to 1 % | +0.50 % (slow_hot); typ -0.04, slow_cold -0.40, fast_cold +0.02; the drive period farthest from the settled frequency among those that end after ready rises | extracted core, controller RTL | met |
+| lock_wakeup_corners | -1 to 1 % | +0.48 % (slow_cold, code 2); typ +0.07, slow_hot +0.10, fast_cold -0.001; the second lock against the model null | extracted core, controller RTL | met |
+| settling_fast | at most 10 us | 7.08 us (slow_cold, code 2); the settling row's runs against 10 us | extracted core, controller RTL | met |
+| loop_time_constant | at most 3 us | 2.89 us (slow_hot); typ 1.79, slow_cold 1.84, fast_cold 1.14 | model | met |
+| loop_overshoot | at most 1 % | 0 at every corner | model | met |
+| lock_error_ref_skew | -1 to 1 % | +0.39 % (slow_cold, ref 100 ps late); typ -0.13 / -0.01, slow_hot -0.08 / +0.02, slow_cold +0.29 / +0.39, fast_cold -0.25 / -0.10 with ref 100 ps early / late | extracted core | met |
 | controller_wake_clear | 0 | 0 wrong outputs (fast_cold and slow_cold) | controller netlist behind its header | met |
-| decision_half_step | 0 | 0 at every corner, and 0 at a quarter step too | extracted core, schematic comparator | met |
+| decision_half_step | 0 | 0 at every corner (smallest half-step strobe 4.8 mV, slow_cold); at a quarter step 1 wrong at slow_cold | extracted core, schematic comparator | met |
 
 The model also estimates the ring's cycle jitter (12 to 21 ps rms, from a schematic ring stage)
-and the Allan deviation of the locked frequency (2.9e-6 to 7.2e-6 at 1 ms, 9.1e-8 to 2.3e-7 at
+and the Allan deviation of the locked frequency (2.9e-6 to 7.3e-6 at 1 ms, 9.3e-8 to 2.3e-7 at
 1 s, from the extracted core held in one phase) with `.noise` runs. These are model estimates,
 not measurements (Datasheet, Noise). In the flow bench, the routed controller's drv and ref leave
-within 2.3 ps of each other at both corners and both edges (routed netlist with the flow's
+within 1.7 ps of each other at both corners and both edges (routed netlist with the flow's
 parasitics).
 
 The wakeup bench enables the whole circuit, lets the coarse search run, powers the circuit down
-one drive period into the lock, enables it again 5 us later, and runs the second search and lock
-until the last two chopping periods agree within 0.04 %. Its figures are those of the second lock;
-the search returned the same code both times at every corner. The wake-up from rest alone (the
+two drive periods after the last strobe, enables it again 5 us later, and runs the second search
+and lock until ready has risen and the last two chopping periods agree within 0.04 %. Its figures
+are those of the second lock; the search returned the same code both times at every corner. At
+fast_cold it ended at code 3, one code beyond the pair 4 and 5 that brackets the null, and still
+raised ready at 11.9 us with the clock within 0.02 %. The wake-up from rest alone (the
 wakeup_once bench, `make`) is not in CI.
 
-That CI run took 54 minutes on 8 cores (406 CPU-minutes), against the 30-minute aim. The wakeup
-bench's four runs (27 to 37 CPU-minutes each) and the settle runs (19 to 31 CPU-minutes a corner
-for both codes) hold it. The loop's time constant (4.5 to 11.4 us in the model) sets the length of every settled run,
-and a faster loop is the next step.
+That CI run took 34.7 minutes on 8 cores (243 CPU-minutes, 240 of them in the simulators and the
+flow), against the 30-minute aim. The CPU time alone fills 8 cores for 30 minutes. The settle
+bench (59 CPU-minutes over four corners), the wakeup bench (53), the lock bench with its 30
+mismatch samples (32), the model bench (18), the comparator fault, which runs the model bench
+again at four corners after every row is done (18, and 3 minutes of wall time at the end), and
+the current bench (18, 11 of them the controller's gate netlist) hold it. Each whole-circuit run
+still settles to 0.04 % over two 4 us chopping periods, which sets its length now that the loop's
+time constant is 1.1 to 2.9 us (model).
 
 What is open is listed in `signoff/pending`, which CI prints.
 
@@ -123,12 +134,14 @@ Each filter resistor is 6.07 kOhm of rhigh in series with 75.9 kOhm of rppd in f
 82.0 kOhm in all. This departs from an all-rppd filter. The rhigh share (7.5 %) cancels the
 first-order temperature coefficient of the rppd, which had moved the locked frequency by -2.1 %
 at 125 C. The reference reaches the demodulator through a 19.2 kOhm rppd and a 60 fF cmim, a
-delay that moves the null by about +1.0 % to cancel the summing-node impedance, the rppd body
-and the wiring on x. Its RC tracks the filter's, so the correction is a fixed share of the period
-(Design notes, Lock error of the core, and Faster wake-up).
+delay that raises the null to cancel the summing-node impedance, the rppd body and the wiring on
+x, about -2.0 % together at typ. The model's lock error budget puts the delay at +2.6 % with the
+extracted wiring on its node and leaves -0.7 % that it does not explain (Datasheet, Lock error
+budget). Its RC tracks the filter's, so the correction is a fixed share of the period (Design
+notes, Lock error of the core, and Faster wake-up).
 
 The integrating capacitors are 7.5 pF a side, which gives the fine loop a time constant of at
-most 3 us at every corner (model). After `en` rises the controller holds the integrator in reset
+most 3 us at every corner (1.1 to 2.9 us, model bench in the CI run of c3da773). After `en` rises the controller holds the integrator in reset
 for 24 ring cycles, searches the coarse bank one bit per 34 cycles, releases the fine loop one
 cycle before a drive edge, and raises `ready` 64 cycles later. The clock leaves the IP on
 `clk_out`, the ring clock through a glitch-free gate that opens with `ready`.
