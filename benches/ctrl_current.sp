@@ -46,8 +46,10 @@ xo11 clk_out_b clk_out vdd 0 sg13g2_buf_2
 .csparam from={(cycles+2-window)/ring}
 .csparam supply={vdd}
 
-* Tighten reltol, because the default of 1e-3 read the current 8 % high.
-.option method=gear reltol=1e-4
+* Tighten reltol, because the default of 1e-3 read the current 4 % high. 3e-4 read it within
+* 0.1 % of 1e-4 in two thirds of the time (5.752 against 5.755 uA, 7.3 against 10.7
+* CPU-minutes, the deck of the CI run of a580a6e at typ, run by hand).
+.option method=gear reltol=3e-4
 .control
 save i(vlogic) v(ready)
 tran 0.1n $&stop 0 2n

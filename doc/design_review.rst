@@ -153,7 +153,7 @@ results table of the README gives the sign-off figures.
      - serious
      - The search ran only at typical, and no bench showed its decisions at the other corners.
      - The wakeup bench enables the whole circuit, lets the search run, powers it down one drive period into the lock, enables it again 5 us later and runs the second search and lock until it has settled. It runs in CI at every corner under the project's row lock_wakeup_corners, once the core's extraction was cut from 300 to 222 transistors by fewer, wider fingers (Design notes, Fewer, wider fingers in the drawn core; Wake-up at four corners too long for CI). The fast_cold wake-up, which had aborted at both tolerances tried, completes once the controller's flip-flops answer 100 ps after the clock edge in place of 1 ps (Design notes, The fast_cold wake-up abort, traced but not explained). The decision bench clocks the core and comparator with the search timing at half and a quarter of a 3 % step either side of the null, in both chopping phases.
-     - lock_wakeup_corners and decision_half_step, the project's rows; lock_wakeup_typical, from the same bench at typ. The decision bench's 30-sample mismatch run (make decision-mismatch) is outside CI and has not been run on the extracted core; it is listed as open (decision_mismatch).
+     - lock_wakeup_corners and decision_half_step, the project's rows; lock_wakeup_typical, from the same bench at typ. The decision bench's 30-sample mismatch run (make decision-mismatch) is outside CI and is listed as open (decision_mismatch); run on the extracted core of a580a6e, it gave 0 wrong half-step decisions in 30 samples.
    * - 5
      - moderate
      - CI took 67 minutes on 8 cores against the 30-minute aim. With the core drawn and the wakeup bench at every corner, the next CI run did not finish within its 120-minute limit.
@@ -250,7 +250,7 @@ run, and with three short runs of the schematic core and bias at slow_cold.
      - moderate
      - The filter current across the summing-node reset switches at the release is left on the integrating capacitors. At 7.5 pF it would add 6 to 13 mV to the search decisions, against last-bit decisions of 3 to 8 mV in the model.
      - The reset switches went from 2 to 8 um, and the search steps to 34 cycles with every release 9 to 15 cycles after a drive edge. Window centres at typ fell from -7 to +13 mV to -4 to +3 mV.
-     - decision_half_step at every corner, and make decision-mismatch (0 wrong half-step decisions in 30 samples at typ).
+     - decision_half_step at every corner, and make decision-mismatch on a580a6e (0 wrong half-step decisions in 30 samples at typ, every half-step strobe 3.8 mV or more from zero).
    * - 3
      - moderate
      - The summing-node term is four times larger and follows the OTA's crossover (17 MHz at slow_hot to 37 MHz at fast_cold), not 1/R, so the reference delay cannot cancel it at every corner.

@@ -67,7 +67,7 @@ The project adds rows of its own to `signoff/ribclock.toml`:
 | loop_overshoot | at most 1 % | 0 at every corner | model | met |
 | lock_error_ref_skew | -1 to 1 % | +0.39 % (slow_cold, ref 100 ps late); typ -0.13 / -0.01, slow_hot -0.08 / +0.02, slow_cold +0.29 / +0.39, fast_cold -0.25 / -0.10 with ref 100 ps early / late | extracted core | met |
 | controller_wake_clear | 0 | 0 wrong outputs (fast_cold and slow_cold) | controller netlist behind its header | met |
-| decision_half_step | 0 | 0 at every corner (smallest half-step strobe 4.8 mV, slow_cold); at a quarter step 1 wrong at slow_cold | extracted core, schematic comparator | met |
+| decision_half_step | 0 | 0 at every corner (smallest half-step strobe 4.8 mV, slow_cold); at a quarter step 1 wrong at slow_cold. Outside CI, 0 in 30 mismatch samples at typ (make decision-mismatch on a580a6e) | extracted core, schematic comparator | met |
 
 The model also estimates the ring's cycle jitter (12 to 21 ps rms, from a schematic ring stage)
 and the Allan deviation of the locked frequency (2.9e-6 to 7.3e-6 at 1 ms, 9.3e-8 to 2.3e-7 at
