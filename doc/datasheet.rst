@@ -145,7 +145,10 @@ Characteristics
 ---------------
 
 Every figure comes from the run of ``.ci/run`` on a clean clone of commit
-c3da773 on 2026-12-22, unless the Source column names another run. Extracted
+c3da773 on 2026-12-22, unless the Source column names another run. The runs
+of a580a6e and 58ff4cc gave the same figures, except the controller's
+current in lock, 5.752 uA at reltol 3e-4 in the run of 58ff4cc against
+5.755 uA. Extracted
 means the core (filter, demodulator and integrator) drawn and extracted with
 capacitance only, with the other blocks as schematics. Settling and locked
 error with a forced code are the worse of the two runs from the coarse codes

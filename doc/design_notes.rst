@@ -321,22 +321,6 @@ extracted core lay between -0.20 and +0.10 %, the bias started within
 0.37 us with no ramp failure, and the comparator made no wrong decision
 there. One failure is open.
 
-CI still over its 30-minute aim
-   The faster loop cut every whole-circuit run, but the CI run of c3da773
-   took 34.7 minutes on 8 cores: 243 CPU-minutes fill eight cores for 30
-   minutes alone. The settle bench took 59 CPU-minutes over its four
-   corners, the wakeup bench 53, the lock bench with its 30 mismatch
-   samples 32, the model bench 18, the comparator fault, which runs the
-   model bench again at four corners once every row is done, 18 (and the
-   last 3 minutes of wall time), and the current bench 18, 11 of them in
-   the controller's gate netlist at reltol 1e-4. Each settled run still
-   needs two 4 us chopping periods that agree within 0.04 % after the loop
-   has settled, so its length no longer follows the loop's time constant.
-   Looser step control was tried on the settle runs: xtrtol=2 is kept where
-   every run completed (slow_hot, slow_cold), and it stopped runs at typ and
-   fast_cold with "timestep too small" (Datasheet, Simulation settings).
-   No further cut was made.
-
 OTA margin at fast transistors, hot and low supply
    The differential phase margin was 58.7 deg against 60 at ff, 125 C and
    1.08 V with bcs passives (ota_stb, schematic OTA), with the unity-gain
@@ -786,6 +770,29 @@ The reference delay moved from 35 to 37 um
    rppd raises the null by about 0.1 %, which gives -0.16 to +0.36 % over
    the corners and -0.41 to +0.40 % over the samples (signoff run of the
    core configuration and signoff sim of the lock bench).
+
+CI still over its 30-minute aim
+   The faster loop cut every whole-circuit run, but the CI run of c3da773
+   took 34.7 minutes on 8 cores: 243 CPU-minutes fill eight cores for 30
+   minutes alone. The settle bench took 59 CPU-minutes over its four
+   corners, the wakeup bench 53, the lock bench with its 30 mismatch
+   samples 32, the model bench 18, the comparator fault, which runs the
+   model bench again at four corners once every row is done, 18 (and the
+   last 3 minutes of wall time), and the current bench 18, 11 of them in
+   the controller's gate netlist at reltol 1e-4. Each settled run still
+   needs two 4 us chopping periods that agree within 0.04 % after the loop
+   has settled, so its length no longer follows the loop's time constant.
+   Looser step control was tried on the settle runs: xtrtol=2 is kept where
+   every run completed (slow_hot, slow_cold), and it stopped runs at typ and
+   fast_cold with "timestep too small" (Datasheet, Simulation settings).
+   The controller netlist's current now runs at reltol 3e-4, which read it
+   within 0.06 % of 1e-4 in two thirds of the time; the CI run of 58ff4cc
+   then took 36.4 minutes (271 CPU-minutes). The same work took 34.7 and
+   39.9 minutes (243 and 283 CPU-minutes) in the runs of c3da773 and
+   a580a6e, so the machine's own speed moves the time by more than that cut
+   saves. The settle, current and agreement benches scan the coarse codes
+   before their whole-circuit runs, and with 32 workers on 8 cores the scans
+   ended 17 to 20 minutes in, so those runs finish last.
 
 OTA margin at fast transistors, hot and low supply
    With 7.5 pF the differential margin at ff, 125 C and 1.08 V with bcs

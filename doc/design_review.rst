@@ -215,7 +215,7 @@ bench were built.
      - serious
      - CI took 84 to 91 minutes on 8 cores, about 550 CPU-minutes, against a 30-minute aim and a 120-minute limit, and the model at four corners, one more whole-circuit run and the flow were still to come.
      - The two sign-off configurations run side by side, and the whole IP gets 32 workers, so that the wakeup bench's corners start with the other runs. The model bench keeps its block runs to about 5 CPU-minutes a corner, and the agreement bench runs one whole-circuit settle run at typ (14 CPU-minutes). The loop itself is unchanged, and its time constant still sets the length of every settled run.
-     - The CI run of 414b063: 54 minutes on 8 cores, 406 CPU-minutes. After the faster loop of the fifth review, the CI run of c3da773: 34.7 minutes on 8 cores, 243 CPU-minutes, with the CPU-minutes of each long bench in the comments of the sign-off configuration. The 30-minute aim is not met.
+     - The CI run of 414b063: 54 minutes on 8 cores, 406 CPU-minutes. After the faster loop of the fifth review, the CI run of c3da773: 34.7 minutes on 8 cores, 243 CPU-minutes (36.4 minutes and 271 CPU-minutes for 58ff4cc), with the CPU-minutes of each long bench in the comments of the sign-off configuration. The 30-minute aim is not met.
    * - 3
      - moderate
      - The whole-circuit decks ran with different numerical settings by corner (xtrtol=2 at slow_hot and slow_cold, the defaults at typ and fast_cold, and the controller's clock-to-output delay at 1 ps in the settle decks and 100 ps in the wakeup decks), and nothing told a reader what each setting moves.

@@ -29,8 +29,11 @@ The figures below come from one run of `.ci/run` on a clean clone of commit c3da
 That run signed off both configurations: the core's own (`signoff/rcf_core.toml`, SIGNOFF PASS:
 DRC clean, LVS match, core_lock_error at four corners, the layout fault caught) and the whole
 IP's (`signoff/ribclock.toml`, SIGNOFF PASS: 28 of 28 spec items met, stretch rows included, and
-the circuit, model and logic faults caught). The commit after c3da773 changes only documents and
-comments, and names that run; `.ci/run` was not run on it.
+the circuit, model and logic faults caught). Two later runs on clean clones signed off both
+configurations with the same figures: of a580a6e, which changes only documents and comments, and
+of 58ff4cc, which runs the controller netlist's current at reltol 3e-4 (5.752 against 5.755 uA,
+so supply_current 98.37 uA in both). The commit after 58ff4cc only names these runs in the
+documents and the configuration's comments; `.ci/run` was not run on it.
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
@@ -82,16 +85,23 @@ and lock until ready has risen and the last two chopping periods agree within 0.
 are those of the second lock; the search returned the same code both times at every corner. At
 fast_cold it ended at code 3, one code beyond the pair 4 and 5 that brackets the null, and still
 raised ready at 11.9 us with the clock within 0.02 %. The wake-up from rest alone (the
-wakeup_once bench, `make`) is not in CI.
+wakeup_once bench, `make`) is not in CI: `make` on a clone of 58ff4cc whose builds CI had made
+took 7.8 minutes and gave code 8, within 1 % 12.2 us after enable, ready at 15.1 us and the
+locked frequency +0.09 % from the model null.
 
-That CI run took 34.7 minutes on 8 cores (243 CPU-minutes, 240 of them in the simulators and the
-flow), against the 30-minute aim. The CPU time alone fills 8 cores for 30 minutes. The settle
+The run of c3da773 took 34.7 minutes on 8 cores (243 CPU-minutes, 240 of them in the simulators
+and the flow), that of a580a6e 39.9 minutes (283 CPU-minutes) for the same work, and that of
+58ff4cc 36.4 minutes (271 CPU-minutes), against the 30-minute aim. The CPU time alone fills 8
+cores for 30 to 35 minutes, and it varied by 17 % between runs of the same work. The settle
 bench (59 CPU-minutes over four corners), the wakeup bench (53), the lock bench with its 30
 mismatch samples (32), the model bench (18), the comparator fault, which runs the model bench
 again at four corners after every row is done (18, and 3 minutes of wall time at the end), and
-the current bench (18, 11 of them the controller's gate netlist) hold it. Each whole-circuit run
-still settles to 0.04 % over two 4 us chopping periods, which sets its length now that the loop's
-time constant is 1.1 to 2.9 us (model).
+the current bench (18, 11 of them the controller's gate netlist, 8 at reltol 3e-4 in the run of
+58ff4cc) hold it (CPU-minutes of the run of c3da773). Each whole-circuit run still settles to
+0.04 % over two 4 us chopping periods, which sets its length now that the loop's time constant
+is 1.1 to 2.9 us (model). The settle, current and agreement benches scan the coarse codes before
+their whole-circuit runs, and with 32 workers on 8 cores those scans ended 17 to 20 minutes in
+(runs of a580a6e and 58ff4cc), so these runs finish last.
 
 What is open is listed in `signoff/pending`, which CI prints.
 
