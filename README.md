@@ -32,8 +32,11 @@ IP's (`signoff/ribclock.toml`, SIGNOFF PASS: 28 of 28 spec items met, stretch ro
 the circuit, model and logic faults caught). Two later runs on clean clones signed off both
 configurations with the same figures: of a580a6e, which changes only documents and comments, and
 of 58ff4cc, which runs the controller netlist's current at reltol 3e-4 (5.752 against 5.755 uA,
-so supply_current 98.37 uA in both). The commits after 58ff4cc change only documents,
-comments and the list of open items.
+so supply_current 98.37 uA in both). A run of 404da72, which after 58ff4cc changes only
+documents, comments and the list of open items, signed off both configurations with the figures
+of 58ff4cc in 36.7 minutes (272 CPU-minutes); the settle bench (70 CPU-minutes) held it longest,
+its slow_cold runs ending last, 33 minutes in. The commit after 404da72 only names that run in
+the documents; `.ci/run` was not run on it.
 
 | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|
