@@ -1,9 +1,12 @@
 * Filter, demodulator and integrator
-.subckt rcf_core drv ref chop rst outp outn ibias vicm vocm en vdd vss
+.subckt rcf_core drv ref chop rst tc4 tc3 tc2 tc1 tc0 tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst outp outn ibias vicm vocm en vdd vss
 
 * filter and demodulator
-xfilter drv ap an vdd vss rcf_filter
+xfilter drv ap an tc4 tc3 tc2 tc1 tc0 vdd vss rcf_filter
 xdemod ap an ref sp sn vdd vss rcf_demod
+
+* fine trim
+xtrim tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst ap an vocm vdd vss rcf_trim
 
 * chopped OTA
 xota sp sn outp outn chop rst ibias vocm en vdd vss rcf_ota
