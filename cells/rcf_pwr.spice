@@ -1,5 +1,6 @@
 * Controller power switch, clear and output clamps
-.subckt rcf_pwr en drv ref chop rst hold cmp_clk c0 c1 c2 c3 ready clk_out vdd_ctrl en_ctrl vdd vss
+.subckt rcf_pwr en drv ref chop rst hold cmp_clk c0 c1 c2 c3 ready clk_out
++ tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 tf8 trst vdd_ctrl en_ctrl vdd vss
 
 * buffer en
 * NMOS that are off in power-down stay at 0.13 um and PMOS grow long, because the kit's NMOS
@@ -27,8 +28,8 @@ XGP2 good_b en_on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 * to its reset value from a cleared driver.
 XBN clamp_b good_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
 XBP clamp_b good_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, off in power-down
-XAN clamp clamp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opens twelve clamps
-XAP clamp clamp_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; closes twelve clamps
+XAN clamp clamp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opens 27 clamps
+XAP clamp clamp_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; closes 27 clamps
 XKDRV drv clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds a static level
 XKREF ref clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; same as XKDRV, equal load on drv and ref
 XKCHP chop clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds a static level
@@ -41,6 +42,23 @@ XKC2 c2 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 XKC3 c3 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds a static level
 XKRDY ready clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds a static level
 XKCLK clk_out clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, holds a static level
+
+* clamp the trim lines, which reach inverters on the analog supply
+XKTC0 tc0 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTC1 tc1 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTC2 tc2 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTC3 tc3 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTC4 tc4 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTF0 tf0 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTF1 tf1 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTF2 tf2 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTF3 tf3 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTF4 tf4 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTF5 tf5 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTF6 tf6 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTF7 tf7 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTF8 tf8 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
+XKTRST trst clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XKCLK
 
 * delay the release of the clear
 * The rail passes the sense point before it is fully up, so the clear is held 25 ns longer.

@@ -11,7 +11,7 @@ set_input_transition 0.2 [all_inputs]
 set_load [get_property [lindex [get_lib_pins */sg13g2_buf_2/A] 0] capacitance] [all_outputs]
 
 # Port budgets
-set inputs [list [get_ports dec] [get_ports force_code] [get_ports code_in*]]
+set inputs [list [get_ports dec] [get_ports force_code] [get_ports code_in*] [get_ports trim_coarse*] [get_ports trim_fine*]]
 set_input_delay [expr {0.2 * $clk_period}] -clock ring $inputs
 set_output_delay [expr {0.2 * $clk_period}] -clock ring [all_outputs]
 

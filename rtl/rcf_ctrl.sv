@@ -10,6 +10,8 @@ module rcf_ctrl #(
   input  logic       dec,
   input  logic       force_code,
   input  logic [3:0] code_in,
+  input  logic [4:0] trim_coarse,
+  input  logic [8:0] trim_fine,
   output logic       drv,
   output logic       ref_phase,
   output logic       chop,
@@ -18,7 +20,10 @@ module rcf_ctrl #(
   output logic       cmp_clk,
   output logic [3:0] code,
   output logic       ready,
-  output logic       clk_out
+  output logic       clk_out,
+  output logic [4:0] coarse_lines,
+  output logic [8:0] fine_lines,
+  output logic       fine_reset
 );
 
   // Release en on the ring clock
@@ -67,6 +72,30 @@ module rcf_ctrl #(
   // integrator is released, and the search windows see the trial code alone, because
   // the hold does not sample between its resets.
   assign hold = hold_phase | rst;
+
+  // Drive the fine trim plates at the drive edges only
+  // Each line follows drv where its offset-binary bit is set and its complement where it
+  // is clear, so every unit toggles at every code. During the bias wait the lines rest in
+  // the half pattern while the array's top nodes are reset.
+  localparam logic [8:0] HALF_PATTERN = 9'b1_0000_0000;
+  logic [8:0] fine_offset;
+  logic       fine_edge;
+  logic       fine_clk;
+  assign fine_offset = {~trim_fine[8], trim_fine[7:0]};
+  assign fine_edge = drive_next == 5'd0 || drive_next == 5'd16;
+
+  rcf_clock_gate u_fine_gate (
+    .clk    (clk),
+    .enable (fine_edge),
+    .gclk   (fine_clk)
+  );
+
+  always_ff @(posedge fine_clk or negedge run_n) begin
+    if (!run_n)          fine_lines <= HALF_PATTERN;
+    else if (fine_reset) fine_lines <= HALF_PATTERN;
+    else if (drive_next < 5'd16) fine_lines <= fine_offset;
+    else                 fine_lines <= ~fine_offset;
+  end
 
   // Gate the sequencer clock once ready
   logic seq_enable;
@@ -129,6 +158,8 @@ module rcf_ctrl #(
       rst        <= 1'b1;
       cmp_clk    <= 1'b0;
       ready      <= 1'b0;
+      coarse_lines <= '0;
+      fine_reset <= 1'b1;
     end else begin
       case (state)
 
@@ -139,9 +170,11 @@ module rcf_ctrl #(
         // cycles after a drive edge, where little filter current crosses the reset switches.
         WAIT_BIAS: begin
           count <= count + 1'b1;
+          coarse_lines <= trim_coarse;
           if (force_code) code <= code_in;
           if (count == COUNT_BITS'(BIAS_WAIT - 1)) begin
             count <= '0;
+            fine_reset <= 1'b0;
             if (force_code) begin
               state <= ALIGN;
             end else begin

@@ -2,8 +2,8 @@
 `timescale 1ns/1ps
 
 module rcf_ctrl_cosim (
-  input  logic [7:0]  inputs,
-  output logic [11:0] outputs
+  input  logic [21:0] inputs,
+  output logic [26:0] outputs
 );
 
   // Unpack the inputs
@@ -12,7 +12,9 @@ module rcf_ctrl_cosim (
   logic       dec;
   logic       force_code;
   logic [3:0] code_in;
-  assign {clk, en, dec, force_code, code_in} = inputs;
+  logic [4:0] trim_coarse;
+  logic [8:0] trim_fine;
+  assign {clk, en, dec, force_code, code_in, trim_coarse, trim_fine} = inputs;
 
   logic       drv;
   logic       ref_phase;
@@ -23,6 +25,9 @@ module rcf_ctrl_cosim (
   logic [3:0] code;
   logic       ready;
   logic       clk_out;
+  logic [4:0] coarse_lines;
+  logic [8:0] fine_lines;
+  logic       fine_reset;
 
   rcf_ctrl u_ctrl (
     .clk        (clk),
@@ -30,6 +35,8 @@ module rcf_ctrl_cosim (
     .dec        (dec),
     .force_code (force_code),
     .code_in    (code_in),
+    .trim_coarse (trim_coarse),
+    .trim_fine  (trim_fine),
     .drv        (drv),
     .ref_phase  (ref_phase),
     .chop       (chop),
@@ -38,10 +45,14 @@ module rcf_ctrl_cosim (
     .cmp_clk    (cmp_clk),
     .code       (code),
     .ready      (ready),
-    .clk_out    (clk_out)
+    .clk_out    (clk_out),
+    .coarse_lines (coarse_lines),
+    .fine_lines (fine_lines),
+    .fine_reset (fine_reset)
   );
 
   // Pack the outputs
-  assign outputs = {drv, ref_phase, chop, rst, hold, cmp_clk, code, ready, clk_out};
+  assign outputs = {drv, ref_phase, chop, rst, hold, cmp_clk, code, ready, clk_out,
+                    coarse_lines, fine_lines, fine_reset};
 
 endmodule

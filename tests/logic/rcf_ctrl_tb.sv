@@ -32,8 +32,13 @@ module rcf_ctrl_tb;
   logic       dec = 1'b0;
   logic       force_code = 1'b0;
   logic [3:0] code_in = 4'd0;
+  logic [4:0] trim_coarse = 5'd13;
+  logic [8:0] trim_fine = 9'd0;
   logic       drv, ref_phase, chop, rst, hold, cmp_clk, ready, clk_out;
   logic [3:0] code;
+  logic [4:0] coarse_lines;
+  logic [8:0] fine_lines;
+  logic       fine_reset;
 
   rcf_ctrl dut (.*);
 
@@ -90,6 +95,26 @@ module rcf_ctrl_tb;
       if (chop !== chop_last && cycle != 10) fail($sformatf("chop toggled in cycle %0d", cycle));
     end
     chop_last = chop;
+  end
+
+  // Check the trim lines against the ring edges since en rose
+  int trim_edges = 0;
+  always @(posedge clk or negedge en) begin
+    if (!en) begin
+      trim_edges = 0;
+    end else begin
+      #0.01;
+      trim_edges++;
+      if (fine_reset !== (trim_edges < BIAS_END))
+        fail($sformatf("fine_reset wrong on edge %0d", trim_edges));
+      if (fine_reset && trim_edges > 2 && fine_lines !== 9'b1_0000_0000)
+        fail($sformatf("fine lines %b out of the half pattern during the bias wait", fine_lines));
+      if (!fine_reset && trim_edges > BIAS_END + 32 &&
+          fine_lines !== (drv ? {~trim_fine[8], trim_fine[7:0]} : ~{~trim_fine[8], trim_fine[7:0]}))
+        fail($sformatf("fine lines %b do not follow drv %b for trim %0d", fine_lines, drv, $signed(trim_fine)));
+      if (trim_edges > BIAS_END && coarse_lines !== trim_coarse)
+        fail($sformatf("coarse lines %0d against trim %0d", coarse_lines, trim_coarse));
+    end
   end
 
   // Count ring edges since en rose, and note the strobes, rst and ready on that count
@@ -347,6 +372,10 @@ module rcf_ctrl_tb;
         target = code_mhz(c + 1) + fractions[i] * (code_mhz(c) - code_mhz(c + 1));
         $display("rcf_ctrl_tb: search with the null at %.3f MHz, expecting code %0d", target, c);
         if (expected_code(target) != 4'(c)) fail($sformatf("model puts %.3f MHz in code %0d", target, c));
+
+        // Step the trim words through their ends and mid-range with the searches
+        trim_coarse = 5'(c * 2 + i);
+        trim_fine = 9'((c * 2 + i) * 37 + 256);
         enable(target, 1'b0, 4'd0);
         check_wakeup(1'b0, 4'(c));
         sleep();
