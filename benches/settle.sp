@@ -2,6 +2,10 @@ Settling of the whole circuit from enable with the coarse code forced
 .include $ROOT/cells/rcf_core.spice
 .include $ROOT/cells/ribclock.spice
 .include $ROOT/benches/include/controller.spice
+
+* trim words at their nominal values
+.param trim_coarse=13 trim_fine=0
+.include $ROOT/benches/include/trim_words.spice
 .param forced_code=8
 
 * supply
@@ -25,8 +29,11 @@ vci1 ci1 0 {vdd*(floor(forced_code/2)-2*floor(forced_code/4))}
 vci0 ci0 0 {vdd*(forced_code-2*floor(forced_code/2))}
 
 * circuit and controller
-xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
-xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready clk_out vdd 0 rcf_ctrl_port
+xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk
++ tc4 tc3 tc2 tc1 tc0 tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst vdd 0 ribclock
+xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready clk_out
++ ti4 ti3 ti2 ti1 ti0 fi8 fi7 fi6 fi5 fi4 fi3 fi2 fi1 fi0
++ tc4 tc3 tc2 tc1 tc0 tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
 * Keep the default tolerances here (d_cosim sets trtol=1). The settle command loosens them to
@@ -42,10 +49,11 @@ xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0
 set numdgt=12
 
 * simulate in 2 us steps until the loop has settled, at most 100 us
-* The run stops once its last two chopping periods, both two drive periods or more after the
-* release of the integrator, agree within 0.04 %. The report then checks them against its
-* own 0.05 %, which the margin keeps clear of rounding. Whole chopping periods are compared,
-* because the chopper makes alternate drive periods differ by a few hundredths of a percent.
+* The run stops once the last three chopping periods, two drive periods or more after the
+* release of the integrator, approach their final frequency exponentially with at most
+* 0.02 % to go (settled.ngs), and the report extrapolates that final frequency. Whole
+* chopping periods are compared, because the chopper makes alternate drive periods differ
+* by a few hundredths of a percent.
 let limit = 100u
 let tnext = 6u
 stop when time = $&tnext
@@ -58,6 +66,8 @@ let e2 = 0
 let e3 = 0
 let e4 = 0
 let e5 = 0
+let e6 = 0
+let e7 = 0
 let trelease = -1
 let tready = -1
 while 1
@@ -74,21 +84,25 @@ while 1
     let e2 = e3
     let e3 = e4
     let e4 = e5
-    let e5 = tedge
+    let e5 = e6
+    let e6 = e7
+    let e7 = tedge
     let k = k + 1
   end
 
-  * compare the last two chopping periods after the release
+  * judge the last three chopping periods after the release
   if trelease < 0
     meas tran trelease when v(rst)=$&half fall=1
   end
   if tready < 0
     meas tran tready when v(ready)=$&half rise=1
   end
-  if trelease > 0 & tready > 0 & k > 5
-    let spread = abs((e3 - e1) - (e5 - e3)) / ((e5 - e1) / 2)
-    if e1 > trelease + 2 * (e2 - e1) & spread < 4e-4
-      break
+  if trelease > 0 & tready > 0 & k > 7
+    if e1 > trelease + 2 * (e2 - e1)
+      source $ROOT/benches/include/settled.ngs
+      if settled > 0
+        break
+      end
     end
   end
 

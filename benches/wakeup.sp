@@ -3,6 +3,10 @@ Wake-up of the whole circuit with the coarse search, power-down during the lock,
 .include $ROOT/cells/ribclock.spice
 .include $ROOT/benches/include/controller.spice
 
+* trim words at their nominal values
+.param trim_coarse=13 trim_fine=0
+.include $ROOT/benches/include/trim_words.spice
+
 * supply
 vsupply vdd 0 {vdd}
 
@@ -22,8 +26,11 @@ vforce force 0 0
 vcode ci 0 0
 
 * circuit and controller
-xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk vdd 0 ribclock
-xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready clk_out vdd 0 rcf_ctrl_port
+xtop en drv ref chop rst hold cmp_clk c0 c1 c2 c3 dec clk
++ tc4 tc3 tc2 tc1 tc0 tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst vdd 0 ribclock
+xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 ready clk_out
++ ti4 ti3 ti2 ti1 ti0 fi8 fi7 fi6 fi5 fi4 fi3 fi2 fi1 fi0
++ tc4 tc3 tc2 tc1 tc0 tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
 * Keep the default tolerances (d_cosim sets trtol=1). At xtrtol=2 the typical wake-up ended
@@ -49,6 +56,8 @@ let e2 = 0
 let e3 = 0
 let e4 = 0
 let e5 = 0
+let e6 = 0
+let e7 = 0
 let tdown = -1
 let tsecond = -1
 let tready = -1
@@ -66,7 +75,9 @@ while 1
     let e2 = e3
     let e3 = e4
     let e4 = e5
-    let e5 = tedge
+    let e5 = e6
+    let e6 = e7
+    let e7 = tedge
     let k = k + 1
   end
 
@@ -76,7 +87,7 @@ while 1
     let tdecision = -1
     meas tran tdecision when v(cmp_clk)=$&half rise=4
     if tdecision > 0
-      let tdown = tdecision + 2 * (e5 - e4)
+      let tdown = tdecision + 2 * (e7 - e6)
       let tup = tdown + 5u
       let t1 = 1u + 200p
       let t2 = tdown + 200p
@@ -85,17 +96,16 @@ while 1
     end
   end
 
-  * stop once the second search is over, ready has risen again and the last two chopping
-  * periods agree within 0.04 %
+  * stop once the second search is over, ready has risen again and the loop has settled
   if tdown > 0 & tsecond < 0
     meas tran tsecond when v(cmp_clk)=$&half rise=8
   end
   if tsecond > 0 & tready < 0
     meas tran tready when v(ready)=$&half rise=1 td=$&tup
   end
-  if tsecond > 0 & tready > 0 & e1 > tsecond + 2 * (e5 - e4)
-    let spread = abs((e3 - e1) - (e5 - e3)) / ((e5 - e1) / 2)
-    if spread < 4e-4
+  if tsecond > 0 & tready > 0 & e1 > tsecond + 2 * (e7 - e6)
+    source $ROOT/benches/include/settled.ngs
+    if settled > 0
       break
     end
   end

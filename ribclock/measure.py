@@ -70,23 +70,51 @@ def final_frequency(frequencies, periods):
     return sum(tail) / len(tail)
 
 
-def settled_frequency(frequencies, periods, agreement, group=1):
-    """Mean of the last `periods` period frequencies, which must agree.
+def chop_frequencies(edges, group, start, cycles=null.CYCLES_PER_DRIVE):
+    """Ring frequency over consecutive groups of `group` drive periods that begin at or after `start`.
 
-    The periods are averaged in consecutive groups of `group`, and the run
-    has settled only if the spread of those means, highest less lowest, is
-    at most `agreement` of the final frequency.
+    The groups are counted back from the last edge, so a part group at the
+    start is left out. Each result is (end of the group, frequency).
     """
-    if group < 1 or periods % group or periods // group < 2:
-        raise ValueError(f"{periods} periods do not make two or more groups of {group}")
-    final = final_frequency(frequencies, periods)
-    tail = [f for _, f in frequencies[-periods:]]
-    means = [sum(tail[k:k + group]) / group for k in range(0, periods, group)]
-    spread = (max(means) - min(means)) / final
-    if spread > agreement:
-        raise ValueError(f"not settled: the last {periods} periods spread {100 * spread:.3f} %, "
-                         f"more than {100 * agreement:.3f} %")
-    return final
+    if group < 1:
+        raise ValueError("a group needs one or more periods")
+    edges = [float(t) for t in edges if t >= start]
+    for before, after in zip(edges, edges[1:]):
+        if not after > before:
+            raise ValueError(f"drive edges out of order at {after}")
+    count = (len(edges) - 1) // group
+    if count < 1:
+        return []
+    edges = edges[len(edges) - 1 - count * group:]
+    return [(edges[k + group], group * cycles / (edges[k + group] - edges[k]))
+            for k in range(0, count * group, group)]
+
+
+def exponential_final(values, floor, ratio_limit):
+    """Final value of a sequence that approaches it exponentially, and the bound on what remains.
+
+    The last two differences must shrink by `ratio_limit` or more with the same
+    sign, and the approach is extrapolated as a geometric series of their ratio.
+    A last difference within `floor` of zero, relative to the last value, ends
+    the approach with no extrapolation. Anything else is not an exponential
+    approach and fails.
+    """
+    if len(values) < 3:
+        raise ValueError(f"need three or more values, have {len(values)}")
+    if not 0.0 < ratio_limit < 1.0:
+        raise ValueError("the ratio limit must lie between 0 and 1")
+    last = values[-1]
+    if not last > 0:
+        raise ValueError("values must be positive")
+    before, after = (values[-2] - values[-3]) / last, (values[-1] - values[-2]) / last
+    if abs(after) <= floor:
+        return last, floor * ratio_limit / (1.0 - ratio_limit) * last
+    ratio = after / before if before else math.inf
+    if not 0.0 < ratio <= ratio_limit:
+        raise ValueError(f"the approach is not exponential: the last differences are "
+                         f"{100 * before:.4f} % and {100 * after:.4f} %")
+    remainder = after * ratio / (1.0 - ratio) * last
+    return last + remainder, abs(remainder)
 
 
 def settling_time(frequencies, target, tolerance, start):

@@ -11,11 +11,15 @@ from ribclock import measure, null
 
 SETTLE_TOLERANCE = 0.01
 FINAL_PERIODS = 4
-FINAL_AGREEMENT = 5e-4
 
 # Alternate drive periods differ by a few hundredths of a percent, because the chopper
-# turns once per drive period, so the agreement is taken over whole chopping periods.
+# turns once per drive period, so the approach is judged over whole chopping periods.
 CHOP_PERIODS = 2
+
+# Exponential approach, as the decks' settled test (benches/include/settled.ngs)
+SETTLED_FLOOR = 3e-5
+SETTLED_RATIO = 0.5
+SETTLED_REMAINDER = 2e-4
 
 
 def filter_sides(figures):
@@ -61,6 +65,16 @@ def lock(folder):
     }
 
 
+def settled_frequency(edges):
+    """Final frequency extrapolated from the last three chopping periods' exponential approach."""
+    chops = measure.chop_frequencies(edges, CHOP_PERIODS, edges[0] if edges else 0.0)
+    final, remainder = measure.exponential_final([f for _, f in chops[-3:]], SETTLED_FLOOR, SETTLED_RATIO)
+    if remainder > SETTLED_REMAINDER * final:
+        raise ValueError(f"not settled: {100 * remainder / final:.3f} % of the approach remains, "
+                         f"more than {100 * SETTLED_REMAINDER:.3f} %")
+    return final
+
+
 def wake(edges, model, enable, stop, ready=None):
     """Settling time and final frequency of one wake-up between enable and stop.
 
@@ -69,7 +83,7 @@ def wake(edges, model, enable, stop, ready=None):
     """
     window = [t for t in edges if enable < t <= stop]
     frequencies = measure.period_frequencies(window)
-    final = measure.settled_frequency(frequencies, FINAL_PERIODS, FINAL_AGREEMENT, CHOP_PERIODS)
+    final = settled_frequency(window)
     settle = measure.settling_time(frequencies, final, SETTLE_TOLERANCE, enable)
     if ready is None:
         return final, settle

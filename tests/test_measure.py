@@ -84,23 +84,6 @@ def test_read_figures_fails_on_bad_logs(name):
         measure.read_figures(f"{CASES}/{name}", {"tedge"})
 
 
-def test_settled_frequency_of_agreeing_periods():
-    frequencies = [(k * 2e-6, f) for k, f in enumerate([15.0e6, 15.9e6, 16.0e6, 16.004e6, 15.998e6, 16.002e6])]
-    assert measure.settled_frequency(frequencies, 4, 5e-4) == pytest.approx(16.001e6)
-
-
-@pytest.mark.parametrize("tail", [[16.0e6, 16.01e6, 16.0e6, 16.0e6], [16.01e6, 16.0e6, 16.0e6, 16.0e6]])
-def test_settled_frequency_rejects_a_spread_in_either_order(tail):
-    frequencies = [(k * 2e-6, f) for k, f in enumerate([15.0e6] + tail)]
-    with pytest.raises(ValueError):
-        measure.settled_frequency(frequencies, 4, 5e-4)
-
-
-def test_settled_frequency_needs_enough_periods():
-    with pytest.raises(ValueError):
-        measure.settled_frequency([(2e-6, 16e6), (4e-6, 16e6)], 4, 5e-4)
-
-
 def test_bracketing_codes_of_a_falling_scan():
     rings = [20e6, 19e6, 18e6, 17e6, 16e6, 15e6]
     assert measure.bracketing_codes(range(6), rings, 17.5e6) == (2, 3)
@@ -121,36 +104,11 @@ def test_bracketing_codes_need_a_falling_scan():
         measure.bracketing_codes([0, 1, 3, 4], [20e6, 19e6, 18e6, 17e6], 17.5e6)
 
 
-def test_settled_frequency_over_chopping_periods():
-    # alternate periods differ by 0.075 %, whole chopping periods agree
-    tail = [16.006e6, 15.994e6, 16.006e6, 15.994e6]
-    frequencies = [(k * 2e-6, f) for k, f in enumerate([15.0e6] + tail)]
-    assert measure.settled_frequency(frequencies, 4, 5e-4, 2) == pytest.approx(16.0e6)
-    with pytest.raises(ValueError):
-        measure.settled_frequency(frequencies, 4, 5e-4, 1)
-
-
-@pytest.mark.parametrize("tail", [[16.0e6, 16.0e6, 16.01e6, 16.01e6], [16.01e6, 16.01e6, 16.0e6, 16.0e6]])
-def test_settled_frequency_over_chopping_periods_sees_a_drift_either_way(tail):
-    frequencies = [(k * 2e-6, f) for k, f in enumerate([15.0e6] + tail)]
-    with pytest.raises(ValueError):
-        measure.settled_frequency(frequencies, 4, 5e-4, 2)
-
-
-def test_settled_frequency_needs_whole_groups():
-    frequencies = [(k * 2e-6, 16e6) for k in range(8)]
-    with pytest.raises(ValueError):
-        measure.settled_frequency(frequencies, 4, 5e-4, 3)
-    with pytest.raises(ValueError):
-        measure.settled_frequency(frequencies, 4, 5e-4, 4)
-
-
 def edges_of(frequencies, start=0.0):
     times = [start]
     for frequency in frequencies:
         times.append(times[-1] + 32 / frequency)
     return times
-
 
 def test_crossing_time_interpolates_between_period_middles():
     print("measure: 1 % crossing between two drive periods")
@@ -198,3 +156,71 @@ def test_error_after_picks_the_period_farthest_from_final_in_both_orders():
 def test_error_after_the_last_period_fails():
     with pytest.raises(ValueError):
         measure.error_after([(1e-6, 16e6)], 16e6, 2e-6)
+
+
+def geometric_edges(final, error, ratio, periods, cycles=32):
+    """Drive edges of a ring whose error shrinks by `ratio` every drive period."""
+    edges = [0.0]
+    for k in range(periods):
+        frequency = final * (1.0 + error * ratio ** k)
+        edges.append(edges[-1] + cycles / frequency)
+    return edges
+
+
+def test_chop_frequencies_group_from_the_last_edge():
+    edges = [0.0, 2e-6, 4e-6, 6.5e-6, 8.5e-6, 10.5e-6]
+    groups = measure.chop_frequencies(edges, 2, 0.0)
+    assert [end for end, _ in groups] == [6.5e-6, 10.5e-6]
+    assert groups[1][1] == pytest.approx(64 / 4e-6)
+    assert groups[0][1] == pytest.approx(64 / 4.5e-6)
+
+
+def test_chop_frequencies_leave_out_edges_before_start():
+    edges = [0.0, 2e-6, 4e-6, 6e-6, 8e-6]
+    assert [end for end, _ in measure.chop_frequencies(edges, 2, 1e-6)] == [8e-6]
+    assert measure.chop_frequencies(edges, 2, 7e-6) == []
+
+
+def test_chop_frequencies_fail_on_disordered_edges():
+    with pytest.raises(ValueError):
+        measure.chop_frequencies([0.0, 2e-6, 1e-6, 3e-6], 1, 0.0)
+
+
+@pytest.mark.parametrize("error", [0.02, -0.02])
+def test_exponential_final_extrapolates_a_geometric_approach_from_either_side(error):
+    values = [16e6 * (1.0 + error * 0.2 ** k) for k in range(4)]
+    final, remainder = measure.exponential_final(values, 3e-5, 0.5)
+    assert final == pytest.approx(16e6, rel=1e-9)
+    assert remainder == pytest.approx(abs(values[-1] - 16e6), rel=1e-6)
+
+
+def test_exponential_final_of_a_flat_tail_keeps_the_last_value():
+    values = [16.001e6, 16.0002e6, 16.0001e6]
+    final, remainder = measure.exponential_final(values, 3e-5, 0.5)
+    assert final == 16.0001e6
+    assert remainder == pytest.approx(3e-5 * 16.0001e6)
+
+
+@pytest.mark.parametrize("values", [
+    [16.0e6, 16.1e6, 16.05e6],     # turns back
+    [16.0e6, 16.1e6, 16.2e6],      # does not slow down
+    [16.0e6, 16.1e6, 16.09e6, 16.2e6],
+])
+def test_exponential_final_fails_on_an_approach_that_is_not_exponential(values):
+    with pytest.raises(ValueError, match="not exponential"):
+        measure.exponential_final(values, 3e-5, 0.5)
+
+
+def test_exponential_final_needs_three_positive_values():
+    with pytest.raises(ValueError):
+        measure.exponential_final([16e6, 16e6], 3e-5, 0.5)
+    with pytest.raises(ValueError):
+        measure.exponential_final([-1.0, -1.0, -1.0], 3e-5, 0.5)
+
+
+def test_exponential_final_of_a_clock_whose_error_halves_each_chopping_period():
+    edges = geometric_edges(16e6, 0.03, 0.5 ** 0.5, 12)
+    values = [frequency for _, frequency in measure.chop_frequencies(edges, 2, 0.0)]
+    final, remainder = measure.exponential_final(values, 3e-5, 0.6)
+    assert final == pytest.approx(16e6, rel=2e-4)
+    assert remainder == pytest.approx(abs(values[-1] - 16e6), rel=0.05)

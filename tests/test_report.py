@@ -74,5 +74,5 @@ def test_figures_print_as_name_equals_value(capsys):
 
 
 def test_wakeup_fails_before_the_loop_has_settled():
-    with pytest.raises(ValueError, match="not settled"):
+    with pytest.raises(ValueError, match="not settled|not exponential"):
         report.wakeup(f"{CASES}/wakeup_creeping")
