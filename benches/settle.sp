@@ -54,6 +54,7 @@ set numdgt=12
 * 0.02 % to go (settled.ngs), and the report extrapolates that final frequency. Whole
 * chopping periods are compared, because the chopper makes alternate drive periods differ
 * by a few hundredths of a percent.
+let settled_limit = 2e-4
 let limit = 100u
 let tnext = 6u
 stop when time = $&tnext
@@ -73,22 +74,7 @@ let tready = -1
 while 1
 
   * collect the new drive edges, each 32 ring cycles apart
-  while 1
-    let tedge = -1
-    meas tran tedge when v(drv)=$&half rise=$&k
-    if tedge < 0
-      break
-    end
-    print tedge >> edges.txt
-    let e1 = e2
-    let e2 = e3
-    let e3 = e4
-    let e4 = e5
-    let e5 = e6
-    let e6 = e7
-    let e7 = tedge
-    let k = k + 1
-  end
+  source $ROOT/benches/include/edges.ngs
 
   * judge the last three chopping periods after the release
   if trelease < 0

@@ -43,6 +43,7 @@ xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 rea
 set numdgt=12
 
 * simulate in 2 us steps, at most 200 us
+let settled_limit = 2e-4
 let limit = 200u
 let tnext = 4u
 stop when time = $&tnext
@@ -64,22 +65,7 @@ let tready = -1
 while 1
 
   * collect the new drive edges, each 32 ring cycles apart
-  while 1
-    let tedge = -1
-    meas tran tedge when v(drv)=$&half rise=$&k
-    if tedge < 0
-      break
-    end
-    print tedge >> edges.txt
-    let e1 = e2
-    let e2 = e3
-    let e3 = e4
-    let e4 = e5
-    let e5 = e6
-    let e6 = e7
-    let e7 = tedge
-    let k = k + 1
-  end
+  source $ROOT/benches/include/edges.ngs
 
   * power down for 5 us, two drive periods after the first search's last strobe, in the
   * first lock and about when ready rises

@@ -95,9 +95,9 @@ def exponential_final(values, floor, ratio_limit):
 
     The last two differences must shrink by `ratio_limit` or more with the same
     sign, and the approach is extrapolated as a geometric series of their ratio.
-    A last difference within `floor` of zero, relative to the last value, ends
-    the approach with no extrapolation. Anything else is not an exponential
-    approach and fails.
+    A last difference within `floor` of zero, relative to the last value, is
+    taken as the end of the approach, with no extrapolation and the ratio limit's
+    tail as its bound. Anything else is not an exponential approach and fails.
     """
     if len(values) < 3:
         raise ValueError(f"need three or more values, have {len(values)}")
@@ -108,7 +108,7 @@ def exponential_final(values, floor, ratio_limit):
         raise ValueError("values must be positive")
     before, after = (values[-2] - values[-3]) / last, (values[-1] - values[-2]) / last
     if abs(after) <= floor:
-        return last, floor * ratio_limit / (1.0 - ratio_limit) * last
+        return last, abs(after) * ratio_limit / (1.0 - ratio_limit) * last
     ratio = after / before if before else math.inf
     if not 0.0 < ratio <= ratio_limit:
         raise ValueError(f"the approach is not exponential: the last differences are "

@@ -198,7 +198,7 @@ def test_exponential_final_of_a_flat_tail_keeps_the_last_value():
     values = [16.001e6, 16.0002e6, 16.0001e6]
     final, remainder = measure.exponential_final(values, 3e-5, 0.5)
     assert final == 16.0001e6
-    assert remainder == pytest.approx(3e-5 * 16.0001e6)
+    assert remainder == pytest.approx(100.0)
 
 
 @pytest.mark.parametrize("values", [
