@@ -2,6 +2,16 @@ Lock error of the core from its drift at two bench-clock frequencies
 .include $ROOT/cells/rcf_core.spice
 .include $ROOT/cells/rcf_bias.spice
 
+* trim codes, nominal unless a run sets them
+.param trim_coarse=13 trim_fine=0
+.csparam coarse_code={trim_coarse}
+
+* Centre the bracket on the model null moved by null_shift, for runs whose fine code
+* moves the null away from the model
+.param null_shift=0 bracket=0.02
+.csparam bracket_shift={null_shift}
+.csparam bracket_width={bracket}
+
 * supply and bias
 vsupply vdd 0 {vdd}
 xbias vdd ibias vicm vocm vdd 0 rcf_bias
@@ -20,9 +30,11 @@ xbdrv drv drv_src vdd 0 sg13g2_buf_2
 xbref ref ref_src vdd 0 sg13g2_buf_2
 xbchop chop chop_src vdd 0 sg13g2_buf_2
 xbrst rst rst_src vdd 0 sg13g2_buf_2
+.include $ROOT/benches/include/trim_lines.spice
 
 * core, loaded as in the top level
-xcore drv ref chop rst outp outn ibias vicm vocm vdd vdd 0 rcf_core
+xcore drv ref chop rst tc4 tc3 tc2 tc1 tc0 tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst outp outn ibias vicm vocm
++ vdd vdd 0 rcf_core
 xloadp outp 0 cparasitic c=1.3p
 xloadn outn 0 cparasitic c=1.3p
 
@@ -40,18 +52,21 @@ echo "# lock bench samples" > lock_data.txt
 * read this run's filter resistors and capacitors
 * An extracted core numbers its devices, so each side is found by its
 * connections in the expanded netlist: the segments from x to the driver,
-* and the cap_cmim units from x to the demodulator input.
+* and the cap_cmim units from x and from the coarse code's bank bits to the
+* demodulator input.
 op
 listing e > filter_listing.txt
-shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xcore filter_parts.ngs
+let code = coarse_code
+set code = "$&code"
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xcore filter_parts.ngs $code
 source filter_parts.ngs
 print rp rn cp cn >> lock_data.txt
 
-* bracket the null at 2 % either side of 4.875 RC
-let period = 4.875 * (rp * cp + rn * cn) / 2
+* bracket the null either side of 4.875 RC
+let period = 4.875 * (rp * cp + rn * cn) / 2 / (1 + bracket_shift)
 set period = "$&period"
-foreach scale 0.98 1.02
-  let cycle_now = $period * $scale / 32
+foreach direction -1 1
+  let cycle_now = $period * (1 + $direction * bracket_width) / 32
   set cycle_now = "$&cycle_now"
   alterparam cycle = $cycle_now
   reset

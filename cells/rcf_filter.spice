@@ -49,14 +49,14 @@ XRN4 rn3 rn4 vss rppd w=0.5e-6 l=29.63e-6 ; same as XRP1
 XRN5 rn4 xn vss rppd w=0.5e-6 l=29.63e-6 ; same as XRP1
 
 * fixed filter capacitors, four units a side for a common centroid
-XCP1 xp ap cap_cmim w=25.845e-6 l=25.845e-6 ; 1.006 pF, four units and the bank at code 13 make 5.0 pF
-XCP2 xp ap cap_cmim w=25.845e-6 l=25.845e-6 ; same as XCP1
-XCP3 xp ap cap_cmim w=25.845e-6 l=25.845e-6 ; same as XCP1
-XCP4 xp ap cap_cmim w=25.845e-6 l=25.845e-6 ; same as XCP1
-XCN1 xn an cap_cmim w=25.845e-6 l=25.845e-6 ; same as XCP1
-XCN2 xn an cap_cmim w=25.845e-6 l=25.845e-6 ; same as XCP1
-XCN3 xn an cap_cmim w=25.845e-6 l=25.845e-6 ; same as XCP1
-XCN4 xn an cap_cmim w=25.845e-6 l=25.845e-6 ; same as XCP1
+XCP1 xp ap cap_cmim w=25.89e-6 l=25.89e-6 ; 1.0096 pF, so that the bank's code 0 lies low enough for the wcs corners
+XCP2 xp ap cap_cmim w=25.89e-6 l=25.89e-6 ; same as XCP1
+XCP3 xp ap cap_cmim w=25.89e-6 l=25.89e-6 ; same as XCP1
+XCP4 xp ap cap_cmim w=25.89e-6 l=25.89e-6 ; same as XCP1
+XCN1 xn an cap_cmim w=25.89e-6 l=25.89e-6 ; same as XCP1
+XCN2 xn an cap_cmim w=25.89e-6 l=25.89e-6 ; same as XCP1
+XCN3 xn an cap_cmim w=25.89e-6 l=25.89e-6 ; same as XCP1
+XCN4 xn an cap_cmim w=25.89e-6 l=25.89e-6 ; same as XCP1
 
 * buffer the coarse trim code
 XT0AN tb0 tc0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, static code
@@ -83,37 +83,37 @@ XT4BP tt4 tb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 * coarse trim bank, p side
 * Switch each bit on the x side, so that an open bit floats on the virtual-ground side,
 * where nothing swings, and adds only its gate's junctions to x.
-XGP0N xp tt0 bp0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; scaled with the bit
-XGP0P xp tb0 bp0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
-XBP0 bp0 ap cap_cmim w=7.02e-6 l=7.02e-6 ; 75 fF, 1.5 % of the nominal 5 pF
-XGP1N xp tt1 bp1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; scaled with the bit
-XGP1P xp tb1 bp1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; twice the NMOS
-XBP1 bp1 ap cap_cmim w=9.945e-6 l=9.945e-6 ; 150 fF, area and fringe twice bit 0
-XGP2N xp tt2 bp2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; scaled with the bit
-XGP2P xp tb2 bp2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; twice the NMOS
-XBP2 bp2 ap cap_cmim w=14.09e-6 l=14.09e-6 ; 300 fF
-XGP3N xp tt3 bp3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; scaled with the bit
-XGP3P xp tb3 bp3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; twice the NMOS
-XBP3 bp3 ap cap_cmim w=19.945e-6 l=19.945e-6 ; 600 fF
-XGP4N xp tt4 bp4 vss sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; scaled with the bit
-XGP4P xp tb4 bp4 vdd sg13_lv_pmos w=9.6u l=0.13u ng=1 as=3.264p ad=3.264p ps=19.88u pd=19.88u ; twice the NMOS
-XBP4 bp4 ap cap_cmim w=28.23e-6 l=28.23e-6 ; 1.2 pF
+XGP0N xp tt0 bp0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; scaled with the bit
+XGP0P xp tb0 bp0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice the NMOS
+XBP0 bp0 ap cap_cmim w=6.9e-6 l=6.9e-6 ; 72.5 fF, 1.45 % of the 4.98 pF at code 13
+XGP1N xp tt1 bp1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; scaled with the bit
+XGP1P xp tb1 bp1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
+XBP1 bp1 ap cap_cmim w=9.78e-6 l=9.78e-6 ; 145 fF, area and fringe twice bit 0
+XGP2N xp tt2 bp2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; scaled with the bit
+XGP2P xp tb2 bp2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; twice the NMOS
+XBP2 bp2 ap cap_cmim w=13.85e-6 l=13.85e-6 ; 290 fF
+XGP3N xp tt3 bp3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; scaled with the bit
+XGP3P xp tb3 bp3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; twice the NMOS
+XBP3 bp3 ap cap_cmim w=19.61e-6 l=19.61e-6 ; 580 fF
+XGP4N xp tt4 bp4 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; scaled with the bit
+XGP4P xp tb4 bp4 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; twice the NMOS
+XBP4 bp4 ap cap_cmim w=27.755e-6 l=27.755e-6 ; 1.16 pF
 
 * coarse trim bank, n side
-XGN0N xn tt0 bn0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the p side
-XGN0P xn tb0 bn0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the p side
-XBN0 bn0 an cap_cmim w=7.02e-6 l=7.02e-6 ; as the p side
-XGN1N xn tt1 bn1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the p side
-XGN1P xn tb1 bn1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; as the p side
-XBN1 bn1 an cap_cmim w=9.945e-6 l=9.945e-6 ; as the p side
-XGN2N xn tt2 bn2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; as the p side
-XGN2P xn tb2 bn2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; as the p side
-XBN2 bn2 an cap_cmim w=14.09e-6 l=14.09e-6 ; as the p side
-XGN3N xn tt3 bn3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; as the p side
-XGN3P xn tb3 bn3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; as the p side
-XBN3 bn3 an cap_cmim w=19.945e-6 l=19.945e-6 ; as the p side
-XGN4N xn tt4 bn4 vss sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; as the p side
-XGN4P xn tb4 bn4 vdd sg13_lv_pmos w=9.6u l=0.13u ng=1 as=3.264p ad=3.264p ps=19.88u pd=19.88u ; as the p side
-XBN4 bn4 an cap_cmim w=28.23e-6 l=28.23e-6 ; as the p side
+XGN0N xn tt0 bn0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as the p side
+XGN0P xn tb0 bn0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the p side
+XBN0 bn0 an cap_cmim w=6.9e-6 l=6.9e-6 ; as the p side
+XGN1N xn tt1 bn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the p side
+XGN1P xn tb1 bn1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the p side
+XBN1 bn1 an cap_cmim w=9.78e-6 l=9.78e-6 ; as the p side
+XGN2N xn tt2 bn2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the p side
+XGN2P xn tb2 bn2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; as the p side
+XBN2 bn2 an cap_cmim w=13.85e-6 l=13.85e-6 ; as the p side
+XGN3N xn tt3 bn3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; as the p side
+XGN3P xn tb3 bn3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; as the p side
+XBN3 bn3 an cap_cmim w=19.61e-6 l=19.61e-6 ; as the p side
+XGN4N xn tt4 bn4 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; as the p side
+XGN4P xn tb4 bn4 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; as the p side
+XBN4 bn4 an cap_cmim w=27.755e-6 l=27.755e-6 ; as the p side
 
 .ends rcf_filter

@@ -206,7 +206,7 @@ def device_groups(listing_path, core="xcore"):
         _, devices = filter_parts.read_listing(stream.read())
     filters = []
     for demod_input in ("ap", "an"):
-        chain, _ = filter_parts.side(devices, core, demod_input)
+        chain, _, _ = filter_parts.side(devices, core, demod_input)
         filters += chain
     ota = [name for name, nodes, _ in devices
            if any(node.startswith((f"{core}.xota.", f"{core}.xota_")) for node in nodes)]

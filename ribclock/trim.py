@@ -1,0 +1,104 @@
+"""Trim bench: core nulls at the coarse and fine codes that show reach, step and range.
+
+Run by sign-off as a command bench at one corner. Each null is a run of the lock deck with
+the trim codes set, so it is found from the integrator drift at two bench-clock frequencies.
+A fine step is the null difference over SPAN codes divided by SPAN, because a single code
+moves the null by less than the deck's numerical noise.
+"""
+
+import os
+import re
+import sys
+
+from ribclock import ngspice, report
+
+TARGET_MHZ = 16.0
+LOCK_MARGIN = 0.005
+NOMINAL_CODE = 13
+SPAN = 16
+FINE_LOW, FINE_HIGH = -256, 255
+
+# the specification's largest temperature correction, in percent
+CORRECTION_PCT = 0.8
+
+# expected fine step at 5 pF, to centre the bracket of each run
+STEP_AT_5PF = 74e-6
+NOMINAL_CAPACITANCE = 5e-12
+
+RUNS = [
+    (0, 0), (31, 0), (NOMINAL_CODE, 0), (NOMINAL_CODE + 1, 0),
+    (0, FINE_LOW), (0, FINE_LOW + SPAN), (0, SPAN), (0, FINE_HIGH - SPAN), (0, FINE_HIGH),
+    (31, FINE_LOW), (31, FINE_HIGH),
+]
+
+
+def deck(body, coarse, fine, shift, bracket):
+    """The lock deck with its trim codes and bracket set."""
+    text, count = re.subn(r"^\.param trim_coarse=\S+ trim_fine=\S+$",
+                          f".param trim_coarse={coarse} trim_fine={fine}", body, flags=re.M)
+    text, found = re.subn(r"^\.param null_shift=\S+ bracket=\S+$",
+                          f".param null_shift={shift:.6g} bracket={bracket:g}", text, flags=re.M)
+    if count != 1 or found != 1:
+        raise ValueError("the lock deck has no single trim or bracket parameter line")
+    return text
+
+
+def null_at(body, root, folder, coarse, fine, capacitance):
+    """Lock-deck figures at one pair of codes."""
+    run_folder = os.path.join(folder, f"coarse_{coarse}_fine_{fine}")
+    os.makedirs(run_folder, exist_ok=True)
+    shift = STEP_AT_5PF * NOMINAL_CAPACITANCE / capacitance * (fine + 0.5)
+    bracket = 0.02 if fine == 0 else 0.012
+    ngspice.run(ngspice.assemble(deck(body, coarse, fine, shift, bracket), root), run_folder, "lock")
+    return report.lock(run_folder)
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ["SIGNOFF_DIR"]
+    with open(os.path.join(root, "benches", "lock.sp")) as stream:
+        body = stream.read()
+
+    # Run every pair of codes, the capacitance scaled from the model null for the bracket
+    results = {}
+    for coarse, fine in RUNS:
+        print(f"trim: coarse code {coarse}, fine code {fine}", flush=True)
+        nominal = results.get((NOMINAL_CODE, 0))
+        capacitance = NOMINAL_CAPACITANCE
+        if nominal is not None and (coarse, 0) in results:
+            capacitance *= nominal["model_mhz"] / results[(coarse, 0)]["model_mhz"]
+        results[(coarse, fine)] = null_at(body, root, folder, coarse, fine, capacitance)
+    null = {codes: figures["null_mhz"] for codes, figures in results.items()}
+
+    def step_ppm(coarse, first):
+        return (null[(coarse, first + SPAN)] / null[(coarse, first)] - 1) / SPAN * 1e6
+
+    # reach, coarse step and fine figures
+    low, high = null[(31, 0)], null[(0, 0)]
+    coarse_step = (null[(NOMINAL_CODE, 0)] / null[(NOMINAL_CODE + 1, 0)] - 1) * 100
+    capacitance_ratio = results[(NOMINAL_CODE, 0)]["model_mhz"] / results[(31, 0)]["model_mhz"]
+    lines = [
+        ("reach_low_mhz", low),
+        ("reach_high_mhz", high),
+        ("reach_inside", int(low < TARGET_MHZ < high)),
+        ("reach_margin_pct", 100 * min(high / TARGET_MHZ - 1, 1 - low / TARGET_MHZ)),
+        ("reach_inside_with_margin", int(low * (1 + LOCK_MARGIN) < TARGET_MHZ < high * (1 - LOCK_MARGIN))),
+        ("nominal_mhz", null[(NOMINAL_CODE, 0)]),
+        ("coarse_step_pct", coarse_step),
+        ("error_pct_code0", results[(0, 0)]["error_pct"]),
+        ("error_pct_code13", results[(NOMINAL_CODE, 0)]["error_pct"]),
+        ("error_pct_code31", results[(31, 0)]["error_pct"]),
+        ("fine_step_low_ppm", step_ppm(0, FINE_LOW)),
+        ("fine_step_mid_ppm", step_ppm(0, 0)),
+        ("fine_step_high_ppm", step_ppm(0, FINE_HIGH - SPAN)),
+        ("fine_range_code0_pct", (null[(0, FINE_HIGH)] / null[(0, FINE_LOW)] - 1) * 100),
+        ("fine_range_code31_pct", (null[(31, FINE_HIGH)] / null[(31, FINE_LOW)] - 1) * 100),
+        ("fine_range_need_code31_pct", 2 * coarse_step / capacitance_ratio + CORRECTION_PCT),
+    ]
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
