@@ -9,7 +9,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LAYOUT := build/layout/rcf_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all wakeup cosim netlist flow layout lint logic-tb logic-reset test signoff crossed wakeup-once-corners decision-mismatch clean
+.PHONY: all wakeup cosim netlist flow layout lint logic-tb logic-reset test signoff crossed wakeup-once-corners decision-mismatch trim-mismatch trim-reach-crossed clean
 
 all: wakeup
 
@@ -89,6 +89,15 @@ wakeup-once-corners: $(COSIM) $(NETLIST) $(LAYOUT)
 # Run the decision bench over the mismatch samples, outside CI
 decision-mismatch: $(COSIM) $(NETLIST) $(LAYOUT)
 	signoff sim -j 4 $(CONFIG) decision --corner typ --samples 30 --out build/decision_mismatch
+
+# Run the fine trim array over the mismatch samples, outside CI
+trim-mismatch:
+	signoff sim -j 2 $(CONFIG) trim_array --corner typ --samples 30 --out build/trim_mismatch
+
+# Run the trim bench's reach at the crossed corners, outside CI, on the schematic core until
+# the core with the trim is drawn
+trim-reach-crossed:
+	signoff sim -j 2 benches/crossed.toml trim_reach --corner $(CROSSED) --samples 0 --schematic --out build/trim_reach_crossed
 
 clean:
 	rm -rf build

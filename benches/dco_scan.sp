@@ -18,9 +18,21 @@ vc3 c3 0 0
 xdco tune tune hold c0 c1 c2 c3 en clk vdd 0 rcf_dco
 xload clk_buf clk vdd 0 sg13g2_buf_1
 
-* filter at rest, for its R and C
+* filter at rest at its coarse code, for its R and C
+.param trim_coarse=13 trim_fine=0
+.csparam coarse_code={trim_coarse}
+vtc0 tc0_src 0 {vdd*(trim_coarse - 2*floor(trim_coarse/2))}
+vtc1 tc1_src 0 {vdd*(floor(trim_coarse/2) - 2*floor(trim_coarse/4))}
+vtc2 tc2_src 0 {vdd*(floor(trim_coarse/4) - 2*floor(trim_coarse/8))}
+vtc3 tc3_src 0 {vdd*(floor(trim_coarse/8) - 2*floor(trim_coarse/16))}
+vtc4 tc4_src 0 {vdd*floor(trim_coarse/16)}
+xbtc0 tc0 tc0_src vdd 0 sg13g2_buf_2
+xbtc1 tc1 tc1_src vdd 0 sg13g2_buf_2
+xbtc2 tc2 tc2_src vdd 0 sg13g2_buf_2
+xbtc3 tc3 tc3_src vdd 0 sg13g2_buf_2
+xbtc4 tc4 tc4_src vdd 0 sg13g2_buf_2
 vdrv drv 0 0
-xfilter drv ap an vdd 0 rcf_filter
+xfilter drv ap an tc4 tc3 tc2 tc1 tc0 vdd 0 rcf_filter
 rap ap 0 1meg
 ran an 0 1meg
 
@@ -29,7 +41,9 @@ ran an 0 1meg
 set numdgt=12
 op
 listing e > filter_listing.txt
-shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt "" filter_parts.ngs
+let code = coarse_code
+set code = "$&code"
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt "" filter_parts.ngs $code
 source filter_parts.ngs
 echo "# filter and ring" > scan_data.txt
 print rp rn cp cn >> scan_data.txt

@@ -1,5 +1,9 @@
 Search decisions of the core and comparator on a bench clock
 
+* trim codes, nominal unless a run sets them
+.param trim_coarse=13 trim_fine=0
+.csparam coarse_code={trim_coarse}
+
 * supply and bias
 vsupply vdd 0 {vdd}
 xbias vdd ibias vicm vocm vdd 0 rcf_bias
@@ -24,9 +28,11 @@ xbref ref ref_src vdd 0 sg13g2_buf_2
 xbchop chop chop_src vdd 0 sg13g2_buf_2
 xbrst rst rst_src vdd 0 sg13g2_buf_2
 xbcmp cmp_clk cmp_src vdd 0 sg13g2_buf_2
+.include $ROOT/benches/include/trim_lines.spice
 
 * core and comparator, loaded as in the top level
-xcore drv ref chop rst outp outn ibias vicm vocm vdd vdd 0 rcf_core
+xcore drv ref chop rst tc4 tc3 tc2 tc1 tc0 tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst outp outn ibias vicm vocm
++ vdd vdd 0 rcf_core
 xloadp outp 0 cparasitic c=1.3p
 xloadn outn 0 cparasitic c=1.3p
 xcomp outp outn cmp_clk dec vdd 0 rcf_comp
@@ -44,7 +50,9 @@ echo "# decision bench" > decision_data.txt
 * read this run's filter resistors and capacitors
 op
 listing e > filter_listing.txt
-shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xcore filter_parts.ngs
+let code = coarse_code
+set code = "$&code"
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xcore filter_parts.ngs $code
 source filter_parts.ngs
 print rp rn cp cn >> decision_data.txt
 

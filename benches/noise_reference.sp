@@ -16,8 +16,14 @@ xbref ref ref_src vdd 0 sg13g2_buf_2
 xbchop chop chop_src vdd 0 sg13g2_buf_2
 xbrst rst rst_src vdd 0 sg13g2_buf_2
 
+* trim lines at the start of a run: nominal coarse code, fine lines in the half pattern
+.param trim_coarse=13 trim_fine=0 cycle=62.5n edge=100p
+.csparam coarse_code={trim_coarse}
+.include $ROOT/benches/include/trim_lines.spice
+
 * core, loaded as in the top level
-xcore drv ref chop rst outp outn ibias vicm vocm vdd vdd 0 rcf_core
+xcore drv ref chop rst tc4 tc3 tc2 tc1 tc0 tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst outp outn ibias vicm vocm
++ vdd vdd 0 rcf_core
 xloadp outp 0 cparasitic c=1.3p
 xloadn outn 0 cparasitic c=1.3p
 
@@ -53,7 +59,9 @@ print output_common output_difference > noise_reference_op.txt
 
 * read this run's filter resistors and capacitors
 listing e > filter_listing.txt
-shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xcore filter_parts.ngs
+let code = coarse_code
+set code = "$&code"
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xcore filter_parts.ngs $code
 source filter_parts.ngs
 print rp rn cp cn > noise_filter.txt
 

@@ -81,21 +81,23 @@ XT4BN tt4 tb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 XT4BP tt4 tb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as bit 0
 
 * coarse trim bank, p side
+* Keep the gates small, because the junctions of every bit sit on x at every code, while
+* only the bits that are on add their on-resistance.
 * Switch each bit on the x side, so that an open bit floats on the virtual-ground side,
 * where nothing swings, and adds only its gate's junctions to x.
-XGP0N xp tt0 bp0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; scaled with the bit
+XGP0N xp tt0 bp0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, the junctions on x cost more than the on-resistance
 XGP0P xp tb0 bp0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice the NMOS
 XBP0 bp0 ap cap_cmim w=6.9e-6 l=6.9e-6 ; 72.5 fF, 1.45 % of the 4.98 pF at code 13
-XGP1N xp tt1 bp1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; scaled with the bit
+XGP1N xp tt1 bp1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; scaled with the bit for one on-resistance time constant
 XGP1P xp tb1 bp1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
 XBP1 bp1 ap cap_cmim w=9.78e-6 l=9.78e-6 ; 145 fF, area and fringe twice bit 0
-XGP2N xp tt2 bp2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; scaled with the bit
+XGP2N xp tt2 bp2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; scaled with the bit for one on-resistance time constant
 XGP2P xp tb2 bp2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; twice the NMOS
 XBP2 bp2 ap cap_cmim w=13.85e-6 l=13.85e-6 ; 290 fF
-XGP3N xp tt3 bp3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; scaled with the bit
+XGP3N xp tt3 bp3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; scaled with the bit for one on-resistance time constant
 XGP3P xp tb3 bp3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; twice the NMOS
 XBP3 bp3 ap cap_cmim w=19.61e-6 l=19.61e-6 ; 580 fF
-XGP4N xp tt4 bp4 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; scaled with the bit
+XGP4N xp tt4 bp4 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; scaled with the bit for one on-resistance time constant
 XGP4P xp tb4 bp4 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; twice the NMOS
 XBP4 bp4 ap cap_cmim w=27.755e-6 l=27.755e-6 ; 1.16 pF
 

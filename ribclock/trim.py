@@ -25,8 +25,9 @@ CORRECTION_PCT = 0.8
 STEP_AT_5PF = 74e-6
 NOMINAL_CAPACITANCE = 5e-12
 
-RUNS = [
-    (0, 0), (31, 0), (NOMINAL_CODE, 0), (NOMINAL_CODE + 1, 0),
+REACH_RUNS = [(0, 0), (31, 0)]
+RUNS = REACH_RUNS + [
+    (NOMINAL_CODE, 0), (NOMINAL_CODE + 1, 0),
     (0, FINE_LOW), (0, FINE_LOW + SPAN), (0, SPAN), (0, FINE_HIGH - SPAN), (0, FINE_HIGH),
     (31, FINE_LOW), (31, FINE_HIGH),
 ]
@@ -53,7 +54,10 @@ def null_at(body, root, folder, coarse, fine, capacitance):
     return report.lock(run_folder)
 
 
-def main():
+def main(argv):
+    if argv[1:] not in ([], ["reach"]):
+        raise SystemExit("usage: python3 -m ribclock.trim [reach]")
+    reach_only = argv[1:] == ["reach"]
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.path.join(root, "benches", "lock.sp")) as stream:
@@ -61,7 +65,7 @@ def main():
 
     # Run every pair of codes, the capacitance scaled from the model null for the bracket
     results = {}
-    for coarse, fine in RUNS:
+    for coarse, fine in REACH_RUNS if reach_only else RUNS:
         print(f"trim: coarse code {coarse}, fine code {fine}", flush=True)
         nominal = results.get((NOMINAL_CODE, 0))
         capacitance = NOMINAL_CAPACITANCE
@@ -73,32 +77,37 @@ def main():
     def step_ppm(coarse, first):
         return (null[(coarse, first + SPAN)] / null[(coarse, first)] - 1) / SPAN * 1e6
 
-    # reach, coarse step and fine figures
+    # reach
     low, high = null[(31, 0)], null[(0, 0)]
-    coarse_step = (null[(NOMINAL_CODE, 0)] / null[(NOMINAL_CODE + 1, 0)] - 1) * 100
-    capacitance_ratio = results[(NOMINAL_CODE, 0)]["model_mhz"] / results[(31, 0)]["model_mhz"]
     lines = [
         ("reach_low_mhz", low),
         ("reach_high_mhz", high),
         ("reach_inside", int(low < TARGET_MHZ < high)),
         ("reach_margin_pct", 100 * min(high / TARGET_MHZ - 1, 1 - low / TARGET_MHZ)),
         ("reach_inside_with_margin", int(low * (1 + LOCK_MARGIN) < TARGET_MHZ < high * (1 - LOCK_MARGIN))),
-        ("nominal_mhz", null[(NOMINAL_CODE, 0)]),
-        ("coarse_step_pct", coarse_step),
         ("error_pct_code0", results[(0, 0)]["error_pct"]),
-        ("error_pct_code13", results[(NOMINAL_CODE, 0)]["error_pct"]),
         ("error_pct_code31", results[(31, 0)]["error_pct"]),
-        ("fine_step_low_ppm", step_ppm(0, FINE_LOW)),
-        ("fine_step_mid_ppm", step_ppm(0, 0)),
-        ("fine_step_high_ppm", step_ppm(0, FINE_HIGH - SPAN)),
-        ("fine_range_code0_pct", (null[(0, FINE_HIGH)] / null[(0, FINE_LOW)] - 1) * 100),
-        ("fine_range_code31_pct", (null[(31, FINE_HIGH)] / null[(31, FINE_LOW)] - 1) * 100),
-        ("fine_range_need_code31_pct", 2 * coarse_step / capacitance_ratio + CORRECTION_PCT),
     ]
+
+    # coarse step and fine figures
+    if not reach_only:
+        coarse_step = (null[(NOMINAL_CODE, 0)] / null[(NOMINAL_CODE + 1, 0)] - 1) * 100
+        capacitance_ratio = results[(NOMINAL_CODE, 0)]["model_mhz"] / results[(31, 0)]["model_mhz"]
+        lines += [
+            ("nominal_mhz", null[(NOMINAL_CODE, 0)]),
+            ("coarse_step_pct", coarse_step),
+            ("error_pct_code13", results[(NOMINAL_CODE, 0)]["error_pct"]),
+            ("fine_step_low_ppm", step_ppm(0, FINE_LOW)),
+            ("fine_step_mid_ppm", step_ppm(0, 0)),
+            ("fine_step_high_ppm", step_ppm(0, FINE_HIGH - SPAN)),
+            ("fine_range_code0_pct", (null[(0, FINE_HIGH)] / null[(0, FINE_LOW)] - 1) * 100),
+            ("fine_range_code31_pct", (null[(31, FINE_HIGH)] / null[(31, FINE_LOW)] - 1) * 100),
+            ("fine_range_need_code31_pct", 2 * coarse_step / capacitance_ratio + CORRECTION_PCT),
+        ]
     for name, value in lines:
         print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
