@@ -5,6 +5,7 @@ Settling of the whole circuit from enable with the coarse code forced
 
 * trim words at their nominal values
 .param trim_coarse=13 trim_fine=0
+.csparam coarse_code={trim_coarse}
 .include $ROOT/benches/include/trim_words.spice
 .param forced_code=8
 
@@ -122,7 +123,9 @@ let idd_ua = -isupply * 1e6
 
 * filter resistors and capacitors of this run
 listing e > filter_listing.txt
-shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xtop.xcore filter_parts.ngs
+let trim_code = coarse_code
+set trim_code = "$&trim_code"
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xtop.xcore filter_parts.ngs $trim_code
 source filter_parts.ngs
 echo "# settling window" > wakeup_data.txt
 print rp rn cp cn >> wakeup_data.txt

@@ -5,6 +5,7 @@ Wake-up of the whole circuit with the coarse search
 
 * trim words at their nominal values
 .param trim_coarse=13 trim_fine=0
+.csparam coarse_code={trim_coarse}
 .include $ROOT/benches/include/trim_words.spice
 
 * supply
@@ -101,7 +102,9 @@ let stop = time[length(time) - 1]
 
 * filter resistors and capacitors of this run
 listing e > filter_listing.txt
-shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xtop.xcore filter_parts.ngs
+let trim_code = coarse_code
+set trim_code = "$&trim_code"
+shell PYTHONPATH=$ROOT python3 -m ribclock.filter_parts filter_listing.txt xtop.xcore filter_parts.ngs $trim_code
 source filter_parts.ngs
 echo "# wake-up windows" > wakeup_data.txt
 print rp rn cp cn >> wakeup_data.txt
