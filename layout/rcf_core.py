@@ -1,8 +1,11 @@
 # Ribclock-fll core layout
 
+import glob
 import os
+import re
 import sys
 
+from collections import namedtuple
 from itertools import combinations
 
 import klayout.db as db
@@ -14,173 +17,13 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-# Length of the reference-delay rppd xdemod.XRD (um), as in the demodulator's schematic
-REF_DELAY_LENGTH = 37.0
-
-# Transistors as in the schematics: kit cell, w (um), l (um), fingers, nets d g s b
-MOS = {
-    "xfilter.XI1N": ("nmos", 1, 0.13, 1, "drvb drv vss vss"),
-    "xfilter.XI1P": ("pmos", 2.5, 0.13, 1, "drvb drv vdd vdd"),
-    "xfilter.XT2N": ("nmos", 1.5, 0.13, 1, "mid_p drvb vss vss"),
-    "xfilter.XT2P": ("pmos", 4, 0.13, 1, "mid_p drvb vdd vdd"),
-    "xfilter.XT3N": ("nmos", 5, 0.13, 1, "pre_p mid_p vss vss"),
-    "xfilter.XT3P": ("pmos", 16, 0.13, 2, "pre_p mid_p vdd vdd"),
-    "xfilter.XC2N": ("nmos", 2, 0.13, 1, "drvb vdd mid_n vss"),
-    "xfilter.XC2P": ("pmos", 5, 0.13, 1, "drvb vss mid_n vdd"),
-    "xfilter.XC3N": ("nmos", 5, 0.13, 1, "pre_n mid_n vss vss"),
-    "xfilter.XC3P": ("pmos", 16, 0.13, 2, "pre_n mid_n vdd vdd"),
-    "xfilter.XK1N": ("nmos", 0.3, 0.13, 1, "mid_n mid_p vss vss"),
-    "xfilter.XK1P": ("pmos", 0.6, 0.13, 1, "mid_n mid_p vdd vdd"),
-    "xfilter.XK2N": ("nmos", 0.3, 0.13, 1, "mid_p mid_n vss vss"),
-    "xfilter.XK2P": ("pmos", 0.6, 0.13, 1, "mid_p mid_n vdd vdd"),
-    "xfilter.XDPN": ("nmos", 20, 0.13, 2, "out_p pre_p vss vss"),
-    "xfilter.XDPP": ("pmos", 72, 0.13, 8, "out_p pre_p vdd vdd"),
-    "xfilter.XDNN": ("nmos", 20, 0.13, 2, "out_n pre_n vss vss"),
-    "xfilter.XDNP": ("pmos", 72, 0.13, 8, "out_n pre_n vdd vdd"),
-    "xdemod.XI1N": ("nmos", 1, 0.13, 1, "refb refd vss vss"),
-    "xdemod.XI1P": ("pmos", 2.5, 0.13, 1, "refb refd vdd vdd"),
-    "xdemod.XT2N": ("nmos", 1.5, 0.13, 1, "mid_p refb vss vss"),
-    "xdemod.XT2P": ("pmos", 4, 0.13, 1, "mid_p refb vdd vdd"),
-    "xdemod.XT3N": ("nmos", 5, 0.13, 1, "pre_p mid_p vss vss"),
-    "xdemod.XT3P": ("pmos", 16, 0.13, 2, "pre_p mid_p vdd vdd"),
-    "xdemod.XC2N": ("nmos", 2, 0.13, 1, "refb vdd mid_n vss"),
-    "xdemod.XC2P": ("pmos", 5, 0.13, 1, "refb vss mid_n vdd"),
-    "xdemod.XC3N": ("nmos", 5, 0.13, 1, "pre_n mid_n vss vss"),
-    "xdemod.XC3P": ("pmos", 16, 0.13, 2, "pre_n mid_n vdd vdd"),
-    "xdemod.XK1N": ("nmos", 0.3, 0.13, 1, "mid_n mid_p vss vss"),
-    "xdemod.XK1P": ("pmos", 0.6, 0.13, 1, "mid_n mid_p vdd vdd"),
-    "xdemod.XK2N": ("nmos", 0.3, 0.13, 1, "mid_p mid_n vss vss"),
-    "xdemod.XK2P": ("pmos", 0.6, 0.13, 1, "mid_p mid_n vdd vdd"),
-    "xdemod.XGSN": ("nmos", 8, 0.13, 1, "gate_s pre_p vss vss"),
-    "xdemod.XGSP": ("pmos", 72, 0.13, 8, "gate_s pre_p vdd vdd"),
-    "xdemod.XGCN": ("nmos", 8, 0.13, 1, "gate_c pre_n vss vss"),
-    "xdemod.XGCP": ("pmos", 72, 0.13, 8, "gate_c pre_n vdd vdd"),
-    "xdemod.XSPP": ("nmos", 36, 0.13, 4, "ap gate_s sp vss"),
-    "xdemod.XSNN": ("nmos", 36, 0.13, 4, "an gate_s sn vss"),
-    "xdemod.XSPN": ("nmos", 36, 0.13, 4, "ap gate_c sn vss"),
-    "xdemod.XSNP": ("nmos", 36, 0.13, 4, "an gate_c sp vss"),
-    "xota.XENA": ("nmos", 0.5, 0.13, 1, "en_b en vss vss"),
-    "xota.XENB": ("pmos", 1, 0.13, 1, "en_b en vdd vdd"),
-    "xota.XENC": ("nmos", 0.5, 0.13, 1, "en_on en_b vss vss"),
-    "xota.XEND": ("pmos", 1, 0.13, 1, "en_on en_b vdd vdd"),
-    "xota.XCHA": ("nmos", 0.5, 0.13, 1, "chop_b chop vss vss"),
-    "xota.XCHB": ("pmos", 1, 0.13, 1, "chop_b chop vdd vdd"),
-    "xota.XCHC": ("nmos", 0.5, 0.13, 1, "chop_a chop_b vss vss"),
-    "xota.XCHD": ("pmos", 1, 0.13, 1, "chop_a chop_b vdd vdd"),
-    "xota.XBD": ("pmos", 20, 1, 5, "ibias ibias vdd vdd"),
-    "xota.XBN": ("pmos", 8, 1, 2, "vbn ibias vdd vdd"),
-    "xota.XBNR": ("nmos", 4, 1, 2, "vbn vbn vss vss"),
-    "xota.XBC": ("pmos", 4, 1, 1, "vcn ibias vdd vdd"),
-    "xota.XBCD": ("nmos", 4, 1, 1, "vcn vcn rcn vss"),
-    "xota.XBPD": ("pmos", 4, 0.5, 1, "vcp vcp rcp vdd"),
-    "xota.XBPN": ("nmos", 2, 1, 1, "vcp vbn vss vss"),
-    "xota.XB7": ("pmos", 8, 1, 2, "vb7 ibias vdd vdd"),
-    "xota.XB7D": ("nmos", 2, 0.5, 1, "vb7 vb7 vss vss"),
-    "xota.XIC1": ("nmos", 2, 0.13, 1, "sp chop_b g1 vss"),
-    "xota.XIC2": ("nmos", 2, 0.13, 1, "sn chop_b g2 vss"),
-    "xota.XIC3": ("nmos", 2, 0.13, 1, "sp chop_a g2 vss"),
-    "xota.XIC4": ("nmos", 2, 0.13, 1, "sn chop_a g1 vss"),
-    "xota.XIT": ("pmos", 32, 1, 8, "ts ibias vdd vdd"),
-    "xota.XIP1": ("pmos", 24, 0.5, 4, "fa g1 ts ts"),
-    "xota.XIP2": ("pmos", 24, 0.5, 4, "fb g2 ts ts"),
-    "xota.XFS1": ("nmos", 16, 1, 8, "fa vbn vss vss"),
-    "xota.XFS2": ("nmos", 16, 1, 8, "fb vbn vss vss"),
-    "xota.XOC1": ("nmos", 4, 0.13, 1, "fa chop_b ca vss"),
-    "xota.XOC2": ("nmos", 4, 0.13, 1, "fb chop_b cb vss"),
-    "xota.XOC3": ("nmos", 4, 0.13, 1, "fa chop_a cb vss"),
-    "xota.XOC4": ("nmos", 4, 0.13, 1, "fb chop_a ca vss"),
-    "xota.XNC1": ("nmos", 16, 1, 4, "ya vcn ca vss"),
-    "xota.XNC2": ("nmos", 16, 1, 4, "yb vcn cb vss"),
-    "xota.XPC1": ("pmos", 16, 0.5, 2, "ya vcp ua vdd"),
-    "xota.XPC2": ("pmos", 16, 0.5, 2, "yb vcp ub vdd"),
-    "xota.XTS1": ("pmos", 8, 1, 2, "ua ibias vdd vdd"),
-    "xota.XTS2": ("pmos", 8, 1, 2, "ub ibias vdd vdd"),
-    "xota.XTM1": ("pmos", 8, 1, 2, "ua dm vdd vdd"),
-    "xota.XTM2": ("pmos", 8, 1, 2, "ub dm vdd vdd"),
-    "xota.XOP1": ("pmos", 24, 0.5, 3, "outp ya vdd vdd"),
-    "xota.XOP2": ("pmos", 24, 0.5, 3, "outn yb vdd vdd"),
-    "xota.XON1": ("nmos", 12, 0.5, 6, "outp ga vss vss"),
-    "xota.XON2": ("nmos", 12, 0.5, 6, "outn gb vss vss"),
-    "xota.XGRA": ("nmos", 1, 0.13, 1, "ga rst_a vb7 vss"),
-    "xota.XGRB": ("nmos", 1, 0.13, 1, "gb rst_a vb7 vss"),
-    "xota.XEA": ("nmos", 8, 1, 2, "dm cs te vss"),
-    "xota.XEB": ("nmos", 8, 1, 2, "dr vocm te vss"),
-    "xota.XET": ("nmos", 4, 1, 2, "te vbn vss vss"),
-    "xota.XED1": ("pmos", 4, 1, 1, "dm dm vdd vdd"),
-    "xota.XED2": ("pmos", 4, 1, 1, "dr dr vdd vdd"),
-    "xota.XRSA": ("nmos", 0.5, 0.13, 1, "rst_b rst vss vss"),
-    "xota.XRSB": ("pmos", 1, 0.13, 1, "rst_b rst vdd vdd"),
-    "xota.XRSC": ("nmos", 0.5, 0.13, 1, "rst_a rst_b vss vss"),
-    "xota.XRSD": ("pmos", 1, 0.13, 1, "rst_a rst_b vdd vdd"),
-    "xota.XREN": ("nmos", 4, 0.13, 1, "ya rst_a yb vss"),
-    "xota.XREP": ("pmos", 8, 0.13, 1, "ya rst_b yb vdd"),
-    "xota.XPD1": ("pmos", 1, 0.13, 1, "ibias en_on vdd vdd"),
-    "xota.XPD2": ("nmos", 0.5, 0.13, 1, "vbn en_b vss vss"),
-    "xota.XPD3": ("nmos", 0.5, 0.13, 1, "vb7 en_b vss vss"),
-    "xota.XPD4": ("pmos", 1, 0.13, 1, "dm en_on vdd vdd"),
-    "xota.XPD5": ("pmos", 1, 0.13, 1, "ya en_on vdd vdd"),
-    "xota.XPD6": ("pmos", 1, 0.13, 1, "yb en_on vdd vdd"),
-    "xota.XPD7": ("nmos", 0.5, 0.13, 1, "outp en_b vss vss"),
-    "xota.XPD8": ("nmos", 0.5, 0.13, 1, "outn en_b vss vss"),
-    "xrbn": ("nmos", 1, 0.13, 1, "rstb rst vss vss"),
-    "xrbp": ("pmos", 2, 0.13, 1, "rstb rst vdd vdd"),
-    "xrcn": ("nmos", 2, 0.13, 1, "rsti rstb vss vss"),
-    "xrcp": ("pmos", 4, 0.13, 1, "rsti rstb vdd vdd"),
-    "xssp": ("nmos", 8, 0.13, 2, "sp rsti vicm vss"),
-    "xssn": ("nmos", 8, 0.13, 2, "sn rsti vicm vss"),
-    "xsoen": ("nmos", 20, 0.13, 2, "outp rsti outn vss"),
-    "xsoep": ("pmos", 40, 0.13, 4, "outp rstb outn vdd"),
+# Bends of the drawn resistors that are folded
+BENDS = {
+    "xrdp": 13, "xrdn": 13, "xota.XBCR": 5, "xota.XBPR": 3,
+    "xota.XRB1": 15, "xota.XRB2": 15, "xota.XRS1": 7, "xota.XRS2": 7,
 }
 
-# Resistors as in the schematics: kit cell, w (um), l (um), bends of the drawn device, nets
-RES = {
-    "xfilter.XHP": ("rhigh", 0.5, 1.775, 0, "out_p mp"),
-    "xfilter.XHN": ("rhigh", 0.5, 1.775, 0, "out_n mn"),
-    "xfilter.XRP1": ("rppd", 0.5, 29.63, 0, "mp rp1"),
-    "xfilter.XRP2": ("rppd", 0.5, 29.63, 0, "rp1 rp2"),
-    "xfilter.XRP3": ("rppd", 0.5, 29.63, 0, "rp2 rp3"),
-    "xfilter.XRP4": ("rppd", 0.5, 29.63, 0, "rp3 rp4"),
-    "xfilter.XRP5": ("rppd", 0.5, 29.63, 0, "rp4 xp"),
-    "xfilter.XRN1": ("rppd", 0.5, 29.63, 0, "mn rn1"),
-    "xfilter.XRN2": ("rppd", 0.5, 29.63, 0, "rn1 rn2"),
-    "xfilter.XRN3": ("rppd", 0.5, 29.63, 0, "rn2 rn3"),
-    "xfilter.XRN4": ("rppd", 0.5, 29.63, 0, "rn3 rn4"),
-    "xfilter.XRN5": ("rppd", 0.5, 29.63, 0, "rn4 xn"),
-    "xdemod.XRD": ("rppd", 0.5, REF_DELAY_LENGTH, 0, "ref refd"),
-    "xrdp": ("rhigh", 0.5, 1235, 13, "sp vicm"),
-    "xrdn": ("rhigh", 0.5, 1235, 13, "sn vicm"),
-    "xota.XBCR": ("rppd", 0.5, 486, 5, "rcn vss"),
-    "xota.XBPR": ("rppd", 0.5, 272, 3, "vdd rcp"),
-    "xota.XRB1": ("rhigh", 0.5, 1353, 15, "ga vb7"),
-    "xota.XRB2": ("rhigh", 0.5, 1353, 15, "gb vb7"),
-    "xota.XRZ1": ("rppd", 0.5, 15.2, 0, "ya ma"),
-    "xota.XRZ2": ("rppd", 0.5, 15.2, 0, "yb mb"),
-    "xota.XRS1": ("rhigh", 0.5, 676, 7, "outp cs"),
-    "xota.XRS2": ("rhigh", 0.5, 676, 7, "outn cs"),
-}
-
-# Capacitors: side of one square cap_cmim unit (um), units, nets with the top plate first
-CAP = {
-    "xcip": (35.3, 4, "sp outn"),
-    "xcin": (35.3, 4, "sn outp"),
-    "xfilter.XCP": (28.815, 4, "xp ap"),
-    "xfilter.XCN": (28.815, 4, "xn an"),
-    "xdemod.XCD": (6.3, 1, "refd vss"),
-    "xota.XCB1": (25.8, 1, "ya ga"),
-    "xota.XCB2": (25.8, 1, "yb gb"),
-    "xota.XCC1": (16.4, 1, "ma outp"),
-    "xota.XCC2": (16.4, 1, "mb outn"),
-    "xota.XCS1": (8.1, 1, "cs outp"),
-    "xota.XCS2": (8.1, 1, "cs outn"),
-}
-
-# Subcircuit ports keep the core's net names; other nets are prefixed with the instance
-PORTS = {
-    "xfilter": "drv ap an vdd vss",
-    "xdemod": "ap an ref sp sn vdd vss",
-    "xota": "sp sn outp outn chop rst ibias vocm en vdd vss",
-}
-CORE_PORTS = "drv ref chop rst outp outn ibias vicm vocm en vdd vss".split()
+# Nets labelled for probing, with the net they name
 PROBES = {"xp": "xfilter.xp", "xn": "xfilter.xn", "ap": "ap", "an": "an", "sp": "sp", "sn": "sn"}
 
 # Placement, left to right, each transistor with the place of its gate stub (um
@@ -394,9 +237,85 @@ def shapes(cell, layer):
                    for b in (s.bbox() for s in cell.shapes(layout.layer(*LAYERS[layer])).each())})
 
 
-def flat(device, net):
-    block = device.split(".")[0] if "." in device else ""
-    return net if not block or net in PORTS[block].split() else f"{block}.{net}"
+# schematics
+
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh", "cap_cmim": "cmim"}
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def microns(value):
+    number, suffix = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk]?)", value.lower()).groups()
+    return round(float(number) * SCALE[suffix] * 1e6, 6)
+
+
+def subcircuits():
+    """Every subcircuit in cells/ as {name: (ports, [(instance, nets, model, parameters)])}."""
+    found = {}
+    for path in sorted(glob.glob(os.path.join(ROOT, "cells/*.spice"))):
+        lines = []
+        with open(path) as deck:
+            for raw in deck:
+                line = raw.split(";")[0].strip()
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:]
+                elif line and not line.startswith("*"):
+                    lines.append(line)
+        body = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                body = []
+                found[words[1]] = (words[2:], body)
+            elif words[0].lower() == ".ends":
+                body = None
+            elif body is not None and words[0][0] in "xX":
+                fields = [w for w in words[1:] if "=" not in w]
+                parameters = dict(w.split("=", 1) for w in words if "=" in w)
+                body.append((words[0], fields[:-1], fields[-1], parameters))
+    return found
+
+
+def core_devices():
+    """The core's ports, and its devices one level down as {name: Part}.
+
+    A device inside a block is named instance.device, and its nets outside the
+    block's ports instance.net.
+    """
+    cells = subcircuits()
+    ports, body = cells["rcf_core"]
+    devices = {}
+
+    def add(name, model, nets, parameters):
+        kind = KINDS[model]
+        count = {"nmos": 4, "pmos": 4, "rppd": 3, "rhigh": 3, "cmim": 2}[kind]
+        if len(nets) != count:
+            raise SystemExit(f"{name}: {len(nets)} nets for {model}")
+        devices[name] = Part(kind, nets[:2] if kind in ("rppd", "rhigh") else nets,
+                             microns(parameters["w"]), microns(parameters["l"]), int(parameters.get("ng", 1)))
+
+    for instance, nets, model, parameters in body:
+        if model not in cells:
+            add(instance, model, nets, parameters)
+            continue
+        inner_ports, inner = cells[model]
+        if len(inner_ports) != len(nets):
+            raise SystemExit(f"{instance}: {len(nets)} nets for the {len(inner_ports)} ports of {model}")
+        outside = dict(zip(inner_ports, nets))
+        for name, inner_nets, inner_model, parameters in inner:
+            add(f"{instance}.{name}", inner_model, [outside.get(n, f"{instance}.{n}") for n in inner_nets], parameters)
+    return ports, devices
+
+
+def units(prefix):
+    """The side and nets of a group of equal square capacitor units named prefix1, prefix2, ..."""
+    group = [part for name, part in DEVICES.items() if re.fullmatch(re.escape(prefix) + r"[0-9]+", name)]
+    if not group or any((p.w, p.l, p.nets) != (group[0].w, group[0].w, group[0].nets) for p in group):
+        raise SystemExit(f"{prefix}: no units or unequal units")
+    return group[0].w, len(group), group[0].nets
+
+
+Part = namedtuple("Part", "kind nets w l fingers")
+CORE_PORTS, DEVICES = core_devices()
 
 
 # transistors
@@ -408,10 +327,10 @@ class Mos:
         entry, _, tap = entry.partition(":")
         self.name, _, part = entry.partition("/")
         self.tap = float(tap or 0)
-        kind, w, l, fingers, nets = MOS[self.name]
+        kind, nets, w, l, fingers = DEVICES[self.name]
         share = int(part or 1)
         self.kind, self.w, self.l, self.fingers = kind, w / share, l, fingers // share
-        self.drain, self.gate, self.source, self.bulk = (flat(self.name, n) for n in nets.split())
+        self.drain, self.gate, self.source, self.bulk = nets
         self.cell = pcell(kind, w=f"{self.w:g}u", l=f"{l:g}u", ng=self.fingers)
         stripes = [s for s in shapes(self.cell, "m1") if s[1] == 0]
         gates = shapes(self.cell, "poly")
@@ -516,7 +435,8 @@ def stripe(kind, w, l, bends):
 
 def resistor_cell(name):
     """The PCell of one resistor and its two heads, left to right or bottom to top."""
-    kind, w, l, bends, _ = RES[name]
+    kind, _, w, l, _ = DEVICES[name]
+    bends = BENDS.get(name, 0)
     assert bends == 0 or bends > 1 and bends % 2 == 1, name
     cell = pcell(kind, w=f"{w:g}u", l=f"{stripe(kind, w, l, bends):g}u", b=bends, ps=f"{POLY_SPACE:g}u")
     heads = shapes(cell, "m1")
@@ -531,7 +451,7 @@ def resistor(name, x, y):
     model, and LVS allows 1 %.
     """
     cell, _ = resistor_cell(name)
-    turn = db.DCplxTrans(1, 270 if RES[name][3] == 0 else 0, False, 0, 0)
+    turn = db.DCplxTrans(1, 270 if BENDS.get(name, 0) == 0 else 0, False, 0, 0)
     box = cell.dbbox().transformed(turn)
     place = db.DCplxTrans(grid(x - box.left), grid(y)) * turn
     put_transformed(cell, place)
@@ -576,7 +496,7 @@ def filter_band(x):
     array to the A columns, and xn along the near edge to the B columns, over
     nothing but the bottom-plate exits.
     """
-    side = CAP["xfilter.XCP"][0]
+    side = units("xfilter.XCP")[0]
     near, far = FILTER_Y, FILTER_Y + 2 * side + ROW_GAP
 
     # rppd segments, centred on the array
@@ -694,7 +614,7 @@ def summing_caps():
     of one side onto those of the other. Only the drops to the near side break
     that. Return the exits on the near side.
     """
-    side = CAP["xcip"][0]
+    side = units("xcip")[0]
     columns = [SUMMING_X]
     for gap in (SUMMING_GAP, SUMMING_CENTRE_GAP, SUMMING_GAP):
         columns.append(columns[-1] + side + gap)
@@ -757,8 +677,7 @@ def summing_caps():
 
 
 def single_cap(name, x):
-    side, _, nets = CAP[name]
-    top_net, bottom_net = (flat(name, n) for n in nets.split())
+    _, (top_net, bottom_net), side, _, _ = DEVICES[name]
     y = EXIT_ZONE
     cmim(side, side, x, y)
     xb, xt = grid(x + min(side * 0.25, 2.0)), grid(x + side - 1.6)
@@ -909,8 +828,8 @@ def build():
     for name in RES_BLOCK:
         first, last, x = resistor(name, x, 1.5)
         x += CHAIN_GAP
-        for net, (hx, hy) in zip(RES[name][4].split(), (first, last)):
-            terminals[2].append((flat(name, net), hx, offsets["top"] + hy, "m1"))
+        for net, (hx, hy) in zip(DEVICES[name].nets, (first, last)):
+            terminals[2].append((net, hx, offsets["top"] + hy, "m1"))
     frame = db.DCplxTrans()
 
     exit_y = {-1: offsets["bottom"] - 3.0, 3: offsets["top"] + SUMMING_EXIT_Y}
