@@ -9,7 +9,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LAYOUT := build/layout/rcf_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all wakeup cosim netlist flow layout lint logic-tb logic-reset test signoff crossed wakeup-once-corners decision-mismatch clean
+.PHONY: all wakeup cosim netlist flow layout plots lint logic-tb logic-reset test signoff crossed wakeup-once-corners decision-mismatch clean
 
 all: wakeup
 
@@ -48,11 +48,16 @@ $(LOCK_NETLIST): rtl/rcf_clock_gate.sv rtl/rcf_ctrl.sv flow/synth_lock.ys ribclo
 flow:
 	flow/run_flow.sh
 
-# Draw the core and its picture
+# Draw the core and its picture from the core's schematics
+CORE_CELLS := cells/rcf_core.spice cells/rcf_filter.spice cells/rcf_demod.spice cells/rcf_ota.spice cells/rcf_trim.spice
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/rcf_core.py
+$(LAYOUT): layout/rcf_core.py $(CORE_CELLS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/rcf_core.py
+
+# Copy the built pictures to the committed plots
+plots: $(LAYOUT)
+	cp build/layout/rcf_core.png doc/plots/layout_rcf_core.png
 
 lint:
 	verilator --lint-only -Wall $(RTL) --top-module rcf_ctrl_cosim

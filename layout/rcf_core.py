@@ -12,7 +12,7 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build/layout/rcf_core.gds")
-PNG = os.path.join(ROOT, "doc/plots/layout_rcf_core.png")
+PNG = os.path.join(ROOT, "build/layout/rcf_core.png")
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
