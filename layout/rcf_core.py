@@ -28,7 +28,7 @@ PROBES = {"xp": "xfilter.xp", "xn": "xfilter.xn", "ap": "ap", "an": "an", "sp": 
 
 # Placement, left to right, each transistor with the place of its gate stub (um
 # from the left end of its gate bar); a name ending in /2 is half of that device,
-# and +N leaves N um of extra space. The 1.02 um gap in the PMOS row matches the
+# +N leaves N um of extra space and @X moves on to x = X. The 1.02 um gap in the PMOS row matches the
 # extra width of the two-finger summing-node switches, so that the rows stay in
 # step to the right of them.
 NMOS_ROW = """
@@ -71,8 +71,8 @@ CAP_ROW = "xota.XCB1 xota.XCC1 xota.XCS1 xdemod.XCD xota.XCS2 xota.XCC2 xota.XCB
 # for none) and Metal4 spines as x/lowest/highest, where -1 is the bottom band
 # and 3 the top band.
 WIRES = """
-    vdd               -  9 17   61.84/1/2
-    vss               4  -  7   223.935/-1/2
+    vdd               -  9 17   61.84/1/2 -21/-1/1
+    vss               4  -  7   223.935/-1/2 -22/-1/0
     drv               -  0  0   1.725/1/2
     ref               -  -  17
     chop              -  3  3   62.705/1/2
@@ -89,8 +89,8 @@ WIRES = """
     xfilter.pre_n     6  4  2   15.26/0/2
     xfilter.out_p     2 13  -   12.53/0/1
     xfilter.out_n     3 14  -   14.45/0/1
-    ap                9  -  -   23.8/-1/0 134.245/-1/0
-    an                5  -  -   60.615/-1/0 97.43/-1/0
+    ap                9  -  -   bank.centre-2.25/-1/0
+    an                5  -  -   bank.centre+2.25/-1/0
 
     xdemod.refd       1  0  8   227.06/-1/2
     xdemod.refb       5  4  0   28.4/0/2
@@ -141,6 +141,63 @@ WIRES = """
     xota.dr           7 13  0   161.885/0/2
 """
 
+# Bank switches under their plates and the code buffers at the centre, in a
+# stack of rows of their own. The NMOS buffers are spaced to the PMOS pitch, so
+# that the gates of each pair line up.
+BANK_NMOS = """
+    @bank.p0-0.2 xfilter.XGP0N:0.2 @bank.p1-0.2 xfilter.XGP1N:0.2 @bank.p2-0.2 xfilter.XGP2N:0.2
+    @bank.p3-0.2 xfilter.XGP3N:0.2 @bank.p4-0.8 xfilter.XGP4N/2:0.2 xfilter.XGP4N/2:0.2
+    @bank.centre-9 xfilter.XT0AN:0.2 +0.62 xfilter.XT0BN:0.2 +0.62 xfilter.XT1AN:0.2 +0.62 xfilter.XT1BN:0.2
+    +0.62 xfilter.XT2AN:0.2 +0.62 xfilter.XT2BN:0.2 +0.62 xfilter.XT3AN:0.2 +0.62 xfilter.XT3BN:0.2
+    +0.62 xfilter.XT4AN:0.2 +0.62 xfilter.XT4BN:0.2
+    @bank.n4-0.8 xfilter.XGN4N/2:0.2 xfilter.XGN4N/2:0.2 @bank.n3-0.2 xfilter.XGN3N:0.2
+    @bank.n2-0.2 xfilter.XGN2N:0.2 @bank.n1-0.2 xfilter.XGN1N:0.2 @bank.n0-0.2 xfilter.XGN0N:0.2
+""".split()
+BANK_PMOS = """
+    @bank.p0-0.51 xfilter.XGP0P:0.2 @bank.p1-0.51 xfilter.XGP1P:0.2 @bank.p2-0.51 xfilter.XGP2P:0.2
+    @bank.p3-0.51 xfilter.XGP3P:0.2 @bank.p4-1.11 xfilter.XGP4P/2:0.2 xfilter.XGP4P/2:0.2
+    @bank.centre-9.31 xfilter.XT0AP:0.2 xfilter.XT0BP:0.2 xfilter.XT1AP:0.2 xfilter.XT1BP:0.2
+    xfilter.XT2AP:0.2 xfilter.XT2BP:0.2 xfilter.XT3AP:0.2 xfilter.XT3BP:0.2 xfilter.XT4AP:0.2 xfilter.XT4BP:0.2
+    @bank.n4-1.11 xfilter.XGN4P/2:0.2 xfilter.XGN4P/2:0.2 @bank.n3-0.51 xfilter.XGN3P:0.2
+    @bank.n2-0.51 xfilter.XGN2P:0.2 @bank.n1-0.51 xfilter.XGN1P:0.2 @bank.n0-0.51 xfilter.XGN0P:0.2
+""".split()
+
+# Wiring of the bank rows, as WIRES. Band -1 is the bank row below and band 3
+# the far fixed row above; the supplies leave at x = -22 and -21 and climb the
+# left edge to the core's own.
+SUPPLY_X = {"vss": -22.0, "vdd": -21.0}
+BANK_WIRES = """
+    vss               0  -  -   -22/0/3
+    vdd               -  9  -   -21/1/3
+    xfilter.xp        1  8  -   bank.xp/0/3
+    xfilter.xn        1  8  -   bank.xn/0/3
+    xfilter.bp0       2  7  -   bank.p0/-1/1
+    xfilter.bp1       2  7  -   bank.p1/-1/1
+    xfilter.bp2       2  7  -   bank.p2/-1/1
+    xfilter.bp3       2  7  -   bank.p3/-1/1
+    xfilter.bp4       2  7  -   bank.p4/-1/1
+    xfilter.bn0       2  7  -   bank.n0/-1/1
+    xfilter.bn1       2  7  -   bank.n1/-1/1
+    xfilter.bn2       2  7  -   bank.n2/-1/1
+    xfilter.bn3       2  7  -   bank.n3/-1/1
+    xfilter.bn4       2  7  -   bank.n4/-1/1
+    xfilter.tb0       3  1  0   xfilter.XT0BN.g/0/2
+    xfilter.tb1       3  1  1   xfilter.XT1BN.g/0/2
+    xfilter.tb2       3  1  2   xfilter.XT2BN.g/0/2
+    xfilter.tb3       3  1  3   xfilter.XT3BN.g/0/2
+    xfilter.tb4       3  1  4   xfilter.XT4BN.g/0/2
+    xfilter.tt0       4  2  -   xfilter.XT0BN.d+0.5/0/1
+    xfilter.tt1       4  3  -   xfilter.XT1BN.d+0.5/0/1
+    xfilter.tt2       4  4  -   xfilter.XT2BN.d+0.5/0/1
+    xfilter.tt3       4  5  -   xfilter.XT3BN.d+0.5/0/1
+    xfilter.tt4       4  6  -   xfilter.XT4BN.d+0.5/0/1
+    tc0               -  0  5   xfilter.XT0AN.g/1/2
+    tc1               -  0  5   xfilter.XT1AN.g/1/2
+    tc2               -  0  5   xfilter.XT2AN.g/1/2
+    tc3               -  0  5   xfilter.XT3AN.g/1/2
+    tc4               -  0  5   xfilter.XT4AN.g/1/2
+"""
+
 # Drawing pitches (um)
 DEVICE_GAP = 0.6
 WELL_GAP = 3.0
@@ -154,14 +211,15 @@ CHAIN_GAP = 3.0
 MIM_GAP = 3.0
 EXIT_ZONE = 6.0
 BLOCK_GAP = 3.0
-ROW_GAP = 0.7
 FILTER_Y = 12.5
-FILTER_SPINE_GAP = 5.0
-
-# Column gaps of the filter array. The gap between the B columns is as wide
-# as the others, so that the top plates of both sides have the same open edges.
+FILTER_MIDDLE_GAP = 12.0
 FILTER_GAP = 8.0
-FILTER_INNER_GAP = 8.0
+CAP_ROW_X = 163.06
+
+# Coarse bank plates, from the array's centre outward, and the gaps around them
+BANK_ORDER = "43210"
+BANK_SPACE = 2.0
+BANK_EXIT_GAP = 3.0
 
 # Integrating capacitor array. The middle gap between its rows holds the buses of
 # both sides, and the centre gap between its columns the drops of sp and sn.
@@ -329,7 +387,8 @@ class Mos:
         self.tap = float(tap or 0)
         kind, nets, w, l, fingers = DEVICES[self.name]
         share = int(part or 1)
-        self.kind, self.w, self.l, self.fingers = kind, w / share, l, fingers // share
+        assert fingers % share == 0 or fingers == 1, entry
+        self.kind, self.w, self.l, self.fingers = kind, w / share, l, max(fingers // share, 1)
         self.drain, self.gate, self.source, self.bulk = nets
         self.cell = pcell(kind, w=f"{self.w:g}u", l=f"{l:g}u", ng=self.fingers)
         stripes = [s for s in shapes(self.cell, "m1") if s[1] == 0]
@@ -374,11 +433,14 @@ class Mos:
             square("v1", x + d, wf / 2, 0.095)
         rect("m2", x + drains[0] - 0.145, wf / 2 - 0.1, x + drains[-1] + 0.145, wf / 2 + 0.1)
 
-        return [
+        terminals = [
             (self.gate, grid(x + low + 0.145 + self.tap), gy + 0.105, "m1", "up"),
             (self.source, x + sources[0], -0.345, "m1", "down"),
             (self.drain, x + drains[0], wf / 2, "m2", "down"),
         ]
+        for end, (_, tx, *_) in zip("gsd", terminals):
+            ANCHORS.setdefault(f"{self.name}.{end}", tx)
+        return terminals
 
 
 def draw_row(entries, kind, base):
@@ -392,6 +454,10 @@ def draw_row(entries, kind, base):
     for entry in entries:
         if entry.startswith("+"):
             x += float(entry)
+            continue
+        if entry.startswith("@"):
+            assert not devices or position(entry[1:]) >= x, entry
+            x = position(entry[1:])
             continue
         device = Mos(entry)
         devices.append(device)
@@ -488,20 +554,29 @@ def x_stack(head, lead):
 
 
 def filter_band(x):
-    """Filter resistors and capacitors; return channel terminals, exits, labels and the right edge.
+    """Filter resistors and fixed capacitors; return channel terminals, exits, labels and the far edge.
 
     The rppd segments of both sides share one row of slots, with both
     centroids on the empty slot. The P chain ends at a far head and the N
-    chain at a near head. xp then runs on TopMetal2 along the far edge of the
-    array to the A columns, and xn along the near edge to the B columns, over
-    nothing but the bottom-plate exits.
+    chain at a near head. The units sit in rows P N N P and N P P N with the
+    buses of both sides in the middle gap between them, as the integrating
+    capacitors do: xp and ap 8.5 um into the gap, xn and an 3.5 um into it,
+    so that each x bus lies over its own side's bottom-plate bus. x leaves on
+    TopMetal1 through the gaps between the first and last column pairs to the
+    bank switches beyond the far row.
     """
-    side = units("xfilter.XCP")[0]
-    near, far = FILTER_Y, FILTER_Y + 2 * side + ROW_GAP
+    side, _, (xp, ap) = units("xfilter.XCP")
+    xn, an = units("xfilter.XCN")[2]
+    columns = [x + (len(FILTER_SLOTS) + 2) * SEGMENT_PITCH + BLOCK_GAP + k * (side + FILTER_GAP) for k in range(4)]
+    rows = [FILTER_Y, FILTER_Y + side + FILTER_MIDDLE_GAP]
+    middle = FILTER_Y + side
+    bus_y = {xn: middle + 3.5, an: middle + 3.5, xp: middle + 8.5, ap: middle + 8.5}
+    sides = {"P": (xp, ap), "N": (xn, an)}
+    reach = {net: [] for net in bus_y}
 
-    # rppd segments, centred on the array
+    # rppd segments, centred on the middle gap
     _, (low, high) = resistor_cell("xfilter.XRP1")
-    y = grid((near + far) / 2 - (low[1] + high[1]) / 2)
+    y = grid(middle + FILTER_MIDDLE_GAP / 2 - (low[1] + high[1]) / 2)
     heads = {}
     for k, slot in enumerate(FILTER_SLOTS):
         if slot != "-":
@@ -533,41 +608,103 @@ def filter_band(x):
     rect("m3", mn[0] - 0.12, y_far - 0.12, first_n[0] + 0.12, y_far + 0.12)
     terminals.append(("xfilter.out_n", mn[0], y_far - hn_high[1] + hn_low[1], "m1", "up"))
 
-    # capacitor columns A B B A, both rows of a column on one strap
-    columns = [x + (len(FILTER_SLOTS) + 2) * SEGMENT_PITCH + BLOCK_GAP]
-    for gap in (FILTER_GAP, FILTER_INNER_GAP, FILTER_GAP):
-        columns.append(columns[-1] + side + gap)
-    for cx in columns:
-        for row in range(2):
-            cmim(side, side, cx, near + row * (side + ROW_GAP))
-        rect("m5", cx - 0.6, near - 0.6, cx + side + 0.6, far + 0.6)
-    straps = [grid(columns[0] + side / 2), grid(columns[1] + side / 2), grid(columns[2] + side - 1.5), grid(columns[3] + 1.5)]
-    for k, sx in enumerate(straps):
-        for row in range(2):
-            ry = near + row * (side + ROW_GAP)
-            vias_tv2(sx - 0.5, ry + 1.1, sx + 0.5, ry + side - 1.1)
-        low = near + 0.545 if k in (0, 3) else near - 0.6 - FILTER_SPINE_GAP - 2.0
-        high = far + 0.6 + FILTER_SPINE_GAP + 2.0 if k in (0, 3) else far - 0.545
-        rect("tm2", sx - 1.0, low, sx + 1.0, high)
+    # units and their tabs into the middle gap
+    for row, (ry, pattern) in enumerate(zip(rows, ("PNNP", "NPPN"))):
+        for cx, unit in zip(columns, pattern):
+            top_net, bottom_net = sides[unit]
+            cmim(side, side, cx, ry)
+            tx = grid(cx + 10.0 if row == 0 else cx + side - 10.0)
+            bx = grid(cx + 14.0 if row == 0 else cx + side - 14.0)
+            ty, by = bus_y[top_net], bus_y[bottom_net]
+            if row == 0:
+                rect("tm1", tx - 1.0, ry + side - 1.0, tx + 1.0, ty + 1.0)
+                rect("m5", bx - 0.5, ry + side, bx + 0.5, by + 0.5)
+            else:
+                rect("tm1", tx - 1.0, ty - 1.0, tx + 1.0, ry + 1.0)
+                rect("m5", bx - 0.5, by - 0.5, bx + 0.5, ry)
+            via(bx, by, 4, 5)
+            square("tv2", tx, ty, 0.45)
+            reach[top_net].append(tx)
+            reach[bottom_net].append(bx)
 
-    # x on TopMetal2: xp along the far edge, xn along the near edge
+    # x from the chain ends onto its buses
     px, py = x_stack(xp_head, 2.5)
     nx, ny = x_stack(xn_head, -2.5)
-    far_spine = far + 0.6 + FILTER_SPINE_GAP
-    near_spine = near - 0.6 - FILTER_SPINE_GAP
-    rect("tm2", px - 1.0, py - 1.0, px + 1.0, far_spine + 2.0)
-    rect("tm2", px - 1.0, far_spine, straps[3] + 1.0, far_spine + 2.0)
-    rect("tm2", nx - 1.0, near_spine - 2.0, nx + 1.0, ny + 1.0)
-    rect("tm2", nx - 1.0, near_spine - 2.0, straps[2] + 1.0, near_spine)
+    rect("tm2", px - 1.0, bus_y[xp] - 1.0, px + 1.0, py + 1.0)
+    rect("tm2", nx - 1.0, ny - 1.0, nx + 1.0, bus_y[xn] + 1.0)
+    reach[xp].append(px)
+    reach[xn].append(nx)
     labels = [("xp", px, py), ("xn", nx, ny)]
 
-    # bottom plates leave on the near side, away from the B straps
+    # x down to the bank switches on TopMetal1
+    far = rows[1] + side + 0.6
+    strip_exit = grid(far + BANK_EXIT_GAP)
+    for net, gap in ((xp, 0), (xn, 2)):
+        sx = grid(columns[gap] + side + FILTER_GAP / 2 - 0.6 * (1 if gap == 0 else -1))
+        square("tv2", sx, bus_y[net], 0.45)
+        rect("tm1", sx - 1.0, bus_y[net] - 1.0, sx + 1.0, strip_exit + 1.0)
+        via(sx, strip_exit, 4, 6)
+        reach[net].append(sx)
+        ANCHORS["bank." + net.split(".")[1]] = sx
+
+    # ap and an drop through the centre gap of the near row to the band exits
+    centre = (columns[1] + side + columns[2]) / 2
+    ANCHORS["bank.centre"] = grid(centre)
     exits = []
-    for net, cx in zip(("ap", "an", "an", "ap"), columns):
-        ex = grid(cx + 4.0)
-        bottom_exit(ex, near - 0.6, 3.0, 4)
+    for net, dx in ((ap, -2.25), (an, 2.25)):
+        ex = grid(centre + dx)
+        via(ex, bus_y[net], 4, 5)
+        bottom_exit(ex, bus_y[net], 3.0, 4)
+        reach[net].append(ex)
         exits.append((net, ex))
-    return terminals, exits, labels, columns[3] + side
+
+    # buses across the middle gap
+    for net in (xp, xn):
+        rect("tm2", min(reach[net]) - 1.0, bus_y[net] - 1.0, max(reach[net]) + 1.0, bus_y[net] + 1.0)
+    for net in (ap, an):
+        rect("m4", min(reach[net]) - 0.5, bus_y[net] - 0.5, max(reach[net]) + 0.5, bus_y[net] + 0.5)
+    straps = {ap: grid(ANCHORS["bank.xp"] + 1.9), an: grid(ANCHORS["bank.xn"] - 1.9)}
+    return terminals, exits, labels, strip_exit, {net: (sx, bus_y[net]) for net, sx in straps.items()}
+
+
+def bank_places(centre):
+    """Left edges and sides of the bank plates; the p side runs left from the centre and the n side mirrors it."""
+    places = {}
+    x = centre - BANK_SPACE / 2
+    for bit in BANK_ORDER:
+        side = DEVICES[f"xfilter.XBP{bit}"].w
+        if DEVICES[f"xfilter.XBN{bit}"].w != side:
+            raise SystemExit(f"bank bit {bit} differs between the sides")
+        x -= side
+        places[f"p{bit}"] = (x, side)
+        places[f"n{bit}"] = (2 * centre - x - side, side)
+        ANCHORS[f"bank.p{bit}"] = grid(x + side / 2)
+        ANCHORS[f"bank.n{bit}"] = grid(2 * centre - x - side / 2)
+        x -= BANK_SPACE
+    return places
+
+
+def bank_row(places, near, straps):
+    """Coarse bank plates from `near` on, with TopMetal1 lines up to the switch exits at `exit_y`.
+
+    Each side's bottom plates share a Metal5 bar along the near edge, which
+    rises on Metal5 through the strip and the far fixed row to its bus.
+    """
+    exit_y = near - BANK_EXIT_GAP
+    bars = {}
+    for name, (x, side) in places.items():
+        top_net, bottom_net = DEVICES[f"xfilter.XB{name[0].upper()}{name[1:]}"].nets
+        cmim(side, side, x, near)
+        lx = ANCHORS["bank." + name]
+        rect("tm1", lx - 1.0, exit_y - 1.0, lx + 1.0, near + 1.0)
+        via(lx, exit_y, 4, 6)
+        low, high = bars.get(bottom_net, (x, x + side))
+        bars[bottom_net] = (min(low, x), max(high, x + side))
+    for net, (low, high) in bars.items():
+        sx, bus = straps[net]
+        rect("m5", low - 0.6, near - 0.6, high + 0.6, near + 1.0)
+        rect("m5", sx - 0.5, bus - 0.5, sx + 0.5, near)
+        via(sx, bus, 4, 5)
 
 
 # capacitors
@@ -688,30 +825,43 @@ def single_cap(name, x):
 
 # wiring
 
-def wires():
-    """WIRES as {net: ([track or None for each channel], [(x, lowest, highest), ...])}."""
+ANCHORS = {}
+
+
+def position(text):
+    """A place in x: a number, or an anchor with an optional offset, such as xtrim.XP3N.d+0.6."""
+    try:
+        return float(text)
+    except ValueError:
+        name, sign, offset = re.fullmatch(r"(.+?)(?:([+-])([0-9.]+))?", text).groups()
+        return ANCHORS[name] + (float(sign + offset) if sign else 0.0)
+
+
+def wires(text):
+    """A wiring table as {net: ([track or None for each channel], [(x, lowest, highest), ...])}."""
     table = {}
-    for line in WIRES.strip().splitlines():
+    for line in text.strip().splitlines():
         fields = line.split()
         if not fields:
             continue
         tracks = [None if t == "-" else int(t) for t in fields[1:4]]
         spines = []
         for entry in fields[4:]:
-            x, low, high = entry.split("/")
-            spines.append((float(x), int(low), int(high)))
+            x, low, high = entry.rsplit("/", 2)
+            spines.append((x, int(low), int(high)))
         table[fields[0]] = (tracks, spines)
     return table
 
 
-def draw_wiring(terminals, bottoms, exits, exit_y):
+def draw_wiring(table, terminals, bottoms, exits, exit_y):
     """Stubs, tracks and spines of every net; stop where two nets would meet.
 
     `terminals` holds (net, x, y, layer) for each channel, and `exits` the
     (net, x, band) of the band exits, with their heights in `exit_y`.
     Return the span of each net's track in each channel.
     """
-    table = wires()
+    table = {net: (tracks, [(position(x), low, high) for x, low, high in spines])
+             for net, (tracks, spines) in table.items()}
 
     def track_y(net, channel):
         tracks = table[net][0] if net in table else [None] * 3
@@ -777,6 +927,32 @@ def draw_wiring(terminals, bottoms, exits, exit_y):
     return spans
 
 
+def stack_offsets(table, nmos_row, pmos_row):
+    """Heights above the stack's base of the NMOS row, the PMOS row and the top, and the channel bottoms."""
+    counts = [1 + max((t[0][c] for t in table.values() if t[0][c] is not None), default=0) for c in range(3)]
+    heights = [1.0 + (n - 1) * TRACK_PITCH for n in counts]
+    nmos_top = max(Mos(e).top for e in nmos_row if e[0] not in "+@")
+    pmos_top = max(Mos(e).top for e in pmos_row if e[0] not in "+@")
+    nmos = heights[0] + 2.8
+    pmos = nmos + nmos_top + heights[1] + 3.1
+    top = pmos + pmos_top + heights[2] + 0.5
+    return nmos, pmos, top, [0.0, nmos + nmos_top + 0.1, pmos + pmos_top + 0.1]
+
+
+def draw_labels(names, stacks):
+    """Label each net on its first track; `stacks` holds (table, spans, bottoms) of each stack of rows."""
+    for name in names:
+        net = PROBES.get(name, name)
+        for table, spans, bottoms in stacks:
+            channel = next((c for c in range(3) if net in spans[c]), None)
+            if channel is not None:
+                label(name, spans[channel][net][0], bottoms[channel] + 0.5 + table[net][0][channel] * TRACK_PITCH, name in CORE_PORTS)
+                break
+        else:
+            if name in CORE_PORTS:
+                raise SystemExit(f"port {name} has no track")
+
+
 def label(net, x, y, port):
     text = db.DText(net, db.DTrans(grid(x), grid(y)))
     if port:
@@ -789,24 +965,18 @@ def label(net, x, y, port):
 def build():
     """Stack the bottom band, channel 0, the NMOS row, channel 1, the PMOS row, channel 2 and the top band."""
     global frame
-    table = wires()
-    counts = [1 + max(t[0][c] for t in table.values() if t[0][c] is not None) for c in range(3)]
-    heights = [1.0 + (n - 1) * TRACK_PITCH for n in counts]
-    nmos_top = max(Mos(e).top for e in NMOS_ROW if not e.startswith("+"))
-    pmos_top = max(Mos(e).top for e in PMOS_ROW if not e.startswith("+"))
+    table = wires(WIRES)
     offsets = {"bottom": 0.0}
-    offsets["nmos"] = heights[0] + 2.8
-    offsets["pmos"] = offsets["nmos"] + nmos_top + heights[1] + 3.1
-    offsets["top"] = offsets["pmos"] + pmos_top + heights[2] + 0.5
-    bottoms = [0.0, offsets["nmos"] + nmos_top + 0.1, offsets["pmos"] + pmos_top + 0.1]
+    offsets["nmos"], offsets["pmos"], offsets["top"], bottoms = stack_offsets(table, NMOS_ROW, PMOS_ROW)
     terminals = [[], [], []]
     exits = []
 
     # bottom band, mirrored so that its near side faces channel 0
     frame = db.DCplxTrans(1, 0, True, 0, offsets["bottom"])
-    band, band_exits, x_labels, x_end = filter_band(-4.0)
+    band, band_exits, x_labels, strip_exit, straps = filter_band(-4.0)
+    places = bank_places(ANCHORS["bank.centre"])
     exits += [(net, ex, -1) for net, ex in band_exits]
-    x = x_end + 4.0
+    x = CAP_ROW_X
     for name in CAP_ROW:
         pairs, x = single_cap(name, x)
         exits += [(net, px, -1) for net, px in pairs]
@@ -833,18 +1003,39 @@ def build():
     frame = db.DCplxTrans()
 
     exit_y = {-1: offsets["bottom"] - 3.0, 3: offsets["top"] + SUMMING_EXIT_Y}
-    spans = draw_wiring(terminals, bottoms, exits, exit_y)
+    spans = draw_wiring(table, terminals, bottoms, exits, exit_y)
+    stacks = [(table, spans, bottoms), bank_strip(places, offsets["bottom"] - strip_exit, straps)]
+    draw_labels(CORE_PORTS + list(PROBES), stacks)
 
-    # labels on the tracks
-    for name in CORE_PORTS + list(PROBES):
-        net = PROBES.get(name, name)
-        for channel in range(3):
-            if net in spans[channel]:
-                label(name, spans[channel][net][0], bottoms[channel] + 0.5 + table[net][0][channel] * TRACK_PITCH, name in CORE_PORTS)
-                break
-        else:
-            if name in CORE_PORTS:
-                raise SystemExit(f"port {name} has no track")
+    # supplies of the strip up the left edge
+    for net in ("vss", "vdd"):
+        sx = SUPPLY_X[net]
+        rect("m4", sx - 0.12, offsets["bottom"] - strip_exit, sx + 0.12, exit_y[-1])
+
+
+def bank_strip(places, exit_top, straps):
+    """Bank switches and code buffers in a stack of rows under the far fixed row, then the bank row below."""
+    global frame
+    table = wires(BANK_WIRES)
+    nmos, pmos, height, bottoms = stack_offsets(table, BANK_NMOS, BANK_PMOS)
+    base = exit_top - SUMMING_EXIT_Y - height
+    bottoms = [base + b for b in bottoms]
+    terminals = [[], [], []]
+    for net, tx, ty, layer, side in draw_row(BANK_NMOS, "nmos", base + nmos):
+        terminals[0 if side == "down" else 1].append((net, tx, ty, layer))
+    for net, tx, ty, layer, side in draw_row(BANK_PMOS, "pmos", base + pmos):
+        terminals[1 if side == "down" else 2].append((net, tx, ty, layer))
+    exit_y = {-1: base - SUMMING_EXIT_Y, 3: exit_top}
+    exits = [(DEVICES[f"xfilter.XB{name[0].upper()}{name[1:]}"].nets[0], ANCHORS["bank." + name], -1) for name in places]
+    exits += [(net, ANCHORS["bank." + net.split(".")[1]], 3) for net in ("xfilter.xp", "xfilter.xn")]
+    exits += [(net, SUPPLY_X[net], 3) for net in ("vss", "vdd")]
+    spans = draw_wiring(table, terminals, bottoms, exits, exit_y)
+
+    # plates below, in the mirrored band
+    frame = db.DCplxTrans(1, 0, True, 0, 0)
+    bank_row(places, -exit_y[-1] + BANK_EXIT_GAP, straps)
+    frame = db.DCplxTrans()
+    return table, spans, bottoms
 
 
 def picture():
