@@ -21,6 +21,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 BENDS = {
     "xrdp": 13, "xrdn": 13, "xota.XBCR": 5, "xota.XBPR": 3,
     "xota.XRB1": 15, "xota.XRB2": 15, "xota.XRS1": 7, "xota.XRS2": 7,
+    "xtrim.XHP": 89, "xtrim.XHN": 89,
 }
 
 # Nets labelled for probing, with the net they name
@@ -44,6 +45,16 @@ NMOS_ROW = """
     xota.XOC1:0.2 xota.XOC4:0.2 xota.XOC3:0.2 xota.XOC2:0.2 xota.XNC1:2.7 xota.XNC2:2.7
     xota.XREN:0.2 xota.XET:1.3 xota.XEA:1.3 xota.XEB:1.15
     xota.XON1:2.55 xota.XON2:2.3 xota.XGRA:0.2 xota.XGRB:0.2 xota.XPD7:0.2 xota.XPD8:0.2 xsoen:0.45
+    @179.5 xtrim.XR1N:0.2 +0.62 xtrim.XR2N:0.2 +0.62 xtrim.XSTPN:0.2 +0.62 xtrim.XL8N:0.2 +0.62 xtrim.XP8N:0.2 +0.62 xtrim.XQ8N:0.2
+    +1.3 xtrim.XL7N:0.2 +0.62 xtrim.XP7N:0.2 +0.62 xtrim.XQ7N:0.2
+    @trim.6+1.7 xtrim.XL6N:0.2 +0.62 xtrim.XP6N:0.2 +0.62 xtrim.XQ6N:0.2
+    @trim.5+2.2 xtrim.XL5N:0.2 +0.62 xtrim.XP5N:0.2 +0.62 xtrim.XQ5N:0.2
+    @trim.4+2.9 xtrim.XL4N:0.2 +0.62 xtrim.XP4N:0.2 +0.62 xtrim.XQ4N:0.2
+    @trim.3+1.7 xtrim.XL3N:0.2 +0.62 xtrim.XP3N:0.2 +0.62 xtrim.XQ3N:0.2
+    @trim.2+2.5 xtrim.XL2N:0.2 +0.62 xtrim.XP2N:0.2 +0.62 xtrim.XQ2N:0.2
+    @trim.1+1.7 xtrim.XL1N:0.2 +0.62 xtrim.XP1N:0.2 +0.62 xtrim.XQ1N:0.2
+    @trim.0+1.7 xtrim.XL0N:0.2 +0.62 xtrim.XP0N:0.2 +0.62 xtrim.XQ0N:0.2
+    +0.62 xtrim.XSTNN:0.2
 """.split()
 PMOS_ROW = """
     xfilter.XI1P:0.2 xfilter.XT2P:0.2 xfilter.XC2P:0.2 xfilter.XK1P:0.2 xfilter.XK2P:0.2
@@ -57,6 +68,16 @@ PMOS_ROW = """
     xota.XTS1:1.3 xota.XTS2:1.3 xota.XTM1:1.3 xota.XTM2:1.3 xota.XPC1:0.8 xota.XPC2:0.8
     xota.XPD4:0.2 xota.XPD5:0.2 xota.XPD6:0.2 xota.XED1:0.6 xota.XED2:0.6 xota.XREP:0.2
     xota.XOP1:1.25 xota.XOP2:1.25 xsoep:0.95
+    @179.19 xtrim.XR1P:0.2 xtrim.XR2P:0.2 xtrim.XSTPP:0.2 xtrim.XL8P:0.2 xtrim.XP8P:0.2 xtrim.XQ8P:0.2
+    +0.68 xtrim.XL7P:0.2 xtrim.XP7P:0.2 xtrim.XQ7P:0.2
+    @trim.6+1.39 xtrim.XL6P:0.2 xtrim.XP6P:0.2 xtrim.XQ6P:0.2
+    @trim.5+1.89 xtrim.XL5P:0.2 xtrim.XP5P:0.2 xtrim.XQ5P:0.2
+    @trim.4+2.59 xtrim.XL4P:0.2 xtrim.XP4P:0.2 xtrim.XQ4P:0.2
+    @trim.3+1.39 xtrim.XL3P:0.2 xtrim.XP3P:0.2 xtrim.XQ3P:0.2
+    @trim.2+2.19 xtrim.XL2P:0.2 xtrim.XP2P:0.2 xtrim.XQ2P:0.2
+    @trim.1+1.39 xtrim.XL1P:0.2 xtrim.XP1P:0.2 xtrim.XQ1P:0.2
+    @trim.0+1.39 xtrim.XL0P:0.2 xtrim.XP0P:0.2 xtrim.XQ0P:0.2
+    xtrim.XSTNP:0.2
 """.split()
 # Filter rppd slots right of the rhigh pair, left to right; "-" stays empty
 FILTER_SLOTS = "XRP1 XRN1 XRN2 XRP2 XRN3 - XRP3 XRP4 XRN4 XRP5 XRN5".split()
@@ -80,7 +101,7 @@ WIRES = """
     en                -  2  2   59.245/1/2
     ibias             - 14  3   86.005/1/2
     vicm              7  - 11   40.31/0/2
-    vocm              -  2  -
+    vocm             16 20  -   trim.s-3.2/0/3
 
     xfilter.drvb      5 11  0   3.755/0/2
     xfilter.mid_p     6 10  0   7.215/0/2
@@ -89,8 +110,8 @@ WIRES = """
     xfilter.pre_n     6  4  2   15.26/0/2
     xfilter.out_p     2 13  -   12.53/0/1
     xfilter.out_n     3 14  -   14.45/0/1
-    ap                9  -  -   bank.centre-2.25/-1/0
-    an                5  -  -   bank.centre+2.25/-1/0
+    ap                9  -  -   bank.centre-2.25/-1/0 trim.s+0.8/0/3
+    an                3  -  -   bank.centre+2.25/-1/0 trim.s+2.4/0/3
 
     xdemod.refd       1  0  8   227.06/-1/2
     xdemod.refb       5  4  0   28.4/0/2
@@ -139,6 +160,48 @@ WIRES = """
     xota.te           7  -  -
     xota.dm           8 15  3   152.74/0/2
     xota.dr           7 13  0   161.885/0/2
+
+    trst              -  6  4   xtrim.XR1N.g/1/2
+    xtrim.rb          8  7  5   xtrim.XR2N.g/0/2
+    xtrim.rt         12  8  -   xtrim.XR2N.d+0.5/0/1
+    xtrim.tp         15 21  -   trim.s-2/0/3
+    xtrim.tn          1 22  -   trim.end+3.3/0/3
+    tf8               -  2  0   xtrim.XL8N.g/1/2
+    xtrim.lb8       11  5  2   xtrim.XP8N.g/0/2
+    xtrim.pp8       14 12  -   trim.8+0.45/0/3
+    xtrim.pn8        9 19  -   trim.8+1.1/0/3
+    tf7               -  4  1   xtrim.XL7N.g/1/2
+    xtrim.lb7       13  6  3   xtrim.XP7N.g/0/2
+    xtrim.pp7        3 13  -   trim.7+0.45/0/3
+    xtrim.pn7       17 15  -   trim.7+1.1/0/3
+    tf6               -  2  0   xtrim.XL6N.g/1/2
+    xtrim.lb6       11  5  2   xtrim.XP6N.g/0/2
+    xtrim.pp6       14 12  -   trim.6+0.45/0/3
+    xtrim.pn6        9 19  -   trim.6+1.1/0/3
+    tf5               -  4  1   xtrim.XL5N.g/1/2
+    xtrim.lb5       13  6  3   xtrim.XP5N.g/0/2
+    xtrim.pp5        3 13  -   trim.5+0.45/0/3
+    xtrim.pn5       17 15  -   trim.5+1.1/0/3
+    tf4               -  2  0   xtrim.XL4N.g/1/2
+    xtrim.lb4       11  5  2   xtrim.XP4N.g/0/2
+    xtrim.pp4       14 12  -   trim.4+1.6/0/3
+    xtrim.pn4        9 19  -   trim.4+2.3/0/3
+    tf3               -  4  1   xtrim.XL3N.g/1/2
+    xtrim.lb3       13  6  3   xtrim.XP3N.g/0/2
+    xtrim.pp3        3 13  -   trim.3+0.45/0/3
+    xtrim.pn3       17 15  -   trim.3+1.1/0/3
+    tf2               -  2  0   xtrim.XL2N.g/1/2
+    xtrim.lb2       11  5  2   xtrim.XP2N.g/0/2
+    xtrim.pp2       14 12  -   trim.2+0.45/0/3
+    xtrim.pn2        9 19  -   trim.2+1.1/0/3
+    tf1               -  4  1   xtrim.XL1N.g/1/2
+    xtrim.lb1       13  6  3   xtrim.XP1N.g/0/2
+    xtrim.pp1        3 13  -   trim.1+0.45/0/3
+    xtrim.pn1       17 15  -   trim.1+1.1/0/3
+    tf0               -  2  0   xtrim.XL0N.g/1/2
+    xtrim.lb0       11  5  2   xtrim.XP0N.g/0/2
+    xtrim.pp0       14 12  -   trim.0+0.45/0/3
+    xtrim.pn0        9 19  -   trim.0+1.1/0/3
 """
 
 # Bank switches under their plates and the code buffers at the centre, in a
@@ -220,6 +283,16 @@ CAP_ROW_X = 163.06
 BANK_ORDER = "43210"
 BANK_SPACE = 2.0
 BANK_EXIT_GAP = 3.0
+
+# Fine trim plates right of the integrating capacitors: the series pair first,
+# then the bits from the largest. A pitch of at least TRIM_PITCH leaves room
+# under each small plate for its bit's six transistors.
+TRIM_X = 137.5
+TRIM_ORDER = "s876543210"
+TRIM_SPACE = 1.8
+TRIM_PITCH = 7.6
+TRIM_ROW_TOP = 35.5
+TRIM_GAP = 10.0
 
 # Integrating capacitor array. The middle gap between its rows holds the buses of
 # both sides, and the centre gap between its columns the drops of sp and sn.
@@ -823,6 +896,97 @@ def single_cap(name, x):
     return [(top_net, xt), (bottom_net, xb)], x + side + MIM_GAP
 
 
+# fine trim
+
+def trim_places():
+    """Left edges and sides of the trim plate pairs, named by bit, s for the series pair."""
+    places = {}
+    x = TRIM_X
+    for name in TRIM_ORDER:
+        parts = ("XSP", "XSN") if name == "s" else (f"XAP{name}", f"XAN{name}")
+        side = DEVICES["xtrim." + parts[0]].w
+        if DEVICES["xtrim." + parts[1]].w != side:
+            raise SystemExit(f"trim plate {name} differs between the sides")
+        places[name] = (x, side)
+        ANCHORS["trim." + name] = x
+        x += max(side + TRIM_SPACE, TRIM_PITCH if name != "s" else 0)
+    ANCHORS["trim.end"] = places[TRIM_ORDER[-1]][0] + places[TRIM_ORDER[-1]][1] + TRIM_SPACE
+    return places
+
+
+def rise(table, net):
+    """x of the spine on which a net leaves the channels for the top band."""
+    return next(position(x) for x, low, high in table[net][1] if high == 3)
+
+
+def trim_band(table, places):
+    """Trim plates in two rows facing each other across the tp and tn buses, and the hold resistors above.
+
+    The p row hangs from the gap and the n row stands on it, so the two mirror
+    each other. Every plate line rises on Metal4 from the band exit to its
+    plate, passing under the p row when it serves the n row, where the p
+    plates shield it from tp. tp and tn come up from their switches at the two
+    ends of the rows.
+    """
+    tp_bus, tn_bus = TRIM_ROW_TOP + 2.5, TRIM_ROW_TOP + TRIM_GAP - 2.5
+    n_row = TRIM_ROW_TOP + TRIM_GAP
+    tabs = {"xtrim.tp": [], "xtrim.tn": []}
+    for name, (x, side) in places.items():
+        parts = ("XSP", "XSN") if name == "s" else (f"XAP{name}", f"XAN{name}")
+        for part, y, bus in ((parts[0], TRIM_ROW_TOP - side, tp_bus), (parts[1], n_row, tn_bus)):
+            top_net, bottom_net = DEVICES["xtrim." + part].nets
+            cmim(side, side, x, y)
+
+            # plate line from the band exit
+            lx = rise(table, bottom_net)
+            rect("m4", lx - 0.12, SUMMING_EXIT_Y, lx + 0.12, y + 0.6)
+            via(lx, y + 0.6, 4, 5)
+
+            # top plate onto its bus. The tab is as wide as its pad, to leave no
+            # notch; on the smallest plate it is narrower than the plate and
+            # covers its TopMetal1, which alone is below the minimum width.
+            tx = grid(x + side / 2)
+            half = 1.0 if side > 2.4 else 0.82
+            inner = (y + 0.05, y + side - 0.05) if half < 1.0 else (y + 1.0, y + side - 1.0)
+            reach = inner[0] if bus == tp_bus else inner[1]
+            rect("tm1", tx - half, min(reach, bus), tx + half, max(reach, bus))
+            square("tm1", tx, bus, 1.0)
+            square("tv2", tx, bus, 0.45)
+            tabs[top_net].append(tx)
+
+    # hold resistors over the n row, tp's head on the left and tn's on the right
+    block = n_row + max(side for _, side in places.values()) + 3.5
+    ends = {}
+    x = TRIM_X - 1.0
+    for name in ("xtrim.XHP", "xtrim.XHN"):
+        first, last, x = resistor(name, x, block)
+        x += 1.0
+        ends[name] = sorted((first, last))
+    (tp_head, left_mid), (right_mid, tn_head) = ends["xtrim.XHP"], ends["xtrim.XHN"]
+    assert DEVICES["xtrim.XHP"].nets[0] == "xtrim.tp" and DEVICES["xtrim.XHN"].nets[0] == "xtrim.tn"
+
+    # tp and tn up the ends, onto their buses and on to the resistor heads
+    for net, bus, head in (("xtrim.tp", tp_bus, tp_head), ("xtrim.tn", tn_bus, tn_head)):
+        lx = rise(table, net)
+        rect("m4", lx - 0.12, SUMMING_EXIT_Y, lx + 0.12, bus)
+        via(lx, bus, 4, 7)
+        tabs[net].append(lx)
+        rect("tm2", min(tabs[net]) - 1.0, bus - 1.0, max(tabs[net]) + 1.0, bus + 1.0)
+        rect("tm2", lx - 1.0, bus, lx + 1.0, head[1] + 1.0)
+        rect("tm2", min(lx, head[0]) - 1.0, head[1] - 1.0, max(lx, head[0]) + 1.0, head[1] + 1.0)
+        via(head[0], head[1], 1, 7)
+
+    # vocm up the left end and along the foot of the resistors to their middle heads
+    vx = rise(table, "vocm")
+    vy = left_mid[1] - 1.5
+    rect("m4", vx - 0.12, SUMMING_EXIT_Y, vx + 0.12, vy)
+    via(vx, vy, 3, 4)
+    rect("m3", vx - 0.12, vy - 0.12, right_mid[0] + 0.12, vy + 0.12)
+    for hx, hy in (left_mid, right_mid):
+        via(hx, hy, 1, 3)
+        rect("m3", hx - 0.12, vy - 0.12, hx + 0.12, hy)
+
+
 # wiring
 
 ANCHORS = {}
@@ -975,6 +1139,7 @@ def build():
     frame = db.DCplxTrans(1, 0, True, 0, offsets["bottom"])
     band, band_exits, x_labels, strip_exit, straps = filter_band(-4.0)
     places = bank_places(ANCHORS["bank.centre"])
+    trim = trim_places()
     exits += [(net, ex, -1) for net, ex in band_exits]
     x = CAP_ROW_X
     for name in CAP_ROW:
@@ -991,9 +1156,10 @@ def build():
     for net, tx, ty, layer, side in draw_row(PMOS_ROW, "pmos", offsets["pmos"]):
         terminals[1 if side == "down" else 2].append((net, tx, ty, layer))
 
-    # top band: integrating capacitors over the resistor block
+    # top band: integrating capacitors over the resistor block, and the fine trim
     frame = db.DCplxTrans(0, offsets["top"])
     exits += [(net, ex, 3) for net, ex in summing_caps()]
+    trim_band(table, trim)
     x = 2.0
     for name in RES_BLOCK:
         first, last, x = resistor(name, x, 1.5)
