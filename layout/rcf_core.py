@@ -25,7 +25,9 @@ BENDS = {
 }
 
 # Nets labelled for probing, with the net they name
-PROBES = {"xp": "xfilter.xp", "xn": "xfilter.xn", "ap": "ap", "an": "an", "sp": "sp", "sn": "sn"}
+PROBES = {"xp": "xfilter.xp", "xn": "xfilter.xn", "ap": "ap", "an": "an", "sp": "sp", "sn": "sn",
+          "tp": "xtrim.tp", "tn": "xtrim.tn"}
+PROBES.update({f"{side}{bit}": f"xfilter.{side}{bit}" for side in ("bp", "bn") for bit in range(5)})
 
 # Placement, left to right, each transistor with the place of its gate stub (um
 # from the left end of its gate bar); a name ending in /2 is half of that device,
@@ -111,7 +113,7 @@ WIRES = """
     xfilter.out_p     2 13  -   12.53/0/1
     xfilter.out_n     3 14  -   14.45/0/1
     ap                9  -  -   bank.centre-2.25/-1/0 trim.s+0.8/0/3
-    an                3  -  -   bank.centre+2.25/-1/0 trim.s+2.4/0/3
+    an                3  -  -   bank.centre+2.25/-1/0 trim.s+4.35/0/3
 
     xdemod.refd       1  0  8   227.06/-1/2
     xdemod.refb       5  4  0   28.4/0/2
@@ -167,40 +169,40 @@ WIRES = """
     xtrim.tp         15 21  -   trim.s-2/0/3
     xtrim.tn          1 22  -   trim.end+3.3/0/3
     tf8               -  2  0   xtrim.XL8N.g/1/2
-    xtrim.lb8       11  5  2   xtrim.XP8N.g/0/2
-    xtrim.pp8       14 12  -   trim.8+0.45/0/3
+    xtrim.lb8       14  5  2   xtrim.XP8N.g/0/2
+    xtrim.pp8       11 12  -   trim.8+0.45/0/3
     xtrim.pn8        9 19  -   trim.8+1.1/0/3
     tf7               -  4  1   xtrim.XL7N.g/1/2
     xtrim.lb7       13  6  3   xtrim.XP7N.g/0/2
     xtrim.pp7        3 13  -   trim.7+0.45/0/3
     xtrim.pn7       17 15  -   trim.7+1.1/0/3
     tf6               -  2  0   xtrim.XL6N.g/1/2
-    xtrim.lb6       11  5  2   xtrim.XP6N.g/0/2
-    xtrim.pp6       14 12  -   trim.6+0.45/0/3
+    xtrim.lb6       14  5  2   xtrim.XP6N.g/0/2
+    xtrim.pp6       11 12  -   trim.6+0.45/0/3
     xtrim.pn6        9 19  -   trim.6+1.1/0/3
     tf5               -  4  1   xtrim.XL5N.g/1/2
     xtrim.lb5       13  6  3   xtrim.XP5N.g/0/2
     xtrim.pp5        3 13  -   trim.5+0.45/0/3
     xtrim.pn5       17 15  -   trim.5+1.1/0/3
     tf4               -  2  0   xtrim.XL4N.g/1/2
-    xtrim.lb4       11  5  2   xtrim.XP4N.g/0/2
-    xtrim.pp4       14 12  -   trim.4+1.6/0/3
+    xtrim.lb4       14  5  2   xtrim.XP4N.g/0/2
+    xtrim.pp4       11 12  -   trim.4+1.6/0/3
     xtrim.pn4        9 19  -   trim.4+2.3/0/3
     tf3               -  4  1   xtrim.XL3N.g/1/2
     xtrim.lb3       13  6  3   xtrim.XP3N.g/0/2
     xtrim.pp3        3 13  -   trim.3+0.45/0/3
     xtrim.pn3       17 15  -   trim.3+1.1/0/3
     tf2               -  2  0   xtrim.XL2N.g/1/2
-    xtrim.lb2       11  5  2   xtrim.XP2N.g/0/2
-    xtrim.pp2       14 12  -   trim.2+0.45/0/3
+    xtrim.lb2       14  5  2   xtrim.XP2N.g/0/2
+    xtrim.pp2       11 12  -   trim.2+0.45/0/3
     xtrim.pn2        9 19  -   trim.2+1.1/0/3
     tf1               -  4  1   xtrim.XL1N.g/1/2
     xtrim.lb1       13  6  3   xtrim.XP1N.g/0/2
     xtrim.pp1        3 13  -   trim.1+0.45/0/3
     xtrim.pn1       17 15  -   trim.1+1.1/0/3
     tf0               -  2  0   xtrim.XL0N.g/1/2
-    xtrim.lb0       11  5  2   xtrim.XP0N.g/0/2
-    xtrim.pp0       14 12  -   trim.0+0.45/0/3
+    xtrim.lb0       14  5  2   xtrim.XP0N.g/0/2
+    xtrim.pp0       11 12  -   trim.0+0.45/0/3
     xtrim.pn0        9 19  -   trim.0+1.1/0/3
 """
 
@@ -275,13 +277,14 @@ MIM_GAP = 3.0
 EXIT_ZONE = 6.0
 BLOCK_GAP = 3.0
 FILTER_Y = 12.5
-FILTER_MIDDLE_GAP = 12.0
+FILTER_MIDDLE_GAP = 16.0
 FILTER_GAP = 8.0
 CAP_ROW_X = 163.06
 
 # Coarse bank plates, from the array's centre outward, and the gaps around them
 BANK_ORDER = "43210"
 BANK_SPACE = 2.0
+BANK_CENTRE_GAP = 6.0
 BANK_EXIT_GAP = 3.0
 
 # Fine trim plates right of the integrating capacitors: the series pair first,
@@ -292,7 +295,7 @@ TRIM_ORDER = "s876543210"
 TRIM_SPACE = 1.8
 TRIM_PITCH = 7.6
 TRIM_ROW_TOP = 35.5
-TRIM_GAP = 10.0
+TRIM_GAP = 14.0
 
 # Integrating capacitor array. The middle gap between its rows holds the buses of
 # both sides, and the centre gap between its columns the drops of sp and sn.
@@ -633,17 +636,17 @@ def filter_band(x):
     centroids on the empty slot. The P chain ends at a far head and the N
     chain at a near head. The units sit in rows P N N P and N P P N with the
     buses of both sides in the middle gap between them, as the integrating
-    capacitors do: xp and ap 8.5 um into the gap, xn and an 3.5 um into it,
-    so that each x bus lies over its own side's bottom-plate bus. x leaves on
+    capacitors do, but 9 um apart to keep xp and xn from coupling. Each x bus
+    lies over its own side's bottom-plate bus. x leaves on
     TopMetal1 through the gaps between the first and last column pairs to the
-    bank switches beyond the far row.
+    bank switches beyond the far row, each nearer its own side's unit there.
     """
     side, _, (xp, ap) = units("xfilter.XCP")
     xn, an = units("xfilter.XCN")[2]
     columns = [x + (len(FILTER_SLOTS) + 2) * SEGMENT_PITCH + BLOCK_GAP + k * (side + FILTER_GAP) for k in range(4)]
     rows = [FILTER_Y, FILTER_Y + side + FILTER_MIDDLE_GAP]
     middle = FILTER_Y + side
-    bus_y = {xn: middle + 3.5, an: middle + 3.5, xp: middle + 8.5, ap: middle + 8.5}
+    bus_y = {xn: middle + 3.5, an: middle + 3.5, xp: middle + FILTER_MIDDLE_GAP - 3.5, ap: middle + FILTER_MIDDLE_GAP - 3.5}
     sides = {"P": (xp, ap), "N": (xn, an)}
     reach = {net: [] for net in bus_y}
 
@@ -713,7 +716,7 @@ def filter_band(x):
     far = rows[1] + side + 0.6
     strip_exit = grid(far + BANK_EXIT_GAP)
     for net, gap in ((xp, 0), (xn, 2)):
-        sx = grid(columns[gap] + side + FILTER_GAP / 2 - 0.6 * (1 if gap == 0 else -1))
+        sx = grid(columns[gap] + side + FILTER_GAP / 2 + 0.6)
         square("tv2", sx, bus_y[net], 0.45)
         rect("tm1", sx - 1.0, bus_y[net] - 1.0, sx + 1.0, strip_exit + 1.0)
         via(sx, strip_exit, 4, 6)
@@ -736,14 +739,14 @@ def filter_band(x):
         rect("tm2", min(reach[net]) - 1.0, bus_y[net] - 1.0, max(reach[net]) + 1.0, bus_y[net] + 1.0)
     for net in (ap, an):
         rect("m4", min(reach[net]) - 0.5, bus_y[net] - 0.5, max(reach[net]) + 0.5, bus_y[net] + 0.5)
-    straps = {ap: grid(ANCHORS["bank.xp"] + 1.9), an: grid(ANCHORS["bank.xn"] - 1.9)}
+    straps = {ap: grid(ANCHORS["bank.xp"] - 1.9), an: grid(ANCHORS["bank.xn"] - 1.9)}
     return terminals, exits, labels, strip_exit, {net: (sx, bus_y[net]) for net, sx in straps.items()}
 
 
 def bank_places(centre):
     """Left edges and sides of the bank plates; the p side runs left from the centre and the n side mirrors it."""
     places = {}
-    x = centre - BANK_SPACE / 2
+    x = centre - BANK_CENTRE_GAP / 2
     for bit in BANK_ORDER:
         side = DEVICES[f"xfilter.XBP{bit}"].w
         if DEVICES[f"xfilter.XBN{bit}"].w != side:
