@@ -50,11 +50,11 @@ NMOS_ROW = """
     @179.5 xtrim.XR1N:0.2 +0.62 xtrim.XR2N:0.2 +0.62 xtrim.XSTPN:0.2 +0.62 xtrim.XL8N:0.2 +0.62 xtrim.XP8N:0.2 +0.62 xtrim.XQ8N:0.2
     +1.3 xtrim.XL7N:0.2 +0.62 xtrim.XP7N:0.2 +0.62 xtrim.XQ7N:0.2
     @trim.6+1.7 xtrim.XL6N:0.2 +0.62 xtrim.XP6N:0.2 +0.62 xtrim.XQ6N:0.2
-    @trim.5+2.2 xtrim.XL5N:0.2 +0.62 xtrim.XP5N:0.2 +0.62 xtrim.XQ5N:0.2
+    @trim.5+1.6 xtrim.XL5N:0.2 +0.62 xtrim.XP5N:0.2 +0.62 xtrim.XQ5N:0.2
     @trim.4+2.9 xtrim.XL4N:0.2 +0.62 xtrim.XP4N:0.2 +0.62 xtrim.XQ4N:0.2
-    @trim.3+1.7 xtrim.XL3N:0.2 +0.62 xtrim.XP3N:0.2 +0.62 xtrim.XQ3N:0.2
-    @trim.2+2.5 xtrim.XL2N:0.2 +0.62 xtrim.XP2N:0.2 +0.62 xtrim.XQ2N:0.2
-    @trim.1+1.7 xtrim.XL1N:0.2 +0.62 xtrim.XP1N:0.2 +0.62 xtrim.XQ1N:0.2
+    @trim.3+2.5 xtrim.XL3N:0.2 +0.62 xtrim.XP3N:0.2 +0.62 xtrim.XQ3N:0.2
+    @trim.2+3.3 xtrim.XL2N:0.2 +0.62 xtrim.XP2N:0.2 +0.62 xtrim.XQ2N:0.2
+    @trim.1+1.9 xtrim.XL1N:0.2 +0.62 xtrim.XP1N:0.2 +0.62 xtrim.XQ1N:0.2
     @trim.0+1.7 xtrim.XL0N:0.2 +0.62 xtrim.XP0N:0.2 +0.62 xtrim.XQ0N:0.2
     +0.62 xtrim.XSTNN:0.2
 """.split()
@@ -73,11 +73,11 @@ PMOS_ROW = """
     @179.19 xtrim.XR1P:0.2 xtrim.XR2P:0.2 xtrim.XSTPP:0.2 xtrim.XL8P:0.2 xtrim.XP8P:0.2 xtrim.XQ8P:0.2
     +0.68 xtrim.XL7P:0.2 xtrim.XP7P:0.2 xtrim.XQ7P:0.2
     @trim.6+1.39 xtrim.XL6P:0.2 xtrim.XP6P:0.2 xtrim.XQ6P:0.2
-    @trim.5+1.89 xtrim.XL5P:0.2 xtrim.XP5P:0.2 xtrim.XQ5P:0.2
+    @trim.5+1.29 xtrim.XL5P:0.2 xtrim.XP5P:0.2 xtrim.XQ5P:0.2
     @trim.4+2.59 xtrim.XL4P:0.2 xtrim.XP4P:0.2 xtrim.XQ4P:0.2
-    @trim.3+1.39 xtrim.XL3P:0.2 xtrim.XP3P:0.2 xtrim.XQ3P:0.2
-    @trim.2+2.19 xtrim.XL2P:0.2 xtrim.XP2P:0.2 xtrim.XQ2P:0.2
-    @trim.1+1.39 xtrim.XL1P:0.2 xtrim.XP1P:0.2 xtrim.XQ1P:0.2
+    @trim.3+2.19 xtrim.XL3P:0.2 xtrim.XP3P:0.2 xtrim.XQ3P:0.2
+    @trim.2+2.99 xtrim.XL2P:0.2 xtrim.XP2P:0.2 xtrim.XQ2P:0.2
+    @trim.1+1.59 xtrim.XL1P:0.2 xtrim.XP1P:0.2 xtrim.XQ1P:0.2
     @trim.0+1.39 xtrim.XL0P:0.2 xtrim.XP0P:0.2 xtrim.XQ0P:0.2
     xtrim.XSTNP:0.2
 """.split()
@@ -112,8 +112,8 @@ WIRES = """
     xfilter.pre_n     6  4  2   15.26/0/2
     xfilter.out_p     2 13  -   12.53/0/1
     xfilter.out_n     3 14  -   14.45/0/1
-    ap                9  -  -   bank.centre-2.25/-1/0 trim.s+0.8/0/3
-    an                3  -  -   bank.centre+2.25/-1/0 trim.s+4.35/0/3
+    ap                9  -  -   bank.centre-0.9/-1/0 trim.s+0.8/0/3
+    an                3  -  -   bank.centre+1.9/-1/0 trim.s+4.35/0/3
 
     xdemod.refd       1  0  8   227.06/-1/2
     xdemod.refb       5  4  0   28.4/0/2
@@ -194,8 +194,8 @@ WIRES = """
     xtrim.pn3       17 15  -   trim.3+1.1/0/3
     tf2               -  2  0   xtrim.XL2N.g/1/2
     xtrim.lb2       14  5  2   xtrim.XP2N.g/0/2
-    xtrim.pp2       11 12  -   trim.2+0.45/0/3
-    xtrim.pn2        9 19  -   trim.2+1.1/0/3
+    xtrim.pp2       11 12  -   trim.2+1.9/0/3
+    xtrim.pn2        9 19  -   trim.2+2.6/0/3
     tf1               -  4  1   xtrim.XL1N.g/1/2
     xtrim.lb1       13  6  3   xtrim.XP1N.g/0/2
     xtrim.pp1        3 13  -   trim.1+0.45/0/3
@@ -467,7 +467,7 @@ class Mos:
         self.kind, self.w, self.l, self.fingers = kind, w / share, l, max(fingers // share, 1)
         self.drain, self.gate, self.source, self.bulk = nets
         self.cell = pcell(kind, w=f"{self.w:g}u", l=f"{l:g}u", ng=self.fingers)
-        stripes = [s for s in shapes(self.cell, "m1") if s[1] == 0]
+        stripes = [s for s in shapes(self.cell, "m1") if abs(s[1]) < 0.05]
         gates = shapes(self.cell, "poly")
         self.finger_width = wf = stripes[0][3]
         self.stripes = [(s[0] + s[2]) / 2 for s in stripes]
@@ -498,7 +498,7 @@ class Mos:
         # source bar below the active area
         sources = self.stripes[0::2]
         for s in sources:
-            rect("m1", x + s - 0.08, -0.45, x + s + 0.08, 0)
+            rect("m1", x + s - 0.08, -0.45, x + s + 0.08, 0.05)
         rect("m1", x + sources[0] - 0.145, -0.45, x + max(sources[-1] + 0.08, sources[0] + 0.145), -0.24)
 
         # drain bus on Metal2 across the fingers
@@ -727,7 +727,7 @@ def filter_band(x):
     centre = (columns[1] + side + columns[2]) / 2
     ANCHORS["bank.centre"] = grid(centre)
     exits = []
-    for net, dx in ((ap, -2.25), (an, 2.25)):
+    for net, dx in ((ap, -0.9), (an, 1.9)):
         ex = grid(centre + dx)
         via(ex, bus_y[net], 4, 5)
         bottom_exit(ex, bus_y[net], 3.0, 4)
@@ -912,7 +912,7 @@ def trim_places():
             raise SystemExit(f"trim plate {name} differs between the sides")
         places[name] = (x, side)
         ANCHORS["trim." + name] = x
-        x += max(side + TRIM_SPACE, TRIM_PITCH if name != "s" else 0)
+        x += max(side + TRIM_SPACE, TRIM_PITCH)
     ANCHORS["trim.end"] = places[TRIM_ORDER[-1]][0] + places[TRIM_ORDER[-1]][1] + TRIM_SPACE
     return places
 
