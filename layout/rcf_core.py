@@ -31,9 +31,12 @@ PROBES.update({f"{side}{bit}": f"xfilter.{side}{bit}" for side in ("bp", "bn") f
 
 # Placement, left to right, each transistor with the place of its gate stub (um
 # from the left end of its gate bar); a name ending in /2 is half of that device,
-# +N leaves N um of extra space and @X moves on to x = X. The 1.02 um gap in the PMOS row matches the
-# extra width of the two-finger summing-node switches, so that the rows stay in
-# step to the right of them.
+# +N leaves N um of extra space and @X moves on to x = X. The 1.02 um gap in the
+# PMOS row matches the extra width of the two-finger summing-node switches, so
+# that the rows stay in step to the right of them. The fine trim's reset switch
+# for tp and its drivers follow, bit by bit under their plates in the top band,
+# then the reset switch for tn. Their offsets keep their spines clear of the
+# OTA's spines that cross the rows there.
 NMOS_ROW = """
     xfilter.XI1N:0.2 xfilter.XT2N:0.2 xfilter.XC2N:0.2 xfilter.XK1N:0.2 xfilter.XK2N:0.15
     xfilter.XT3N:0.3 +1 xfilter.XC3N:0.2 xfilter.XDPN:0.55 xfilter.XDNN:0.655
@@ -97,7 +100,7 @@ WIRES = """
     vdd               -  9 17   61.84/1/2 -21/-1/1
     vss               4  -  7   223.935/-1/2 -22/-1/0
     drv               -  0  0   1.725/1/2
-    ref               -  -  17
+    ref               -  - 17
     chop              -  3  3   62.705/1/2
     rst               -  1  0   57.495/1/2
     en                -  2  2   59.245/1/2
@@ -169,41 +172,41 @@ WIRES = """
     xtrim.tp         15 21  -   trim.s-2/0/3
     xtrim.tn          1 22  -   trim.end+3.3/0/3
     tf8               -  2  0   xtrim.XL8N.g/1/2
-    xtrim.lb8       14  5  2   xtrim.XP8N.g/0/2
-    xtrim.pp8       11 12  -   trim.8+0.45/0/3
-    xtrim.pn8        9 19  -   trim.8+1.1/0/3
+    xtrim.lb8        14  5  2   xtrim.XP8N.g/0/2
+    xtrim.pp8        11 12  -   trim.8+0.45/0/3
+    xtrim.pn8         9 19  -   trim.8+1.1/0/3
     tf7               -  4  1   xtrim.XL7N.g/1/2
-    xtrim.lb7       13  6  3   xtrim.XP7N.g/0/2
-    xtrim.pp7        3 13  -   trim.7+0.45/0/3
-    xtrim.pn7       17 15  -   trim.7+1.1/0/3
+    xtrim.lb7        13  6  3   xtrim.XP7N.g/0/2
+    xtrim.pp7         3 13  -   trim.7+0.45/0/3
+    xtrim.pn7        17 15  -   trim.7+1.1/0/3
     tf6               -  2  0   xtrim.XL6N.g/1/2
-    xtrim.lb6       14  5  2   xtrim.XP6N.g/0/2
-    xtrim.pp6       11 12  -   trim.6+0.45/0/3
-    xtrim.pn6        9 19  -   trim.6+1.1/0/3
+    xtrim.lb6        14  5  2   xtrim.XP6N.g/0/2
+    xtrim.pp6        11 12  -   trim.6+0.45/0/3
+    xtrim.pn6         9 19  -   trim.6+1.1/0/3
     tf5               -  4  1   xtrim.XL5N.g/1/2
-    xtrim.lb5       13  6  3   xtrim.XP5N.g/0/2
-    xtrim.pp5        3 13  -   trim.5+0.45/0/3
-    xtrim.pn5       17 15  -   trim.5+1.1/0/3
+    xtrim.lb5        13  6  3   xtrim.XP5N.g/0/2
+    xtrim.pp5         3 13  -   trim.5+0.45/0/3
+    xtrim.pn5        17 15  -   trim.5+1.1/0/3
     tf4               -  2  0   xtrim.XL4N.g/1/2
-    xtrim.lb4       14  5  2   xtrim.XP4N.g/0/2
-    xtrim.pp4       11 12  -   trim.4+1.6/0/3
-    xtrim.pn4        9 19  -   trim.4+2.3/0/3
+    xtrim.lb4        14  5  2   xtrim.XP4N.g/0/2
+    xtrim.pp4        11 12  -   trim.4+1.6/0/3
+    xtrim.pn4         9 19  -   trim.4+2.3/0/3
     tf3               -  4  1   xtrim.XL3N.g/1/2
-    xtrim.lb3       13  6  3   xtrim.XP3N.g/0/2
-    xtrim.pp3        3 13  -   trim.3+0.45/0/3
-    xtrim.pn3       17 15  -   trim.3+1.1/0/3
+    xtrim.lb3        13  6  3   xtrim.XP3N.g/0/2
+    xtrim.pp3         3 13  -   trim.3+0.45/0/3
+    xtrim.pn3        17 15  -   trim.3+1.1/0/3
     tf2               -  2  0   xtrim.XL2N.g/1/2
-    xtrim.lb2       14  5  2   xtrim.XP2N.g/0/2
-    xtrim.pp2       11 12  -   trim.2+1.9/0/3
-    xtrim.pn2        9 19  -   trim.2+2.6/0/3
+    xtrim.lb2        14  5  2   xtrim.XP2N.g/0/2
+    xtrim.pp2        11 12  -   trim.2+1.9/0/3
+    xtrim.pn2         9 19  -   trim.2+2.6/0/3
     tf1               -  4  1   xtrim.XL1N.g/1/2
-    xtrim.lb1       13  6  3   xtrim.XP1N.g/0/2
-    xtrim.pp1        3 13  -   trim.1+0.45/0/3
-    xtrim.pn1       17 15  -   trim.1+1.1/0/3
+    xtrim.lb1        13  6  3   xtrim.XP1N.g/0/2
+    xtrim.pp1         3 13  -   trim.1+0.45/0/3
+    xtrim.pn1        17 15  -   trim.1+1.1/0/3
     tf0               -  2  0   xtrim.XL0N.g/1/2
-    xtrim.lb0       14  5  2   xtrim.XP0N.g/0/2
-    xtrim.pp0       11 12  -   trim.0+0.45/0/3
-    xtrim.pn0        9 19  -   trim.0+1.1/0/3
+    xtrim.lb0        14  5  2   xtrim.XP0N.g/0/2
+    xtrim.pp0        11 12  -   trim.0+0.45/0/3
+    xtrim.pn0         9 19  -   trim.0+1.1/0/3
 """
 
 # Bank switches under their plates and the code buffers at the centre, in a
@@ -233,29 +236,29 @@ BANK_PMOS = """
 SUPPLY_X = {"vss": -22.0, "vdd": -21.0}
 BANK_WIRES = """
     vss               0  -  -   -22/0/3
-    vdd               -  9  -   -21/1/3
-    xfilter.xp        1  8  -   bank.xp/0/3
-    xfilter.xn        1  8  -   bank.xn/0/3
-    xfilter.bp0       2  7  -   bank.p0/-1/1
-    xfilter.bp1       2  7  -   bank.p1/-1/1
-    xfilter.bp2       2  7  -   bank.p2/-1/1
-    xfilter.bp3       2  7  -   bank.p3/-1/1
-    xfilter.bp4       2  7  -   bank.p4/-1/1
-    xfilter.bn0       2  7  -   bank.n0/-1/1
-    xfilter.bn1       2  7  -   bank.n1/-1/1
-    xfilter.bn2       2  7  -   bank.n2/-1/1
-    xfilter.bn3       2  7  -   bank.n3/-1/1
-    xfilter.bn4       2  7  -   bank.n4/-1/1
-    xfilter.tb0       3  1  0   xfilter.XT0BN.g/0/2
-    xfilter.tb1       3  1  1   xfilter.XT1BN.g/0/2
-    xfilter.tb2       3  1  2   xfilter.XT2BN.g/0/2
-    xfilter.tb3       3  1  3   xfilter.XT3BN.g/0/2
-    xfilter.tb4       3  1  4   xfilter.XT4BN.g/0/2
-    xfilter.tt0       4  2  -   xfilter.XT0BN.d+0.5/0/1
-    xfilter.tt1       4  3  -   xfilter.XT1BN.d+0.5/0/1
-    xfilter.tt2       4  4  -   xfilter.XT2BN.d+0.5/0/1
-    xfilter.tt3       4  5  -   xfilter.XT3BN.d+0.5/0/1
-    xfilter.tt4       4  6  -   xfilter.XT4BN.d+0.5/0/1
+    vdd               - 11  -   -21/1/3
+    xfilter.xp        3  9  -   bank.xp/0/3
+    xfilter.xn        3  9  -   bank.xn/0/3
+    xfilter.bp0       4 10  -   bank.p0/-1/1
+    xfilter.bp1       4 10  -   bank.p1/-1/1
+    xfilter.bp2       4 10  -   bank.p2/-1/1
+    xfilter.bp3       4 10  -   bank.p3/-1/1
+    xfilter.bp4       4 10  -   bank.p4/-1/1
+    xfilter.bn0       4 10  -   bank.n0/-1/1
+    xfilter.bn1       4 10  -   bank.n1/-1/1
+    xfilter.bn2       4 10  -   bank.n2/-1/1
+    xfilter.bn3       4 10  -   bank.n3/-1/1
+    xfilter.bn4       4 10  -   bank.n4/-1/1
+    xfilter.tb0       1  1  0   xfilter.XT0BN.g/0/2
+    xfilter.tb1       1  1  1   xfilter.XT1BN.g/0/2
+    xfilter.tb2       1  1  2   xfilter.XT2BN.g/0/2
+    xfilter.tb3       1  1  3   xfilter.XT3BN.g/0/2
+    xfilter.tb4       1  1  4   xfilter.XT4BN.g/0/2
+    xfilter.tt0       2  2  -   xfilter.XT0BN.d+0.5/0/1
+    xfilter.tt1       2  3  -   xfilter.XT1BN.d+0.5/0/1
+    xfilter.tt2       2  4  -   xfilter.XT2BN.d+0.5/0/1
+    xfilter.tt3       2  5  -   xfilter.XT3BN.d+0.5/0/1
+    xfilter.tt4       2  6  -   xfilter.XT4BN.d+0.5/0/1
     tc0               -  0  5   xfilter.XT0AN.g/1/2
     tc1               -  0  5   xfilter.XT1AN.g/1/2
     tc2               -  0  5   xfilter.XT2AN.g/1/2
@@ -279,6 +282,8 @@ BLOCK_GAP = 3.0
 FILTER_Y = 12.5
 FILTER_MIDDLE_GAP = 16.0
 FILTER_GAP = 8.0
+
+# Left edge of the single capacitors, which fixes the spines of their nets
 CAP_ROW_X = 163.06
 
 # Coarse bank plates, from the array's centre outward, and the gaps around them
@@ -441,7 +446,7 @@ def core_devices():
 
 
 def units(prefix):
-    """The side and nets of a group of equal square capacitor units named prefix1, prefix2, ..."""
+    """The side, count and nets of a group of equal square capacitor units named prefix1, prefix2, ..."""
     group = [part for name, part in DEVICES.items() if re.fullmatch(re.escape(prefix) + r"[0-9]+", name)]
     if not group or any((p.w, p.l, p.nets) != (group[0].w, group[0].w, group[0].nets) for p in group):
         raise SystemExit(f"{prefix}: no units or unequal units")
@@ -761,21 +766,25 @@ def bank_places(centre):
 
 
 def bank_row(places, near, straps):
-    """Coarse bank plates from `near` on, with TopMetal1 lines up to the switch exits at `exit_y`.
+    """Coarse bank plates from `near` on, with TopMetal1 lines up to the switch exits.
 
     Each side's bottom plates share a Metal5 bar along the near edge, which
     rises on Metal5 through the strip and the far fixed row to its bus.
     """
     exit_y = near - BANK_EXIT_GAP
     bars = {}
+
+    # plates and their lines
     for name, (x, side) in places.items():
-        top_net, bottom_net = DEVICES[f"xfilter.XB{name[0].upper()}{name[1:]}"].nets
+        bottom_net = DEVICES["xfilter.XB" + name.upper()].nets[1]
         cmim(side, side, x, near)
         lx = ANCHORS["bank." + name]
         rect("tm1", lx - 1.0, exit_y - 1.0, lx + 1.0, near + 1.0)
         via(lx, exit_y, 4, 6)
         low, high = bars.get(bottom_net, (x, x + side))
         bars[bottom_net] = (min(low, x), max(high, x + side))
+
+    # bottom-plate bars and their straps up to the buses
     for net, (low, high) in bars.items():
         sx, bus = straps[net]
         rect("m5", low - 0.6, near - 0.6, high + 0.6, near + 1.0)
@@ -1130,7 +1139,10 @@ def label(net, x, y, port):
 # cell
 
 def build():
-    """Stack the bottom band, channel 0, the NMOS row, channel 1, the PMOS row, channel 2 and the top band."""
+    """Stack the bottom band, channel 0, the NMOS row, channel 1, the PMOS row, channel 2 and the top band.
+
+    The bank's own rows and plates hang below the bottom band.
+    """
     global frame
     table = wires(WIRES)
     offsets = {"bottom": 0.0}
@@ -1187,15 +1199,19 @@ def bank_strip(places, exit_top, straps):
     global frame
     table = wires(BANK_WIRES)
     nmos, pmos, height, bottoms = stack_offsets(table, BANK_NMOS, BANK_PMOS)
-    base = exit_top - SUMMING_EXIT_Y - height
+    base = exit_top - BANK_EXIT_GAP - height
     bottoms = [base + b for b in bottoms]
+
+    # rows
     terminals = [[], [], []]
     for net, tx, ty, layer, side in draw_row(BANK_NMOS, "nmos", base + nmos):
         terminals[0 if side == "down" else 1].append((net, tx, ty, layer))
     for net, tx, ty, layer, side in draw_row(BANK_PMOS, "pmos", base + pmos):
         terminals[1 if side == "down" else 2].append((net, tx, ty, layer))
-    exit_y = {-1: base - SUMMING_EXIT_Y, 3: exit_top}
-    exits = [(DEVICES[f"xfilter.XB{name[0].upper()}{name[1:]}"].nets[0], ANCHORS["bank." + name], -1) for name in places]
+
+    # wiring, with the plate lines leaving below and x and the supplies above
+    exit_y = {-1: base - BANK_EXIT_GAP, 3: exit_top}
+    exits = [(DEVICES["xfilter.XB" + name.upper()].nets[0], ANCHORS["bank." + name], -1) for name in places]
     exits += [(net, ANCHORS["bank." + net.split(".")[1]], 3) for net in ("xfilter.xp", "xfilter.xn")]
     exits += [(net, SUPPLY_X[net], 3) for net in ("vss", "vdd")]
     spans = draw_wiring(table, terminals, bottoms, exits, exit_y)
