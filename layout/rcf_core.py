@@ -106,7 +106,7 @@ WIRES = """
     en                -  2  2   59.245/1/2
     ibias             - 14  3   86.005/1/2
     vicm              7  - 11   40.31/0/2
-    vocm             16 20  -   trim.s-3.2/0/3
+    vocm             19 23  -   trim.s-3.2/0/3
 
     xfilter.drvb      5 11  0   3.755/0/2
     xfilter.mid_p     6 10  0   7.215/0/2
