@@ -1,193 +1,42 @@
 # Ribclock-fll core layout
 
+import glob
 import os
+import re
 import sys
 
+from collections import namedtuple
 from itertools import combinations
 
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build/layout/rcf_core.gds")
-PNG = os.path.join(ROOT, "doc/plots/layout_rcf_core.png")
+PNG = os.path.join(ROOT, "build/layout/rcf_core.png")
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-# Length of the reference-delay rppd xdemod.XRD (um), as in the demodulator's schematic
-REF_DELAY_LENGTH = 37.0
-
-# Transistors as in the schematics: kit cell, w (um), l (um), fingers, nets d g s b
-MOS = {
-    "xfilter.XI1N": ("nmos", 1, 0.13, 1, "drvb drv vss vss"),
-    "xfilter.XI1P": ("pmos", 2.5, 0.13, 1, "drvb drv vdd vdd"),
-    "xfilter.XT2N": ("nmos", 1.5, 0.13, 1, "mid_p drvb vss vss"),
-    "xfilter.XT2P": ("pmos", 4, 0.13, 1, "mid_p drvb vdd vdd"),
-    "xfilter.XT3N": ("nmos", 5, 0.13, 1, "pre_p mid_p vss vss"),
-    "xfilter.XT3P": ("pmos", 16, 0.13, 2, "pre_p mid_p vdd vdd"),
-    "xfilter.XC2N": ("nmos", 2, 0.13, 1, "drvb vdd mid_n vss"),
-    "xfilter.XC2P": ("pmos", 5, 0.13, 1, "drvb vss mid_n vdd"),
-    "xfilter.XC3N": ("nmos", 5, 0.13, 1, "pre_n mid_n vss vss"),
-    "xfilter.XC3P": ("pmos", 16, 0.13, 2, "pre_n mid_n vdd vdd"),
-    "xfilter.XK1N": ("nmos", 0.3, 0.13, 1, "mid_n mid_p vss vss"),
-    "xfilter.XK1P": ("pmos", 0.6, 0.13, 1, "mid_n mid_p vdd vdd"),
-    "xfilter.XK2N": ("nmos", 0.3, 0.13, 1, "mid_p mid_n vss vss"),
-    "xfilter.XK2P": ("pmos", 0.6, 0.13, 1, "mid_p mid_n vdd vdd"),
-    "xfilter.XDPN": ("nmos", 20, 0.13, 2, "out_p pre_p vss vss"),
-    "xfilter.XDPP": ("pmos", 72, 0.13, 8, "out_p pre_p vdd vdd"),
-    "xfilter.XDNN": ("nmos", 20, 0.13, 2, "out_n pre_n vss vss"),
-    "xfilter.XDNP": ("pmos", 72, 0.13, 8, "out_n pre_n vdd vdd"),
-    "xdemod.XI1N": ("nmos", 1, 0.13, 1, "refb refd vss vss"),
-    "xdemod.XI1P": ("pmos", 2.5, 0.13, 1, "refb refd vdd vdd"),
-    "xdemod.XT2N": ("nmos", 1.5, 0.13, 1, "mid_p refb vss vss"),
-    "xdemod.XT2P": ("pmos", 4, 0.13, 1, "mid_p refb vdd vdd"),
-    "xdemod.XT3N": ("nmos", 5, 0.13, 1, "pre_p mid_p vss vss"),
-    "xdemod.XT3P": ("pmos", 16, 0.13, 2, "pre_p mid_p vdd vdd"),
-    "xdemod.XC2N": ("nmos", 2, 0.13, 1, "refb vdd mid_n vss"),
-    "xdemod.XC2P": ("pmos", 5, 0.13, 1, "refb vss mid_n vdd"),
-    "xdemod.XC3N": ("nmos", 5, 0.13, 1, "pre_n mid_n vss vss"),
-    "xdemod.XC3P": ("pmos", 16, 0.13, 2, "pre_n mid_n vdd vdd"),
-    "xdemod.XK1N": ("nmos", 0.3, 0.13, 1, "mid_n mid_p vss vss"),
-    "xdemod.XK1P": ("pmos", 0.6, 0.13, 1, "mid_n mid_p vdd vdd"),
-    "xdemod.XK2N": ("nmos", 0.3, 0.13, 1, "mid_p mid_n vss vss"),
-    "xdemod.XK2P": ("pmos", 0.6, 0.13, 1, "mid_p mid_n vdd vdd"),
-    "xdemod.XGSN": ("nmos", 8, 0.13, 1, "gate_s pre_p vss vss"),
-    "xdemod.XGSP": ("pmos", 72, 0.13, 8, "gate_s pre_p vdd vdd"),
-    "xdemod.XGCN": ("nmos", 8, 0.13, 1, "gate_c pre_n vss vss"),
-    "xdemod.XGCP": ("pmos", 72, 0.13, 8, "gate_c pre_n vdd vdd"),
-    "xdemod.XSPP": ("nmos", 36, 0.13, 4, "ap gate_s sp vss"),
-    "xdemod.XSNN": ("nmos", 36, 0.13, 4, "an gate_s sn vss"),
-    "xdemod.XSPN": ("nmos", 36, 0.13, 4, "ap gate_c sn vss"),
-    "xdemod.XSNP": ("nmos", 36, 0.13, 4, "an gate_c sp vss"),
-    "xota.XENA": ("nmos", 0.5, 0.13, 1, "en_b en vss vss"),
-    "xota.XENB": ("pmos", 1, 0.13, 1, "en_b en vdd vdd"),
-    "xota.XENC": ("nmos", 0.5, 0.13, 1, "en_on en_b vss vss"),
-    "xota.XEND": ("pmos", 1, 0.13, 1, "en_on en_b vdd vdd"),
-    "xota.XCHA": ("nmos", 0.5, 0.13, 1, "chop_b chop vss vss"),
-    "xota.XCHB": ("pmos", 1, 0.13, 1, "chop_b chop vdd vdd"),
-    "xota.XCHC": ("nmos", 0.5, 0.13, 1, "chop_a chop_b vss vss"),
-    "xota.XCHD": ("pmos", 1, 0.13, 1, "chop_a chop_b vdd vdd"),
-    "xota.XBD": ("pmos", 20, 1, 5, "ibias ibias vdd vdd"),
-    "xota.XBN": ("pmos", 8, 1, 2, "vbn ibias vdd vdd"),
-    "xota.XBNR": ("nmos", 4, 1, 2, "vbn vbn vss vss"),
-    "xota.XBC": ("pmos", 4, 1, 1, "vcn ibias vdd vdd"),
-    "xota.XBCD": ("nmos", 4, 1, 1, "vcn vcn rcn vss"),
-    "xota.XBPD": ("pmos", 4, 0.5, 1, "vcp vcp rcp vdd"),
-    "xota.XBPN": ("nmos", 2, 1, 1, "vcp vbn vss vss"),
-    "xota.XB7": ("pmos", 8, 1, 2, "vb7 ibias vdd vdd"),
-    "xota.XB7D": ("nmos", 2, 0.5, 1, "vb7 vb7 vss vss"),
-    "xota.XIC1": ("nmos", 2, 0.13, 1, "sp chop_b g1 vss"),
-    "xota.XIC2": ("nmos", 2, 0.13, 1, "sn chop_b g2 vss"),
-    "xota.XIC3": ("nmos", 2, 0.13, 1, "sp chop_a g2 vss"),
-    "xota.XIC4": ("nmos", 2, 0.13, 1, "sn chop_a g1 vss"),
-    "xota.XIT": ("pmos", 32, 1, 8, "ts ibias vdd vdd"),
-    "xota.XIP1": ("pmos", 24, 0.5, 4, "fa g1 ts ts"),
-    "xota.XIP2": ("pmos", 24, 0.5, 4, "fb g2 ts ts"),
-    "xota.XFS1": ("nmos", 16, 1, 8, "fa vbn vss vss"),
-    "xota.XFS2": ("nmos", 16, 1, 8, "fb vbn vss vss"),
-    "xota.XOC1": ("nmos", 4, 0.13, 1, "fa chop_b ca vss"),
-    "xota.XOC2": ("nmos", 4, 0.13, 1, "fb chop_b cb vss"),
-    "xota.XOC3": ("nmos", 4, 0.13, 1, "fa chop_a cb vss"),
-    "xota.XOC4": ("nmos", 4, 0.13, 1, "fb chop_a ca vss"),
-    "xota.XNC1": ("nmos", 16, 1, 4, "ya vcn ca vss"),
-    "xota.XNC2": ("nmos", 16, 1, 4, "yb vcn cb vss"),
-    "xota.XPC1": ("pmos", 16, 0.5, 2, "ya vcp ua vdd"),
-    "xota.XPC2": ("pmos", 16, 0.5, 2, "yb vcp ub vdd"),
-    "xota.XTS1": ("pmos", 8, 1, 2, "ua ibias vdd vdd"),
-    "xota.XTS2": ("pmos", 8, 1, 2, "ub ibias vdd vdd"),
-    "xota.XTM1": ("pmos", 8, 1, 2, "ua dm vdd vdd"),
-    "xota.XTM2": ("pmos", 8, 1, 2, "ub dm vdd vdd"),
-    "xota.XOP1": ("pmos", 24, 0.5, 3, "outp ya vdd vdd"),
-    "xota.XOP2": ("pmos", 24, 0.5, 3, "outn yb vdd vdd"),
-    "xota.XON1": ("nmos", 12, 0.5, 6, "outp ga vss vss"),
-    "xota.XON2": ("nmos", 12, 0.5, 6, "outn gb vss vss"),
-    "xota.XGRA": ("nmos", 1, 0.13, 1, "ga rst_a vb7 vss"),
-    "xota.XGRB": ("nmos", 1, 0.13, 1, "gb rst_a vb7 vss"),
-    "xota.XEA": ("nmos", 8, 1, 2, "dm cs te vss"),
-    "xota.XEB": ("nmos", 8, 1, 2, "dr vocm te vss"),
-    "xota.XET": ("nmos", 4, 1, 2, "te vbn vss vss"),
-    "xota.XED1": ("pmos", 4, 1, 1, "dm dm vdd vdd"),
-    "xota.XED2": ("pmos", 4, 1, 1, "dr dr vdd vdd"),
-    "xota.XRSA": ("nmos", 0.5, 0.13, 1, "rst_b rst vss vss"),
-    "xota.XRSB": ("pmos", 1, 0.13, 1, "rst_b rst vdd vdd"),
-    "xota.XRSC": ("nmos", 0.5, 0.13, 1, "rst_a rst_b vss vss"),
-    "xota.XRSD": ("pmos", 1, 0.13, 1, "rst_a rst_b vdd vdd"),
-    "xota.XREN": ("nmos", 4, 0.13, 1, "ya rst_a yb vss"),
-    "xota.XREP": ("pmos", 8, 0.13, 1, "ya rst_b yb vdd"),
-    "xota.XPD1": ("pmos", 1, 0.13, 1, "ibias en_on vdd vdd"),
-    "xota.XPD2": ("nmos", 0.5, 0.13, 1, "vbn en_b vss vss"),
-    "xota.XPD3": ("nmos", 0.5, 0.13, 1, "vb7 en_b vss vss"),
-    "xota.XPD4": ("pmos", 1, 0.13, 1, "dm en_on vdd vdd"),
-    "xota.XPD5": ("pmos", 1, 0.13, 1, "ya en_on vdd vdd"),
-    "xota.XPD6": ("pmos", 1, 0.13, 1, "yb en_on vdd vdd"),
-    "xota.XPD7": ("nmos", 0.5, 0.13, 1, "outp en_b vss vss"),
-    "xota.XPD8": ("nmos", 0.5, 0.13, 1, "outn en_b vss vss"),
-    "xrbn": ("nmos", 1, 0.13, 1, "rstb rst vss vss"),
-    "xrbp": ("pmos", 2, 0.13, 1, "rstb rst vdd vdd"),
-    "xrcn": ("nmos", 2, 0.13, 1, "rsti rstb vss vss"),
-    "xrcp": ("pmos", 4, 0.13, 1, "rsti rstb vdd vdd"),
-    "xssp": ("nmos", 8, 0.13, 2, "sp rsti vicm vss"),
-    "xssn": ("nmos", 8, 0.13, 2, "sn rsti vicm vss"),
-    "xsoen": ("nmos", 20, 0.13, 2, "outp rsti outn vss"),
-    "xsoep": ("pmos", 40, 0.13, 4, "outp rstb outn vdd"),
+# Bends of the drawn resistors that are folded
+BENDS = {
+    "xrdp": 13, "xrdn": 13, "xota.XBCR": 5, "xota.XBPR": 3,
+    "xota.XRB1": 15, "xota.XRB2": 15, "xota.XRS1": 7, "xota.XRS2": 7,
+    "xtrim.XHP": 89, "xtrim.XHN": 89,
 }
 
-# Resistors as in the schematics: kit cell, w (um), l (um), bends of the drawn device, nets
-RES = {
-    "xfilter.XHP": ("rhigh", 0.5, 1.775, 0, "out_p mp"),
-    "xfilter.XHN": ("rhigh", 0.5, 1.775, 0, "out_n mn"),
-    "xfilter.XRP1": ("rppd", 0.5, 29.63, 0, "mp rp1"),
-    "xfilter.XRP2": ("rppd", 0.5, 29.63, 0, "rp1 rp2"),
-    "xfilter.XRP3": ("rppd", 0.5, 29.63, 0, "rp2 rp3"),
-    "xfilter.XRP4": ("rppd", 0.5, 29.63, 0, "rp3 rp4"),
-    "xfilter.XRP5": ("rppd", 0.5, 29.63, 0, "rp4 xp"),
-    "xfilter.XRN1": ("rppd", 0.5, 29.63, 0, "mn rn1"),
-    "xfilter.XRN2": ("rppd", 0.5, 29.63, 0, "rn1 rn2"),
-    "xfilter.XRN3": ("rppd", 0.5, 29.63, 0, "rn2 rn3"),
-    "xfilter.XRN4": ("rppd", 0.5, 29.63, 0, "rn3 rn4"),
-    "xfilter.XRN5": ("rppd", 0.5, 29.63, 0, "rn4 xn"),
-    "xdemod.XRD": ("rppd", 0.5, REF_DELAY_LENGTH, 0, "ref refd"),
-    "xrdp": ("rhigh", 0.5, 1235, 13, "sp vicm"),
-    "xrdn": ("rhigh", 0.5, 1235, 13, "sn vicm"),
-    "xota.XBCR": ("rppd", 0.5, 486, 5, "rcn vss"),
-    "xota.XBPR": ("rppd", 0.5, 272, 3, "vdd rcp"),
-    "xota.XRB1": ("rhigh", 0.5, 1353, 15, "ga vb7"),
-    "xota.XRB2": ("rhigh", 0.5, 1353, 15, "gb vb7"),
-    "xota.XRZ1": ("rppd", 0.5, 15.2, 0, "ya ma"),
-    "xota.XRZ2": ("rppd", 0.5, 15.2, 0, "yb mb"),
-    "xota.XRS1": ("rhigh", 0.5, 676, 7, "outp cs"),
-    "xota.XRS2": ("rhigh", 0.5, 676, 7, "outn cs"),
-}
-
-# Capacitors: side of one square cap_cmim unit (um), units, nets with the top plate first
-CAP = {
-    "xcip": (35.3, 4, "sp outn"),
-    "xcin": (35.3, 4, "sn outp"),
-    "xfilter.XCP": (28.815, 4, "xp ap"),
-    "xfilter.XCN": (28.815, 4, "xn an"),
-    "xdemod.XCD": (6.3, 1, "refd vss"),
-    "xota.XCB1": (25.8, 1, "ya ga"),
-    "xota.XCB2": (25.8, 1, "yb gb"),
-    "xota.XCC1": (16.4, 1, "ma outp"),
-    "xota.XCC2": (16.4, 1, "mb outn"),
-    "xota.XCS1": (8.1, 1, "cs outp"),
-    "xota.XCS2": (8.1, 1, "cs outn"),
-}
-
-# Subcircuit ports keep the core's net names; other nets are prefixed with the instance
-PORTS = {
-    "xfilter": "drv ap an vdd vss",
-    "xdemod": "ap an ref sp sn vdd vss",
-    "xota": "sp sn outp outn chop rst ibias vocm en vdd vss",
-}
-CORE_PORTS = "drv ref chop rst outp outn ibias vicm vocm en vdd vss".split()
-PROBES = {"xp": "xfilter.xp", "xn": "xfilter.xn", "ap": "ap", "an": "an", "sp": "sp", "sn": "sn"}
+# Nets labelled for probing, with the net they name
+PROBES = {"xp": "xfilter.xp", "xn": "xfilter.xn", "ap": "ap", "an": "an", "sp": "sp", "sn": "sn",
+          "tp": "xtrim.tp", "tn": "xtrim.tn"}
+PROBES.update({f"{side}{bit}": f"xfilter.{side}{bit}" for side in ("bp", "bn") for bit in range(5)})
 
 # Placement, left to right, each transistor with the place of its gate stub (um
 # from the left end of its gate bar); a name ending in /2 is half of that device,
-# and +N leaves N um of extra space. The 1.02 um gap in the PMOS row matches the
-# extra width of the two-finger summing-node switches, so that the rows stay in
-# step to the right of them.
+# +N leaves N um of extra space and @X moves on to x = X. The 1.02 um gap in the
+# PMOS row matches the extra width of the two-finger summing-node switches, so
+# that the rows stay in step to the right of them. The fine trim's reset switch
+# for tp and its drivers follow, bit by bit under their plates in the top band,
+# then the reset switch for tn. Their offsets keep their spines clear of the
+# OTA's spines that cross the rows there.
 NMOS_ROW = """
     xfilter.XI1N:0.2 xfilter.XT2N:0.2 xfilter.XC2N:0.2 xfilter.XK1N:0.2 xfilter.XK2N:0.15
     xfilter.XT3N:0.3 +1 xfilter.XC3N:0.2 xfilter.XDPN:0.55 xfilter.XDNN:0.655
@@ -201,6 +50,16 @@ NMOS_ROW = """
     xota.XOC1:0.2 xota.XOC4:0.2 xota.XOC3:0.2 xota.XOC2:0.2 xota.XNC1:2.7 xota.XNC2:2.7
     xota.XREN:0.2 xota.XET:1.3 xota.XEA:1.3 xota.XEB:1.15
     xota.XON1:2.55 xota.XON2:2.3 xota.XGRA:0.2 xota.XGRB:0.2 xota.XPD7:0.2 xota.XPD8:0.2 xsoen:0.45
+    @179.5 xtrim.XR1N:0.2 +0.62 xtrim.XR2N:0.2 +0.62 xtrim.XSTPN:0.2 +0.62 xtrim.XL8N:0.2 +0.62 xtrim.XP8N:0.2 +0.62 xtrim.XQ8N:0.2
+    +1.3 xtrim.XL7N:0.2 +0.62 xtrim.XP7N:0.2 +0.62 xtrim.XQ7N:0.2
+    @trim.6+1.7 xtrim.XL6N:0.2 +0.62 xtrim.XP6N:0.2 +0.62 xtrim.XQ6N:0.2
+    @trim.5+1.6 xtrim.XL5N:0.2 +0.62 xtrim.XP5N:0.2 +0.62 xtrim.XQ5N:0.2
+    @trim.4+2.9 xtrim.XL4N:0.2 +0.62 xtrim.XP4N:0.2 +0.62 xtrim.XQ4N:0.2
+    @trim.3+2.5 xtrim.XL3N:0.2 +0.62 xtrim.XP3N:0.2 +0.62 xtrim.XQ3N:0.2
+    @trim.2+3.3 xtrim.XL2N:0.2 +0.62 xtrim.XP2N:0.2 +0.62 xtrim.XQ2N:0.2
+    @trim.1+1.9 xtrim.XL1N:0.2 +0.62 xtrim.XP1N:0.2 +0.62 xtrim.XQ1N:0.2
+    @trim.0+1.7 xtrim.XL0N:0.2 +0.62 xtrim.XP0N:0.2 +0.62 xtrim.XQ0N:0.2
+    +0.62 xtrim.XSTNN:0.2
 """.split()
 PMOS_ROW = """
     xfilter.XI1P:0.2 xfilter.XT2P:0.2 xfilter.XC2P:0.2 xfilter.XK1P:0.2 xfilter.XK2P:0.2
@@ -214,6 +73,16 @@ PMOS_ROW = """
     xota.XTS1:1.3 xota.XTS2:1.3 xota.XTM1:1.3 xota.XTM2:1.3 xota.XPC1:0.8 xota.XPC2:0.8
     xota.XPD4:0.2 xota.XPD5:0.2 xota.XPD6:0.2 xota.XED1:0.6 xota.XED2:0.6 xota.XREP:0.2
     xota.XOP1:1.25 xota.XOP2:1.25 xsoep:0.95
+    @179.19 xtrim.XR1P:0.2 xtrim.XR2P:0.2 xtrim.XSTPP:0.2 xtrim.XL8P:0.2 xtrim.XP8P:0.2 xtrim.XQ8P:0.2
+    +0.68 xtrim.XL7P:0.2 xtrim.XP7P:0.2 xtrim.XQ7P:0.2
+    @trim.6+1.39 xtrim.XL6P:0.2 xtrim.XP6P:0.2 xtrim.XQ6P:0.2
+    @trim.5+1.29 xtrim.XL5P:0.2 xtrim.XP5P:0.2 xtrim.XQ5P:0.2
+    @trim.4+2.59 xtrim.XL4P:0.2 xtrim.XP4P:0.2 xtrim.XQ4P:0.2
+    @trim.3+2.19 xtrim.XL3P:0.2 xtrim.XP3P:0.2 xtrim.XQ3P:0.2
+    @trim.2+2.99 xtrim.XL2P:0.2 xtrim.XP2P:0.2 xtrim.XQ2P:0.2
+    @trim.1+1.59 xtrim.XL1P:0.2 xtrim.XP1P:0.2 xtrim.XQ1P:0.2
+    @trim.0+1.39 xtrim.XL0P:0.2 xtrim.XP0P:0.2 xtrim.XQ0P:0.2
+    xtrim.XSTNP:0.2
 """.split()
 # Filter rppd slots right of the rhigh pair, left to right; "-" stays empty
 FILTER_SLOTS = "XRP1 XRN1 XRN2 XRP2 XRN3 - XRP3 XRP4 XRN4 XRP5 XRN5".split()
@@ -228,16 +97,16 @@ CAP_ROW = "xota.XCB1 xota.XCC1 xota.XCS1 xdemod.XCD xota.XCS2 xota.XCC2 xota.XCB
 # for none) and Metal4 spines as x/lowest/highest, where -1 is the bottom band
 # and 3 the top band.
 WIRES = """
-    vdd               -  9 17   61.84/1/2
-    vss               4  -  7   223.935/-1/2
+    vdd               -  9 17   61.84/1/2 -21/-1/1
+    vss               4  -  7   223.935/-1/2 -22/-1/0
     drv               -  0  0   1.725/1/2
-    ref               -  -  17
+    ref               -  - 17
     chop              -  3  3   62.705/1/2
     rst               -  1  0   57.495/1/2
     en                -  2  2   59.245/1/2
     ibias             - 14  3   86.005/1/2
     vicm              7  - 11   40.31/0/2
-    vocm              -  2  -
+    vocm             19 23  -   trim.s-3.2/0/3
 
     xfilter.drvb      5 11  0   3.755/0/2
     xfilter.mid_p     6 10  0   7.215/0/2
@@ -246,8 +115,8 @@ WIRES = """
     xfilter.pre_n     6  4  2   15.26/0/2
     xfilter.out_p     2 13  -   12.53/0/1
     xfilter.out_n     3 14  -   14.45/0/1
-    ap                9  -  -   23.8/-1/0 134.245/-1/0
-    an                5  -  -   60.615/-1/0 97.43/-1/0
+    ap                9  -  -   bank.centre-0.9/-1/0 trim.s+0.8/0/3
+    an                3  -  -   bank.centre+1.9/-1/0 trim.s+4.35/0/3
 
     xdemod.refd       1  0  8   227.06/-1/2
     xdemod.refb       5  4  0   28.4/0/2
@@ -296,6 +165,105 @@ WIRES = """
     xota.te           7  -  -
     xota.dm           8 15  3   152.74/0/2
     xota.dr           7 13  0   161.885/0/2
+
+    trst              -  6  4   xtrim.XR1N.g/1/2
+    xtrim.rb          8  7  5   xtrim.XR2N.g/0/2
+    xtrim.rt         12  8  -   xtrim.XR2N.d+0.5/0/1
+    xtrim.tp         15 21  -   trim.s-2/0/3
+    xtrim.tn          1 22  -   trim.end+3.3/0/3
+    tf8               -  2  0   xtrim.XL8N.g/1/2
+    xtrim.lb8        14  5  2   xtrim.XP8N.g/0/2
+    xtrim.pp8        11 12  -   trim.8+0.45/0/3
+    xtrim.pn8         9 19  -   trim.8+1.1/0/3
+    tf7               -  4  1   xtrim.XL7N.g/1/2
+    xtrim.lb7        13  6  3   xtrim.XP7N.g/0/2
+    xtrim.pp7         3 13  -   trim.7+0.45/0/3
+    xtrim.pn7        17 15  -   trim.7+1.1/0/3
+    tf6               -  2  0   xtrim.XL6N.g/1/2
+    xtrim.lb6        14  5  2   xtrim.XP6N.g/0/2
+    xtrim.pp6        11 12  -   trim.6+0.45/0/3
+    xtrim.pn6         9 19  -   trim.6+1.1/0/3
+    tf5               -  4  1   xtrim.XL5N.g/1/2
+    xtrim.lb5        13  6  3   xtrim.XP5N.g/0/2
+    xtrim.pp5         3 13  -   trim.5+0.45/0/3
+    xtrim.pn5        17 15  -   trim.5+1.1/0/3
+    tf4               -  2  0   xtrim.XL4N.g/1/2
+    xtrim.lb4        14  5  2   xtrim.XP4N.g/0/2
+    xtrim.pp4        11 12  -   trim.4+1.6/0/3
+    xtrim.pn4         9 19  -   trim.4+2.3/0/3
+    tf3               -  4  1   xtrim.XL3N.g/1/2
+    xtrim.lb3        13  6  3   xtrim.XP3N.g/0/2
+    xtrim.pp3         3 13  -   trim.3+0.45/0/3
+    xtrim.pn3        17 15  -   trim.3+1.1/0/3
+    tf2               -  2  0   xtrim.XL2N.g/1/2
+    xtrim.lb2        14  5  2   xtrim.XP2N.g/0/2
+    xtrim.pp2        11 12  -   trim.2+1.9/0/3
+    xtrim.pn2         9 19  -   trim.2+2.6/0/3
+    tf1               -  4  1   xtrim.XL1N.g/1/2
+    xtrim.lb1        13  6  3   xtrim.XP1N.g/0/2
+    xtrim.pp1         3 13  -   trim.1+0.45/0/3
+    xtrim.pn1        17 15  -   trim.1+1.1/0/3
+    tf0               -  2  0   xtrim.XL0N.g/1/2
+    xtrim.lb0        14  5  2   xtrim.XP0N.g/0/2
+    xtrim.pp0        11 12  -   trim.0+0.45/0/3
+    xtrim.pn0         9 19  -   trim.0+1.1/0/3
+"""
+
+# Bank switches under their plates and the code buffers at the centre, in a
+# stack of rows of their own. The NMOS buffers are spaced to the PMOS pitch, so
+# that the gates of each pair line up.
+BANK_NMOS = """
+    @bank.p0-0.2 xfilter.XGP0N:0.2 @bank.p1-0.2 xfilter.XGP1N:0.2 @bank.p2-0.2 xfilter.XGP2N:0.2
+    @bank.p3-0.2 xfilter.XGP3N:0.2 @bank.p4-0.8 xfilter.XGP4N/2:0.2 xfilter.XGP4N/2:0.2
+    @bank.centre-9 xfilter.XT0AN:0.2 +0.62 xfilter.XT0BN:0.2 +0.62 xfilter.XT1AN:0.2 +0.62 xfilter.XT1BN:0.2
+    +0.62 xfilter.XT2AN:0.2 +0.62 xfilter.XT2BN:0.2 +0.62 xfilter.XT3AN:0.2 +0.62 xfilter.XT3BN:0.2
+    +0.62 xfilter.XT4AN:0.2 +0.62 xfilter.XT4BN:0.2
+    @bank.n4-0.8 xfilter.XGN4N/2:0.2 xfilter.XGN4N/2:0.2 @bank.n3-0.2 xfilter.XGN3N:0.2
+    @bank.n2-0.2 xfilter.XGN2N:0.2 @bank.n1-0.2 xfilter.XGN1N:0.2 @bank.n0-0.2 xfilter.XGN0N:0.2
+""".split()
+BANK_PMOS = """
+    @bank.p0-0.51 xfilter.XGP0P:0.2 @bank.p1-0.51 xfilter.XGP1P:0.2 @bank.p2-0.51 xfilter.XGP2P:0.2
+    @bank.p3-0.51 xfilter.XGP3P:0.2 @bank.p4-1.11 xfilter.XGP4P/2:0.2 xfilter.XGP4P/2:0.2
+    @bank.centre-9.31 xfilter.XT0AP:0.2 xfilter.XT0BP:0.2 xfilter.XT1AP:0.2 xfilter.XT1BP:0.2
+    xfilter.XT2AP:0.2 xfilter.XT2BP:0.2 xfilter.XT3AP:0.2 xfilter.XT3BP:0.2 xfilter.XT4AP:0.2 xfilter.XT4BP:0.2
+    @bank.n4-1.11 xfilter.XGN4P/2:0.2 xfilter.XGN4P/2:0.2 @bank.n3-0.51 xfilter.XGN3P:0.2
+    @bank.n2-0.51 xfilter.XGN2P:0.2 @bank.n1-0.51 xfilter.XGN1P:0.2 @bank.n0-0.51 xfilter.XGN0P:0.2
+""".split()
+
+# Wiring of the bank rows, as WIRES. Band -1 is the bank row below and band 3
+# the far fixed row above; the supplies leave at x = -22 and -21 and climb the
+# left edge to the core's own.
+SUPPLY_X = {"vss": -22.0, "vdd": -21.0}
+BANK_WIRES = """
+    vss               0  -  -   -22/0/3
+    vdd               - 11  -   -21/1/3
+    xfilter.xp        3  9  -   bank.xp/0/3
+    xfilter.xn        3  9  -   bank.xn/0/3
+    xfilter.bp0       4 10  -   bank.p0/-1/1
+    xfilter.bp1       4 10  -   bank.p1/-1/1
+    xfilter.bp2       4 10  -   bank.p2/-1/1
+    xfilter.bp3       4 10  -   bank.p3/-1/1
+    xfilter.bp4       4 10  -   bank.p4/-1/1
+    xfilter.bn0       4 10  -   bank.n0/-1/1
+    xfilter.bn1       4 10  -   bank.n1/-1/1
+    xfilter.bn2       4 10  -   bank.n2/-1/1
+    xfilter.bn3       4 10  -   bank.n3/-1/1
+    xfilter.bn4       4 10  -   bank.n4/-1/1
+    xfilter.tb0       1  1  0   xfilter.XT0BN.g/0/2
+    xfilter.tb1       1  1  1   xfilter.XT1BN.g/0/2
+    xfilter.tb2       1  1  2   xfilter.XT2BN.g/0/2
+    xfilter.tb3       1  1  3   xfilter.XT3BN.g/0/2
+    xfilter.tb4       1  1  4   xfilter.XT4BN.g/0/2
+    xfilter.tt0       2  2  -   xfilter.XT0BN.d+0.5/0/1
+    xfilter.tt1       2  3  -   xfilter.XT1BN.d+0.5/0/1
+    xfilter.tt2       2  4  -   xfilter.XT2BN.d+0.5/0/1
+    xfilter.tt3       2  5  -   xfilter.XT3BN.d+0.5/0/1
+    xfilter.tt4       2  6  -   xfilter.XT4BN.d+0.5/0/1
+    tc0               -  0  5   xfilter.XT0AN.g/1/2
+    tc1               -  0  5   xfilter.XT1AN.g/1/2
+    tc2               -  0  5   xfilter.XT2AN.g/1/2
+    tc3               -  0  5   xfilter.XT3AN.g/1/2
+    tc4               -  0  5   xfilter.XT4AN.g/1/2
 """
 
 # Drawing pitches (um)
@@ -311,14 +279,28 @@ CHAIN_GAP = 3.0
 MIM_GAP = 3.0
 EXIT_ZONE = 6.0
 BLOCK_GAP = 3.0
-ROW_GAP = 0.7
 FILTER_Y = 12.5
-FILTER_SPINE_GAP = 5.0
-
-# Column gaps of the filter array. The gap between the B columns is as wide
-# as the others, so that the top plates of both sides have the same open edges.
+FILTER_MIDDLE_GAP = 16.0
 FILTER_GAP = 8.0
-FILTER_INNER_GAP = 8.0
+
+# Left edge of the single capacitors, which fixes the spines of their nets
+CAP_ROW_X = 163.06
+
+# Coarse bank plates, from the array's centre outward, and the gaps around them
+BANK_ORDER = "43210"
+BANK_SPACE = 2.0
+BANK_CENTRE_GAP = 6.0
+BANK_EXIT_GAP = 3.0
+
+# Fine trim plates right of the integrating capacitors: the series pair first,
+# then the bits from the largest. A pitch of at least TRIM_PITCH leaves room
+# under each small plate for its bit's six transistors.
+TRIM_X = 137.5
+TRIM_ORDER = "s876543210"
+TRIM_SPACE = 1.8
+TRIM_PITCH = 7.6
+TRIM_ROW_TOP = 35.5
+TRIM_GAP = 14.0
 
 # Integrating capacitor array. The middle gap between its rows holds the buses of
 # both sides, and the centre gap between its columns the drops of sp and sn.
@@ -394,9 +376,85 @@ def shapes(cell, layer):
                    for b in (s.bbox() for s in cell.shapes(layout.layer(*LAYERS[layer])).each())})
 
 
-def flat(device, net):
-    block = device.split(".")[0] if "." in device else ""
-    return net if not block or net in PORTS[block].split() else f"{block}.{net}"
+# schematics
+
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh", "cap_cmim": "cmim"}
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def microns(value):
+    number, suffix = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk]?)", value.lower()).groups()
+    return round(float(number) * SCALE[suffix] * 1e6, 6)
+
+
+def subcircuits():
+    """Every subcircuit in cells/ as {name: (ports, [(instance, nets, model, parameters)])}."""
+    found = {}
+    for path in sorted(glob.glob(os.path.join(ROOT, "cells/*.spice"))):
+        lines = []
+        with open(path) as deck:
+            for raw in deck:
+                line = raw.split(";")[0].strip()
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:]
+                elif line and not line.startswith("*"):
+                    lines.append(line)
+        body = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                body = []
+                found[words[1]] = (words[2:], body)
+            elif words[0].lower() == ".ends":
+                body = None
+            elif body is not None and words[0][0] in "xX":
+                fields = [w for w in words[1:] if "=" not in w]
+                parameters = dict(w.split("=", 1) for w in words if "=" in w)
+                body.append((words[0], fields[:-1], fields[-1], parameters))
+    return found
+
+
+def core_devices():
+    """The core's ports, and its devices one level down as {name: Part}.
+
+    A device inside a block is named instance.device, and its nets outside the
+    block's ports instance.net.
+    """
+    cells = subcircuits()
+    ports, body = cells["rcf_core"]
+    devices = {}
+
+    def add(name, model, nets, parameters):
+        kind = KINDS[model]
+        count = {"nmos": 4, "pmos": 4, "rppd": 3, "rhigh": 3, "cmim": 2}[kind]
+        if len(nets) != count:
+            raise SystemExit(f"{name}: {len(nets)} nets for {model}")
+        devices[name] = Part(kind, nets[:2] if kind in ("rppd", "rhigh") else nets,
+                             microns(parameters["w"]), microns(parameters["l"]), int(parameters.get("ng", 1)))
+
+    for instance, nets, model, parameters in body:
+        if model not in cells:
+            add(instance, model, nets, parameters)
+            continue
+        inner_ports, inner = cells[model]
+        if len(inner_ports) != len(nets):
+            raise SystemExit(f"{instance}: {len(nets)} nets for the {len(inner_ports)} ports of {model}")
+        outside = dict(zip(inner_ports, nets))
+        for name, inner_nets, inner_model, parameters in inner:
+            add(f"{instance}.{name}", inner_model, [outside.get(n, f"{instance}.{n}") for n in inner_nets], parameters)
+    return ports, devices
+
+
+def units(prefix):
+    """The side, count and nets of a group of equal square capacitor units named prefix1, prefix2, ..."""
+    group = [part for name, part in DEVICES.items() if re.fullmatch(re.escape(prefix) + r"[0-9]+", name)]
+    if not group or any((p.w, p.l, p.nets) != (group[0].w, group[0].w, group[0].nets) for p in group):
+        raise SystemExit(f"{prefix}: no units or unequal units")
+    return group[0].w, len(group), group[0].nets
+
+
+Part = namedtuple("Part", "kind nets w l fingers")
+CORE_PORTS, DEVICES = core_devices()
 
 
 # transistors
@@ -408,12 +466,13 @@ class Mos:
         entry, _, tap = entry.partition(":")
         self.name, _, part = entry.partition("/")
         self.tap = float(tap or 0)
-        kind, w, l, fingers, nets = MOS[self.name]
+        kind, nets, w, l, fingers = DEVICES[self.name]
         share = int(part or 1)
-        self.kind, self.w, self.l, self.fingers = kind, w / share, l, fingers // share
-        self.drain, self.gate, self.source, self.bulk = (flat(self.name, n) for n in nets.split())
+        assert fingers % share == 0 or fingers == 1, entry
+        self.kind, self.w, self.l, self.fingers = kind, w / share, l, max(fingers // share, 1)
+        self.drain, self.gate, self.source, self.bulk = nets
         self.cell = pcell(kind, w=f"{self.w:g}u", l=f"{l:g}u", ng=self.fingers)
-        stripes = [s for s in shapes(self.cell, "m1") if s[1] == 0]
+        stripes = [s for s in shapes(self.cell, "m1") if abs(s[1]) < 0.05]
         gates = shapes(self.cell, "poly")
         self.finger_width = wf = stripes[0][3]
         self.stripes = [(s[0] + s[2]) / 2 for s in stripes]
@@ -444,7 +503,7 @@ class Mos:
         # source bar below the active area
         sources = self.stripes[0::2]
         for s in sources:
-            rect("m1", x + s - 0.08, -0.45, x + s + 0.08, 0)
+            rect("m1", x + s - 0.08, -0.45, x + s + 0.08, 0.05)
         rect("m1", x + sources[0] - 0.145, -0.45, x + max(sources[-1] + 0.08, sources[0] + 0.145), -0.24)
 
         # drain bus on Metal2 across the fingers
@@ -455,11 +514,14 @@ class Mos:
             square("v1", x + d, wf / 2, 0.095)
         rect("m2", x + drains[0] - 0.145, wf / 2 - 0.1, x + drains[-1] + 0.145, wf / 2 + 0.1)
 
-        return [
+        terminals = [
             (self.gate, grid(x + low + 0.145 + self.tap), gy + 0.105, "m1", "up"),
             (self.source, x + sources[0], -0.345, "m1", "down"),
             (self.drain, x + drains[0], wf / 2, "m2", "down"),
         ]
+        for end, (_, tx, *_) in zip("gsd", terminals):
+            ANCHORS.setdefault(f"{self.name}.{end}", tx)
+        return terminals
 
 
 def draw_row(entries, kind, base):
@@ -473,6 +535,10 @@ def draw_row(entries, kind, base):
     for entry in entries:
         if entry.startswith("+"):
             x += float(entry)
+            continue
+        if entry.startswith("@"):
+            assert not devices or position(entry[1:]) >= x, entry
+            x = position(entry[1:])
             continue
         device = Mos(entry)
         devices.append(device)
@@ -516,7 +582,8 @@ def stripe(kind, w, l, bends):
 
 def resistor_cell(name):
     """The PCell of one resistor and its two heads, left to right or bottom to top."""
-    kind, w, l, bends, _ = RES[name]
+    kind, _, w, l, _ = DEVICES[name]
+    bends = BENDS.get(name, 0)
     assert bends == 0 or bends > 1 and bends % 2 == 1, name
     cell = pcell(kind, w=f"{w:g}u", l=f"{stripe(kind, w, l, bends):g}u", b=bends, ps=f"{POLY_SPACE:g}u")
     heads = shapes(cell, "m1")
@@ -531,7 +598,7 @@ def resistor(name, x, y):
     model, and LVS allows 1 %.
     """
     cell, _ = resistor_cell(name)
-    turn = db.DCplxTrans(1, 270 if RES[name][3] == 0 else 0, False, 0, 0)
+    turn = db.DCplxTrans(1, 270 if BENDS.get(name, 0) == 0 else 0, False, 0, 0)
     box = cell.dbbox().transformed(turn)
     place = db.DCplxTrans(grid(x - box.left), grid(y)) * turn
     put_transformed(cell, place)
@@ -568,20 +635,29 @@ def x_stack(head, lead):
 
 
 def filter_band(x):
-    """Filter resistors and capacitors; return channel terminals, exits, labels and the right edge.
+    """Filter resistors and fixed capacitors; return channel terminals, exits, labels and the far edge.
 
     The rppd segments of both sides share one row of slots, with both
     centroids on the empty slot. The P chain ends at a far head and the N
-    chain at a near head. xp then runs on TopMetal2 along the far edge of the
-    array to the A columns, and xn along the near edge to the B columns, over
-    nothing but the bottom-plate exits.
+    chain at a near head. The units sit in rows P N N P and N P P N with the
+    buses of both sides in the middle gap between them, as the integrating
+    capacitors do, but 9 um apart to keep xp and xn from coupling. Each x bus
+    lies over its own side's bottom-plate bus. x leaves on
+    TopMetal1 through the gaps between the first and last column pairs to the
+    bank switches beyond the far row, each nearer its own side's unit there.
     """
-    side = CAP["xfilter.XCP"][0]
-    near, far = FILTER_Y, FILTER_Y + 2 * side + ROW_GAP
+    side, _, (xp, ap) = units("xfilter.XCP")
+    xn, an = units("xfilter.XCN")[2]
+    columns = [x + (len(FILTER_SLOTS) + 2) * SEGMENT_PITCH + BLOCK_GAP + k * (side + FILTER_GAP) for k in range(4)]
+    rows = [FILTER_Y, FILTER_Y + side + FILTER_MIDDLE_GAP]
+    middle = FILTER_Y + side
+    bus_y = {xn: middle + 3.5, an: middle + 3.5, xp: middle + FILTER_MIDDLE_GAP - 3.5, ap: middle + FILTER_MIDDLE_GAP - 3.5}
+    sides = {"P": (xp, ap), "N": (xn, an)}
+    reach = {net: [] for net in bus_y}
 
-    # rppd segments, centred on the array
+    # rppd segments, centred on the middle gap
     _, (low, high) = resistor_cell("xfilter.XRP1")
-    y = grid((near + far) / 2 - (low[1] + high[1]) / 2)
+    y = grid(middle + FILTER_MIDDLE_GAP / 2 - (low[1] + high[1]) / 2)
     heads = {}
     for k, slot in enumerate(FILTER_SLOTS):
         if slot != "-":
@@ -613,41 +689,107 @@ def filter_band(x):
     rect("m3", mn[0] - 0.12, y_far - 0.12, first_n[0] + 0.12, y_far + 0.12)
     terminals.append(("xfilter.out_n", mn[0], y_far - hn_high[1] + hn_low[1], "m1", "up"))
 
-    # capacitor columns A B B A, both rows of a column on one strap
-    columns = [x + (len(FILTER_SLOTS) + 2) * SEGMENT_PITCH + BLOCK_GAP]
-    for gap in (FILTER_GAP, FILTER_INNER_GAP, FILTER_GAP):
-        columns.append(columns[-1] + side + gap)
-    for cx in columns:
-        for row in range(2):
-            cmim(side, side, cx, near + row * (side + ROW_GAP))
-        rect("m5", cx - 0.6, near - 0.6, cx + side + 0.6, far + 0.6)
-    straps = [grid(columns[0] + side / 2), grid(columns[1] + side / 2), grid(columns[2] + side - 1.5), grid(columns[3] + 1.5)]
-    for k, sx in enumerate(straps):
-        for row in range(2):
-            ry = near + row * (side + ROW_GAP)
-            vias_tv2(sx - 0.5, ry + 1.1, sx + 0.5, ry + side - 1.1)
-        low = near + 0.545 if k in (0, 3) else near - 0.6 - FILTER_SPINE_GAP - 2.0
-        high = far + 0.6 + FILTER_SPINE_GAP + 2.0 if k in (0, 3) else far - 0.545
-        rect("tm2", sx - 1.0, low, sx + 1.0, high)
+    # units and their tabs into the middle gap
+    for row, (ry, pattern) in enumerate(zip(rows, ("PNNP", "NPPN"))):
+        for cx, unit in zip(columns, pattern):
+            top_net, bottom_net = sides[unit]
+            cmim(side, side, cx, ry)
+            tx = grid(cx + 10.0 if row == 0 else cx + side - 10.0)
+            bx = grid(cx + 14.0 if row == 0 else cx + side - 14.0)
+            ty, by = bus_y[top_net], bus_y[bottom_net]
+            if row == 0:
+                rect("tm1", tx - 1.0, ry + side - 1.0, tx + 1.0, ty + 1.0)
+                rect("m5", bx - 0.5, ry + side, bx + 0.5, by + 0.5)
+            else:
+                rect("tm1", tx - 1.0, ty - 1.0, tx + 1.0, ry + 1.0)
+                rect("m5", bx - 0.5, by - 0.5, bx + 0.5, ry)
+            via(bx, by, 4, 5)
+            square("tv2", tx, ty, 0.45)
+            reach[top_net].append(tx)
+            reach[bottom_net].append(bx)
 
-    # x on TopMetal2: xp along the far edge, xn along the near edge
+    # x from the chain ends onto its buses
     px, py = x_stack(xp_head, 2.5)
     nx, ny = x_stack(xn_head, -2.5)
-    far_spine = far + 0.6 + FILTER_SPINE_GAP
-    near_spine = near - 0.6 - FILTER_SPINE_GAP
-    rect("tm2", px - 1.0, py - 1.0, px + 1.0, far_spine + 2.0)
-    rect("tm2", px - 1.0, far_spine, straps[3] + 1.0, far_spine + 2.0)
-    rect("tm2", nx - 1.0, near_spine - 2.0, nx + 1.0, ny + 1.0)
-    rect("tm2", nx - 1.0, near_spine - 2.0, straps[2] + 1.0, near_spine)
+    rect("tm2", px - 1.0, bus_y[xp] - 1.0, px + 1.0, py + 1.0)
+    rect("tm2", nx - 1.0, ny - 1.0, nx + 1.0, bus_y[xn] + 1.0)
+    reach[xp].append(px)
+    reach[xn].append(nx)
     labels = [("xp", px, py), ("xn", nx, ny)]
 
-    # bottom plates leave on the near side, away from the B straps
+    # x down to the bank switches on TopMetal1
+    far = rows[1] + side + 0.6
+    strip_exit = grid(far + BANK_EXIT_GAP)
+    for net, gap in ((xp, 0), (xn, 2)):
+        sx = grid(columns[gap] + side + FILTER_GAP / 2 + 0.6)
+        square("tv2", sx, bus_y[net], 0.45)
+        rect("tm1", sx - 1.0, bus_y[net] - 1.0, sx + 1.0, strip_exit + 1.0)
+        via(sx, strip_exit, 4, 6)
+        reach[net].append(sx)
+        ANCHORS["bank." + net.split(".")[1]] = sx
+
+    # ap and an drop through the centre gap of the near row to the band exits
+    centre = (columns[1] + side + columns[2]) / 2
+    ANCHORS["bank.centre"] = grid(centre)
     exits = []
-    for net, cx in zip(("ap", "an", "an", "ap"), columns):
-        ex = grid(cx + 4.0)
-        bottom_exit(ex, near - 0.6, 3.0, 4)
+    for net, dx in ((ap, -0.9), (an, 1.9)):
+        ex = grid(centre + dx)
+        via(ex, bus_y[net], 4, 5)
+        bottom_exit(ex, bus_y[net], 3.0, 4)
+        reach[net].append(ex)
         exits.append((net, ex))
-    return terminals, exits, labels, columns[3] + side
+
+    # buses across the middle gap
+    for net in (xp, xn):
+        rect("tm2", min(reach[net]) - 1.0, bus_y[net] - 1.0, max(reach[net]) + 1.0, bus_y[net] + 1.0)
+    for net in (ap, an):
+        rect("m4", min(reach[net]) - 0.5, bus_y[net] - 0.5, max(reach[net]) + 0.5, bus_y[net] + 0.5)
+    straps = {ap: grid(ANCHORS["bank.xp"] - 1.9), an: grid(ANCHORS["bank.xn"] - 1.9)}
+    return terminals, exits, labels, strip_exit, {net: (sx, bus_y[net]) for net, sx in straps.items()}
+
+
+def bank_places(centre):
+    """Left edges and sides of the bank plates; the p side runs left from the centre and the n side mirrors it."""
+    places = {}
+    x = centre - BANK_CENTRE_GAP / 2
+    for bit in BANK_ORDER:
+        side = DEVICES[f"xfilter.XBP{bit}"].w
+        if DEVICES[f"xfilter.XBN{bit}"].w != side:
+            raise SystemExit(f"bank bit {bit} differs between the sides")
+        x -= side
+        places[f"p{bit}"] = (x, side)
+        places[f"n{bit}"] = (2 * centre - x - side, side)
+        ANCHORS[f"bank.p{bit}"] = grid(x + side / 2)
+        ANCHORS[f"bank.n{bit}"] = grid(2 * centre - x - side / 2)
+        x -= BANK_SPACE
+    return places
+
+
+def bank_row(places, near, straps):
+    """Coarse bank plates from `near` on, with TopMetal1 lines up to the switch exits.
+
+    Each side's bottom plates share a Metal5 bar along the near edge, which
+    rises on Metal5 through the strip and the far fixed row to its bus.
+    """
+    exit_y = near - BANK_EXIT_GAP
+    bars = {}
+
+    # plates and their lines
+    for name, (x, side) in places.items():
+        bottom_net = DEVICES["xfilter.XB" + name.upper()].nets[1]
+        cmim(side, side, x, near)
+        lx = ANCHORS["bank." + name]
+        rect("tm1", lx - 1.0, exit_y - 1.0, lx + 1.0, near + 1.0)
+        via(lx, exit_y, 4, 6)
+        low, high = bars.get(bottom_net, (x, x + side))
+        bars[bottom_net] = (min(low, x), max(high, x + side))
+
+    # bottom-plate bars and their straps up to the buses
+    for net, (low, high) in bars.items():
+        sx, bus = straps[net]
+        rect("m5", low - 0.6, near - 0.6, high + 0.6, near + 1.0)
+        rect("m5", sx - 0.5, bus - 0.5, sx + 0.5, near)
+        via(sx, bus, 4, 5)
 
 
 # capacitors
@@ -694,7 +836,7 @@ def summing_caps():
     of one side onto those of the other. Only the drops to the near side break
     that. Return the exits on the near side.
     """
-    side = CAP["xcip"][0]
+    side = units("xcip")[0]
     columns = [SUMMING_X]
     for gap in (SUMMING_GAP, SUMMING_CENTRE_GAP, SUMMING_GAP):
         columns.append(columns[-1] + side + gap)
@@ -757,8 +899,7 @@ def summing_caps():
 
 
 def single_cap(name, x):
-    side, _, nets = CAP[name]
-    top_net, bottom_net = (flat(name, n) for n in nets.split())
+    _, (top_net, bottom_net), side, _, _ = DEVICES[name]
     y = EXIT_ZONE
     cmim(side, side, x, y)
     xb, xt = grid(x + min(side * 0.25, 2.0)), grid(x + side - 1.6)
@@ -767,32 +908,136 @@ def single_cap(name, x):
     return [(top_net, xt), (bottom_net, xb)], x + side + MIM_GAP
 
 
+# fine trim
+
+def trim_places():
+    """Left edges and sides of the trim plate pairs, named by bit, s for the series pair."""
+    places = {}
+    x = TRIM_X
+    for name in TRIM_ORDER:
+        parts = ("XSP", "XSN") if name == "s" else (f"XAP{name}", f"XAN{name}")
+        side = DEVICES["xtrim." + parts[0]].w
+        if DEVICES["xtrim." + parts[1]].w != side:
+            raise SystemExit(f"trim plate {name} differs between the sides")
+        places[name] = (x, side)
+        ANCHORS["trim." + name] = x
+        x += max(side + TRIM_SPACE, TRIM_PITCH)
+    ANCHORS["trim.end"] = places[TRIM_ORDER[-1]][0] + places[TRIM_ORDER[-1]][1] + TRIM_SPACE
+    return places
+
+
+def rise(table, net):
+    """x of the spine on which a net leaves the channels for the top band."""
+    return next(position(x) for x, low, high in table[net][1] if high == 3)
+
+
+def trim_band(table, places):
+    """Trim plates in two rows facing each other across the tp and tn buses, and the hold resistors above.
+
+    The p row hangs from the gap and the n row stands on it, so the two mirror
+    each other. Every plate line rises on Metal4 from the band exit to its
+    plate, passing under the p row when it serves the n row, where the p
+    plates shield it from tp. tp and tn come up from their switches at the two
+    ends of the rows.
+    """
+    tp_bus, tn_bus = TRIM_ROW_TOP + 2.5, TRIM_ROW_TOP + TRIM_GAP - 2.5
+    n_row = TRIM_ROW_TOP + TRIM_GAP
+    tabs = {"xtrim.tp": [], "xtrim.tn": []}
+    for name, (x, side) in places.items():
+        parts = ("XSP", "XSN") if name == "s" else (f"XAP{name}", f"XAN{name}")
+        for part, y, bus in ((parts[0], TRIM_ROW_TOP - side, tp_bus), (parts[1], n_row, tn_bus)):
+            top_net, bottom_net = DEVICES["xtrim." + part].nets
+            cmim(side, side, x, y)
+
+            # plate line from the band exit
+            lx = rise(table, bottom_net)
+            rect("m4", lx - 0.12, SUMMING_EXIT_Y, lx + 0.12, y + 0.6)
+            via(lx, y + 0.6, 4, 5)
+
+            # top plate onto its bus. The tab is as wide as its pad, to leave no
+            # notch; on the smallest plate it is narrower than the plate and
+            # covers its TopMetal1, which alone is below the minimum width.
+            tx = grid(x + side / 2)
+            half = 1.0 if side > 2.4 else 0.82
+            inner = (y + 0.05, y + side - 0.05) if half < 1.0 else (y + 1.0, y + side - 1.0)
+            reach = inner[0] if bus == tp_bus else inner[1]
+            rect("tm1", tx - half, min(reach, bus), tx + half, max(reach, bus))
+            square("tm1", tx, bus, 1.0)
+            square("tv2", tx, bus, 0.45)
+            tabs[top_net].append(tx)
+
+    # hold resistors over the n row, tp's head on the left and tn's on the right
+    block = n_row + max(side for _, side in places.values()) + 3.5
+    ends = {}
+    x = TRIM_X - 1.0
+    for name in ("xtrim.XHP", "xtrim.XHN"):
+        first, last, x = resistor(name, x, block)
+        x += 1.0
+        ends[name] = sorted((first, last))
+    (tp_head, left_mid), (right_mid, tn_head) = ends["xtrim.XHP"], ends["xtrim.XHN"]
+    assert DEVICES["xtrim.XHP"].nets[0] == "xtrim.tp" and DEVICES["xtrim.XHN"].nets[0] == "xtrim.tn"
+
+    # tp and tn up the ends, onto their buses and on to the resistor heads
+    for net, bus, head in (("xtrim.tp", tp_bus, tp_head), ("xtrim.tn", tn_bus, tn_head)):
+        lx = rise(table, net)
+        rect("m4", lx - 0.12, SUMMING_EXIT_Y, lx + 0.12, bus)
+        via(lx, bus, 4, 7)
+        tabs[net].append(lx)
+        rect("tm2", min(tabs[net]) - 1.0, bus - 1.0, max(tabs[net]) + 1.0, bus + 1.0)
+        rect("tm2", lx - 1.0, bus, lx + 1.0, head[1] + 1.0)
+        rect("tm2", min(lx, head[0]) - 1.0, head[1] - 1.0, max(lx, head[0]) + 1.0, head[1] + 1.0)
+        via(head[0], head[1], 1, 7)
+
+    # vocm up the left end and along the foot of the resistors to their middle heads
+    vx = rise(table, "vocm")
+    vy = left_mid[1] - 1.5
+    rect("m4", vx - 0.12, SUMMING_EXIT_Y, vx + 0.12, vy)
+    via(vx, vy, 3, 4)
+    rect("m3", vx - 0.12, vy - 0.12, right_mid[0] + 0.12, vy + 0.12)
+    for hx, hy in (left_mid, right_mid):
+        via(hx, hy, 1, 3)
+        rect("m3", hx - 0.12, vy - 0.12, hx + 0.12, hy)
+
+
 # wiring
 
-def wires():
-    """WIRES as {net: ([track or None for each channel], [(x, lowest, highest), ...])}."""
+ANCHORS = {}
+
+
+def position(text):
+    """A place in x: a number, or an anchor with an optional offset, such as xtrim.XP3N.d+0.6."""
+    try:
+        return float(text)
+    except ValueError:
+        name, sign, offset = re.fullmatch(r"(.+?)(?:([+-])([0-9.]+))?", text).groups()
+        return ANCHORS[name] + (float(sign + offset) if sign else 0.0)
+
+
+def wires(text):
+    """A wiring table as {net: ([track or None for each channel], [(x, lowest, highest), ...])}."""
     table = {}
-    for line in WIRES.strip().splitlines():
+    for line in text.strip().splitlines():
         fields = line.split()
         if not fields:
             continue
         tracks = [None if t == "-" else int(t) for t in fields[1:4]]
         spines = []
         for entry in fields[4:]:
-            x, low, high = entry.split("/")
-            spines.append((float(x), int(low), int(high)))
+            x, low, high = entry.rsplit("/", 2)
+            spines.append((x, int(low), int(high)))
         table[fields[0]] = (tracks, spines)
     return table
 
 
-def draw_wiring(terminals, bottoms, exits, exit_y):
+def draw_wiring(table, terminals, bottoms, exits, exit_y):
     """Stubs, tracks and spines of every net; stop where two nets would meet.
 
     `terminals` holds (net, x, y, layer) for each channel, and `exits` the
     (net, x, band) of the band exits, with their heights in `exit_y`.
     Return the span of each net's track in each channel.
     """
-    table = wires()
+    table = {net: (tracks, [(position(x), low, high) for x, low, high in spines])
+             for net, (tracks, spines) in table.items()}
 
     def track_y(net, channel):
         tracks = table[net][0] if net in table else [None] * 3
@@ -858,6 +1103,32 @@ def draw_wiring(terminals, bottoms, exits, exit_y):
     return spans
 
 
+def stack_offsets(table, nmos_row, pmos_row):
+    """Heights above the stack's base of the NMOS row, the PMOS row and the top, and the channel bottoms."""
+    counts = [1 + max((t[0][c] for t in table.values() if t[0][c] is not None), default=0) for c in range(3)]
+    heights = [1.0 + (n - 1) * TRACK_PITCH for n in counts]
+    nmos_top = max(Mos(e).top for e in nmos_row if e[0] not in "+@")
+    pmos_top = max(Mos(e).top for e in pmos_row if e[0] not in "+@")
+    nmos = heights[0] + 2.8
+    pmos = nmos + nmos_top + heights[1] + 3.1
+    top = pmos + pmos_top + heights[2] + 0.5
+    return nmos, pmos, top, [0.0, nmos + nmos_top + 0.1, pmos + pmos_top + 0.1]
+
+
+def draw_labels(names, stacks):
+    """Label each net on its first track; `stacks` holds (table, spans, bottoms) of each stack of rows."""
+    for name in names:
+        net = PROBES.get(name, name)
+        for table, spans, bottoms in stacks:
+            channel = next((c for c in range(3) if net in spans[c]), None)
+            if channel is not None:
+                label(name, spans[channel][net][0], bottoms[channel] + 0.5 + table[net][0][channel] * TRACK_PITCH, name in CORE_PORTS)
+                break
+        else:
+            if name in CORE_PORTS:
+                raise SystemExit(f"port {name} has no track")
+
+
 def label(net, x, y, port):
     text = db.DText(net, db.DTrans(grid(x), grid(y)))
     if port:
@@ -868,26 +1139,24 @@ def label(net, x, y, port):
 # cell
 
 def build():
-    """Stack the bottom band, channel 0, the NMOS row, channel 1, the PMOS row, channel 2 and the top band."""
+    """Stack the bottom band, channel 0, the NMOS row, channel 1, the PMOS row, channel 2 and the top band.
+
+    The bank's own rows and plates hang below the bottom band.
+    """
     global frame
-    table = wires()
-    counts = [1 + max(t[0][c] for t in table.values() if t[0][c] is not None) for c in range(3)]
-    heights = [1.0 + (n - 1) * TRACK_PITCH for n in counts]
-    nmos_top = max(Mos(e).top for e in NMOS_ROW if not e.startswith("+"))
-    pmos_top = max(Mos(e).top for e in PMOS_ROW if not e.startswith("+"))
+    table = wires(WIRES)
     offsets = {"bottom": 0.0}
-    offsets["nmos"] = heights[0] + 2.8
-    offsets["pmos"] = offsets["nmos"] + nmos_top + heights[1] + 3.1
-    offsets["top"] = offsets["pmos"] + pmos_top + heights[2] + 0.5
-    bottoms = [0.0, offsets["nmos"] + nmos_top + 0.1, offsets["pmos"] + pmos_top + 0.1]
+    offsets["nmos"], offsets["pmos"], offsets["top"], bottoms = stack_offsets(table, NMOS_ROW, PMOS_ROW)
     terminals = [[], [], []]
     exits = []
 
     # bottom band, mirrored so that its near side faces channel 0
     frame = db.DCplxTrans(1, 0, True, 0, offsets["bottom"])
-    band, band_exits, x_labels, x_end = filter_band(-4.0)
+    band, band_exits, x_labels, strip_exit, straps = filter_band(-4.0)
+    places = bank_places(ANCHORS["bank.centre"])
+    trim = trim_places()
     exits += [(net, ex, -1) for net, ex in band_exits]
-    x = x_end + 4.0
+    x = CAP_ROW_X
     for name in CAP_ROW:
         pairs, x = single_cap(name, x)
         exits += [(net, px, -1) for net, px in pairs]
@@ -902,30 +1171,56 @@ def build():
     for net, tx, ty, layer, side in draw_row(PMOS_ROW, "pmos", offsets["pmos"]):
         terminals[1 if side == "down" else 2].append((net, tx, ty, layer))
 
-    # top band: integrating capacitors over the resistor block
+    # top band: integrating capacitors over the resistor block, and the fine trim
     frame = db.DCplxTrans(0, offsets["top"])
     exits += [(net, ex, 3) for net, ex in summing_caps()]
+    trim_band(table, trim)
     x = 2.0
     for name in RES_BLOCK:
         first, last, x = resistor(name, x, 1.5)
         x += CHAIN_GAP
-        for net, (hx, hy) in zip(RES[name][4].split(), (first, last)):
-            terminals[2].append((flat(name, net), hx, offsets["top"] + hy, "m1"))
+        for net, (hx, hy) in zip(DEVICES[name].nets, (first, last)):
+            terminals[2].append((net, hx, offsets["top"] + hy, "m1"))
     frame = db.DCplxTrans()
 
     exit_y = {-1: offsets["bottom"] - 3.0, 3: offsets["top"] + SUMMING_EXIT_Y}
-    spans = draw_wiring(terminals, bottoms, exits, exit_y)
+    spans = draw_wiring(table, terminals, bottoms, exits, exit_y)
+    stacks = [(table, spans, bottoms), bank_strip(places, offsets["bottom"] - strip_exit, straps)]
+    draw_labels(CORE_PORTS + list(PROBES), stacks)
 
-    # labels on the tracks
-    for name in CORE_PORTS + list(PROBES):
-        net = PROBES.get(name, name)
-        for channel in range(3):
-            if net in spans[channel]:
-                label(name, spans[channel][net][0], bottoms[channel] + 0.5 + table[net][0][channel] * TRACK_PITCH, name in CORE_PORTS)
-                break
-        else:
-            if name in CORE_PORTS:
-                raise SystemExit(f"port {name} has no track")
+    # supplies of the strip up the left edge
+    for net in ("vss", "vdd"):
+        sx = SUPPLY_X[net]
+        rect("m4", sx - 0.12, offsets["bottom"] - strip_exit, sx + 0.12, exit_y[-1])
+
+
+def bank_strip(places, exit_top, straps):
+    """Bank switches and code buffers in a stack of rows under the far fixed row, then the bank row below."""
+    global frame
+    table = wires(BANK_WIRES)
+    nmos, pmos, height, bottoms = stack_offsets(table, BANK_NMOS, BANK_PMOS)
+    base = exit_top - BANK_EXIT_GAP - height
+    bottoms = [base + b for b in bottoms]
+
+    # rows
+    terminals = [[], [], []]
+    for net, tx, ty, layer, side in draw_row(BANK_NMOS, "nmos", base + nmos):
+        terminals[0 if side == "down" else 1].append((net, tx, ty, layer))
+    for net, tx, ty, layer, side in draw_row(BANK_PMOS, "pmos", base + pmos):
+        terminals[1 if side == "down" else 2].append((net, tx, ty, layer))
+
+    # wiring, with the plate lines leaving below and x and the supplies above
+    exit_y = {-1: base - BANK_EXIT_GAP, 3: exit_top}
+    exits = [(DEVICES["xfilter.XB" + name.upper()].nets[0], ANCHORS["bank." + name], -1) for name in places]
+    exits += [(net, ANCHORS["bank." + net.split(".")[1]], 3) for net in ("xfilter.xp", "xfilter.xn")]
+    exits += [(net, SUPPLY_X[net], 3) for net in ("vss", "vdd")]
+    spans = draw_wiring(table, terminals, bottoms, exits, exit_y)
+
+    # plates below, in the mirrored band
+    frame = db.DCplxTrans(1, 0, True, 0, 0)
+    bank_row(places, -exit_y[-1] + BANK_EXIT_GAP, straps)
+    frame = db.DCplxTrans()
+    return table, spans, bottoms
 
 
 def picture():
