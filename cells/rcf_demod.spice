@@ -6,7 +6,7 @@
 * on x pull the null about 2.0 % low at typ (lock error budget). A later reference edge raises
 * it by 11.8 dt/T, so ref is delayed by an rppd and cmim pair whose RC tracks the filter's,
 * and the correction stays a fixed fraction of the period.
-XRD ref refd vss rppd w=0.5u l=37u ; 19.2 kOhm, 37 um centres the extracted core; +2.6 % at typ with XCD and its wiring (budget)
+XRD ref refd vss rppd w=0.5u l=65u ; 33.7 kOhm, 65 um centres the extracted core with its coarse trim bank; the bank's switches and wiring on x pull the null about 1.5 % lower
 XCD refd vss cap_cmim w=6.3u l=6.3u ; 60 fF, well above the inverter gate it drives
 
 * buffer ref
