@@ -9,7 +9,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LAYOUT := build/layout/rcf_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all wakeup cosim netlist flow layout lint logic-tb logic-reset test signoff crossed wakeup-once-corners decision-mismatch clean
+.PHONY: all wakeup cosim netlist flow layout lint logic-tb logic-reset test signoff crossed dco-reach-crossed wakeup-once-corners decision-mismatch clean
 
 all: wakeup
 
@@ -81,6 +81,10 @@ signoff: $(COSIM) $(NETLIST) $(LAYOUT)
 CROSSED := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 crossed: $(COSIM) $(NETLIST) $(LAYOUT)
 	signoff sim benches/crossed.toml lock ota_stb startup comp dco_tune --corner $(CROSSED) --samples 0 --out build/crossed
+
+# Run the ring's block bench alone at the crossed corners, for the coarse range's reach, outside CI
+dco-reach-crossed: $(COSIM) $(NETLIST) $(LAYOUT)
+	signoff sim benches/crossed.toml dco_tune --corner $(CROSSED) --samples 0 --out build/dco_reach_crossed
 
 # Run the wake-up from rest at the three corners other than typ, outside CI
 wakeup-once-corners: $(COSIM) $(NETLIST) $(LAYOUT)

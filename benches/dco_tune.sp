@@ -1,6 +1,9 @@
 * DCO tuning and coarse code sweep
 
-.param code=8 tune=0 vstep=0
+* The held step (vstep) and the hold's sampling pulse fall at tstep and tsample. The code and
+* tune runs move them past the end of the run, so that nothing but the ring moves while it is
+* counted; the hold-step run puts them back.
+.param code=8 tune=0 vstep=0 tstep=1.5u tsample=1.6u
 .param bit0={vdd*(code-2*floor(code/2))}
 .param bit1={vdd*(floor(code/2)-2*floor(code/4))}
 .param bit2={vdd*(floor(code/4)-2*floor(code/8))}
@@ -10,15 +13,15 @@
 VDD vdd 0 {vdd}
 
 * integrator outputs, closed-loop output resistance of the OTA
-VTP vtps 0 PWL(0 {vdd/2+tune/2} 1.5u {vdd/2+tune/2} 1.501u {vdd/2+tune/2+vstep} 10u {vdd/2+tune/2+vstep})
-VTN vtns 0 PWL(0 {vdd/2-tune/2} 1.5u {vdd/2-tune/2} 1.501u {vdd/2-tune/2-vstep} 10u {vdd/2-tune/2-vstep})
+VTP vtps 0 PWL(0 {vdd/2+tune/2} {tstep} {vdd/2+tune/2} {tstep+1n} {vdd/2+tune/2+vstep} 10u {vdd/2+tune/2+vstep})
+VTN vtns 0 PWL(0 {vdd/2-tune/2} {tstep} {vdd/2-tune/2} {tstep+1n} {vdd/2-tune/2-vstep} 10u {vdd/2-tune/2-vstep})
 RTP vtps vtp 1k
 RTN vtns vtn 1k
 CTP vtp 0 1p
 CTN vtn 0 1p
 
 * controller outputs
-VHOLD holds 0 PWL(0 {vdd} 300n {vdd} 300.15n 0 1.6u 0 1.60015u {vdd} 1.662u {vdd} 1.66215u 0)
+VHOLD holds 0 PWL(0 {vdd} 300n {vdd} 300.15n 0 {tsample} 0 {tsample+0.15n} {vdd} {tsample+62n} {vdd} {tsample+62.15n} 0)
 VEN ens 0 PWL(0 0 100n 0 100.15n {vdd})
 VC0 c0s 0 {bit0}
 VC1 c1s 0 {bit1}
@@ -41,26 +44,55 @@ CCLK clk 0 10f
 set failed = 0
 set fprev = 0
 set stepmax = 0
+set driftmax = 0
+set above = 0
+set below = 0
 save v(clk) v(vdd) i(vdd) v(vtp) v(vtn) v(xd.hp) v(xd.hn)
+
+* Count eight cycles from 1.5 us, once the varactor followers have settled
+* The followers take about 1 us at the cold corners, and until then the ring runs up to 10 %
+* fast, by more at some codes than at others; counted from 0.4 us, code 15 ran faster than
+* code 14 at ss_cold_high. The two halves of the count must agree within 0.5 %.
+alterparam tstep=10u
+alterparam tsample=10u
 
 * sweep the code at zero tune
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$c
   alterparam tune=0
   reset
-  tran 0.2n 1.4u
+  tran 0.2n 2.5u
   let vh = v(vdd)[0]/2
   let t1 = -1
+  let tm = -1
   let t2 = -1
-  meas tran t1 when v(clk)=$&vh rise=1 td=400n
-  meas tran t2 when v(clk)=$&vh rise=9 td=400n
-  if t1 < 0 or t2 <= t1
+  meas tran t1 when v(clk)=$&vh rise=1 td=1.5u
+  meas tran tm when v(clk)=$&vh rise=5 td=1.5u
+  meas tran t2 when v(clk)=$&vh rise=9 td=1.5u
+  if t1 < 1.5u or tm <= t1 or t2 <= tm
     set failed = 1
     let fmhz = 0
   else
     let fmhz = 8/(t2-t1)/1e6
+    let drift = 100*abs((tm-t1)/(t2-tm) - 1)
+    if drift > 0.5
+      echo "code $c: not settled, halves differ by $&drift %"
+      set failed = 1
+    end
+    if drift > $driftmax
+      set driftmax = "$&drift"
+    end
   end
   echo "code $c: $&fmhz MHz"
+
+* count the codes on either side of 16 MHz
+  if fmhz >= 16
+    let n = $above + 1
+    set above = "$&n"
+  else
+    let n = $below + 1
+    set below = "$&n"
+  end
 
 * compare with the previous code
   if $c > 0
@@ -76,6 +108,18 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set fprev = "$&fmhz"
   if $c = 0
     set f0 = "$&fmhz"
+  end
+  if $c = 1
+    set f1 = "$&fmhz"
+  end
+  if $c = 2
+    set f2 = "$&fmhz"
+  end
+  if $c = 13
+    set f13 = "$&fmhz"
+  end
+  if $c = 14
+    set f14 = "$&fmhz"
   end
   if $c = 15
     set f15 = "$&fmhz"
@@ -103,13 +147,13 @@ alterparam code=8
 foreach dt 0.3 -0.3 0.1 -0.1
   alterparam tune=$dt
   reset
-  tran 0.2n 1.4u
+  tran 0.2n 2.5u
   let vh = v(vdd)[0]/2
   let t1 = -1
   let t2 = -1
-  meas tran t1 when v(clk)=$&vh rise=1 td=400n
-  meas tran t2 when v(clk)=$&vh rise=9 td=400n
-  if t1 < 0 or t2 <= t1
+  meas tran t1 when v(clk)=$&vh rise=1 td=1.5u
+  meas tran t2 when v(clk)=$&vh rise=9 td=1.5u
+  if t1 < 1.5u or t2 <= t1
     set failed = 1
     let fmhz = 0
   else
@@ -133,6 +177,8 @@ end
 * step each side by 0.3 V while held, then sample once
 alterparam tune=0
 alterparam vstep=0.3
+alterparam tstep=1.5u
+alterparam tsample=1.6u
 reset
 tran 0.2n 1.7u
 let hp = -1
@@ -156,13 +202,27 @@ if $failed = 1
   quit 1
 end
 let kvco = ($fup - $fdown)/(0.2*$f8)
+
+* Reach: 16 MHz must lie between code 2 and code 13, two codes to spare at either end
+* (frequency falls as the code rises); margins in % of 16 MHz, positive when met.
+let reach_fast = 100*($f2/16 - 1)
+let reach_slow = 100*(1 - $f13/16)
 echo "f_code0_mhz = $f0"
+echo "f_code1_mhz = $f1"
+echo "f_code2_mhz = $f2"
 echo "f_code8_mhz = $f8"
+echo "f_code13_mhz = $f13"
+echo "f_code14_mhz = $f14"
 echo "f_code15_mhz = $f15"
+echo "codes_above_16mhz = $above"
+echo "codes_below_16mhz = $below"
+echo "reach_code2_pct = $&reach_fast"
+echo "reach_code13_pct = $&reach_slow"
 echo "f_tune_hi_mhz = $fhi"
 echo "f_tune_lo_mhz = $flo"
 echo "kvco_per_v = $&kvco"
 echo "step_max_pct = $stepmax"
+echo "settle_drift_max_pct = $driftmax"
 echo "idd_ua = $idd8"
 echo "idd_off_ua = $iddoff"
 echo "hold_error_mv = $&hold_mv"
