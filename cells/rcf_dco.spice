@@ -2,10 +2,10 @@
 .subckt rcf_dco vtp vtn hold c0 c1 c2 c3 en clk vdd vss
 
 * input buffers
-XHB1N holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, drives two inverters
-XHB1P holdb hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for a centred trip point
-XHB2N holdt holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, two switch gates
-XHB2P holdt holdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
+XHB1N holdb hold vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives 16 um of switch gate and XHB2 within a few ns
+XHB1P holdb hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; twice the NMOS for a centred trip point
+XHB2N holdt holdb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives 8 um of switch gate
+XHB2P holdt holdb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; twice the NMOS
 XEB1N enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 XEB1P enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS
 XEB2N ent enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
@@ -30,10 +30,13 @@ XC3BN s3 c3b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 XC3BP s3 c3b vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long, off in power-down
 
 * sample and hold
-XTPN vtp holdt hp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; settles 1.3 pF to 1 mV within one ring cycle at slow_cold
-XTPP vtp holdb hp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS, equal injection either way
-XTNN vtn holdt hn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the vtp side
-XTNP vtn holdb hn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as the vtp side
+* Size the switches for the integrator's common mode near 0.5 V at slow_cold, where both
+* devices have well under 0.1 V of overdrive. At 1 and 2 um the hold took about a third of
+* each step, and the lagging sample made the fine loop ring by +-0.3 % there.
+XTPN vtp holdt hp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.68p ps=7.16u pd=4.68u ; tracks within one ring cycle at slow_cold
+XTPP vtp holdb hp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.36p ad=1.36p ps=13.16u pd=8.68u ; twice the NMOS, equal injection either way
+XTNN vtn holdt hn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.68p ps=7.16u pd=4.68u ; as the vtp side
+XTNP vtn holdb hn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.36p ad=1.36p ps=13.16u pd=8.68u ; as the vtp side
 XCHP hp vss cap_cmim w=28.8u l=28.8u ; 1.25 pF, with the follower gate the 1.3 pF the integrator is compensated for
 XCHN hn vss cap_cmim w=28.8u l=28.8u ; as the vtp side
 XCWHP hp vss cparasitic c=10f
@@ -119,12 +122,12 @@ XCVN vn vss cap_cmim w=36.5u l=36.5u ; as XCVP
 * Twice the plan's size, which halves the loop's time constant. They are most of a stage's
 * capacitance at code 0, and their size with R sets the tuning gain at a given frequency, so they
 * stay as they were when the fixed capacitors went and the bank grew.
-XV1P vp n1 vp vss sg13_lv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 150 fF inverted, inverts on the upper half of the swing
-XV1N vn n1 vn vdd sg13_lv_pmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 150 fF inverted, inverts on the lower half of the swing
-XV2P vp n2 vp vss sg13_lv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as stage 1
-XV2N vn n2 vn vdd sg13_lv_pmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as stage 1
-XV3P vp n3 vp vss sg13_lv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as stage 1
-XV3N vn n3 vn vdd sg13_lv_pmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as stage 1
+XV1P vp n1 vp vss sg13_lv_nmos w=8.4u l=1.5u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.16u ; 160 fF inverted, inverts on the upper half of the swing; 5 % over 8 um keeps the loop under 3 us at slow_hot with the wider ring inverters
+XV1N vn n1 vn vdd sg13_lv_pmos w=8.4u l=1.5u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.16u ; 160 fF inverted, inverts on the lower half of the swing
+XV2P vp n2 vp vss sg13_lv_nmos w=8.4u l=1.5u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.16u ; as stage 1
+XV2N vn n2 vn vdd sg13_lv_pmos w=8.4u l=1.5u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.16u ; as stage 1
+XV3P vp n3 vp vss sg13_lv_nmos w=8.4u l=1.5u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.16u ; as stage 1
+XV3N vn n3 vn vdd sg13_lv_pmos w=8.4u l=1.5u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.16u ; as stage 1
 
 * output buffer
 XO1N o1 a2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, light load on the ring
