@@ -6,25 +6,24 @@ Output noise and slew of one ring stage of the DCO
 * is copied here with the devices, names and nodes of rcf_dco. tests/test_noise.py checks the
 * copy against the cell.
 .subckt noise_ring_stage n1 n2 hp hn s0 s1 s2 s3 c0b c1b c2b c3b ent enb vdd vss
-XI2N a2 n1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XI2P a2 n1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=4.08u pd=4.08u
+XI2N a2 n1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XI2P a2 n1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=7.08u pd=7.08u
 XR2 a2 n2 vss rppd w=0.5u l=157u
-XC2 n2 vss cap_cmim w=3.2u l=3.2u
 XCW2 n2 vss cparasitic c=10f
-XB20N n2 s0 b20 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XB20P n2 c0b b20 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XB20C b20 vss cap_cmim w=2u l=2u
-XB21N n2 s1 b21 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XB21P n2 c1b b21 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XB21C b21 vss cap_cmim w=2u l=2u m=2
-XB22N n2 s2 b22 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XB22P n2 c2b b22 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XB22C b22 vss cap_cmim w=2u l=2u m=4
-XB23N n2 s3 b23 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XB23P n2 c3b b23 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.63p ad=1.63p ps=10.3u pd=10.3u
-XB23C b23 vss cap_cmim w=2u l=2u m=8
-XV2P vp n2 vp vss sg13_lv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XV2N vn n2 vn vdd sg13_lv_pmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XB20N n2 s0 b20 vss sg13_lv_nmos w=0.18u l=0.13u ng=1 as=0.0612p ad=0.0612p ps=1.04u pd=1.04u
+XB20P n2 c0b b20 vdd sg13_lv_pmos w=0.36u l=0.13u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
+XB20C b20 vss cap_cmim w=2.5u l=2.5u
+XB21N n2 s1 b21 vss sg13_lv_nmos w=0.36u l=0.13u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
+XB21P n2 c1b b21 vdd sg13_lv_pmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
+XB21C b21 vss cap_cmim w=2.5u l=2.5u m=2
+XB22N n2 s2 b22 vss sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
+XB22P n2 c2b b22 vdd sg13_lv_pmos w=1.44u l=0.13u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XB22C b22 vss cap_cmim w=2.5u l=2.5u m=4
+XB23N n2 s3 b23 vss sg13_lv_nmos w=1.44u l=0.13u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XB23P n2 c3b b23 vdd sg13_lv_pmos w=2.88u l=0.13u ng=1 as=0.978p ad=0.978p ps=6.46u pd=6.46u
+XB23C b23 vss cap_cmim w=2.5u l=2.5u m=8
+XV2P vp n2 vp vss sg13_lv_nmos w=8.4u l=1.5u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.16u
+XV2N vn n2 vn vdd sg13_lv_pmos w=8.4u l=1.5u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.16u
 XFP vdd hp vp vss sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=28.8u pd=28.8u
 XRFP vp fp vss rhigh w=0.5u l=80u
 XSFP fp ent vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -33,10 +32,9 @@ XFN vss hn vn vn sg13_lv_pmos w=80u l=0.25u ng=16 as=13.6p ad=13.6p ps=115u pd=1
 XRFN fn vn vss rhigh w=0.5u l=30u
 XSFN fn enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCVN vn vss cap_cmim w=36.5u l=36.5u
-XI3N a3 n2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XI3P a3 n2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=4.08u pd=4.08u
+XI3N a3 n2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XI3P a3 n2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=7.08u pd=7.08u
 XR3 a3 n3 vss rppd w=0.5u l=157u
-XC3 n3 vss cap_cmim w=3.2u l=3.2u
 XCW3 n3 vss cparasitic c=10f
 XO1N o1 a2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XO1P o1 a2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

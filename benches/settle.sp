@@ -37,13 +37,11 @@ xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0
 + tc4 tc3 tc2 tc1 tc0 tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst vdd 0 rcf_ctrl_port
 
 * start from rest: the operating point of the whole circuit fails at slow_cold
-* Keep the default tolerances here (d_cosim sets trtol=1). The settle command loosens them to
-* xtrtol=2 at slow_hot and slow_cold: that ran 30 % faster and moved the locked frequency by
-* 0.04 %, but the runs from codes 4 and 5 at fast_cold ended with "timestep too small" at 6.7
-* and 9.9 us, and, once the core had fewer fingers, the run from code 7 at typ at 10.2 us (and
-* the current bench's at 16.2 us). xtrtol=7 or reltol=2e-3 moved the locked frequency by
-* 0.1 %, method=gear ran 1.5 times as long, and a 2 ns step limit rejected more steps than it
-* saved.
+* Keep the default tolerances (d_cosim sets trtol=1). xtrtol=2 ran 30 % faster, but it made
+* the settled drive periods wander by about 1e-3 at slow_cold, so the settled test did not
+* pass, and it stopped runs at typ and fast_cold with "timestep too small". xtrtol=7 or
+* reltol=2e-3 moved the locked frequency by 0.1 %, method=gear ran 1.5 times as long, and a
+* 2 ns step limit rejected more steps than it saved.
 .option method=trap
 .save v(drv) v(rst) v(en) v(ready) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
 .control
@@ -55,7 +53,7 @@ set numdgt=12
 * 0.02 % to go (settled.ngs), and the report extrapolates that final frequency. Whole
 * chopping periods are compared, because the chopper makes alternate drive periods differ
 * by a few hundredths of a percent.
-let settled_limit = 2e-4
+let settled_limit = 3e-4
 let limit = 100u
 let tnext = 6u
 stop when time = $&tnext
@@ -85,7 +83,7 @@ while 1
     meas tran tready when v(ready)=$&half rise=1
   end
   if trelease > 0 & tready > 0 & k > 7
-    if e1 > trelease + 2 * (e2 - e1)
+    if e3 > trelease
       source $ROOT/benches/include/settled.ngs
       if settled > 0
         break

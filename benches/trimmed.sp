@@ -38,8 +38,10 @@ xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0
 .csparam step_per_code={fine_step}
 .csparam target_hz={target}
 
-* start from rest, at the settle bench's tolerances
-.option method=trap
+* start from rest
+* Tighten reltol, because at the default of 1e-3 the settled loop's drive periods wander by
+* about 3e-4 at slow_cold, against a reading to 20 ppm.
+.option method=trap reltol=1e-4
 .save v(drv) v(rst) v(en) v(ready)
 .control
 set numdgt=12
@@ -77,7 +79,7 @@ while 1
 
   * read the output once settled, and correct the fine code by the nearest whole step
   if trelease > 0 & k > 7
-    if tcorrect < 0 & e1 > trelease + 2 * (e2 - e1)
+    if tcorrect < 0 & e3 > trelease
       source $ROOT/benches/include/settled.ngs
       if settled > 0
         let first_hz = settled_final
@@ -92,7 +94,7 @@ while 1
         if fine < 0
           let word = fine + 512
         end
-        let tcorrect = e7
+        let tcorrect = time[length(time) - 1]
         alter @vfi0[dc] = $&supply * (word - 2 * floor(word / 2))
         alter @vfi1[dc] = $&supply * (floor(word / 2) - 2 * floor(word / 4))
         alter @vfi2[dc] = $&supply * (floor(word / 4) - 2 * floor(word / 8))
@@ -104,7 +106,7 @@ while 1
         alter @vfi8[dc] = $&supply * floor(word / 256)
       end
     end
-    if tcorrect > 0 & e1 > tcorrect + 2 * (e2 - e1)
+    if tcorrect > 0 & e3 > tcorrect
       source $ROOT/benches/include/settled.ngs
       if settled > 0
         let second_hz = settled_final

@@ -43,7 +43,7 @@ xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 rea
 set numdgt=12
 
 * simulate in 2 us steps, at most 120 us
-let settled_limit = 2e-4
+let settled_limit = 3e-4
 let limit = 120u
 let tnext = 4u
 stop when time = $&tnext
@@ -73,7 +73,7 @@ while 1
   if tready < 0
     meas tran tready when v(ready)=$&half rise=1
   end
-  if tdecision > 0 & tready > 0 & e1 > tdecision + 2 * (e7 - e6)
+  if tdecision > 0 & tready > 0 & e3 > tready - 2 * (e7 - e6)
     source $ROOT/benches/include/settled.ngs
     if settled > 0
       break

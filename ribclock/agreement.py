@@ -61,7 +61,7 @@ def main():
 
     # Settle the whole circuit from the farther code
     print(f"agreement: simulating the whole circuit from code {code}", flush=True)
-    run = settle.settle_run(root, folder, code, corner)
+    run = settle.settle_run(root, folder, code)
     model_us = model_crossing(parameters, code) * 1e6
     transistor_us = transistor_crossing(os.path.join(folder, f"code_{code}")) * 1e6
 

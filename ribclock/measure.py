@@ -70,24 +70,13 @@ def final_frequency(frequencies, periods):
     return sum(tail) / len(tail)
 
 
-def chop_frequencies(edges, group, start, cycles=null.CYCLES_PER_DRIVE):
-    """Ring frequency over consecutive groups of `group` drive periods that begin at or after `start`.
+def pair_means(frequencies):
+    """Means of adjacent pairs of drive periods, as (end of the later period, mean).
 
-    The groups are counted back from the last edge, so a part group at the
-    start is left out. Each result is (end of the group, frequency).
+    Alternate drive periods differ by a few hundredths of a percent, because the chopper
+    turns once per drive period, so a pair's mean is free of that alternation.
     """
-    if group < 1:
-        raise ValueError("a group needs one or more periods")
-    edges = [float(t) for t in edges if t >= start]
-    for before, after in zip(edges, edges[1:]):
-        if not after > before:
-            raise ValueError(f"drive edges out of order at {after}")
-    count = (len(edges) - 1) // group
-    if count < 1:
-        return []
-    edges = edges[len(edges) - 1 - count * group:]
-    return [(edges[k + group], group * cycles / (edges[k + group] - edges[k]))
-            for k in range(0, count * group, group)]
+    return [(end, (first + second) / 2) for (_, first), (end, second) in zip(frequencies, frequencies[1:])]
 
 
 def exponential_final(values, floor, ratio_limit):
@@ -96,8 +85,9 @@ def exponential_final(values, floor, ratio_limit):
     The last two differences must shrink by `ratio_limit` or more with the same
     sign, and the approach is extrapolated as a geometric series of their ratio.
     A last difference within `floor` of zero, relative to the last value, is
-    taken as the end of the approach, with no extrapolation and the ratio limit's
-    tail as its bound. Anything else is not an exponential approach and fails.
+    taken as noise about the end of the approach, with no extrapolation and the
+    difference itself as the bound. Anything else is not an exponential approach
+    and fails.
     """
     if len(values) < 3:
         raise ValueError(f"need three or more values, have {len(values)}")
@@ -108,7 +98,7 @@ def exponential_final(values, floor, ratio_limit):
         raise ValueError("values must be positive")
     before, after = (values[-2] - values[-3]) / last, (values[-1] - values[-2]) / last
     if abs(after) <= floor:
-        return last, abs(after) * ratio_limit / (1.0 - ratio_limit) * last
+        return last, abs(after) * last
     ratio = after / before if before else math.inf
     if not 0.0 < ratio <= ratio_limit:
         raise ValueError(f"the approach is not exponential: the last differences are "

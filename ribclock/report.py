@@ -12,14 +12,12 @@ from ribclock import measure, null
 SETTLE_TOLERANCE = 0.01
 FINAL_PERIODS = 4
 
-# Alternate drive periods differ by a few hundredths of a percent, because the chopper
-# turns once per drive period, so the approach is judged over whole chopping periods.
-CHOP_PERIODS = 2
-
-# Exponential approach, as the decks' settled test (benches/include/settled.ngs)
-SETTLED_FLOOR = 3e-5
+# Exponential approach, as the decks' settled test (benches/include/settled.ngs). The floor
+# is the wander of the drive periods of a settled whole circuit at ngspice's default
+# tolerances (about 3e-4 at slow_cold), and the remainder the decks' settled_limit.
+SETTLED_FLOOR = 3e-4
 SETTLED_RATIO = 0.5
-SETTLED_REMAINDER = 2e-4
+SETTLED_REMAINDER = 3e-4
 
 
 def filter_sides(figures):
@@ -66,9 +64,9 @@ def lock(folder):
 
 
 def settled_frequency(edges):
-    """Final frequency extrapolated from the last three chopping periods' exponential approach."""
-    chops = measure.chop_frequencies(edges, CHOP_PERIODS, edges[0] if edges else 0.0)
-    final, remainder = measure.exponential_final([f for _, f in chops[-3:]], SETTLED_FLOOR, SETTLED_RATIO)
+    """Final frequency extrapolated from the exponential approach of the last four drive periods."""
+    means = measure.pair_means(measure.period_frequencies(edges))
+    final, remainder = measure.exponential_final([f for _, f in means[-3:]], SETTLED_FLOOR, SETTLED_RATIO)
     if remainder > SETTLED_REMAINDER * final:
         raise ValueError(f"not settled: {100 * remainder / final:.3f} % of the approach remains, "
                          f"more than {100 * SETTLED_REMAINDER:.3f} %")

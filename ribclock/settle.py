@@ -43,31 +43,22 @@ def bracketing_codes(scan):
     return measure.bracketing_codes(codes, rings, model), dict(zip(codes, rings)), model
 
 
-# At xtrtol=2 settle runs at these corners ended with "timestep too small" (the deck's
-# comment gives them), so the deck keeps its default tolerances there. At the other corners
-# both runs completed at xtrtol=2, which is 30 % faster and moves the locked frequency by 0.04 %.
-STALLED_CORNERS = ("typ", "fast_cold")
-
-
-def settle_deck(root, code, corner):
-    """The settle deck with its forced code, at xtrtol=2 except where that aborted."""
+def settle_deck(root, code):
+    """The settle deck with its forced code."""
     with open(os.path.join(root, "benches", "settle.sp")) as stream:
         body = stream.read()
-    edits = [(r"^\.param forced_code=\d+$", f".param forced_code={code}")]
-    if corner not in STALLED_CORNERS:
-        edits.append((r"^\.option method=trap$", ".option method=trap xtrtol=2"))
-    for pattern, line in edits:
-        body, count = re.subn(pattern, line, body, flags=re.M)
-        if count != 1:
-            raise ValueError(f"settle.sp has no single line matching {pattern}")
+    pattern = r"^\.param forced_code=\d+$"
+    body, count = re.subn(pattern, f".param forced_code={code}", body, flags=re.M)
+    if count != 1:
+        raise ValueError(f"settle.sp has no single line matching {pattern}")
     return ngspice.assemble(body, root)
 
 
-def settle_run(root, folder, code, corner):
+def settle_run(root, folder, code):
     """Settle the whole circuit from one forced code, in a folder of its own."""
     run_folder = os.path.join(folder, f"code_{code}")
     os.makedirs(run_folder, exist_ok=True)
-    ngspice.run(settle_deck(root, code, corner), run_folder, "settle", may_fail=("tedge", "trelease", "tready"))
+    ngspice.run(settle_deck(root, code), run_folder, "settle", may_fail=("tedge", "trelease", "tready"))
     return dict(report.wakeup(run_folder))
 
 
@@ -84,7 +75,6 @@ def main(argv):
         raise SystemExit("usage: python3 -m ribclock.settle [settle|current]")
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
-    corner = os.environ["SIGNOFF_CORNER"]
 
     # Scan the coarse codes
     print("settle: scanning the coarse codes", flush=True)
@@ -99,7 +89,7 @@ def main(argv):
             print(f"settle: simulating the whole circuit from code {code}, {rings[code] / 1e6:.4f} MHz "
                   f"against a null of {model / 1e6:.4f} MHz", flush=True)
         with ThreadPoolExecutor(max_workers=len(codes)) as pool:
-            runs = list(pool.map(lambda code: settle_run(root, folder, code, corner), codes))
+            runs = list(pool.map(lambda code: settle_run(root, folder, code), codes))
         for label, code, run in zip(("above", "below"), codes, runs):
             print(f"code_{label} = {code}")
             print(f"locked_{label}_mhz = {run['locked_mhz']:.6g}")
@@ -128,7 +118,7 @@ def main(argv):
     controller_folder = os.path.join(folder, "controller")
     os.makedirs(controller_folder, exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        circuit = pool.submit(ngspice.run, settle_deck(root, code, corner), folder, "settle",
+        circuit = pool.submit(ngspice.run, settle_deck(root, code), folder, "settle",
                               ("tedge", "trelease", "tready"))
         controller = pool.submit(logic_current.run, root, controller_folder, model, code)
         circuit.result()

@@ -88,8 +88,8 @@ def lock_null(root, folder, name, coarse, fine, shift):
 def reading(edges, start, stop):
     """Tester's reading of the output: the final frequency of the loop's approach before `stop`."""
     window = [time for time in edges if start < time <= stop]
-    chops = measure.chop_frequencies(window, report.CHOP_PERIODS, window[0] if window else 0.0)
-    final, remainder = measure.exponential_final([f for _, f in chops[-3:]], report.SETTLED_FLOOR,
+    means = measure.pair_means(measure.period_frequencies(window))
+    final, remainder = measure.exponential_final([f for _, f in means[-3:]], report.SETTLED_FLOOR,
                                                  report.SETTLED_RATIO)
     if remainder > READING_REMAINDER * final:
         raise ValueError(f"not settled before {stop:.6g} s: {1e6 * remainder / final:.1f} ppm remain")

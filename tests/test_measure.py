@@ -167,23 +167,15 @@ def geometric_edges(final, error, ratio, periods, cycles=32):
     return edges
 
 
-def test_chop_frequencies_group_from_the_last_edge():
-    edges = [0.0, 2e-6, 4e-6, 6.5e-6, 8.5e-6, 10.5e-6]
-    groups = measure.chop_frequencies(edges, 2, 0.0)
-    assert [end for end, _ in groups] == [6.5e-6, 10.5e-6]
-    assert groups[1][1] == pytest.approx(64 / 4e-6)
-    assert groups[0][1] == pytest.approx(64 / 4.5e-6)
+def test_pair_means_remove_an_alternation():
+    frequencies = [(2e-6 * k, 16e6 * (1 + 3e-4 * (-1) ** k)) for k in range(1, 6)]
+    means = measure.pair_means(frequencies)
+    assert [end for end, _ in means] == pytest.approx([4e-6, 6e-6, 8e-6, 10e-6])
+    assert all(mean == pytest.approx(16e6) for _, mean in means)
 
 
-def test_chop_frequencies_leave_out_edges_before_start():
-    edges = [0.0, 2e-6, 4e-6, 6e-6, 8e-6]
-    assert [end for end, _ in measure.chop_frequencies(edges, 2, 1e-6)] == [8e-6]
-    assert measure.chop_frequencies(edges, 2, 7e-6) == []
-
-
-def test_chop_frequencies_fail_on_disordered_edges():
-    with pytest.raises(ValueError):
-        measure.chop_frequencies([0.0, 2e-6, 1e-6, 3e-6], 1, 0.0)
+def test_pair_means_of_too_few_periods_are_empty():
+    assert measure.pair_means([(2e-6, 16e6)]) == []
 
 
 @pytest.mark.parametrize("error", [0.02, -0.02])
@@ -199,6 +191,13 @@ def test_exponential_final_of_a_flat_tail_keeps_the_last_value():
     final, remainder = measure.exponential_final(values, 3e-5, 0.5)
     assert final == 16.0001e6
     assert remainder == pytest.approx(100.0)
+
+
+def test_exponential_final_takes_noise_in_either_direction_within_the_floor():
+    for last in (16.0040e6, 15.9960e6):
+        final, remainder = measure.exponential_final([15.99e6, 16.0e6, last], 3e-4, 0.5)
+        assert final == last
+        assert remainder == pytest.approx(abs(last - 16.0e6))
 
 
 @pytest.mark.parametrize("values", [
@@ -220,7 +219,7 @@ def test_exponential_final_needs_three_positive_values():
 
 def test_exponential_final_of_a_clock_whose_error_halves_each_chopping_period():
     edges = geometric_edges(16e6, 0.03, 0.5 ** 0.5, 12)
-    values = [frequency for _, frequency in measure.chop_frequencies(edges, 2, 0.0)]
-    final, remainder = measure.exponential_final(values, 3e-5, 0.6)
+    values = [mean for _, mean in measure.pair_means(measure.period_frequencies(edges))]
+    final, remainder = measure.exponential_final(values[-3:], 3e-5, 0.8)
     assert final == pytest.approx(16e6, rel=2e-4)
     assert remainder == pytest.approx(abs(values[-1] - 16e6), rel=0.05)

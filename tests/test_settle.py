@@ -41,17 +41,9 @@ def deck_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
 
 
-def test_settle_deck_forces_the_code_and_loosens_the_tolerance(tmp_path, monkeypatch):
+def test_settle_deck_forces_the_code_at_the_default_tolerance(tmp_path, monkeypatch):
     deck_environment(tmp_path, monkeypatch)
-    deck = settle.settle_deck(".", 11, "slow_hot")
+    deck = settle.settle_deck(".", 11)
     assert ".param forced_code=11\n" in deck
     assert ".param forced_code=8" not in deck
-    assert ".option method=trap xtrtol=2\n" in deck
-
-
-def test_settle_deck_keeps_the_default_tolerance_where_it_stalled(tmp_path, monkeypatch):
-    deck_environment(tmp_path, monkeypatch)
-    for corner in ("typ", "fast_cold"):
-        deck = settle.settle_deck(".", 4, corner)
-        assert ".option method=trap\n" in deck
-        assert "xtrtol" not in deck.split(".option method=trap")[1].splitlines()[0]
+    assert ".option method=trap\n" in deck
