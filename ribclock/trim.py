@@ -44,11 +44,11 @@ def deck(body, coarse, fine, shift, bracket):
     return text
 
 
-def null_at(body, root, folder, coarse, fine, capacitance):
-    """Lock-deck figures at one pair of codes."""
+def null_at(body, root, folder, coarse, fine, capacitance, error):
+    """Lock-deck figures at one pair of codes, error the lock error at fine code 0."""
     run_folder = os.path.join(folder, f"coarse_{coarse}_fine_{fine}")
     os.makedirs(run_folder, exist_ok=True)
-    shift = STEP_AT_5PF * NOMINAL_CAPACITANCE / capacitance * (fine + 0.5)
+    shift = STEP_AT_5PF * NOMINAL_CAPACITANCE / capacitance * (fine + 0.5) + error
     bracket = 0.02 if fine == 0 else 0.012
     ngspice.run(ngspice.assemble(deck(body, coarse, fine, shift, bracket), root), run_folder, "lock")
     return report.lock(run_folder)
@@ -63,15 +63,19 @@ def main(argv):
     with open(os.path.join(root, "benches", "lock.sp")) as stream:
         body = stream.read()
 
-    # Run every pair of codes, the capacitance scaled from the model null for the bracket
+    # Run every pair of codes
+    # Centre each fine run's bracket on the null expected from the same coarse code's lock
+    # error at fine code 0 and the expected fine step, because at slow_cold the lock error of
+    # 1.2 % at code 31 put the null at fine code -256 outside a bracket on the model alone.
     results = {}
     for coarse, fine in REACH_RUNS if reach_only else RUNS:
         print(f"trim: coarse code {coarse}, fine code {fine}", flush=True)
         nominal = results.get((NOMINAL_CODE, 0))
-        capacitance = NOMINAL_CAPACITANCE
+        capacitance, error = NOMINAL_CAPACITANCE, 0.0
         if nominal is not None and (coarse, 0) in results:
             capacitance *= nominal["model_mhz"] / results[(coarse, 0)]["model_mhz"]
-        results[(coarse, fine)] = null_at(body, root, folder, coarse, fine, capacitance)
+            error = results[(coarse, 0)]["error_pct"] / 100
+        results[(coarse, fine)] = null_at(body, root, folder, coarse, fine, capacitance, error)
     null = {codes: figures["null_mhz"] for codes, figures in results.items()}
 
     def step_ppm(coarse, first):
