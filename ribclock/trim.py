@@ -9,6 +9,7 @@ moves the null by less than the deck's numerical noise.
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from ribclock import ngspice, report
 
@@ -22,8 +23,11 @@ FINE_LOW, FINE_HIGH = -256, 255
 CORRECTION_PCT = 0.8
 
 # expected fine step at 5 pF, to centre the bracket of each run
-STEP_AT_5PF = 74e-6
+STEP_AT_5PF = 69e-6
 NOMINAL_CAPACITANCE = 5e-12
+
+# lock runs side by side, each in its own folder and ngspice process
+RUNS_AT_ONCE = 4
 
 REACH_RUNS = [(0, 0), (31, 0)]
 RUNS = REACH_RUNS + [
@@ -63,19 +67,30 @@ def main(argv):
     with open(os.path.join(root, "benches", "lock.sp")) as stream:
         body = stream.read()
 
-    # Run every pair of codes
+    # Run the fine code 0 runs side by side, then the fine runs side by side
     # Centre each fine run's bracket on the null expected from the same coarse code's lock
     # error at fine code 0 and the expected fine step, because at slow_cold the lock error of
     # 1.2 % at code 31 put the null at fine code -256 outside a bracket on the model alone.
+    runs = REACH_RUNS if reach_only else RUNS
     results = {}
-    for coarse, fine in REACH_RUNS if reach_only else RUNS:
-        print(f"trim: coarse code {coarse}, fine code {fine}", flush=True)
-        nominal = results.get((NOMINAL_CODE, 0))
-        capacitance, error = NOMINAL_CAPACITANCE, 0.0
-        if nominal is not None and (coarse, 0) in results:
-            capacitance *= nominal["model_mhz"] / results[(coarse, 0)]["model_mhz"]
-            error = results[(coarse, 0)]["error_pct"] / 100
-        results[(coarse, fine)] = null_at(body, root, folder, coarse, fine, capacitance, error)
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        first = [codes for codes in runs if codes[1] == 0]
+        for codes in first:
+            print(f"trim: coarse code {codes[0]}, fine code {codes[1]}", flush=True)
+        for codes, figures in zip(first, pool.map(
+                lambda codes: null_at(body, root, folder, *codes, NOMINAL_CAPACITANCE, 0.0), first)):
+            results[codes] = figures
+
+        def fine_run(codes):
+            coarse, fine = codes
+            capacitance = NOMINAL_CAPACITANCE * results[(NOMINAL_CODE, 0)]["model_mhz"] / results[(coarse, 0)]["model_mhz"]
+            return null_at(body, root, folder, coarse, fine, capacitance, results[(coarse, 0)]["error_pct"] / 100)
+
+        second = [codes for codes in runs if codes[1] != 0]
+        for codes in second:
+            print(f"trim: coarse code {codes[0]}, fine code {codes[1]}", flush=True)
+        for codes, figures in zip(second, pool.map(fine_run, second)):
+            results[codes] = figures
     null = {codes: figures["null_mhz"] for codes, figures in results.items()}
 
     def step_ppm(coarse, first):
