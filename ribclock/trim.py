@@ -123,6 +123,12 @@ def main(argv):
             ("fine_range_code31_pct", (null[(31, FINE_HIGH)] / null[(31, FINE_LOW)] - 1) * 100),
             ("fine_range_need_code31_pct", 2 * coarse_step / capacitance_ratio + CORRECTION_PCT),
         ]
+        figures = dict(lines)
+        lines += [
+            ("fine_step_max_ppm", max(figures[name] for name in
+                                      ("fine_step_low_ppm", "fine_step_mid_ppm", "fine_step_high_ppm"))),
+            ("fine_range_margin_pct", figures["fine_range_code31_pct"] - figures["fine_range_need_code31_pct"]),
+        ]
     for name, value in lines:
         print(f"{name} = {value:.6g}")
     return 0
