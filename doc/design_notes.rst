@@ -836,3 +836,79 @@ The total input noise folded about a hundred times too high
    the OTA's share by the chopped summing-node voltage times the switched
    filter's conductance (about 0.75/R), and takes the rest at low
    frequency.
+
+One-point trim
+--------------
+
+The filter gained a 5-bit coarse bank and the core a 9-bit fine array, so
+that one trim at 27 C puts the clock at 16.000 MHz at every corner, and the
+ring was widened to reach 16.000 MHz with its own slow passives. The notes
+below are the failures met on the way. The figures of the finished design
+are in the README and the datasheet.
+
+The bank's switches and wiring on x pulled the null 1.5 % low
+   With the reference delay XRD at 37 um the extracted core with the bank
+   gave -1.53, -1.41, -1.23 and -1.75 % at typ, slow_hot, slow_cold and
+   fast_cold (lock bench, nominal codes), against -0.76 % for its
+   schematic at typ. The gates' junctions sit on x at every code (about
+   -0.27 % at code 0 on the schematic), the closed bits add their
+   on-resistance (down to -0.91 % at code 31 and slow_cold), and the
+   drawn x wiring doubled to about 72 fF a side. XRD went to 58 um
+   (-0.46, -0.32, +0.02, -0.68 %) and then to 65 um (-0.10, +0.05, +0.44,
+   -0.32 %), which is kept.
+
+The fine range and the fine step cannot both be met at the ends of the bank
+   Both the fine step and the coarse step scale as 1/C. The reach needs
+   C(31)/C(0) of about 1.55, and a step of at most 100 ppm at code 0 then
+   caps the fine range at code 31 near 3.05 %, against the 3.14 % that two
+   coarse steps and the 0.8 % of the temperature correction need there
+   (trim bench on the schematic core). With the series capacitors at
+   44.5 fF the 16-code mean steps reached 98.3 ppm and the array's single
+   steps ran up to 1.08 times the mean (trim_array at slow_hot), so a single
+   step could pass 100 ppm. The series capacitors were cut to 41.4 fF,
+   which keeps the step and leaves the range short (pending list).
+
+dco_tune counted the ring before its followers had settled
+   At the cold corners the varactor followers take about 1 us to settle,
+   and until then the ring runs up to 10 % fast by an amount that depends
+   on the code. Counted from 0.4 us, code 15 ran faster than code 14 at
+   ss_cold_high. The bench now counts 8 cycles from 1.5 us and fails where
+   the two halves of its count differ by more than 0.5 %. The old ring was
+   monotonic there once counted this way.
+
+The wider ring slowed the loop past 3 us at slow_hot
+   The fixed stage capacitors went and the ring inverters doubled, so that
+   16.000 MHz lies between codes 2 and 13 at every corner and crossed
+   corner. The wider inverters lowered the tuning gain at the untrimmed
+   slow_hot lock by about 4 %, and the model's loop time constant there
+   rose from 2.89 to 3.02 us. The varactors grew by 5 % (8 to 8.4 um).
+
+The hold lagged at slow_cold and the fine loop rang
+   The forced-code settle run at slow_cold (code 2, extracted core, run by
+   hand with the integrator, hold and follower nodes saved) rang by about
+   +-0.3 % with a period near 8 us and took 36 us to pass the settled test,
+   where the model gives no overshoot. At 1.08 V and -40 C both hold
+   switches have well under 0.1 V of overdrive at the outputs' 0.5 V common
+   mode, and in one ring cycle the hold covered only about a third of the
+   step to the integrator output, a lag that puts a second pole in the
+   sampled loop. The switches went from 1 and 2 um to 4 and 8 um and their
+   buffers from 0.3 to 0.6 um. The same run at the default tolerances then
+   came within 0.2 % of its final frequency 10.5 us after enable and within
+   0.05 % by 13 us, with no ringing left above the simulator's own wander.
+
+The settled drive periods wander with the simulator's tolerances
+   With the hold fixed, the settled drive periods at slow_cold still
+   wandered by about 1e-3 at the xtrtol=2 that the settle bench had used
+   there, by about 3e-4 at the default tolerances and by about 2e-5 at
+   reltol=1e-4, which runs about 1.7 times as long. A settled test that
+   needs an exponential approach cannot pass on a 1e-3 wander, so the whole
+   circuit now runs at the default tolerances everywhere, and the test
+   takes a last difference within 3e-4 as noise about the end of the
+   approach. The trimmed run, which reads the clock to 20 ppm, runs at
+   reltol=1e-4.
+
+The noise deck's ring stage lost its fixed load
+   The ring noise deck copies stage 2 of rcf_dco, and its copy ended in the
+   next stage's fixed capacitor, which the resized ring no longer has. The
+   copy now ends in the stage's wiring load alone, so its estimate does not
+   see the next stage's bank and varactors.
