@@ -111,8 +111,8 @@ while 1
 end
 let stop = time[length(time) - 1]
 
-* supply current over the last four chopping periods
-let first = k - 9
+* supply current over the last two chopping periods, which the settled test has judged
+let first = k - 5
 let last = k - 1
 meas tran tfirst when v(drv)=$&half rise=$&first
 meas tran tlast when v(drv)=$&half rise=$&last
