@@ -9,7 +9,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LAYOUT := build/layout/rcf_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all wakeup cosim netlist flow layout plots lint logic-tb logic-reset test signoff crossed dco-reach-crossed wakeup-once-corners decision-mismatch trim-mismatch trim-reach-crossed clean
+.PHONY: all wakeup cosim netlist flow layout plots lint logic-tb logic-reset test signoff crossed dco-reach-crossed wakeup-once-corners decision-mismatch clock-wobble trim-mismatch trim-reach-crossed clean
 
 all: wakeup
 
@@ -94,6 +94,11 @@ dco-reach-crossed: $(COSIM) $(NETLIST) $(LAYOUT)
 # Run the wake-up from rest at the three corners other than typ, outside CI
 wakeup-once-corners: $(COSIM) $(NETLIST) $(LAYOUT)
 	signoff sim $(CONFIG) wakeup_once --corner slow_hot,slow_cold,fast_cold --samples 0 --out build/wakeup_once_corners
+
+# Run the settle bench over a few mismatch samples at typ, outside CI, for the largest change
+# between adjacent half drive periods of the settled clock (half_change_pct)
+clock-wobble: $(COSIM) $(NETLIST) $(LAYOUT)
+	signoff sim -j 4 $(CONFIG) settle --corner typ --samples 3 --out build/clock_wobble
 
 # Run the decision bench over the mismatch samples, outside CI
 decision-mismatch: $(COSIM) $(NETLIST) $(LAYOUT)

@@ -119,6 +119,15 @@ meas tran tlast when v(drv)=$&half rise=$&last
 meas tran isupply avg i(vsupply) from=$&tfirst to=$&tlast
 let idd_ua = -isupply * 1e6
 
+* falling drive edges in the same two chopping periods, for the half periods
+echo "# falling drive edges" > falls.txt
+let j = first
+while j < last
+  meas tran tfall when v(drv)=$&half fall=$&j
+  print tfall >> falls.txt
+  let j = j + 1
+end
+
 * filter resistors and capacitors of this run
 listing e > filter_listing.txt
 let trim_code = coarse_code

@@ -79,6 +79,26 @@ def pair_means(frequencies):
     return [(end, (first + second) / 2) for (_, first), (end, second) in zip(frequencies, frequencies[1:])]
 
 
+def half_period_change(rises, falls):
+    """Largest change between adjacent half drive periods, as a fraction of their mean.
+
+    `rises` are rising drive edges and `falls` the falling edge inside each
+    period between them, one fewer. A clock whose tune alternates every half
+    drive period shows here, where whole drive periods average it out.
+    """
+    if len(falls) != len(rises) - 1 or len(falls) < 1:
+        raise ValueError(f"need one falling edge inside each of {len(rises) - 1} periods, have {len(falls)}")
+    times = []
+    for rise, fall, next_rise in zip(rises, falls, rises[1:]):
+        if not rise < fall < next_rise:
+            raise ValueError(f"falling edge {fall} lies outside its period {rise} to {next_rise}")
+        times += [rise, fall]
+    times.append(rises[-1])
+    halves = [after - before for before, after in zip(times, times[1:])]
+    mean = sum(halves) / len(halves)
+    return max(abs(b - a) for a, b in zip(halves, halves[1:])) / mean
+
+
 def exponential_final(values, floor, ratio_limit):
     """Final value of a sequence that approaches it exponentially, and the bound on what remains.
 

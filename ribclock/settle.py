@@ -62,6 +62,13 @@ def settle_run(root, folder, code):
     return dict(report.wakeup(run_folder))
 
 
+def half_change_pct(folder):
+    """Largest change between adjacent half drive periods of a settled run's last two chopping periods."""
+    rises = [value for _, value in measure.read_figures(os.path.join(folder, "edges.txt"), {"tedge"})]
+    falls = [value for _, value in measure.read_figures(os.path.join(folder, "falls.txt"), {"tfall"})]
+    return 100 * measure.half_period_change(rises[-len(falls) - 1:], falls)
+
+
 def worst_of(runs):
     """Slower settling time and larger locked error of the runs."""
     time_us = max(run["wake_us"] for run in runs)
@@ -90,17 +97,20 @@ def main(argv):
                   f"against a null of {model / 1e6:.4f} MHz", flush=True)
         with ThreadPoolExecutor(max_workers=len(codes)) as pool:
             runs = list(pool.map(lambda code: settle_run(root, folder, code), codes))
-        for label, code, run in zip(("above", "below"), codes, runs):
+        halves = [half_change_pct(os.path.join(folder, f"code_{code}")) for code in codes]
+        for label, code, run, half in zip(("above", "below"), codes, runs, halves):
             print(f"code_{label} = {code}")
             print(f"locked_{label}_mhz = {run['locked_mhz']:.6g}")
             print(f"time_{label}_us = {run['wake_us']:.6g}")
             print(f"error_{label}_pct = {run['freq_error_pct']:.6g}")
+            print(f"half_change_{label}_pct = {half:.6g}")
         time_us, error_pct = worst_of(runs)
         data = measure.read_figures(os.path.join(folder, f"code_{codes[0]}", "wakeup_data.txt"), {"sum_cm_v"})
         print(f"model_mhz = {model / 1e6:.6g}")
         print(f"time_us = {time_us:.6g}")
         print(f"freq_error_pct = {error_pct:.6g}")
         print(f"sum_cm_v = {measure.figure(data, 'sum_cm_v'):.6g}")
+        print(f"half_change_pct = {max(halves):.6g}")
         return 0
 
     code, ring, model = nearest_code(os.path.join(folder, "scan_data.txt"))

@@ -223,3 +223,29 @@ def test_exponential_final_of_a_clock_whose_error_halves_each_chopping_period():
     final, remainder = measure.exponential_final(values[-3:], 3e-5, 0.8)
     assert final == pytest.approx(16e6, rel=2e-4)
     assert remainder == pytest.approx(abs(values[-1] - 16e6), rel=0.05)
+
+
+def clock_halves(halves, start=1e-6):
+    """Rising and falling drive edges of a clock with the given half-period durations."""
+    times = [start]
+    for half in halves:
+        times.append(times[-1] + half)
+    return times[0::2], times[1::2][:len(times[0::2]) - 1]
+
+
+def test_half_period_change_sees_an_alternation_of_halves():
+    rises, falls = clock_halves([1.0e-6, 1.004e-6, 1.0e-6, 1.004e-6])
+    assert measure.half_period_change(rises, falls) == pytest.approx(0.004 / 1.002, rel=1e-6)
+
+
+def test_half_period_change_takes_the_largest_change_in_either_order():
+    for halves in ([1e-6, 1e-6, 1.01e-6, 1e-6], [1e-6, 1.01e-6, 1e-6, 1e-6]):
+        rises, falls = clock_halves(halves)
+        assert measure.half_period_change(rises, falls) == pytest.approx(0.01 / 1.0025, rel=1e-6)
+
+
+def test_half_period_change_fails_on_a_falling_edge_outside_its_period():
+    with pytest.raises(ValueError):
+        measure.half_period_change([0.0, 2e-6, 4e-6], [1e-6, 5e-6])
+    with pytest.raises(ValueError):
+        measure.half_period_change([0.0, 2e-6, 4e-6], [1e-6])
