@@ -4,7 +4,7 @@ Trimmed whole circuit with one fine-code correction, as a tester makes it
 .include $ROOT/benches/include/controller.spice
 
 * trim words from the trim search on the core, and its fine step per code
-.param trim_coarse=13 trim_fine=0 fine_step=6.9e-5
+.param trim_coarse=13 trim_fine=0 fine_step=6.8e-5
 .param target=16e6
 .include $ROOT/benches/include/trim_words.spice
 .param forced_code=8

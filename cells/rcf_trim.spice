@@ -80,8 +80,8 @@ XAN7 tn pn7 cap_cmim w=20.605e-6 l=20.605e-6 ; as the p side
 XAN8 tn pn8 cap_cmim w=29.160e-6 l=29.160e-6 ; as the p side
 
 * series capacitors to the demodulator inputs
-XSP tp ap cap_cmim w=5.2e-6 l=5.2e-6 ; 41.4 fF, about 69 ppm a step at 5 pF, so that the largest single step at coarse code 0 stays under 100 ppm
-XSN tn an cap_cmim w=5.2e-6 l=5.2e-6 ; same as XSP
+XSP tp ap cap_cmim w=5.015e-6 l=5.015e-6 ; 38.5 fF, about 68 ppm a step at 5 pF, so that the largest step, at coarse code 0 and the top fine codes, stays under 100 ppm in the extracted core
+XSN tn an cap_cmim w=5.015e-6 l=5.015e-6 ; same as XSP
 
 * reset the top nodes to mid-supply once per wake-up
 XR1N rb trst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum

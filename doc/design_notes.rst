@@ -865,8 +865,11 @@ The fine range and the fine step cannot both be met at the ends of the bank
    (trim bench on the schematic core). With the series capacitors at
    44.5 fF the 16-code mean steps reached 98.3 ppm and the array's single
    steps ran up to 1.08 times the mean (trim_array at slow_hot), so a single
-   step could pass 100 ppm. The series capacitors were cut to 41.4 fF,
-   which keeps the step and leaves the range short (pending list).
+   step could pass 100 ppm. At 41.4 fF the extracted core stepped 86, 91
+   and 102 ppm at the low end, middle and top of the fine code at coarse
+   code 0 (trim bench at typ), because the null's curvature makes the steps
+   grow toward the top. The series capacitors are now 38.5 fF, which keeps
+   the step and leaves the range short (pending list).
 
 dco_tune counted the ring before its followers had settled
    At the cold corners the varactor followers take about 1 us to settle,

@@ -23,7 +23,7 @@ FINE_LOW, FINE_HIGH = -256, 255
 CORRECTION_PCT = 0.8
 
 # expected fine step at 5 pF, to centre the bracket of each run
-STEP_AT_5PF = 69e-6
+STEP_AT_5PF = 68e-6
 NOMINAL_CAPACITANCE = 5e-12
 
 # lock runs side by side, each in its own folder and ngspice process

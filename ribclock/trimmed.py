@@ -16,7 +16,7 @@ FINE_LIMITS = (-256, 255)
 # step scales with the inverse of the filter capacitance, so the search scales it by the
 # coarse code's capacitance; the whole-circuit correction then takes the step that the
 # search measured on the core.
-NOMINAL_STEP = 6.9e-5
+NOMINAL_STEP = 6.8e-5
 
 # Tester's reading: at most this much of the loop's approach left, after extrapolation
 READING_REMAINDER = 2e-5
