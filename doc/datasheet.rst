@@ -51,6 +51,38 @@ leave the search, the code and the lock alone. The forced-code figures below
 are taken from each of the two codes that bracket the null, where a search
 ends when its decisions are right.
 
+Trimming the clock
+------------------
+
+The untrimmed clock follows the filter's RC, which the kit's passive corners
+move by +22 % (wcs) and -20 % (bcs), so it lies anywhere from about 13 to
+20 MHz. One trim at 27 C and the supply of use brings it to 16.000 MHz. A
+5-bit bank of cap_cmim units in each filter side (``trim_coarse``) sets the
+filter's capacitance from 0.81 to 1.26 times its nominal in steps of 1.45 %
+of the nominal, and a 9-bit fine array beside it (``trim_fine``) moves the
+null in steps of about 70 to 100 ppm over about +-2.5 %. Both words are read
+from enable on: the controller loads ``trim_coarse`` during the bias wait,
+resets the fine array during the bias wait, and applies ``trim_fine`` at
+every drive edge after it, so a changed fine code takes effect at the next
+drive edge without a glitch.
+
+To trim a part:
+
+1. Hold ``trim_fine`` at 0, enable the IP and wait for ``ready``.
+2. Step ``trim_coarse`` (from 13, the nominal code) until the output lies
+   nearest 16.000 MHz, re-enabling the IP after each change, because the
+   coarse code is static while ``en`` is high.
+3. Measure the output, change ``trim_fine`` by the error divided by the fine
+   step, and measure again. The fine step at the chosen coarse code is the
+   step at the nominal code times the ratio of the two codes' capacitances,
+   and one correction from the first reading comes within a step.
+4. Store both words and apply them at every enable.
+
+``trim_fine`` is two's complement; the controller adds 256 and drives each of
+the array's nine plate lines in phase with the filter drive where that bit
+of the sum is set and in antiphase where it is clear, so every unit toggles
+at every code and the array draws the same current at every code.
+
 Pins
 ----
 
@@ -69,6 +101,12 @@ Pins
    * - code_in[3:0]
      - input
      - coarse code for a warm start
+   * - trim_coarse[4:0]
+     - input
+     - filter capacitance, 1.45 % of the nominal a step, 13 nominal; read during the bias wait
+   * - trim_fine[8:0]
+     - input
+     - fine trim, two's complement, about 70 to 100 ppm a step; applied at each drive edge
    * - clk_out
      - output
      - ring clock, 16 MHz when locked, held low until ``ready``
@@ -99,6 +137,8 @@ Controller timing
      - 10 (chopping period 64 cycles)
    * - hold high
      - 14 and 30
+   * - fine trim lines toggle (after the bias wait)
+     - 0 and 16, with drv
 
 The wake-up is counted in ring cycles from the release of ``en`` by the
 controller's synchroniser, whose second cycle is the first drive phase.
@@ -108,7 +148,7 @@ controller's synchroniser, whose second cycle is the first drive phase.
 
    * - Phase
      - Ring cycles
-   * - bias wait, rst high
+   * - bias wait, rst high, fine array reset with its lines in the half pattern
      - 24
    * - search step: rst low, integrate to the strobe
      - 32 (one drive period)
