@@ -46,6 +46,10 @@ xcheck_rppd r_rppd 0 0 rppd w=0.5u l=29.63u
 iprobe_rhigh 0 r_rhigh dc 0 ac 1
 xcheck_rhigh r_rhigh 0 0 rhigh w=0.5u l=1.775u
 
+* rshunt 1 TOhm from every node, because the operating point failed at slow_cold once the
+* core had floating coarse-bank nodes; its current noise is about 500 times below that of
+* the 4 MOhm summing-node resistors.
+.option rshunt=1e12
 .control
 set numdgt=12
 set wr_singlescale
