@@ -28,8 +28,8 @@ Izp 0 outp dc 0 ac 0
 Izn 0 outn dc 0 ac 0
 
 * integrating capacitors and summing-node resistors
-XCIP sp outn cap_cmim w=70.66u l=70.66u
-XCIN sn outp cap_cmim w=70.66u l=70.66u
+XCIP sp outn cap_cmim w=68.26u l=68.26u
+XCIN sn outp cap_cmim w=68.26u l=68.26u
 XRIP sp vicm 0 rhigh w=0.5u l=1353u
 XRIN sn vicm 0 rhigh w=0.5u l=1353u
 
@@ -42,10 +42,10 @@ XRFP xp mid 0 rppd w=0.5u l=159.3u
 XRFN xn mid 0 rppd w=0.5u l=159.3u
 
 * sample-and-hold tracking loads
-XTNP outp vdd hp 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XTPP outp 0 hp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XTNN outn vdd hn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XTPN outn 0 hn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XTNP outp vdd hp 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.68p ps=7.16u pd=4.68u
+XTPP outp 0 hp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.36p ad=1.36p ps=13.16u pd=8.68u
+XTNN outn vdd hn 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.68p ps=7.16u pd=4.68u
+XTPN outn 0 hn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.36p ad=1.36p ps=13.16u pd=8.68u
 XCHP hp 0 cap_cmim w=25.8u l=25.8u
 XCHN hn 0 cap_cmim w=25.8u l=25.8u
 XVRP mid hp mid 0 sg13_lv_nmos w=10u l=2u ng=5 as=1.74p ad=1.74p ps=13.7u pd=13.7u

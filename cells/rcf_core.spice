@@ -11,15 +11,15 @@ xtrim tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst ap an vocm vdd vss rcf_trim
 * chopped OTA
 xota sp sn outp outn chop rst ibias vocm en vdd vss rcf_ota
 
-* integrating capacitors, 4 x 1.875 pF units per side, top plate on the summing node
-xcip1 sp outn cap_cmim w=35.3u l=35.3u ; 7.5 pF a side sets a loop time constant under 3 us at slow_hot
-xcip2 sp outn cap_cmim w=35.3u l=35.3u
-xcip3 sp outn cap_cmim w=35.3u l=35.3u
-xcip4 sp outn cap_cmim w=35.3u l=35.3u
-xcin1 sn outp cap_cmim w=35.3u l=35.3u
-xcin2 sn outp cap_cmim w=35.3u l=35.3u
-xcin3 sn outp cap_cmim w=35.3u l=35.3u
-xcin4 sn outp cap_cmim w=35.3u l=35.3u
+* integrating capacitors, 4 x 1.75 pF units per side, top plate on the summing node
+xcip1 sp outn cap_cmim w=34.1u l=34.1u ; 7.0 pF a side sets a loop time constant under 3 us at slow_hot
+xcip2 sp outn cap_cmim w=34.1u l=34.1u
+xcip3 sp outn cap_cmim w=34.1u l=34.1u
+xcip4 sp outn cap_cmim w=34.1u l=34.1u
+xcin1 sn outp cap_cmim w=34.1u l=34.1u
+xcin2 sn outp cap_cmim w=34.1u l=34.1u
+xcin3 sn outp cap_cmim w=34.1u l=34.1u
+xcin4 sn outp cap_cmim w=34.1u l=34.1u
 
 * summing-node DC paths
 xrdp sp vicm vss rhigh w=0.5u l=1235u ; 4 MOhm, 30 us with C_int, far below the 250 kHz chopping

@@ -305,6 +305,8 @@ TRIM_GAP = 14.0
 # Integrating capacitor array. The middle gap between its rows holds the buses of
 # both sides, and the centre gap between its columns the drops of sp and sn.
 SUMMING_X = -29.2
+# column pitch of the integrating capacitors, kept when the units shrink so that the spines stay put
+SUMMING_PITCH = 35.3
 SUMMING_Y = 16.0
 SUMMING_GAP = 3.0
 SUMMING_CENTRE_GAP = 11.0
@@ -839,7 +841,8 @@ def summing_caps():
     side = units("xcip")[0]
     columns = [SUMMING_X]
     for gap in (SUMMING_GAP, SUMMING_CENTRE_GAP, SUMMING_GAP):
-        columns.append(columns[-1] + side + gap)
+        columns.append(columns[-1] + SUMMING_PITCH + gap)
+    columns = [cx + (SUMMING_PITCH - side) / 2 for cx in columns]
     rows = [SUMMING_Y, SUMMING_Y + side + SUMMING_MIDDLE_GAP]
     middle = SUMMING_Y + side
     bus_y = {"sp": middle + 3.5, "outn": middle + 3.5, "sn": middle + 8.5, "outp": middle + 8.5}
@@ -882,7 +885,7 @@ def summing_caps():
         exits.append((net, x))
 
     # outn and outp drop beyond the right column on Metal5
-    right = columns[3] + side
+    right = columns[3] + (SUMMING_PITCH + side) / 2
     for net, x in (("outn", grid(right + 2.0)), ("outp", grid(right + 4.0))):
         rect("m5", x - 0.5, SUMMING_EXIT_Y, x + 0.5, bus_y[net])
         via(x, bus_y[net], 4, 5)

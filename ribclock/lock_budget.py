@@ -7,7 +7,7 @@ from ribclock import null
 
 # design values (Budgets, Design notes: Lock error of the core)
 OTA_UNITY_GAIN_HZ = 25e6
-INTEGRATING_CAPACITANCE = 7.5e-12
+INTEGRATING_CAPACITANCE = 7.0e-12
 FILTER_RESISTANCE = 82.0e3
 FILTER_CAPACITANCE = 5.00e-12
 RPPD_BODY_CAPACITANCE = 7.6e-15
@@ -76,7 +76,7 @@ def terms(netlist, sides, null_ring):
     reference = 100.0 * SKEW_GAIN * SKEW_PER_RC * delay_rc / period
 
     return [
-        ("summing_node", summing, "design value: 1/(w_u C_int) at 25 MHz and 7.5 pF against this run's R"),
+        ("summing_node", summing, "design value: 1/(w_u C_int) at 25 MHz and 7.0 pF against this run's R"),
         ("rppd_body", body, "design value: 7.6 fF against this run's C"),
         ("wiring_x", wiring, "extracted netlist: capacitance on x against this run's C"),
         ("driver_switch", DRIVER_AND_SWITCH_PCT, "design value: drive chain and switches, schematic run at typ"),

@@ -9,7 +9,7 @@ from ribclock import lock_budget, measure, model, ngspice, noise, report
 
 TUNE_FRACTIONS = (-0.7, -0.45, -0.25, -0.1, 0.1, 0.25, 0.45, 0.7)
 COMPARATOR_LARGE = 0.02
-INTEGRATING_CAPACITANCE = 7.5e-12
+INTEGRATING_CAPACITANCE = 7.0e-12
 
 
 def block_run(root, folder, name, deck, edits=()):
