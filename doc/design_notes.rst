@@ -884,7 +884,12 @@ The wider ring slowed the loop past 3 us at slow_hot
    16.000 MHz lies between codes 2 and 13 at every corner and crossed
    corner. The wider inverters lowered the tuning gain at the untrimmed
    slow_hot lock by about 4 %, and the model's loop time constant there
-   rose from 2.89 to 3.02 us. The varactors grew by 5 % (8 to 8.4 um).
+   rose from 2.89 to 3.02 us. The varactors grew by 5 % (8 to 8.4 um), which
+   the reach at slow_cold could just afford (code 2 at 16.33 MHz), but with
+   the trim's load on the core and the longer reference delay the model gave
+   3.08 us (model bench at slow_hot). The integrating capacitors went from
+   7.5 to 7.0 pF a side, which gives 2.88 us and leaves the extracted core's
+   lock error at -0.40 to +0.34 % over the corners.
 
 The hold lagged at slow_cold and the fine loop rang
    The forced-code settle run at slow_cold (code 2, extracted core, run by
@@ -895,7 +900,10 @@ The hold lagged at slow_cold and the fine loop rang
    mode, and in one ring cycle the hold covered only about a third of the
    step to the integrator output, a lag that puts a second pole in the
    sampled loop. The switches went from 1 and 2 um to 4 and 8 um and their
-   buffers from 0.3 to 0.6 um. The same run at the default tolerances then
+   buffers from 0.3 to 0.6 um. The OTA's differential phase margin with
+   the hold tracking fell from 67.1 to 64.2 deg at fast_cold (ota_stb), since
+   the wider switches isolate the hold capacitors less. The same run at the
+   default tolerances then
    came within 0.2 % of its final frequency 10.5 us after enable and within
    0.05 % by 13 us, with no ringing left above the simulator's own wander.
 
