@@ -22,7 +22,7 @@ def spiceinit(folder):
         stream.write(text + "\nset num_threads=1\n")
 
 
-def run(deck, folder, name, may_fail=()):
+def run(deck, folder, name, may_fail=(), niceness=NICENESS):
     """Run one deck in `folder` and return its log; fail on any ngspice error.
 
     Measures named in `may_fail` are expected to fail once, where a loop over
@@ -35,7 +35,7 @@ def run(deck, folder, name, may_fail=()):
     log_path = os.path.join(folder, f"{name}.log")
     environment = dict(os.environ, PDK=PDK)
     with open(log_path, "w") as log:
-        command = ["nice", "-n", str(NICENESS), "ngspice", "-b", path]
+        command = ["nice", "-n", str(niceness), "ngspice", "-b", path]
         result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 env=environment)
     with open(log_path) as stream:
