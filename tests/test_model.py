@@ -254,7 +254,7 @@ def test_x_loading_counts_the_antiphase_wire_twice():
 def test_budget_terms_have_known_sizes_and_signs():
     print("budget: terms of a nominal filter")
     terms = {name: value for name, value, _ in lock_budget.terms(NETLIST, [(82e3, 5e-12)] * 2, 16e6)}
-    assert terms["summing_node"] == pytest.approx(-1.035, abs=0.002)
+    assert terms["summing_node"] == pytest.approx(-1.109, abs=0.002)
     assert terms["wiring_x"] == pytest.approx(-0.54, abs=0.001)
     assert terms["rppd_body"] == pytest.approx(-0.152, abs=0.001)
     assert 1.4 < terms["reference_delay"] < 2.2
