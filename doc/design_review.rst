@@ -276,3 +276,52 @@ run, and with three short runs of the schematic core and bias at slow_cold.
      - clk_out had no clamp in rcf_pwr and no place in the co-simulation output vector, and it can end with a short high pulse when en falls.
      - A twelfth clamp, a twelfth output bit, and clk_out checked in ctrl_wake. The short last pulse is stated in the datasheet.
      - controller_wake_clear and the controller testbench's clk_out checks.
+
+Sixth review
+------------
+
+This review read the plan for a one-point trim (a coarse bank in the filter,
+a fine array beside it, a wider ring) and the CI time it would cost, before
+any of it was built. Its cases were worked by hand and from the kit's model
+files. A second reading, of the detailed trim design, follows in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 36 30 21
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - The passive corners move RC by +22 % (wcs) and -20 % (bcs), so the untrimmed clock lies at 13.1 and 20.0 MHz. A fine trim of +-1.9 % stops 16.6 % and 22.6 % short of 16.000 MHz.
+     - A 5-bit coarse bank of cap_cmim in each filter side, switched by transmission gates on the x side, from 0.81 to 1.26 times the nominal capacitance in steps of 1.45 % of it. The fine trim spans two coarse steps, and falls short of the temperature correction on top of them at coarse code 31.
+     - trim_reach at every corner (trim bench, extracted core), make trim-reach-crossed at the crossed corners, and trimmed_error at every corner.
+   * - 2
+     - serious
+     - With the null trimmed to 16.000 MHz the ring must reach 16.000 MHz with its own slow passives, but its fastest code gave about 14 MHz at slow_cold.
+     - The ring's stage capacitance and bank were resized so that 16.000 MHz lies inside its range with two codes to spare at every corner and crossed corner, and the untrimmed null still lies inside it.
+     - dco_tune at every corner and make dco-reach-crossed (16.000 MHz between codes 2 and 13 everywhere), and the trimmed run at every corner.
+   * - 3
+     - serious
+     - The charges of both drive edges carry the same demodulated sign, so the fine trim moves the null by 4 C_t dV/(1.65 C V), twice the first estimate. The first array would have stepped 137 to 168 ppm, and arrays sharing one set of lines on both sides would cancel.
+     - One series cap_cmim of 38.5 fF, about a 66th of the array's capacitance, which gives steps of about 70 to 100 ppm over the coarse codes, and the n side's plates on the complement lines. The step is taken from runs, not from the formula.
+     - trim_fine_step (trim bench, extracted core) and trim_fine_sign (trim_array) at every corner; the fine range is short (pending list, trim_fine_range).
+   * - 4
+     - moderate
+     - The fine array's top node, reset to mid-supply and released at a drive phase, is kicked 0.51 V beyond a rail at full code and 1.08 V, and a reset before every search step would repeat it.
+     - The top node is reset once per wake-up, during the bias wait, with the plates held in a half pattern (tf8 high, the rest low), and then held near mid-supply by 16 MOhm of rhigh.
+     - trim_top_node at every corner (trim_array, the top node's distance from either rail at every code).
+   * - 5
+     - moderate
+     - A trim code plus a later correction can wrap the 9-bit fine word (+296 codes become -216, a 3.8 % jump).
+     - The fine word is used as set, and the temperature correction that is still to come must saturate the sum. The trimmed run's own correction saturates at -256 and 255.
+     - The controller testbench steps trim_fine through its whole range with the searches; the saturation of a correction is checked once the correction exists.
+   * - 6
+     - serious
+     - CI takes 283 CPU-minutes, which a machine of 2 cores cannot finish within the 120-minute limit, and the trim benches add more.
+     - Settling is judged from the exponential approach of the last three chopping periods, with the final frequency extrapolated, instead of from two flat chopping periods. Runs that ring do not pass that test.
+     - Not met: the pending list's ci_time and the CPU-minutes of each landing's CI run. The settled test shortened the typical settle runs from 16 and 18 us to 14 and 16 us, but the core with the trim costs about 1.5 times as much per microsecond.
