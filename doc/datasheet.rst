@@ -561,9 +561,13 @@ chopper residue, and the DCO's own noise inside the loop bandwidth.
 Simulation settings
 -------------------
 
-The whole-circuit runs differ in numerical settings by corner. The table
-gives what each setting moves and the run that showed it, so that you can
-compare the corners.
+A whole-circuit run stops once it has settled: adjacent pairs of its last
+four drive periods, whose means are free of the chopper's alternation, must
+approach their final frequency exponentially (the two differences shrink by
+half or more with one sign) with at most 3e-4 left to go, or their last
+difference must lie within 3e-4, and the final frequency is the last mean
+with the geometric tail added. The table gives what each numerical setting
+moves and the run that showed it.
 
 .. list-table::
    :header-rows: 1
@@ -574,12 +578,15 @@ compare the corners.
    * - trtol=1
      - every whole-circuit run, set by d_cosim
      - reference for the figures below
-   * - xtrtol=2
-     - settle and current benches at slow_hot and slow_cold
-     - 30 % less run time, and the locked frequency by 0.04 % (settle runs of the first CI runs). It ended the fast_cold settle runs and, on the present core, the typ run from code 7 with "timestep too small", so typ and fast_cold keep the defaults
    * - default tolerances
-     - wakeup bench at every corner, settle, current and agreement benches at typ and fast_cold
-     - none
+     - every whole-circuit run but the trimmed run
+     - the settled drive periods wander by about 3e-4 at slow_cold (Design notes, One-point trim), so the settled test takes a last difference within 3e-4 as noise
+   * - reltol=1e-4
+     - the trimmed run
+     - the settled drive periods wander by about 2e-5, so the run reads the clock to 20 ppm, at about twice the CPU time of the default per microsecond
+   * - xtrtol=2
+     - no longer used
+     - 30 % less run time, but the settled drive periods wandered by about 1e-3 at slow_cold, and it ended settle runs at typ and fast_cold with "timestep too small"
    * - controller clock-to-output 1 ps
      - settle, current and agreement benches
      - every settle run completes with it at the tolerances above
