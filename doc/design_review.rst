@@ -325,3 +325,61 @@ table.
      - CI takes 283 CPU-minutes, which a machine of 2 cores cannot finish within the 120-minute limit, and the trim benches add more.
      - Settling is judged from the exponential approach of the last three chopping periods, with the final frequency extrapolated, instead of from two flat chopping periods. Runs that ring do not pass that test.
      - Not met: the pending list's ci_time and the CPU-minutes of each landing's CI run. The settled test shortened the typical settle runs from 16 and 18 us to 14 and 16 us, but the core with the trim costs about 1.5 times as much per microsecond.
+
+Seventh review
+--------------
+
+A reviewer who had no part in the trim read the built design (the schematics,
+the drawn core and its extraction) and worked the worst cases by hand and
+with short block runs at the corners named below: the bank's switches on x,
+the fine array's top node, the ring's range and the drawn units' matching.
+The review read the design with 44.5 fF series capacitors, before they went
+to 38.5 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 36 30 21
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - At 1.08 V the bank's transmission gates have little overdrive with x near mid-supply, and their resistance falls as the die heats. Against the same capacitors tied straight to x, the null at ss, 1.08 V, bcs passives and coarse code 31 lay -1.020, -0.828 and -0.691 % off at -40, 27 and 125 C, which leaves -0.19 and +0.14 % after a trim at 27 C. At ff and 1.32 V it is flat within 0.014 %. Neither the trim word nor a bridge tells the transistor corner, so one correction polynomial cannot follow it.
+     - Not fixed. Gates about four times wider cut the on-resistance term by four and add about 20 fF of junction on each x, which is static and trimmed; the reference delay must then be centred again.
+     - A filter-null block run, real gates against ideal connections at ss and ff, -40, 27 and 125 C, codes 0, 13 and 31; the drift bench at ss with code 31. Listed in the pending list (bank_switch_drift).
+   * - 2
+     - serious
+     - The fine step exceeds 100 ppm at the slow corners: on the extracted core at slow_cold and coarse code 0 the mean step was 103.2 ppm over fine codes -256 to 0 and 105.9 ppm over 0 to 255 with 44.5 fF series capacitors, and the drawn wiring (case 3) adds 11 to 13 % on every odd step.
+     - The series capacitors went to 38.5 fF, which puts the mean steps near 90 ppm. The single odd steps can still reach about 104 ppm until the wiring of case 3 is fixed. A step that follows the coarse code (part of the series capacitor switched with the bank's top bit, or a tenth bit) would meet both the step and the range.
+     - trim_fine_step at every corner (16-code means); the single steps on the extracted array are listed in the pending list (trim_single_step).
+   * - 3
+     - moderate
+     - The drawn wiring distorts the fine array's bit ratios. On the extracted core with ap and an held at a virtual ground, the steps across fine codes 127 to 128 and -129 to -128 are 0.22 LSB at fast_cold and 0.38 LSB at typ against 0.92 in the schematic, and every odd step is 1.11 to 1.13 LSB. tn couples 1.08 fF into the n side's LSB plate line (22 % of the unit), tp couples 0.25 to 1.33 fF into the lines of bits 0 to 6, and the tf8 lines couple about 1 fF straight into ap and an. No step takes the wrong sign, and the 0.22 LSB margin is about 3.5 sigma of the kit's cap_cmim mismatch.
+     - Not fixed. Route the n side's LSB line away from tn, give every plate line the same coupling to its top node, and keep the tf8 lines away from ap and an.
+     - trim_array reads the schematic array and cannot see it. Listed in the pending list (trim_single_step).
+   * - 4
+     - minor
+     - The trim bench's run at coarse code 0 and fine code -256 stopped at slow_cold with "drift does not change sign": its +-1.2 % bracket was centred on the design step, which put the null 2.33 % below fine code 0, where it lay 2.58 % below.
+     - Every run of the trim bench now brackets the null by +-2 %, as the runs at fine code 0 do.
+     - The trim bench at every corner.
+   * - 5
+     - minor
+     - One 72.5 fF unit over the 4.04 pF fixed part is a 1.80 % step at coarse code 0, against the plan's 1.5 %, which holds only near code 13 (1.50 % between codes 13 and 14 at slow_cold).
+     - Stated as 1.45 % of the nominal capacitance. The fine range at code 0 (5.4 %) still covers two steps there plus 0.8 %.
+     - The trim bench's coarse step at code 13 and its fine range at code 0.
+
+Checked and found sound: the bank's junctions and leakage on x at ff,
+1.32 V and 125 C (the bank off moves the null -0.263 % against ideal, and
+code 13 moves it +0.007 % from 27 C); the open bits' floating nodes, which sit
+at the demodulator input's level with 6 mV of ripple; x's swing inside the
+rails at 1.08 and 1.32 V, so no open gate turns on; the fine array's top node
+at full code and 1.08 V (vocm +-0.52 V) and its first edges after the reset
+from power-down, whose charge lies within 0.03 LSB of its settled value; the
+hold resistor's droop (about 1.2 % of a step, +-0.3 % over temperature); the
+ring's reach with two codes to spare at slow_cold and the crossed corners
+(code 2 at 16.33 MHz at slow_cold, 2.1 % above 16 MHz, less than one ring
+step, so the drawn ring must be checked again); and the drawn plates' sizes,
+ratios and mirror symmetry.

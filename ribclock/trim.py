@@ -53,7 +53,7 @@ def null_at(body, root, folder, coarse, fine, capacitance, error):
     run_folder = os.path.join(folder, f"coarse_{coarse}_fine_{fine}")
     os.makedirs(run_folder, exist_ok=True)
     shift = STEP_AT_5PF * NOMINAL_CAPACITANCE / capacitance * (fine + 0.5) + error
-    bracket = 0.02 if fine == 0 else 0.012
+    bracket = 0.02
     ngspice.run(ngspice.assemble(deck(body, coarse, fine, shift, bracket), root), run_folder, "lock")
     return report.lock(run_folder)
 
