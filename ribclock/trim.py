@@ -27,7 +27,7 @@ STEP_AT_5PF = 68e-6
 NOMINAL_CAPACITANCE = 5e-12
 
 # lock runs side by side, each in its own folder and ngspice process
-RUNS_AT_ONCE = 4
+RUNS_AT_ONCE = 2
 
 REACH_RUNS = [(0, 0), (31, 0)]
 RUNS = REACH_RUNS + [
