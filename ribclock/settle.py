@@ -19,6 +19,13 @@ from concurrent.futures import ThreadPoolExecutor
 from ribclock import logic_current, measure, ngspice, null, report
 
 
+def scan_codes(root, folder):
+    """Run the ring's code scan in `folder` and return the path of its data."""
+    with open(os.path.join(root, "benches", "dco_scan.sp")) as stream:
+        ngspice.run(ngspice.assemble(stream.read(), root), folder, "dco_scan")
+    return os.path.join(folder, "scan_data.txt")
+
+
 def read_scan(scan):
     """Codes, their zero-tune ring frequencies and the model null of a code scan."""
     figures = measure.read_figures(scan, {"rp", "rn", "cp", "cn", "code", "ring"})
@@ -85,10 +92,8 @@ def main(argv):
 
     # Scan the coarse codes
     print("settle: scanning the coarse codes", flush=True)
-    with open(os.path.join(root, "benches", "dco_scan.sp")) as stream:
-        ngspice.run(ngspice.assemble(stream.read(), root), folder, "dco_scan")
+    scan = scan_codes(root, folder)
     if mode == "settle":
-        scan = os.path.join(folder, "scan_data.txt")
         codes, rings, model = bracketing_codes(scan)
 
         # Run the two codes side by side, each in its own folder and ngspice process
@@ -113,7 +118,7 @@ def main(argv):
         print(f"half_change_pct = {max(halves):.6g}")
         return 0
 
-    code, ring, model = nearest_code(os.path.join(folder, "scan_data.txt"))
+    code, ring, model = nearest_code(scan)
     print(f"settle: code {code} runs at {ring / 1e6:.4f} MHz against a null of {model / 1e6:.4f} MHz",
           flush=True)
 

@@ -128,9 +128,7 @@ def main():
 
     # Scan the ring for the warm start's code
     print("trimmed: scanning the ring's coarse codes", flush=True)
-    with open(os.path.join(root, "benches", "dco_scan.sp")) as stream:
-        ngspice.run(ngspice.assemble(stream.read(), root), folder, "dco_scan")
-    codes, rings, _ = settle.read_scan(os.path.join(folder, "scan_data.txt"))
+    codes, rings, _ = settle.read_scan(settle.scan_codes(root, folder))
     ring_code, ring_hz = min(zip(codes, rings), key=lambda pair: abs(pair[1] / TARGET - 1.0))
     ring_code = int(ring_code)
 
