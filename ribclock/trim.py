@@ -31,7 +31,7 @@ RUNS_AT_ONCE = 2
 
 REACH_RUNS = [(0, 0), (31, 0)]
 RUNS = REACH_RUNS + [
-    (NOMINAL_CODE, 0), (NOMINAL_CODE + 1, 0),
+    (NOMINAL_CODE, 0),
     (0, FINE_LOW), (0, FINE_LOW + SPAN), (0, SPAN), (0, FINE_HIGH - SPAN), (0, FINE_HIGH),
     (31, FINE_LOW), (31, FINE_HIGH),
 ]
@@ -110,8 +110,11 @@ def main(argv):
 
     # coarse step and fine figures
     if not reach_only:
-        coarse_step = (null[(NOMINAL_CODE, 0)] / null[(NOMINAL_CODE + 1, 0)] - 1) * 100
-        capacitance_ratio = results[(NOMINAL_CODE, 0)]["model_mhz"] / results[(31, 0)]["model_mhz"]
+        # one bank unit from the model nulls, which go as 1/C: C(code) = C(0) + code * unit
+        model = {code: results[(code, 0)]["model_mhz"] for code in (0, NOMINAL_CODE, 31)}
+        unit = (1 / model[31] - 1 / model[0]) / 31
+        coarse_step = 100 * unit * model[NOMINAL_CODE]
+        capacitance_ratio = model[NOMINAL_CODE] / model[31]
         lines += [
             ("nominal_mhz", null[(NOMINAL_CODE, 0)]),
             ("coarse_step_pct", coarse_step),
