@@ -80,7 +80,8 @@ test: lint logic-tb logic-reset
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(COSIM) $(NETLIST) $(LAYOUT)
-	signoff run -j 32 $(CONFIG)
+	signoff run -j 12 $(CONFIG)
+	signoff run -j 4 signoff/trim.toml
 
 # Run the block benches at the crossed corners, outside CI
 CROSSED := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
@@ -106,7 +107,7 @@ decision-mismatch: $(COSIM) $(NETLIST) $(LAYOUT)
 
 # Run the fine trim array over the mismatch samples, outside CI
 trim-mismatch:
-	signoff sim -j 2 $(CONFIG) trim_array --corner typ --samples 30 --out build/trim_mismatch
+	signoff sim -j 2 signoff/trim.toml trim_array --corner typ --samples 30 --out build/trim_mismatch
 
 # Run the trim bench's reach at the crossed corners, outside CI, on the schematic core until
 # the core with the trim is drawn

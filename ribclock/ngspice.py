@@ -6,12 +6,6 @@ import subprocess
 
 PDK = "ihp-sg13g2"
 
-# The command benches' runs yield to the deck benches, so that the wake-up, the longest single
-# run, keeps a core of its own when more runs than cores share the machine. In the CI run of
-# 957dac9, with every run at the same priority, the wake-up ended 86 minutes into the sign-off
-# run, 25 minutes after the last settle run, while the other cores stood idle.
-NICENESS = 10
-
 
 def spiceinit(folder):
     """Write the kit's ngspice start-up file with one thread."""
@@ -22,7 +16,7 @@ def spiceinit(folder):
         stream.write(text + "\nset num_threads=1\n")
 
 
-def run(deck, folder, name, may_fail=(), niceness=NICENESS):
+def run(deck, folder, name, may_fail=()):
     """Run one deck in `folder` and return its log; fail on any ngspice error.
 
     Measures named in `may_fail` are expected to fail once, where a loop over
@@ -35,7 +29,7 @@ def run(deck, folder, name, may_fail=(), niceness=NICENESS):
     log_path = os.path.join(folder, f"{name}.log")
     environment = dict(os.environ, PDK=PDK)
     with open(log_path, "w") as log:
-        command = ["nice", "-n", str(niceness), "ngspice", "-b", path]
+        command = ["ngspice", "-b", path]
         result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 env=environment)
     with open(log_path) as stream:

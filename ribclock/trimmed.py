@@ -164,8 +164,7 @@ def main():
             raise ValueError(f"trimmed.sp has no single line matching {pattern}")
     run_folder = os.path.join(folder, "circuit")
     os.makedirs(run_folder, exist_ok=True)
-    # Run at the deck benches' priority, because this is the longest single run of the sign-off
-    ngspice.run(ngspice.assemble(body, root), run_folder, "trimmed", may_fail=("tedge", "trelease"), niceness=0)
+    ngspice.run(ngspice.assemble(body, root), run_folder, "trimmed", may_fail=("tedge", "trelease"))
     result = trimmed_result(run_folder, step)
 
     print(f"ring_code = {ring_code}")

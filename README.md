@@ -48,7 +48,7 @@ whose last line reads SIGNOFF PASS is signed off.
 | `make layout` | draws the core into `build/layout/rcf_core.gds` and its picture `build/layout/rcf_core.png` |
 | `make plots` | copies the built layout picture to the committed `doc/plots/layout_rcf_core.png` |
 | `make flow` | places and routes the controller in the stock OpenROAD flow under `build/flow/orfs` (the flow bench runs it too) |
-| `make signoff` | runs `signoff run signoff/ribclock.toml` over every bench, corner and mismatch sample |
+| `make signoff` | runs `signoff run` on `signoff/ribclock.toml` and `signoff/trim.toml` over every bench, corner and mismatch sample |
 | `make wakeup-once-corners` | runs the single wake-up from rest (wakeup_once bench) at slow_hot, slow_cold and fast_cold, outside CI |
 | `make crossed` | runs the block benches at four crossed corners, outside CI |
 | `make dco-reach-crossed`, `make trim-reach-crossed` | the ring's and the trim's reach at the crossed corners, outside CI |
@@ -58,9 +58,10 @@ whose last line reads SIGNOFF PASS is signed off.
 
 The block benches dco_tune, comp and trim_reach judge no row, so `signoff run` leaves them out. Run them with
 `signoff sim`. `.ci/run` installs what it uses, builds from source, runs `make test`, runs
-`signoff run` on both configurations in `signoff/` side by side (the core alone, `rcf_core.toml`,
-and the whole IP, `ribclock.toml`), prints their logs, and prints `signoff/pending`, the list of
-what is not met or not built.
+`signoff run` on the three configurations in `signoff/` side by side (the core alone,
+`rcf_core.toml`, the whole IP, `ribclock.toml`, and the trim at the whole IP's corners,
+`trim.toml`), prints their logs, and prints `signoff/pending`, the list of what is not met or
+not built.
 
 ## Design
 
