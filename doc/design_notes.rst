@@ -923,3 +923,15 @@ The noise deck's ring stage lost its fixed load
    next stage's fixed capacitor, which the resized ring no longer has. The
    copy now ends in the stage's wiring load alone, so its estimate does not
    see the next stage's bank and varactors.
+
+A sign-off run starved its command benches
+   With the trim's benches added, the first CI run of the trim gave the whole
+   IP 32 workers, and the command benches ran ngspice at nice 10 so that the
+   wake-up's deck runs would keep their cores. The machine ran about 50
+   simulations on 8 cores, and after 35 minutes the settle, current and
+   trimmed benches were still in their ring scans, so the run was stopped.
+   Every simulation now runs at one priority, the whole IP gets 12 workers,
+   and the trim has a configuration of its own with 4 workers, so that its
+   long trimmed runs start at the beginning instead of after every row of
+   the whole IP. KLU, which ran a typical settle run 9 % faster than the
+   default solver, is used in the transient decks.
