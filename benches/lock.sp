@@ -44,8 +44,7 @@ xloadn outn 0 cparasitic c=1.3p
 * rshunt 1 TOhm from every node (1.2 pA at most), because gear alone still stopped mismatch
 * sample 28 at typ 2.38 us in on the same node; with it that run completed and the null
 * moved by under 0.001 % at typ and fast_cold.
-* Use KLU for speed; it breaks .noise only, and this deck has none.
-.option method=gear reltol=1e-4 rshunt=1e12 klu
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set numdgt=12
 echo "# lock bench samples" > lock_data.txt

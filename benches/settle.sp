@@ -42,9 +42,7 @@ xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0
 * pass, and it stopped runs at typ and fast_cold with "timestep too small". xtrtol=7 or
 * reltol=2e-3 moved the locked frequency by 0.1 %, method=gear ran 1.5 times as long, and a
 * 2 ns step limit rejected more steps than it saved.
-* Use KLU, which ran a typical settle run 9 % faster than the default solver (it breaks .noise
-* only, and these decks have none).
-.option method=trap klu
+.option method=trap
 .save v(drv) v(rst) v(en) v(ready) v(xtop.xcore.sp) v(xtop.xcore.sn) i(vsupply)
 .control
 set numdgt=12

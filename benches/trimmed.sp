@@ -41,9 +41,7 @@ xctrl en force ci3 ci2 ci1 ci0 clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0
 * start from rest
 * Tighten reltol, because at the default of 1e-3 the settled loop's drive periods wander by
 * about 3e-4 at slow_cold, against a reading to 20 ppm.
-* Use KLU, which ran a typical settle run 9 % faster than the default solver (it breaks .noise
-* only, and these decks have none).
-.option method=trap reltol=1e-4 klu
+.option method=trap reltol=1e-4
 .save v(drv) v(rst) v(en) v(ready)
 .control
 set numdgt=12

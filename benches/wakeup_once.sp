@@ -37,9 +37,7 @@ xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 rea
 * with "timestep too small" at 52.0 us, and the settle runs at fast_cold at 6.7 and 9.9 us.
 * xtrtol=7 or reltol=2e-3 moved the locked frequency by 0.1 %, method=gear ran 1.5 times as
 * long, and a 2 ns step limit rejected more steps than it saved.
-* Use KLU, which ran a typical settle run 9 % faster than the default solver (it breaks .noise
-* only, and these decks have none).
-.option method=trap klu
+.option method=trap
 .save v(drv) v(cmp_clk) v(c0) v(c1) v(c2) v(c3) v(ready) v(en)
 .control
 set numdgt=12

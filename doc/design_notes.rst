@@ -933,5 +933,7 @@ A sign-off run starved its command benches
    Every simulation now runs at one priority, the whole IP gets 12 workers,
    and the trim has a configuration of its own with 4 workers, so that its
    long trimmed runs start at the beginning instead of after every row of
-   the whole IP. KLU, which ran a typical settle run 9 % faster than the
-   default solver, is used in the transient decks.
+   the whole IP. KLU ran a typical settle run 9 % faster than the default
+   solver, but in the next CI run the typical settle run from code 7 ended
+   2.2 us in with "timestep too small", so the decks keep the default
+   solver.

@@ -46,4 +46,4 @@ def test_settle_deck_forces_the_code_at_the_default_tolerance(tmp_path, monkeypa
     deck = settle.settle_deck(".", 11)
     assert ".param forced_code=11\n" in deck
     assert ".param forced_code=8" not in deck
-    assert ".option method=trap klu\n" in deck
+    assert ".option method=trap\n" in deck
