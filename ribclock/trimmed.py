@@ -69,7 +69,10 @@ def fine_code(start, null, step):
 
 
 def lock_null(root, folder, name, coarse, fine, shift):
-    """Core null from the lock deck at the given trim codes, its bracket moved by `shift`."""
+    """Core null and model null, in hertz, from the lock deck at the given trim codes.
+
+    The deck brackets the null about its own model null moved by `shift`.
+    """
     with open(os.path.join(root, "benches", "lock.sp")) as stream:
         body = stream.read()
     edits = [(r"^\.param trim_coarse=\S+ trim_fine=\S+$", f".param trim_coarse={coarse} trim_fine={fine}"),
@@ -82,7 +85,8 @@ def lock_null(root, folder, name, coarse, fine, shift):
     os.makedirs(run_folder, exist_ok=True)
     print(f"trimmed: core null at coarse {coarse}, fine {fine}", flush=True)
     ngspice.run(ngspice.assemble(body, root), run_folder, "lock")
-    return report.lock(run_folder)["null_mhz"] * 1e6
+    figures = report.lock(run_folder)
+    return figures["null_mhz"] * 1e6, figures["model_mhz"] * 1e6
 
 
 def reading(edges, start, stop):
@@ -134,14 +138,16 @@ def main():
 
     # Search the trim on the core: the nominal null, the nearest coarse code, then the fine code
     fixed, bits = bank_capacitances(root)
-    null_nominal = lock_null(root, folder, "lock_nominal", NOMINAL_COARSE, 0, 0.0)
+    null_nominal, model_nominal = lock_null(root, folder, "lock_nominal", NOMINAL_COARSE, 0, 0.0)
     coarse = nearest_coarse(null_nominal, fixed, bits)
     scale = coarse_capacitance(fixed, bits, NOMINAL_COARSE) / coarse_capacitance(fixed, bits, coarse)
     predicted = null_nominal * scale
     design_step = NOMINAL_STEP * scale
     first_guess = fine_code(0, predicted, design_step)
-    null_guess = lock_null(root, folder, "lock_trimmed", coarse, first_guess,
-                           predicted / null_nominal - 1.0 + first_guess * design_step)
+    # Centre the bracket on the nominal run's lock error moved by the fine code, because the
+    # deck brackets about the model null of the coarse code it runs
+    null_guess, _ = lock_null(root, folder, "lock_trimmed", coarse, first_guess,
+                              null_nominal / model_nominal - 1.0 + first_guess * design_step)
     step = design_step
     if first_guess:
         step = math.log(null_guess / predicted) / first_guess
