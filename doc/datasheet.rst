@@ -375,6 +375,10 @@ still pulled the ring within 1 % by 9.5 us.
 Model against transistors
 -------------------------
 
+The figures in this section come from the CI run of c3da773, before the trim, the
+wider ring and the 7.0 pF integrating capacitors, and have not been taken again on
+the present design.
+
 The model (``ribclock/model.py``) steps the loop one ring cycle at a time as
 the controller sequences it: bias wait, four search steps and the fine loop,
 the integrator drifting in proportion to the frequency error and the hold
@@ -448,6 +452,10 @@ the transistors').
 Lock error budget
 -----------------
 
+The figures in this section come from the CI run of c3da773, before the trim, the
+wider ring and the 7.0 pF integrating capacitors, and have not been taken again on
+the present design.
+
 The model bench prints the lock error of the core term by term beside the
 extracted figure. Each term is an estimate from the source named.
 
@@ -518,6 +526,10 @@ the extracted core's lock error, not on this sum.
 
 Noise
 -----
+
+The figures in this section come from the CI run of c3da773, before the trim, the
+wider ring and the 7.0 pF integrating capacitors, and have not been taken again on
+the present design.
 
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient, so these figures are estimates from ``.noise`` runs of the core
@@ -606,6 +618,10 @@ moves and the run that showed it.
 Curves
 ------
 
+The curves below, but the layout's, come from the CI run of c3da773, before the
+trim, the wider ring and the 7.0 pF integrating capacitors, and have not been drawn
+again on the present design.
+
 .. figure:: plots/wakeup_corners.png
 
    Ring frequency against the model null, averaged over each drive period,
@@ -646,6 +662,12 @@ folder of the CI run named above.
 
 Limitations
 -----------
+
+The trim is shown at 27 C alone; its behaviour over temperature, and the
+temperature drift that the coarse bank's switches add at the slow corners
+(-0.19 % at -40 C and +0.14 % at 125 C after a 27 C trim at coarse code 31),
+are not corrected. The fine range at coarse code 31 falls short of two
+coarse steps plus 0.8 %. The trimmed whole circuit runs in CI at typ only.
 
 The model's wake-up takes the comparator's systematic offset only, not its
 mismatch offset. The controller's current comes from its gate-level netlist
