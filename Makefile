@@ -80,7 +80,7 @@ test: lint logic-tb logic-reset
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(COSIM) $(NETLIST) $(LAYOUT)
-	signoff run -j 12 $(CONFIG)
+	signoff run -j 32 $(CONFIG)
 	signoff run -j 4 signoff/trim.toml
 
 # Run the block benches at the crossed corners, outside CI

@@ -930,10 +930,12 @@ A sign-off run starved its command benches
    wake-up's deck runs would keep their cores. The machine ran about 50
    simulations on 8 cores, and after 35 minutes the settle, current and
    trimmed benches were still in their ring scans, so the run was stopped.
-   Every simulation now runs at one priority, the whole IP gets 12 workers,
-   and the trim has a configuration of its own with 4 workers, so that its
-   long trimmed runs start at the beginning instead of after every row of
-   the whole IP. KLU ran a typical settle run 9 % faster than the default
+   Every simulation now runs at one priority, and the trim has a
+   configuration of its own with 4 workers, so that its long trimmed run
+   starts at the beginning instead of after every row of the whole IP. With
+   12 workers for the whole IP the wake-up runs for the project's own rows
+   had not started 48 minutes into the next run, so the whole IP keeps its
+   32 workers. KLU ran a typical settle run 9 % faster than the default
    solver, but in the next CI run the typical settle run from code 7 ended
    2.2 us in with "timestep too small", so the decks keep the default
    solver.
