@@ -9,7 +9,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LAYOUT := build/layout/rcf_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all wakeup cosim netlist flow layout plots lint logic-tb logic-reset test signoff crossed dco-reach-crossed wakeup-once-corners decision-mismatch clock-wobble trimmed-corners trim-mismatch trim-reach-crossed clean
+.PHONY: all wakeup cosim netlist flow layout plots lint logic-tb logic-reset test signoff crossed dco-reach-crossed wakeup-once-corners decision-mismatch clock-wobble trimmed trim-mismatch trim-reach-crossed clean
 
 all: wakeup
 
@@ -101,9 +101,9 @@ wakeup-once-corners: $(COSIM) $(NETLIST) $(LAYOUT)
 clock-wobble: $(COSIM) $(NETLIST) $(LAYOUT)
 	signoff sim -j 4 $(CONFIG) settle --corner typ --samples 3 --out build/clock_wobble
 
-# Run the trimmed whole circuit at the corners other than typ, outside CI
-trimmed-corners: $(COSIM) $(NETLIST) $(LAYOUT)
-	signoff sim -j 3 signoff/trim.toml trimmed --corner slow_hot,slow_cold,fast_cold --samples 0 --out build/trimmed_corners
+# Run the trimmed whole circuit at every corner, outside CI
+trimmed: $(COSIM) $(NETLIST) $(LAYOUT)
+	signoff sim -j 4 signoff/trim.toml trimmed --corner typ,slow_hot,slow_cold,fast_cold --samples 0 --out build/trimmed
 
 # Run the decision bench over the mismatch samples, outside CI
 decision-mismatch: $(COSIM) $(NETLIST) $(LAYOUT)
