@@ -667,7 +667,9 @@ The trim is shown at 27 C alone; its behaviour over temperature, and the
 temperature drift that the coarse bank's switches add at the slow corners
 (-0.19 % at -40 C and +0.14 % at 125 C after a 27 C trim at coarse code 31),
 are not corrected. The fine range at coarse code 31 falls short of two
-coarse steps plus 0.8 %. The trimmed whole circuit runs in CI at typ only.
+coarse steps plus 0.8 %. The trimmed whole circuit, which checks the trim
+procedure on the whole IP, is a make target (make trimmed) and has not been
+run to the end, so the trimmed clock is shown only through the core's nulls.
 
 The model's wake-up takes the comparator's systematic offset only, not its
 mismatch offset. The controller's current comes from its gate-level netlist

@@ -939,3 +939,10 @@ A sign-off run starved its command benches
    solver, but in the next CI run the typical settle run from code 7 ended
    2.2 us in with "timestep too small", so the decks keep the default
    solver.
+
+The trimmed whole circuit is too slow for CI
+   The trimmed run reads the clock to 20 ppm, which needs reltol=1e-4 (see
+   above). Under CI's load it simulated about 7 us of its roughly 25 us in
+   45 minutes at typ, about 3 CPU-minutes per microsecond, so one corner
+   alone would carry CI past its 120-minute limit. It is a make target
+   (make trimmed) until a reading that needs less circuit time is found.

@@ -299,12 +299,12 @@ table.
      - serious
      - The passive corners move RC by +22 % (wcs) and -20 % (bcs), so the untrimmed clock lies at 13.1 and 20.0 MHz. A fine trim of +-1.9 % stops 16.6 % and 22.6 % short of 16.000 MHz.
      - A 5-bit coarse bank of cap_cmim in each filter side, switched by transmission gates on the x side, from 0.81 to 1.26 times the nominal capacitance in steps of 1.45 % of it. The fine trim spans two coarse steps, and falls short of the temperature correction on top of them at coarse code 31.
-     - trim_reach at every corner (trim bench, extracted core), make trim-reach-crossed at the crossed corners, and trimmed_error at every corner.
+     - trim_reach at every corner (trim bench, extracted core) and make trim-reach-crossed at the crossed corners. The trimmed whole circuit (make trimmed) has not been run to the end (pending list, trimmed_run).
    * - 2
      - serious
      - With the null trimmed to 16.000 MHz the ring must reach 16.000 MHz with its own slow passives, but its fastest code gave about 14 MHz at slow_cold.
      - The ring's stage capacitance and bank were resized so that 16.000 MHz lies inside its range with two codes to spare at every corner and crossed corner, and the untrimmed null still lies inside it.
-     - dco_tune at every corner and make dco-reach-crossed (16.000 MHz between codes 2 and 13 everywhere), and the trimmed run at every corner.
+     - dco_tune at every corner and make dco-reach-crossed (16.000 MHz between codes 2 and 13 everywhere).
    * - 3
      - serious
      - The charges of both drive edges carry the same demodulated sign, so the fine trim moves the null by 4 C_t dV/(1.65 C V), twice the first estimate. The first array would have stepped 137 to 168 ppm, and arrays sharing one set of lines on both sides would cancel.

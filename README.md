@@ -52,6 +52,7 @@ whose last line reads SIGNOFF PASS is signed off.
 | `make wakeup-once-corners` | runs the single wake-up from rest (wakeup_once bench) at slow_hot, slow_cold and fast_cold, outside CI |
 | `make crossed` | runs the block benches at four crossed corners, outside CI |
 | `make dco-reach-crossed`, `make trim-reach-crossed` | the ring's and the trim's reach at the crossed corners, outside CI |
+| `make trimmed` | the trimmed whole circuit at every corner: a trim search on the core, the whole circuit from its codes, one fine-code correction and a second reading, outside CI |
 | `make trim-mismatch` | the fine array alone over the 30 mismatch samples, outside CI |
 | `make clock-wobble` | the settle bench over 3 mismatch samples, for the largest change between adjacent half drive periods, outside CI |
 | `signoff sim signoff/ribclock.toml BENCH --corner typ --samples 0` | runs one bench at one corner while you design |
