@@ -41,10 +41,11 @@ xloadn outn 0 cparasitic c=1.3p
 * Tighten reltol, because the default of 1e-3 moved the null by 0.1 %
 * Gear, because the trapezoidal rule rang on the bias's static en_b node and stopped runs at
 * fast_cold with "timestep too small", even with xmu=0.49; gear moved the null by under 0.02 %.
-* rshunt 1 TOhm from every node (1.2 pA at most), because gear alone still stopped mismatch
-* sample 28 at typ 2.38 us in on the same node; with it that run completed and the null
-* moved by under 0.001 % at typ and fast_cold.
-.option method=gear reltol=1e-4 rshunt=1e12
+* rshunt 100 GOhm from every node (12 pA at most), because gear alone still stopped mismatch
+* sample 28 at typ 2.38 us in on the same node, and on the core with the trim 1 TOhm still
+* stopped sample 23 at 1.34 us; at 100 GOhm that run completes, and its lock error moves by
+* 0.013 % against 10 GOhm.
+.option method=gear reltol=1e-4 rshunt=1e11
 .control
 set numdgt=12
 echo "# lock bench samples" > lock_data.txt

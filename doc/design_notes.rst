@@ -946,3 +946,11 @@ The trimmed whole circuit is too slow for CI
    45 minutes at typ, about 3 CPU-minutes per microsecond, so one corner
    alone would carry CI past its 120-minute limit. It is a make target
    (make trimmed) until a reading that needs less circuit time is found.
+
+A mismatch sample of the lock bench stopped on the bias's enable node
+   In the CI run of ad856be mismatch sample 23 of the lock bench at typ
+   stopped 1.34 us in with "timestep too small" on xbias.en_b, the static
+   node on which earlier runs had stopped too, although every node had
+   1 TOhm to ground. The same deck completes with 100 GOhm and with
+   10 GOhm, at -0.324 and -0.311 % of lock error, and the lock deck now
+   shunts every node with 100 GOhm.
