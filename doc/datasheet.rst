@@ -185,19 +185,19 @@ Characteristics
 ---------------
 
 Every figure comes from the run of ``.ci/run`` on a clean clone of commit
-c3da773 on 2026-12-22, unless the Source column names another run. The runs
-of a580a6e and 58ff4cc gave the same figures, except the controller's
-current in lock, 5.752 uA at reltol 3e-4 in the run of 58ff4cc against
-5.755 uA. Extracted
-means the core (filter, demodulator and integrator) drawn and extracted with
-capacitance only, with the other blocks as schematics. Settling and locked
-error with a forced code are the worse of the two runs from the coarse codes
-that bracket the null (a warm start), each run until its last two chopping
-periods agree within 0.04 %. The wake-up figures are those of the second
-lock of the wakeup bench: enable, search, power-down two drive periods after
-the last strobe, enable again 5 us later, second search and lock. The rows
-marked as the project's are rows that the project adds to the sign-off
-configuration; the specification sets no limit for them.
+ad856be on 2026-12-23, which was stopped after 85 minutes, while the planted
+comparator fault's runs were still running. Mismatch sample 23 of the lock
+bench stopped in that run (Design notes, One-point trim), so its row has 29
+samples. Extracted
+means the core (filter with its coarse bank, fine trim arrays, demodulator
+and integrator) drawn and extracted with capacitance only, with the other
+blocks as schematics. The untrimmed rows run at the nominal trim codes
+(coarse 13, fine 0). Settling and locked error with a forced code are the
+worse of the two runs from the coarse codes that bracket the null (a warm
+start), each run until it has settled (Simulation settings). The wake-up
+figures are those of the second lock of the wakeup bench. The rows marked as
+the project's are rows that the project adds to its sign-off configurations;
+the specification sets no limit for them.
 
 .. list-table::
    :header-rows: 1
@@ -211,166 +211,214 @@ configuration; the specification sets no limit for them.
      - Source
    * - Lock error of the core (%)
      - -1 to 1
-     - -0.07
-     - -0.03
+     - -0.19
+     - -0.047
      - +0.34
-     - -0.17
-     - extracted, lock bench
-   * - Lock error with ref 100 ps early, late (%)
-     - -1 to 1
-     - -0.13, -0.01
-     - -0.08, +0.02
-     - +0.29, +0.39
-     - -0.25, -0.10
-     - extracted, lock bench
+     - -0.40
+     - extracted
    * - Lock error over 30 mismatch samples (%)
      - -1 to 1
-     - -0.42 to +0.39 (sigma 0.19)
+     - -0.62 to +0.44
      - 
      - 
      - 
-     - extracted, lock bench
+     - extracted
    * - Settling from enable, coarse code forced (us)
-     - at most 30 (10 in the project's row settling_fast)
-     - 3.94 (code 7)
-     - 4.88 (code 8)
-     - 7.08 (code 2)
-     - 3.23 (code 5)
-     - extracted, settle bench
+     - at most 30
+     - 3.81
+     - 5.09
+     - 4.63
+     - 3.06
+     - extracted
    * - Locked frequency against the model null, code forced (%)
      - -1 to 1
-     - +0.05
-     - +0.28
-     - +0.45
-     - +0.01
-     - extracted, settle bench
-   * - Second enable to every drive period within 1 %, search included (us)
-     - at most 20 (project's row)
-     - 12.3 (code 8)
-     - 16.9 (code 8)
-     - 17.5 (code 2)
-     - 9.5 (code 3)
-     - extracted, wakeup bench
-   * - Second enable to the rise of ready (us)
-     - at most 20 (project's row)
-     - 15.3
-     - 18.0
-     - 18.7
-     - 11.9
-     - extracted, wakeup bench
-   * - Frequency from the rise of ready, worst drive period against the settled frequency (%)
-     - -1 to 1 (project's row)
-     - -0.04
-     - +0.50
-     - -0.40
-     - +0.02
-     - extracted, wakeup bench
-   * - Locked frequency after the second wake-up, against the model null (%)
+     - -0.096
+     - +0.13
+     - +0.43
+     - -0.22
+     - extracted
+   * - Locked frequency after the second wake-up against the model null (%)
      - -1 to 1
-     - +0.07
-     - +0.10
-     - +0.48
-     - -0.00
-     - extracted, wakeup bench
-   * - Wake-up from enable to within 1 %, search included (us)
-     - at most 150 (60 stretch)
-     - 11.4
-     - 16.9
-     - 15.2
-     - 8.4
-     - model
-   * - Loop time constant at the search's code (us)
-     - at most 3 (project's row)
-     - 1.79
-     - 2.89
-     - 1.84
-     - 1.14
-     - model
-   * - Overshoot after a one-coarse-step disturbance (% of the step)
-     - at most 1 (project's row)
-     - 0
-     - 0
-     - 0
-     - 0
-     - model
-   * - Model settling against transistors, code forced (%)
-     - -15 to 15
-     - -12.4
+     - -0.051
      - 
      - 
      - 
-     - model and extracted, agreement bench
-   * - Supply current, locked (uA)
+     - extracted
+   * - Wake-up to within 1 %, search included (us)
      - at most 150
-     - 98.4
+     - 12.9
+     - 11.6
+     - 14.3
+     - 9.86
+     - model
+   * - Model settling time against the transistors' (%)
+     - -15 to 15
+     - 2.04
      - 
      - 
      - 
-     - extracted and controller netlist, current bench
+     - model, extracted
    * - OTA differential phase margin (deg)
      - at least 60
-     - 71.8
-     - 75.5
-     - 91.6
-     - 67.1
-     - schematic OTA, ota_stb bench
-   * - Common-mode loop phase margin (deg)
+     - 68.0
+     - 70.6
+     - 91.7
+     - 64.2
+     - schematic OTA
+   * - OTA common-mode phase margin (deg)
      - at least 55
-     - 70.9
-     - 75.2
-     - 78.3
-     - 65.7
-     - schematic OTA, ota_stb bench
+     - 70.7
+     - 74.9
+     - 76.7
+     - 65.5
+     - schematic OTA
    * - Bias start-up from enable (us)
      - at most 5
-     - 0.33
-     - 0.40
-     - 0.35
-     - 0.33
-     - schematic, startup bench
-   * - Supply ramps with the bias off after 5 us
+     - +0.33
+     - +0.40
+     - +0.35
+     - +0.33
+     - schematic
+   * - Supply ramps after which the bias is not settled
+     - at most 0
      - 0
      - 0
      - 0
      - 0
-     - 0
-     - schematic, startup bench
+     - schematic
+   * - Supply current, locked, controller included (uA)
+     - at most 150
+     - 120.9
+     - 
+     - 
+     - 
+     - extracted
    * - Power-down current at 125 C (uA)
      - at most 5
      - 
      - 
      - 
-     - 3.96
-     - extracted and controller netlist, powerdown bench
-   * - Drift at -40 C and 125 C against 27 C (%)
+     - 4.26
+     - extracted
+   * - Drift at -40 and 125 C against 27 C (%)
      - -1 to 1 (stretch)
-     - -0.24, -0.51
-     - -0.38, -0.39
-     - -0.38, -0.39
-     - -0.09, -0.72
-     - extracted, drift bench
-   * - Wrong search decisions at half a coarse step
+     - -0.57 to -0.18
+     - -0.42 to -0.39
+     - -0.42 to -0.39
+     - -0.76 to -0.056
+     - extracted
+   * - Controller outputs wrong after a wake-up from power-down (project's row)
+     - at most 0
+     - 
+     - 
+     - 0
+     - 0
+     - controller netlist
+   * - Locked frequency after the second wake-up at every corner (%, project's row)
+     - -1 to 1
+     - -0.051
+     - +0.11
+     - +0.42
+     - -0.22
+     - extracted
+   * - Second enable to every drive period within 1 % (us, project's row)
+     - at most 20
+     - 10.1
+     - 16.0
+     - 14.2
+     - 9.63
+     - extracted
+   * - Second enable to the rise of ready (us, project's row)
+     - at most 20
+     - 15.0
+     - 17.1
+     - 17.7
+     - 12.0
+     - extracted
+   * - Worst drive period from the rise of ready against the settled frequency (%, project's row)
+     - -1 to 1
+     - +0.056
+     - +0.63
+     - -0.11
+     - -0.012
+     - extracted
+   * - Settling from enable, coarse code forced, against 10 us (us, project's row)
+     - at most 10
+     - 3.81
+     - 5.09
+     - 4.63
+     - 3.06
+     - extracted
+   * - Loop time constant at the search's code (us, project's row)
+     - at most 3
+     - 1.63
+     - 2.88
+     - 1.61
+     - 1.04
+     - model
+   * - Overshoot after a one-coarse-step disturbance (% of the step, project's row)
+     - at most 1
      - 0
      - 0
      - 0
      - 0
+     - model
+   * - Wrong search decisions at half a coarse step (project's row)
+     - at most 0
      - 0
-     - extracted, decision bench
-   * - Smallest half-step strobe (mV)
-     - none
-     - 10.4
-     - 8.6
-     - 4.8
-     - 13.3
-     - extracted, decision bench
-
-The supply current is 92.6 uA of analog blocks and 5.8 uA of the
-controller's netlist in lock. The power-down current is 3.86 uA of analog
-blocks and 0.10 uA of the controller's cells behind their header.
-
-At fast_cold the wakeup bench's search ended at code 3, one code beyond the
-pair 4 and 5 that brackets the null, the same code both times, and the loop
-still pulled the ring within 1 % by 9.5 us.
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Lock error with ref 100 ps early and late (%, project's row)
+     - -1 to 1
+     - -0.25 to -0.12
+     - -0.097 to +0.003
+     - +0.29 to +0.39
+     - -0.48 to -0.33
+     - extracted
+   * - Distance from 16.000 MHz to the nulls at coarse codes 0 and 31 (%, project's row)
+     - at least 0
+     - 20.9
+     - 2.21
+     - 2.55
+     - 1.74
+     - extracted
+   * - Largest fine step, 16-code mean at coarse code 0 (ppm, project's row)
+     - at most 100
+     - 96.2
+     - 92.4
+     - 98.4
+     - 88.8
+     - extracted
+   * - Fine range at coarse code 31 less two coarse steps and 0.8 % (%, project's row)
+     - at least 0
+     - -0.26
+     - -0.23
+     - -0.16
+     - -0.28
+     - extracted
+   * - Fine steps of the wrong sign over 512 codes (project's row)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic array
+   * - Fine array's top node from either rail (V, project's row)
+     - at least 0
+     - +0.039
+     - +0.034
+     - +0.024
+     - +0.046
+     - schematic array
+   * - Fine arrays' supply current (uA, project's row)
+     - at most 5
+     - 2.18
+     - 2.14
+     - 2.14
+     - 2.17
+     - schematic array
 
 Model against transistors
 -------------------------
@@ -608,7 +656,7 @@ moves and the run that showed it.
    * - reltol=1e-4
      - lock and decision benches
      - the default of 1e-3 moved the null by 0.1 %
-   * - method=gear, reltol=1e-4 (rshunt=1e12 in the lock and decision benches)
+   * - method=gear, reltol=1e-4 (rshunt=1e11 in the lock bench and 1e12 in the decision bench)
      - lock and decision benches, and the block benches (comparator, DCO tuning, bias start-up, OTA stability, the controller netlist's wake-up)
      - against the trapezoidal rule, the lock error by 0.006 to 0.014 % and the decision bench's strobes by under 0.2 mV (decks of the CI run of ea5b9f2, run by hand at four corners); the trapezoidal rule rang on the bias's enable node and stopped runs at fast_cold. rshunt moved the lock error by under 0.001 % and let mismatch sample 28, which gear alone stopped in the CI run of b5cfa24, complete. Gear ran a whole-circuit settle run 1.5 times as long, so the whole-circuit runs keep trap
    * - method=gear, reltol=3e-4

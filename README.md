@@ -31,7 +31,63 @@ enable-to-lock time matters as much as accuracy.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below come from one run of `.ci/run` on a clean clone of commit ad856be on
+2026-12-23, with the core drawn and extracted (capacitance only) in every bench that uses it. That
+run was stopped after 85 minutes, while the planted comparator fault's model runs were still
+running and before the trimmed whole circuit, which it still had at typ, had passed 7 us of about
+25. The whole IP's configuration had already failed there: mismatch sample 23 of the lock bench
+stopped with "timestep too small" on the bias's enable node, so lock_error_mismatch has 29 of its
+30 samples. Every other row of the whole IP that finished was met. The commits after ad856be move the trimmed whole circuit out of
+CI into `make trimmed`, give the whole IP 32 workers, centre the trimmed bench's second lock run,
+shunt every node of the lock deck with 100 GOhm instead of 1 TOhm (with which sample 23 completes,
+at -0.32 %), and change documents; no circuit changed, and `.ci/run` has not been run on them. The core's configuration signed off in that run
+(SIGNOFF PASS: DRC clean, LVS match, core_lock_error at four corners, the layout fault caught).
+The trim's rows are in their own configuration, `signoff/trim.toml`; its fine range is not met
+and stands in the pending list.
+
+The fine array alone over the mismatch samples (`make trim-mismatch`) completed 16 of its 30
+samples before it was stopped: no step of the wrong sign, steps from 0.84 to 1.14 LSB, and the top
+node at least 37 mV from either rail.
+
+| Row | Configuration | Limit | typ | slow_hot | slow_cold | fast_cold | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| core_lock_error | rcf_core | -1.00 to 1.00 % | -0.19 | -0.047 | 0.34 | -0.40 | extracted core | met |
+| lock_error | ribclock | -1.00 to 1.00 % | -0.19 | -0.047 | 0.34 | -0.40 | extracted core | met |
+| lock_error_mismatch | ribclock | -1.00 to 1.00 % | -0.62 to 0.44 |  |  |  | extracted core | 29 of 30 samples met; sample 23 stopped |
+| settling | ribclock | at most 30.0 us | 3.81 | 5.09 | 4.63 | 3.06 | extracted core, controller RTL | met |
+| lock_closed_loop | ribclock | -1.00 to 1.00 % | -0.096 | 0.13 | 0.43 | -0.22 | extracted core, controller RTL | met |
+| lock_wakeup_typical | ribclock | -1.00 to 1.00 % | -0.051 |  |  |  | extracted core, controller RTL | met |
+| wakeup_model | ribclock | at most 150.0 us | 12.9 | 11.6 | 14.3 | 9.86 | model | met |
+| wakeup_model_stretch | ribclock | at most 60.0 us (stretch) | 12.9 | 11.6 | 14.3 | 9.86 | model | met (stretch) |
+| model_agreement | ribclock | -15.0 to 15.0 % | 2.04 |  |  |  | model, extracted core | met |
+| ota_phase_margin | ribclock | at least 60.0 deg | 68.0 | 70.6 | 91.7 | 64.2 | schematic OTA | met |
+| cm_phase_margin | ribclock | at least 55.0 deg | 70.7 | 74.9 | 76.7 | 65.5 | schematic OTA | met |
+| bias_startup_enable | ribclock | at most 5.00 us | 0.33 | 0.40 | 0.35 | 0.33 | schematic | met |
+| bias_startup_ramps | ribclock | at most 0 | 0 | 0 | 0 | 0 | schematic | met |
+| supply_current | ribclock | at most 150.0 uA | 120.9 |  |  |  | extracted core, controller netlist | met |
+| powerdown_current | ribclock | at most 5.00 uA |  |  |  | 4.26 | extracted core, controller netlist | met |
+| drift_stretch | ribclock | -1.00 to 1.00 % (stretch) | -0.57 to -0.18 | -0.42 to -0.39 | -0.42 to -0.39 | -0.76 to -0.056 | extracted core | met (stretch) |
+| logic_bench | ribclock | at most 0 | 0 |  |  |  | RTL | met |
+| logic_reset | ribclock | at most 0 | 0 |  |  |  | RTL | met |
+| flow_violations | ribclock | at most 0 | 0 |  |  |  | routed controller | met |
+| flow_setup_slack | ribclock | at least 0 ns | 6.19 |  |  |  | routed controller | met |
+| flow_hold_slack | ribclock | at least 0 ns | 0.12 |  |  |  | routed controller | met |
+| controller_wake_clear | ribclock | at most 0 |  |  | 0 | 0 | controller netlist | met |
+| lock_wakeup_corners | ribclock | -1.00 to 1.00 % | -0.051 | 0.11 | 0.42 | -0.22 | extracted core, controller RTL | met |
+| wakeup_time_corners | ribclock | at most 20.0 us | 10.1 | 16.0 | 14.2 | 9.63 | extracted core, controller RTL | met |
+| ready_time_corners | ribclock | at most 20.0 us | 15.0 | 17.1 | 17.7 | 12.0 | extracted core, controller RTL | met |
+| ready_clock_error | ribclock | -1.00 to 1.00 % | 0.056 | 0.63 | -0.11 | -0.012 | extracted core, controller RTL | met |
+| settling_fast | ribclock | at most 10.0 us | 3.81 | 5.09 | 4.63 | 3.06 | extracted core, controller RTL | met |
+| loop_time_constant | ribclock | at most 3.00 us | 1.63 | 2.88 | 1.61 | 1.04 | model | met |
+| loop_overshoot | ribclock | at most 1.00 % | 0 | 0 | 0 | 0 | model | met |
+| decision_half_step | ribclock | at most 0 | 0 | 0 | 0 | 0 | extracted core, schematic comparator | met |
+| lock_error_ref_skew | ribclock | -1.00 to 1.00 % | -0.25 to -0.12 | -0.097 to 0.003 | 0.29 to 0.39 | -0.48 to -0.33 | extracted core | met |
+| trim_reach | trim | at least 0 % | 20.9 | 2.21 | 2.55 | 1.74 | extracted core | met |
+| trim_fine_step | trim | at most 100.0 ppm | 96.2 | 92.4 | 98.4 | 88.8 | extracted core | met |
+| trim_fine_range | trim | at least 0 % | -0.26 | -0.23 | -0.16 | -0.28 | extracted core | not met |
+| trim_fine_sign | trim | at most 0 | 0 | 0 | 0 | 0 | schematic array | met |
+| trim_top_node | trim | at least 0 V | 0.039 | 0.034 | 0.024 | 0.046 | schematic array | met |
+| trim_current | trim | at most 5.00 uA | 2.18 | 2.14 | 2.14 | 2.17 | schematic array | met |
 
 ## Using it
 
@@ -91,7 +147,7 @@ and the wiring on x. Its RC tracks the filter's, so the correction is a fixed sh
 (Design notes, Lock error of the core, Faster wake-up and One-point trim).
 
 The integrating capacitors are 7.0 pF a side, which gives the fine loop a time constant of at
-most 3 us at every corner (TAU_RANGE). After `en` rises the controller holds the integrator in
+most 3 us at every corner (1.04 to 2.88 us, model bench in the CI run of ad856be). After `en` rises the controller holds the integrator in
 reset for 24 ring cycles while it loads the coarse trim code and resets the fine array, searches
 the ring's coarse bank one bit per 34 cycles, releases the fine loop one cycle before a drive
 edge, and raises `ready` 64 cycles later. The fine trim lines follow the drive from the end of
