@@ -1,180 +1,142 @@
-* Integrator OTA loop stability
-* The OTA is drawn only inside the core, so this bench runs its schematic.
-.include $ROOT/cells/rcf_ota.spice
+Integrator OTA loop stability in the analog top
+* The command bench (ribclock/stability.py) puts in front of this deck a copy of the
+* core whose OTA has both loops broken inside it: the input pair's gates and the
+* CMFB-driven top sources' gates are driven from their return nodes plus the global
+* injection nodes brk_dp, brk_dn and brk_cm, and replica gates load the return side.
 
-* supplies and references
-Vdd vdd 0 {vdd}
-Vota vdda 0 {vdd}
-Vicm vicm 0 {vdd/6}
-Vocm vocm 0 {vdd/2} ac 0
-Vmid mid 0 {vdd/2}
-Vchop chop 0 0
-Ven en 0 {vdd}
+.global brk_dp brk_dn brk_cm brk_rp brk_rn brk_rc brk_fp brk_fn brk_fc brk_sp brk_sn
 
-* bias mirror sinking 5 uA out of ibias
-Iref vdd nref 5u
-XMR1 nref nref 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMR2 nmir nref 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMR3 ibias ncas nmir 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-Vcas ncas 0 {vdd/2+0.1}
+* supply and bias
+vsupply vdd 0 {vdd}
+xbias vdd ibias vicm vocm vdd 0 rcf_bias
 
-* amplifier under test
-XOTA sp sn outp_o outn_o chop 0 ibias vocm en vdda 0 rcf_ota
+* static controls through kit buffers
+* drv low, ref high, rst low and the trim lines at coarse 13, fine 0 as they stand while drv is
+* low; the control section sets chop and hold
+.param trim_coarse=13
+.csparam supply={vdd}
+vdrv drv_src 0 0
+vref ref_src 0 {vdd}
+vchop chop_src 0 0
+vrst rst_src 0 0
+vhold hold_src 0 {vdd}
+vclk clk_src 0 0
+vtrst trst_src 0 0
+vfine_low fine_low 0 0
+vfine_high fine_high 0 {vdd}
+xbdrv drv drv_src vdd 0 sg13g2_buf_2
+xbref ref ref_src vdd 0 sg13g2_buf_2
+xbchop chop chop_src vdd 0 sg13g2_buf_2
+xbrst rst rst_src vdd 0 sg13g2_buf_2
+xbhold hold hold_src vdd 0 sg13g2_buf_2
+xbclk cmp_clk clk_src vdd 0 sg13g2_buf_2
+xbtrst trst trst_src vdd 0 sg13g2_buf_2
+xbtf8 tf8 fine_low vdd 0 sg13g2_buf_2
+xbtf7 tf7 fine_high vdd 0 sg13g2_buf_2
+xbtf6 tf6 fine_high vdd 0 sg13g2_buf_2
+xbtf5 tf5 fine_high vdd 0 sg13g2_buf_2
+xbtf4 tf4 fine_high vdd 0 sg13g2_buf_2
+xbtf3 tf3 fine_high vdd 0 sg13g2_buf_2
+xbtf2 tf2 fine_high vdd 0 sg13g2_buf_2
+xbtf1 tf1 fine_high vdd 0 sg13g2_buf_2
+xbtf0 tf0 fine_high vdd 0 sg13g2_buf_2
+.param coarse_bit0={trim_coarse - 2*floor(trim_coarse/2)}
+.param coarse_bit1={floor(trim_coarse/2) - 2*floor(trim_coarse/4)}
+.param coarse_bit2={floor(trim_coarse/4) - 2*floor(trim_coarse/8)}
+.param coarse_bit3={floor(trim_coarse/8) - 2*floor(trim_coarse/16)}
+.param coarse_bit4={floor(trim_coarse/16)}
+vtc0 tc0_src 0 {vdd*coarse_bit0}
+vtc1 tc1_src 0 {vdd*coarse_bit1}
+vtc2 tc2_src 0 {vdd*coarse_bit2}
+vtc3 tc3_src 0 {vdd*coarse_bit3}
+vtc4 tc4_src 0 {vdd*coarse_bit4}
+xbtc0 tc0 tc0_src vdd 0 sg13g2_buf_2
+xbtc1 tc1 tc1_src vdd 0 sg13g2_buf_2
+xbtc2 tc2 tc2_src vdd 0 sg13g2_buf_2
+xbtc3 tc3 tc3_src vdd 0 sg13g2_buf_2
+xbtc4 tc4 tc4_src vdd 0 sg13g2_buf_2
 
-* loop break at the outputs
-Vzp outp_o outp dc 0 ac 0
-Vzn outn_o outn dc 0 ac 0
-Izp 0 outp dc 0 ac 0
-Izn 0 outn dc 0 ac 0
+* ring code 8, ring stopped
+* Hold the ring's enable low, because with the ring running ngspice finds no operating point
+* at typ and -40 C. Its followers are then off, which moves the margin by about 0.1 deg.
+vcode_low code_low 0 0
+vcode_high code_high 0 {vdd}
+vring ring_src 0 0
+xbc3 c3 code_high vdd 0 sg13g2_buf_2
+xbc2 c2 code_low vdd 0 sg13g2_buf_2
+xbc1 c1 code_low vdd 0 sg13g2_buf_2
+xbc0 c0 code_low vdd 0 sg13g2_buf_2
+xbring ring_en ring_src vdd 0 sg13g2_buf_2
 
-* integrating capacitors and summing-node resistors
-XCIP sp outn cap_cmim w=68.26u l=68.26u
-XCIN sn outp cap_cmim w=68.26u l=68.26u
-XRIP sp vicm 0 rhigh w=0.5u l=1353u
-XRIN sn vicm 0 rhigh w=0.5u l=1353u
+* analog top: core, comparator and ring as the top level wires them
+xcore drv ref chop rst tc4 tc3 tc2 tc1 tc0 tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst outp outn ibias vicm vocm
++ vdd vdd 0 rcf_core
+xcomp outp outn cmp_clk dec vdd 0 rcf_comp
+xdco outn outp hold c0 c1 c2 c3 ring_en clk vdd 0 rcf_dco
 
-* filter branches through the demodulator switches
-XDSP sp vdd dp 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=6.96p ad=5.8p ps=52.1u pd=43.5u
-XDSN sn vdd dn 0 sg13_lv_nmos w=40u l=0.13u ng=10 as=6.96p ad=5.8p ps=52.1u pd=43.5u
-XCFP xp dp cap_cmim w=57.7u l=57.7u
-XCFN xn dn cap_cmim w=57.7u l=57.7u
-XRFP xp mid 0 rppd w=0.5u l=159.3u
-XRFN xn mid 0 rppd w=0.5u l=159.3u
+* injection sources
+vbrk_dp brk_dp 0 dc 0 ac 0
+vbrk_dn brk_dn 0 dc 0 ac 0
+vbrk_cm brk_cm 0 dc 0 ac 0
 
-* sample-and-hold tracking loads
-XTNP outp vdd hp 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.68p ps=7.16u pd=4.68u
-XTPP outp 0 hp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.36p ad=1.36p ps=13.16u pd=8.68u
-XTNN outn vdd hn 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.68p ps=7.16u pd=4.68u
-XTPN outn 0 hn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.36p ad=1.36p ps=13.16u pd=8.68u
-XCHP hp 0 cap_cmim w=25.8u l=25.8u
-XCHN hn 0 cap_cmim w=25.8u l=25.8u
-XVRP mid hp mid 0 sg13_lv_nmos w=10u l=2u ng=5 as=1.74p ad=1.74p ps=13.7u pd=13.7u
-XVRN mid hn mid 0 sg13_lv_nmos w=10u l=2u ng=5 as=1.74p ad=1.74p ps=13.7u pd=13.7u
-
-* comparator input, reset drain and wire loads
-XKCP outp 0 cparasitic c=20f
-XKCN outn 0 cparasitic c=20f
-XKRP outp 0 cparasitic c=10f
-XKRN outn 0 cparasitic c=10f
-XKWP outp 0 cparasitic c=10f
-XKWN outn 0 cparasitic c=10f
-XKSP sp 0 cparasitic c=20f
-XKSN sn 0 cparasitic c=20f
-
-.option method=gear reltol=1e-4
+* Shunt every node with 10 GOhm, because with 1 TOhm or none ngspice fails gmin and source
+* stepping at typ and -40 C and falls back to a pseudo-transient, which does not reach the
+* integrator's DC point
+.option method=gear reltol=1e-4 rshunt=1e10
 
 .control
-save all
+set numdgt=9
+set wr_singlescale
+set wr_vecnames
+let failed = 0
 
-set best_dm_pm = 1e9
-set best_dm_ugf = 0
-set best_dm_gain = 1e9
-set best_cm_pm = 1e9
-set best_cm_ugf = 0
-set failed = 0
+foreach hold 1 0
+  foreach chop 0 1
+    if $hold = 1
+      alter vhold dc = $&supply
+    else
+      alter vhold dc = 0
+    end
+    if $chop = 1
+      alter vchop dc = $&supply
+    else
+      alter vchop dc = 0
+    end
 
-foreach state 0 1
+* operating point
+    alter vbrk_dp acmag = 0
+    alter vbrk_dn acmag = 0
+    alter vbrk_cm acmag = 0
+    op
+    echo "state_h{$hold}c{$chop}_outp = $&v(outp)"
+    echo "state_h{$hold}c{$chop}_outn = $&v(outn)"
+    echo "state_h{$hold}c{$chop}_vocm = $&v(vocm)"
+    echo "state_h{$hold}c{$chop}_sp = $&v(brk_sp)"
+    echo "state_h{$hold}c{$chop}_sn = $&v(brk_sn)"
+    echo "state_h{$hold}c{$chop}_vicm = $&v(vicm)"
 
-* set the chopper state
-  if $state = 1
-    alter vchop dc = $supply
-  end
-  op
-  let vsup = v(vdd)
-  set supply = "$&vsup"
-  let idd_state = -i(vota)
-  if $state = 0
-    set idd = "$&idd_state"
-  end
-  echo "chop $state: operating point, outp $&v(outp_o) V, outn $&v(outn_o) V, supply $&idd_state A"
+* differential loop, injected in antiphase at the input pair's gates
+    alter vbrk_dp acmag = 0.5
+    alter vbrk_dn acmag = 0.5
+    alter @vbrk_dn[acphase] = 180
+    ac dec 40 0.1 3g
+    let ret = v(brk_rp) - v(brk_rn)
+    let drive = v(brk_fp) - v(brk_fn)
+    let tre = real(-ret / drive)
+    let tim = imag(-ret / drive)
+    wrdata dm_h{$hold}c{$chop}.txt tre tim
 
-* inject voltage in differential mode
-  alter vzp acmag = 0.5
-  alter vzn acmag = 0.5
-  alter @vzn[acphase] = 180
-  alter izp acmag = 0
-  alter izn acmag = 0
-  alter vocm acmag = 0
-  ac dec 40 1 1g
-  let tv = -(v(outp_o)-v(outn_o))/(v(outp)-v(outn))
-  let gain = (v(outp_o)-v(outn_o))/(v(sp)-v(sn))
-  let dc_gain_db = db(gain[0])
-  set gain_db = "$&dc_gain_db"
-  set vplot = "$curplot"
-
-* inject current in differential mode
-  alter vzp acmag = 0
-  alter vzn acmag = 0
-  alter izp acmag = 1
-  alter izn acmag = 1
-  alter @izn[acphase] = 180
-  ac dec 40 1 1g
-  let drive = i(vzp)-i(vzn)
-  let ti = -drive/(drive+2)
-  let tv_copy = {$vplot}.tv
-  let tdm = (tv_copy*ti-1)/(tv_copy+ti+2)
-  let dm_db = db(tdm)
-  let dm_phase = 180/pi*cph(tdm)
-  let dm_ugf = -1
-  let dm_ph = -1e9
-  meas ac dm_ugf when dm_db=0 fall=1
-  meas ac dm_ph find dm_phase at=dm_ugf
-  let dm_pm = 180+dm_ph
-  if dm_ugf < 0 | dm_ph < -1e8
-    set failed = 1
+* common-mode loop, injected at the gates of the CMFB-driven top sources
+    alter vbrk_dp acmag = 0
+    alter vbrk_dn acmag = 0
+    alter @vbrk_dn[acphase] = 0
+    alter vbrk_cm acmag = 1
+    ac dec 40 0.1 3g
+    let tre = real(-v(brk_rc) / v(brk_fc))
+    let tim = imag(-v(brk_rc) / v(brk_fc))
+    wrdata cm_h{$hold}c{$chop}.txt tre tim
   end
-  set dm_pm_state = "$&dm_pm"
-  set dm_ugf_state = "$&dm_ugf"
-
-* excite vocm for the common-mode loop
-* The CMFB loop closes inside the cell, so no break at the output pins can reach it.
-* Its return ratio is taken at the error amplifier input instead, from the sense node xota.cs.
-  alter izp acmag = 0
-  alter izn acmag = 0
-  alter vocm acmag = 1
-  ac dec 40 1 1g
-  let tcm = v(xota.cs)/(v(vocm)-v(xota.cs))
-  let cm_db = db(tcm)
-  let cm_phase = 180/pi*cph(tcm)
-  let cm_ugf = -1
-  let cm_ph = -1e9
-  meas ac cm_ugf when cm_db=0 fall=1
-  meas ac cm_ph find cm_phase at=cm_ugf
-  let cm_pm = 180+cm_ph
-  if cm_ugf < 0 | cm_ph < -1e8
-    set failed = 1
-  end
-  echo "chop $state: differential margin $dm_pm_state deg at $dm_ugf_state Hz, common-mode margin $&cm_pm deg at $&cm_ugf Hz, gain $gain_db dB"
-
-* keep the worse state
-  if $dm_pm_state < $best_dm_pm
-    set best_dm_pm = $dm_pm_state
-    set best_dm_ugf = $dm_ugf_state
-  end
-  if $gain_db < $best_dm_gain
-    set best_dm_gain = $gain_db
-  end
-  if cm_pm < $best_cm_pm
-    set best_cm_pm = "$&cm_pm"
-    set best_cm_ugf = "$&cm_ugf"
-  end
-  alter vocm acmag = 0
 end
-
-* report
-if $failed = 1
-  echo "dm_pm_deg = nan"
-  echo "cm_pm_deg = nan"
-  quit 1
-end
-let dm_ugf_mhz = $best_dm_ugf/1e6
-let cm_ugf_mhz = $best_cm_ugf/1e6
-let idd_ua = $idd*1e6
-echo "dm_pm_deg = $best_dm_pm"
-echo "dm_ugf_mhz = $&dm_ugf_mhz"
-echo "dm_gain_db = $best_dm_gain"
-echo "cm_pm_deg = $best_cm_pm"
-echo "cm_ugf_mhz = $&cm_ugf_mhz"
-echo "idd_ua = $&idd_ua"
+echo "ota_stb: done"
 .endc
 .end

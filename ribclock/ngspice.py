@@ -46,10 +46,11 @@ def run(deck, folder, name, may_fail=()):
     return text
 
 
-def assemble(body, root, temperature=None):
+def assemble(body, root, temperature=None, netlist=None):
     """Put the sign-off header and cell netlist in front of a deck body.
 
-    With `temperature`, the header's own temperature is replaced.
+    With `temperature`, the header's own temperature is replaced, and with
+    `netlist`, that file stands in for the sign-off cell netlist.
     """
     with open(os.environ["SIGNOFF_HEADER"]) as stream:
         header = stream.read()
@@ -57,7 +58,7 @@ def assemble(body, root, temperature=None):
         header, count = re.subn(r"^\.temp\s+\S+$", f".temp {temperature}", header, flags=re.M)
         if count != 1:
             raise ValueError("the sign-off header has no single .temp line")
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     title, _, rest = body.partition("\n")
     return f"{title}\n{header}\n.include {netlist}\n{inline(rest, root)}"
 

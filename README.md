@@ -60,8 +60,10 @@ node at least 37 mV from either rail.
 | wakeup_model | ribclock | at most 150.0 us | 12.9 | 11.6 | 14.3 | 9.86 | model | met |
 | wakeup_model_stretch | ribclock | at most 60.0 us (stretch) | 12.9 | 11.6 | 14.3 | 9.86 | model | met (stretch) |
 | model_agreement | ribclock | -15.0 to 15.0 % | 2.04 |  |  |  | model, extracted core | met |
-| ota_phase_margin | ribclock | at least 60.0 deg | 68.0 | 70.6 | 91.7 | 64.2 | schematic OTA | met |
-| cm_phase_margin | ribclock | at least 55.0 deg | 70.7 | 74.9 | 76.7 | 65.5 | schematic OTA | met |
+| ota_phase_margin | ribclock | at least 60.0 deg | 49.1 | 54.5 | 60.1 | 44.5 | extracted core, `signoff sim` of ota_stb | not met |
+| ota_phase_margin_crossed | ribclock | at least 60.0 deg | 48.3 to 54.9 | 51.7 to 60.1 |  | 44.5 to 45.8 | extracted core, `signoff sim` of ota_stb | not met |
+| cm_phase_margin | ribclock | at least 55.0 deg | 61.1 | 64.2 | 64.4 | 57.4 | extracted core, `signoff sim` of ota_stb | met |
+| cm_phase_margin_crossed | ribclock | at least 55.0 deg | 60.7 to 62.6 | 63.4 to 64.7 |  | 57.4 to 59.9 | extracted core, `signoff sim` of ota_stb | met |
 | bias_startup_enable | ribclock | at most 5.00 us | 0.33 | 0.40 | 0.35 | 0.33 | schematic | met |
 | bias_startup_ramps | ribclock | at most 0 | 0 | 0 | 0 | 0 | schematic | met |
 | supply_current | ribclock | at most 150.0 uA | 120.9 |  |  |  | extracted core, controller netlist | met |
