@@ -1,9 +1,7 @@
 Integrator OTA loop stability in the analog top
-* The command bench (ribclock/stability.py) puts in front of this deck a copy of the
-* core whose OTA has both loops broken inside it: the input pair's gates and the
-* CMFB-driven top sources' gates are driven from their return nodes plus the global
-* injection nodes brk_dp, brk_dn and brk_cm, and replica gates load the return side.
 
+* injection and probe nodes
+* ribclock/stability.py breaks both loops inside a copy of the core and ties them to these nodes.
 .global brk_dp brk_dn brk_cm brk_rp brk_rn brk_rc brk_fp brk_fn brk_fc brk_sp brk_sn
 
 * supply and bias
@@ -58,7 +56,8 @@ xbtc4 tc4 tc4_src vdd 0 sg13g2_buf_2
 
 * ring code 8, ring stopped
 * Hold the ring's enable low, because with the ring running ngspice finds no operating point
-* at typ and -40 C. Its followers are then off, which moves the margin by about 0.1 deg.
+* at typ. Its followers are then off too, which moves the margin by 0.1 deg at slow_hot, where
+* both converge.
 vcode_low code_low 0 0
 vcode_high code_high 0 {vdd}
 vring ring_src 0 0

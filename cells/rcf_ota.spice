@@ -79,10 +79,10 @@ XGRA ga rst_a vb7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XGRB gb rst_a vb7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as XGRA
 
 * Miller compensation
-XRZ1 ya ma vss rppd w=0.5u l=15.2u ; 8 kOhm, zero near the second pole
-XRZ2 yb mb vss rppd w=0.5u l=15.2u ; 8 kOhm, zero near the second pole
-XCC1 ma outp cap_cmim w=16.4u l=16.4u ; 0.45 pF, 25 MHz with the pair gm
-XCC2 mb outn cap_cmim w=16.4u l=16.4u ; 0.45 pF, 25 MHz with the pair gm
+XRZ1 ya ma vss rppd w=0.5u l=22.8u ; 12 kOhm, zero below the second pole
+XRZ2 yb mb vss rppd w=0.5u l=22.8u ; same as XRZ1
+XCC1 ma outp cap_cmim w=16.4u l=23.7u ; 0.59 pF, sized for the drawn core's wiring on ya and yb; 16.4 um wide to keep its row's spines
+XCC2 mb outn cap_cmim w=16.4u l=23.7u ; same as XCC1
 
 * common-mode sense and error amplifier
 XRS1 outp cs vss rhigh w=0.5u l=676u ; 2 MOhm, little load on the output

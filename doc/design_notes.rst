@@ -281,6 +281,41 @@ Top metal spacing on the capacitor arrays
    The 57.7 um units keep their top plate only 0.5 um inside the capacitor
    edge, so a 0.6 um gap between rows broke TM1.b. The gap is 0.7 um.
 
+Wiring on the OTA's high-impedance nodes
+   With the drawn OTA in the extracted core and the analog top's loads, the
+   differential margin was 49.1 deg at typ, 54.5 at slow_hot, 60.1 at
+   slow_cold and 44.5 at fast_cold, and 44.5 to 60.1 at the crossings of the
+   supply and temperature ends, against 60 (ota_stb, signoff sim). The
+   schematic core in the same surroundings gave 59.7 to 82.4. The channel
+   tracks had put nets of the two sides next to each other over long runs:
+   ya beside yb (24 fF), yb beside gb and gb beside outp (21 and 18 fF), ya
+   beside refd and ga beside cs (12 and 17 fF). A coupling between the sides
+   counts twice in the differential loop, and one from a gate to the other
+   side's output is a negative Miller capacitance. In a run with the
+   couplings of ya, yb, ga, gb, ma and mb to other signal nets removed from
+   the extraction, fast_cold rose from 44.5 to 49.7 deg. The schematic alone
+   still missed 60 at fast_cold, so both were changed. In channel 2 the tracks
+   now run vss, ya, ga, ma, outp, cs, outn, mb, gb and yb, so that each side
+   lies beside itself and the common-mode sense lies between the outputs, and
+   in channels 0 and 1 ya, gb, outp, outn and vocm moved so that no net of one
+   side runs beside one of the other. ya to yb fell to 5.8 fF, and gb to
+   outp, ya to refd and ga to cs under 3 fF, while yb and gb of the same side
+   now run side by side (34.5 fF). The Miller capacitors went from 0.41 to
+   0.59 pF (16.4 by 23.7 um, so that the row's spines stay put) and the
+   nulling resistors from 8 to 12 kOhm. The differential margin is then 66.9
+   to 86.2 deg and the common-mode margin 67.3 to 75.2 deg over the four
+   corners and the crossings (ota_stb, signoff sim).
+
+Lock error after the OTA's wiring and compensation changed
+   The same change moved the core's lock error from -0.18, -0.05, +0.34 and
+   -0.40 % to -1.17, -1.05, -0.83 and -1.36 % at typ, slow_hot, slow_cold
+   and fast_cold (lock bench, signoff sim). Miller capacitors of 0.54 pF
+   with 12 kOhm, tried on the old extraction, gave about -0.37 % of it, since the
+   integrator's input impedance rises as the OTA's unity-gain frequency
+   falls. The rest went with the couplings of refd, whose edges no longer
+   reach ya and cs. XRD went from 65 to 88 um, which gives -0.13, -0.01,
+   +0.37 and -0.33 % (signoff run of the core's configuration).
+
 Power-down leakage
 ------------------
 
@@ -340,6 +375,30 @@ The ring has no operating point
    An oscillating ring has no stable DC solution, so an operating point with
    the DCO enabled failed and left the filter's resistances unread. The
    benches start every circuit with en low and raise it in the transient.
+
+The stability bench read the schematic OTA alone
+   ota_stb once ran the schematic rcf_ota by itself, with an ideal 5 uA
+   bias, a 1.0 pF stand-in for the 1.25 pF hold capacitor, no follower gates
+   and the four corners only, so it showed 64.2 deg at fast_cold while the
+   drawn OTA had 44.5. The bench now breaks both loops inside a copy of the
+   extracted core, at the input pair's gates and at the gates of the
+   CMFB-driven top sources, each driven from its return node by an ideal
+   buffer with a replica gate left on the return side, in the analog top with
+   rcf_bias, rcf_comp and rcf_dco, in each hold and chop state.
+
+No operating point for the stability bench at typ
+   With the ring enabled, or at -40 C with 1 TOhm or no shunt, ngspice failed
+   gmin and source stepping on the core and fell back to its pseudo-transient,
+   which stops long before the integrator's DC paths settle. The bench holds
+   the ring's enable low (0.1 deg at slow_hot, where both converge), shunts
+   every node with 10 GOhm and fails whenever the pseudo-transient runs.
+
+A resistive DC path closed a second common-mode loop
+   100 MOhm from each output to the opposite summing node also fed the output
+   common mode back to the input pair at DC, a positive loop while the CMFB
+   is broken, so at fast_cold the common-mode return ratio started at 180
+   deg. The bench feeds only the differential output back, through a 5 nS
+   transconductance into each summing node.
 
 Comparisons in ngspice control lines
    In a ``let`` line, ``>`` is taken as an output redirection, so

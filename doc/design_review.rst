@@ -383,3 +383,23 @@ ring's reach with two codes to spare at slow_cold and the crossed corners
 (code 2 at 16.33 MHz at slow_cold, 2.1 % above 16 MHz, less than one ring
 step, so the drawn ring must be checked again); and the drawn plates' sizes,
 ratios and mirror symmetry.
+
+Eighth review
+-------------
+
+This review read the drawn core's OTA with the analog top's loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 36 30 21
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - Drawn OTA's differential margin 44.5 deg at fast_cold: tracks of the two sides ran side by side.
+     - Tracks grouped by side, Miller capacitors 0.59 pF, nulling resistors 12 kOhm, XRD 88 um.
+     - ota_phase_margin and ota_phase_margin_crossed on the extracted core.

@@ -95,18 +95,20 @@ CAP_ROW = "xota.XCB1 xota.XCC1 xota.XCS1 xdemod.XCD xota.XCS2 xota.XCC2 xota.XCB
 # channel 1 between the rows and channel 2 above the PMOS row. Each net has a
 # Metal3 track in the channels where it has stubs (counted from the bottom, "-"
 # for none) and Metal4 spines as x/lowest/highest, where -1 is the bottom band
-# and 3 the top band.
+# and 3 the top band. No track of the OTA's ya, ga, ma and outp runs beside one
+# of yb, gb, mb and outn, because a coupling between the two sides costs
+# differential phase margin; cs lies between the outputs.
 WIRES = """
     vdd               -  9 17   61.84/1/2 -21/-1/1
     vss               4  -  7   223.935/-1/2 -22/-1/0
     drv               -  0  0   1.725/1/2
-    ref               -  - 17
+    ref               -  - 19
     chop              -  3  3   62.705/1/2
     rst               -  1  0   57.495/1/2
     en                -  2  2   59.245/1/2
     ibias             - 14  3   86.005/1/2
-    vicm              7  - 11   40.31/0/2
-    vocm             19 23  -   trim.s-3.2/0/3
+    vicm              7  -  8   40.31/0/2
+    vocm             20 24  -   trim.s-3.2/0/3
 
     xfilter.drvb      5 11  0   3.755/0/2
     xfilter.mid_p     6 10  0   7.215/0/2
@@ -118,7 +120,7 @@ WIRES = """
     ap                9  -  -   bank.centre-0.9/-1/0 trim.s+0.8/0/3
     an                3  -  -   bank.centre+1.9/-1/0 trim.s+4.35/0/3
 
-    xdemod.refd       1  0  8   227.06/-1/2
+    xdemod.refd       1  0 18   227.06/-1/2
     xdemod.refb       5  4  0   28.4/0/2
     xdemod.mid_p      6  5  1   30.43/0/2
     xdemod.mid_n      7  6  0   31.95/0/2
@@ -127,10 +129,10 @@ WIRES = """
     xdemod.gate_s    11 10  -   39.085/0/1
     xdemod.gate_c    12 11  -   35.445/0/1
 
-    sp               13  - 12   47.4/0/3
-    sn                6  - 13   52.4/0/3
-    outp             10 17 12   133/0/3 193.86/-1/2 213.26/-1/2
-    outn             18 18 18   131/0/3 233.66/-1/2 244.76/-1/2
+    sp               13  - 10   47.4/0/3
+    sn                6  - 14   52.4/0/3
+    outp             10 18 11   133/0/3 193.86/-1/2 213.26/-1/2
+    outn             18 20 13   131/0/3 233.66/-1/2 244.76/-1/2
 
     rsti              8  4  -   45.05/0/1
     rstb              7  7  1   54.83/0/2
@@ -140,12 +142,12 @@ WIRES = """
     xota.chop_b      14  6  4   63.55/0/2
     xota.en_b        11  8  2   64.275/0/2
     xota.en_on       12 13  0   151.895/0/2
-    xota.vb7         17 12 14   71.605/0/2
+    xota.vb7         17 12 19   71.605/0/2
     xota.vbn         16 10  -   81.855/0/1
     xota.vcn          6 11  -   86.67/0/1
     xota.vcp          7 15  4   93.35/0/2
-    xota.rcn         11  - 13   76.85/0/2
-    xota.rcp          - 14 13   92.47/1/2
+    xota.rcn         11  -  8   76.85/0/2
+    xota.rcp          - 14 10   92.47/1/2
     xota.ts           - 14  -
     xota.g1           8  -  5   112.295/0/2
     xota.g2          10  -  6   115.575/0/2
@@ -155,13 +157,13 @@ WIRES = """
     xota.cb           6  -  -
     xota.ua           - 14  -
     xota.ub           - 15  -
-    xota.ya           5 16  9   187.26/-1/2
-    xota.yb           6 14 10   286.36/-1/2
-    xota.ma           0  - 13   206.66/-1/2
+    xota.ya           1 16  8   187.26/-1/2
+    xota.yb           6 14 16   286.36/-1/2
+    xota.ma           0  - 10   206.66/-1/2
     xota.mb           0  - 14   257.56/-1/2
-    xota.ga           0  2 15   165.06/-1/2
-    xota.gb           2  3 11   264.16/-1/2
-    xota.cs           0  1 16   217.76/-1/2 238.16/-1/2
+    xota.ga           0  3  9   165.06/-1/2
+    xota.gb           5 10 15   264.16/-1/2
+    xota.cs           0  1 12   217.76/-1/2 238.16/-1/2
     xota.te           7  -  -
     xota.dm           8 15  3   152.74/0/2
     xota.dr           7 13  0   161.885/0/2
@@ -169,12 +171,12 @@ WIRES = """
     trst              -  6  4   xtrim.XR1N.g/1/2
     xtrim.rb          8  7  5   xtrim.XR2N.g/0/2
     xtrim.rt         12  8  -   xtrim.XR2N.d+0.5/0/1
-    xtrim.tp         15 21  -   trim.s-2/0/3
-    xtrim.tn          1 22  -   trim.end+3.3/0/3
+    xtrim.tp         15 22  -   trim.s-2/0/3
+    xtrim.tn          1 23  -   trim.end+3.3/0/3
     tf8               -  2  0   xtrim.XL8N.g/1/2
     xtrim.lb8        14  5  2   xtrim.XP8N.g/0/2
     xtrim.pp8        11 12  -   trim.8+0.45/0/3
-    xtrim.pn8         9 19  -   trim.8+1.1/0/3
+    xtrim.pn8         9 21  -   trim.8+1.1/0/3
     tf7               -  4  1   xtrim.XL7N.g/1/2
     xtrim.lb7        13  6  3   xtrim.XP7N.g/0/2
     xtrim.pp7         3 13  -   trim.7+0.45/0/3
@@ -182,7 +184,7 @@ WIRES = """
     tf6               -  2  0   xtrim.XL6N.g/1/2
     xtrim.lb6        14  5  2   xtrim.XP6N.g/0/2
     xtrim.pp6        11 12  -   trim.6+0.45/0/3
-    xtrim.pn6         9 19  -   trim.6+1.1/0/3
+    xtrim.pn6         9 21  -   trim.6+1.1/0/3
     tf5               -  4  1   xtrim.XL5N.g/1/2
     xtrim.lb5        13  6  3   xtrim.XP5N.g/0/2
     xtrim.pp5         3 13  -   trim.5+0.45/0/3
@@ -190,7 +192,7 @@ WIRES = """
     tf4               -  2  0   xtrim.XL4N.g/1/2
     xtrim.lb4        14  5  2   xtrim.XP4N.g/0/2
     xtrim.pp4        11 12  -   trim.4+1.6/0/3
-    xtrim.pn4         9 19  -   trim.4+2.3/0/3
+    xtrim.pn4         9 21  -   trim.4+2.3/0/3
     tf3               -  4  1   xtrim.XL3N.g/1/2
     xtrim.lb3        13  6  3   xtrim.XP3N.g/0/2
     xtrim.pp3         3 13  -   trim.3+0.45/0/3
@@ -198,7 +200,7 @@ WIRES = """
     tf2               -  2  0   xtrim.XL2N.g/1/2
     xtrim.lb2        14  5  2   xtrim.XP2N.g/0/2
     xtrim.pp2        11 12  -   trim.2+1.9/0/3
-    xtrim.pn2         9 19  -   trim.2+2.6/0/3
+    xtrim.pn2         9 21  -   trim.2+2.6/0/3
     tf1               -  4  1   xtrim.XL1N.g/1/2
     xtrim.lb1        13  6  3   xtrim.XP1N.g/0/2
     xtrim.pp1         3 13  -   trim.1+0.45/0/3
@@ -206,7 +208,7 @@ WIRES = """
     tf0               -  2  0   xtrim.XL0N.g/1/2
     xtrim.lb0        14  5  2   xtrim.XP0N.g/0/2
     xtrim.pp0        11 12  -   trim.0+0.45/0/3
-    xtrim.pn0         9 19  -   trim.0+1.1/0/3
+    xtrim.pn0         9 21  -   trim.0+1.1/0/3
 """
 
 # Bank switches under their plates and the code buffers at the centre, in a
@@ -902,13 +904,13 @@ def summing_caps():
 
 
 def single_cap(name, x):
-    _, (top_net, bottom_net), side, _, _ = DEVICES[name]
+    _, (top_net, bottom_net), width, length, _ = DEVICES[name]
     y = EXIT_ZONE
-    cmim(side, side, x, y)
-    xb, xt = grid(x + min(side * 0.25, 2.0)), grid(x + side - 1.6)
+    cmim(width, length, x, y)
+    xb, xt = grid(x + min(width * 0.25, 2.0)), grid(x + width - 1.6)
     top_exit(xt, y + 1.6, 3.0, 4)
     bottom_exit(xb, y - 0.6, 3.0, 4)
-    return [(top_net, xt), (bottom_net, xb)], x + side + MIM_GAP
+    return [(top_net, xt), (bottom_net, xb)], x + width + MIM_GAP
 
 
 # fine trim
