@@ -400,6 +400,14 @@ A resistive DC path closed a second common-mode loop
    deg. The bench feeds only the differential output back, through a 5 nS
    transconductance into each summing node.
 
+The decision bench over its time-out under CI's load
+   In the CI run of fd7c966 the decision bench at typ, slow_hot and
+   slow_cold had finished three of its four offsets when signoff stopped it
+   at its default 30 minutes, with 32 workers on 8 cores. Run alone, the
+   whole deck takes 4.9 CPU-minutes at typ on that core and 4.6 on the core
+   before it, so the runs had been close to the limit before. The bench now
+   has 60 minutes.
+
 Comparisons in ngspice control lines
    In a ``let`` line, ``>`` is taken as an output redirection, so
    ``let got = dnow > vh`` wrote dnow to a file named vh and compared nothing.
