@@ -6,7 +6,7 @@
 * on x pull the null about 2.0 % low at typ (lock error budget). A later reference edge raises
 * it by 11.8 dt/T, so ref is delayed by an rppd and cmim pair whose RC tracks the filter's,
 * and the correction stays a fixed fraction of the period.
-XRD ref refd vss rppd w=0.5u l=88u ; 45.6 kOhm, 88 um centres the lock error of the extracted core over the four corners
+XRD ref refd vss rppd w=0.5u l=84u ; 43.5 kOhm, 84 um shares the margin at slow_cold between the lock error and the first search window
 XCD refd vss cap_cmim w=6.3u l=6.3u ; 60 fF, well above the inverter gate it drives
 
 * buffer ref

@@ -316,6 +316,41 @@ Lock error after the OTA's wiring and compensation changed
    reach ya and cs. XRD went from 65 to 88 um, which gives -0.13, -0.01,
    +0.37 and -0.33 % (signoff run of the core's configuration).
 
+The first search window decided wrong at slow_cold after the compensation grew
+   With 0.59 pF Miller capacitors and XRD at 88 um the decision bench at
+   slow_cold gave one wrong half-step decision: the first window's strobe at
+   1.5 % above the model null was -0.34 mV, the other windows +7.3 to
+   +9.8 mV (CI run of ed8375e). The same deck, run by hand on the core
+   before the change, read +3.9 mV there.
+   The OTA's input carries slope x C_c / g_m1 while the integrator ramps,
+   and a window that starts from reset reads that voltage at its strobe as
+   a shortfall of the output: the differential summing-node voltage at the
+   first strobe was 6.9 mV with 0.59 pF against 4.6 mV with 0.41 pF (the
+   deck run by hand at slow_cold with the nodes saved). In the lock bench
+   the same term is a fixed resistance that XRD cancels, so the windows'
+   null lay 1.08 to 1.19 % above the lock null at the four corners, and the
+   first window, released 9 cycles after a drive edge where the ramp is
+   steepest, the furthest.
+   Tried on the extracted netlist, edited: 0.41 pF with 12 kOhm (or 8 kOhm)
+   brought that gap at slow_cold to 0.87 % but left the differential margin
+   with the hold tracking at 51.6 deg at fast_cold; 0.45 to 0.50 pF with 12
+   to 18 kOhm gave 41.8 to 59.9 deg there; the capacitors returned to the
+   cascode sources ca and cb gave 5 to 16 deg; 4 or 10 pF on vicm, or the
+   divider at half its resistance, moved the first strobe by under 0.1 mV.
+   5 kOhm between each hold switch and its capacitor, which parts the
+   1.25 pF from the outputs above about 25 MHz, held 66.7 deg with 0.45 pF
+   and narrowed the gap by 0.22 %, but the whole circuit then stopped with
+   "timestep too small": with the trapezoidal rule the settle run from code
+   5 at fast_cold in three tries (at 6.8 to 10.4 us) and the wake-up at
+   fast_cold (25.2 us), and with gear the settle run from code 10 at
+   slow_cold (14.6 us), so it was not kept.
+   XRD went from 88 to 84 um instead, which places the null between the
+   lock null and the first window's: the lock error is -0.32, -0.19, +0.15
+   and -0.52 %, and every half-step strobe lies 2.2 mV or more from zero
+   (signoff sim of lock and decision on the extracted core). The lock
+   error's margin to -1 % over the mismatch samples shrinks by the 0.19 %
+   that typ moved.
+
 Power-down leakage
 ------------------
 

@@ -400,6 +400,6 @@ This review read the drawn core's OTA with the analog top's loads.
      - Covered by
    * - 1
      - serious
-     - Drawn OTA's differential margin 44.5 deg at fast_cold: tracks of the two sides ran side by side.
-     - Tracks grouped by side, Miller capacitors 0.59 pF, nulling resistors 12 kOhm, XRD 88 um.
-     - ota_phase_margin and ota_phase_margin_crossed on the extracted core.
+     - Drawn OTA's differential margin 44.5 deg at fast_cold: the sides' tracks ran side by side.
+     - Tracks grouped by side; Miller capacitors 0.59 pF with 12 kOhm; XRD 84 um.
+     - ota_phase_margin rows on the extracted core.

@@ -143,7 +143,7 @@ trim lines, in phase with the drive or against it by the bits of the fine code, 
 demodulator input through one 38.5 fF series cmim, which moves the null by about 70 to 100 ppm a
 code. Its top node is reset to mid-supply in the bias wait and held there by 16 MOhm of rhigh.
 
-The reference reaches the demodulator through a 45.6 kOhm rppd and a 60 fF cmim, a delay that
+The reference reaches the demodulator through a 43.5 kOhm rppd and a 60 fF cmim, a delay that
 raises the null to cancel the summing-node impedance, the rppd body, the coarse bank's switches
 and the wiring on x. Its RC tracks the filter's, so the correction is a fixed share of the period
 (Design notes, Lock error of the core, Faster wake-up and One-point trim).
