@@ -185,10 +185,13 @@ Characteristics
 ---------------
 
 Every figure comes from the run of ``.ci/run`` on a clean clone of commit
-ad856be on 2026-12-23, which was stopped after 85 minutes, while the planted
-comparator fault's runs were still running. Mismatch sample 23 of the lock
-bench stopped in that run (Design notes, One-point trim), so its row has 29
-samples. Extracted
+2f6ba47 on 2026-12-24. In that run the wake-up bench at fast_cold stopped at
+8.7 us with "timestep too small", so the four wake-up rows at every corner
+have no fast_cold figure. The OTA's margins are measured on the drawn OTA
+inside the extracted core, loaded by the bias, comparator and DCO as in the
+analog top, with the differential loop broken at the input pair's gates and
+the common-mode loop at the gates of the CMFB-driven sources, at an
+operating point that the bench checks. Extracted
 means the core (filter with its coarse bank, fine trim arrays, demodulator
 and integrator) drawn and extracted with capacitance only, with the other
 blocks as schematics. The untrimmed rows run at the nominal trim codes
@@ -211,73 +214,87 @@ the specification sets no limit for them.
      - Source
    * - Lock error of the core (%)
      - -1 to 1
-     - -0.19
-     - -0.047
-     - +0.34
-     - -0.40
+     - -0.325
+     - -0.195
+     - +0.151
+     - -0.518
      - extracted
    * - Lock error over 30 mismatch samples (%)
      - -1 to 1
-     - -0.62 to +0.44
+     - -0.868 to +0.161
      - 
      - 
      - 
      - extracted
    * - Settling from enable, coarse code forced (us)
      - at most 30
-     - 3.81
-     - 5.09
-     - 4.63
-     - 3.06
+     - 3.84
+     - 5.11
+     - 4.8
+     - 3.09
      - extracted
    * - Locked frequency against the model null, code forced (%)
      - -1 to 1
-     - -0.096
-     - +0.13
-     - +0.43
-     - -0.22
+     - -0.117
+     - +0.0479
+     - +0.356
+     - -0.296
      - extracted
    * - Locked frequency after the second wake-up against the model null (%)
      - -1 to 1
-     - -0.051
+     - -0.137
      - 
      - 
      - 
      - extracted
    * - Wake-up to within 1 %, search included (us)
      - at most 150
-     - 12.9
-     - 11.6
+     - 10.2
+     - 14
      - 14.3
      - 9.86
      - model
    * - Model settling time against the transistors' (%)
      - -15 to 15
-     - 2.04
+     - +2.75
      - 
      - 
      - 
      - model, extracted
    * - OTA differential phase margin (deg)
      - at least 60
-     - 68.0
-     - 70.6
-     - 91.7
-     - 64.2
-     - schematic OTA
+     - 71.9
+     - 76.3
+     - 86.2
+     - 66.9
+     - extracted
+   * - OTA differential phase margin at the supply and temperature ends (deg)
+     - at least 60
+     - 70.8 to 75.8
+     - 74.8 to 86.2
+     - 
+     - 66.9 to 68.2
+     - extracted
    * - OTA common-mode phase margin (deg)
      - at least 55
-     - 70.7
-     - 74.9
-     - 76.7
-     - 65.5
-     - schematic OTA
+     - 71.4
+     - 73.6
+     - 71.9
+     - 68.4
+     - extracted
+   * - OTA common-mode phase margin at the supply and temperature ends (deg)
+     - at least 55
+     - 70 to 73.2
+     - 71.9 to 75.2
+     - 
+     - 67.3 to 70.5
+     - extracted
    * - Bias start-up from enable (us)
      - at most 5
-     - +0.33
-     - +0.40
-     - +0.35
-     - +0.33
+     - 0.333
+     - 0.403
+     - 0.354
+     - 0.327
      - schematic
    * - Supply ramps after which the bias is not settled
      - at most 0
@@ -288,7 +305,7 @@ the specification sets no limit for them.
      - schematic
    * - Supply current, locked, controller included (uA)
      - at most 150
-     - 120.9
+     - 121
      - 
      - 
      - 
@@ -302,10 +319,10 @@ the specification sets no limit for them.
      - extracted
    * - Drift at -40 and 125 C against 27 C (%)
      - -1 to 1 (stretch)
-     - -0.57 to -0.18
-     - -0.42 to -0.39
-     - -0.42 to -0.39
-     - -0.76 to -0.056
+     - -0.527 to -0.212
+     - -0.412 to -0.395
+     - -0.412 to -0.395
+     - -0.773 to -0.0852
      - extracted
    * - Controller outputs wrong after a wake-up from power-down (project's row)
      - at most 0
@@ -316,45 +333,45 @@ the specification sets no limit for them.
      - controller netlist
    * - Locked frequency after the second wake-up at every corner (%, project's row)
      - -1 to 1
-     - -0.051
-     - +0.11
-     - +0.42
-     - -0.22
+     - -0.137
+     - +0.00328
+     - +0.363
+     - 
      - extracted
    * - Second enable to every drive period within 1 % (us, project's row)
      - at most 20
      - 10.1
-     - 16.0
-     - 14.2
-     - 9.63
+     - 16
+     - 16.7
+     - 
      - extracted
    * - Second enable to the rise of ready (us, project's row)
      - at most 20
-     - 15.0
+     - 15.1
      - 17.1
-     - 17.7
-     - 12.0
+     - 17.8
+     - 
      - extracted
    * - Worst drive period from the rise of ready against the settled frequency (%, project's row)
      - -1 to 1
-     - +0.056
-     - +0.63
-     - -0.11
-     - -0.012
+     - +0.0801
+     - +0.669
+     - -0.0922
+     - 
      - extracted
    * - Settling from enable, coarse code forced, against 10 us (us, project's row)
      - at most 10
-     - 3.81
-     - 5.09
-     - 4.63
-     - 3.06
+     - 3.84
+     - 5.11
+     - 4.8
+     - 3.09
      - extracted
    * - Loop time constant at the search's code (us, project's row)
      - at most 3
-     - 1.63
-     - 2.88
-     - 1.61
-     - 1.04
+     - 1.77
+     - 2.9
+     - 1.62
+     - 1.05
      - model
    * - Overshoot after a one-coarse-step disturbance (% of the step, project's row)
      - at most 1
@@ -372,31 +389,31 @@ the specification sets no limit for them.
      - extracted
    * - Lock error with ref 100 ps early and late (%, project's row)
      - -1 to 1
-     - -0.25 to -0.12
-     - -0.097 to +0.003
-     - +0.29 to +0.39
-     - -0.48 to -0.33
+     - -0.387 to -0.264
+     - -0.246 to -0.146
+     - +0.103 to +0.204
+     - -0.594 to -0.442
      - extracted
    * - Distance from 16.000 MHz to the nulls at coarse codes 0 and 31 (%, project's row)
      - at least 0
-     - 20.9
-     - 2.21
-     - 2.55
-     - 1.74
+     - 21.1
+     - 2.14
+     - 2.46
+     - 1.91
      - extracted
    * - Largest fine step, 16-code mean at coarse code 0 (ppm, project's row)
      - at most 100
-     - 96.2
-     - 92.4
-     - 98.4
-     - 88.8
+     - 94.6
+     - 88.5
+     - 94.3
+     - 88.4
      - extracted
    * - Fine range at coarse code 31 less two coarse steps and 0.8 % (%, project's row)
      - at least 0
-     - -0.26
-     - -0.23
-     - -0.16
-     - -0.28
+     - -0.258
+     - -0.232
+     - -0.164
+     - -0.282
      - extracted
    * - Fine steps of the wrong sign over 512 codes (project's row)
      - at most 0
@@ -407,10 +424,10 @@ the specification sets no limit for them.
      - schematic array
    * - Fine array's top node from either rail (V, project's row)
      - at least 0
-     - +0.039
-     - +0.034
-     - +0.024
-     - +0.046
+     - 0.0389
+     - 0.0337
+     - 0.0237
+     - 0.0462
      - schematic array
    * - Fine arrays' supply current (uA, project's row)
      - at most 5

@@ -349,7 +349,20 @@ The first search window decided wrong at slow_cold after the compensation grew
    and -0.52 %, and every half-step strobe lies 2.2 mV or more from zero
    (signoff sim of lock and decision on the extracted core). The lock
    error's margin to -1 % over the mismatch samples shrinks by the 0.19 %
-   that typ moved.
+   that typ moved: the 30 samples lay at -0.87 to +0.16 % in the CI run of
+   2f6ba47, which gave the same decisions and lock errors.
+
+The wake-up run at fast_cold stopped with "timestep too small"
+   In the CI run of 2f6ba47 the wake-up bench at fast_cold stopped at 8.7 us
+   with "timestep too small" (trapezoidal rule), so the four wake-up rows
+   have no fast_cold value and the whole IP's configuration ended in ERROR.
+   The same deck had completed on ed8375e, whose core differs only in XRD
+   (88 against 84 um). Runs of that deck by hand: with rshunt 1e11 it
+   stopped at 7.5 us, and with rshunt 1e12 it went past 17 us. In the runs
+   with 0.45 pF Miller capacitors the same stop came in the settle bench at
+   fast_cold with the trapezoidal rule and at slow_cold with gear (above), so
+   the whole-circuit decks stop at some runs whatever the method, and the
+   node where the step collapses has not been found. Not fixed.
 
 Power-down leakage
 ------------------

@@ -31,19 +31,17 @@ enable-to-lock time matters as much as accuracy.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ad856be on
-2026-12-23, with the core drawn and extracted (capacitance only) in every bench that uses it. That
-run was stopped after 85 minutes, while the planted comparator fault's model runs were still
-running and before the trimmed whole circuit, which it still had at typ, had passed 7 us of about
-25. The whole IP's configuration had already failed there: mismatch sample 23 of the lock bench
-stopped with "timestep too small" on the bias's enable node, so lock_error_mismatch has 29 of its
-30 samples. Every other row of the whole IP that finished was met. The commits after ad856be move the trimmed whole circuit out of
-CI into `make trimmed`, give the whole IP 32 workers, centre the trimmed bench's second lock run,
-shunt every node of the lock deck with 100 GOhm instead of 1 TOhm (with which sample 23 completes,
-at -0.32 %), and change documents; no circuit changed, and `.ci/run` has not been run on them. The core's configuration signed off in that run
-(SIGNOFF PASS: DRC clean, LVS match, core_lock_error at four corners, the layout fault caught).
-The trim's rows are in their own configuration, `signoff/trim.toml`; its fine range is not met
-and stands in the pending list.
+The figures below come from one run of `.ci/run` on a clean clone of commit 2f6ba47 on
+2026-12-24, with the core drawn and extracted (capacitance only) in every bench that uses it. It
+ran to the end in 83 minutes on 8 cores and used about 580 CPU-minutes. The core's configuration
+signed off (SIGNOFF PASS: DRC clean, LVS match, core_lock_error at four corners, the layout fault
+caught). The whole IP's configuration did not: its wake-up run at fast_cold stopped at 8.7 us with
+"timestep too small", so its four wake-up rows have no fast_cold value and the configuration
+ended in ERROR; every other row of it was met at every corner, the OTA's margins among them.
+The OTA's margins are measured on the drawn OTA inside the extracted core, loaded by the bias,
+comparator and DCO as in the analog top, with each loop broken inside the OTA (ota_stb). The
+trim's rows are in their own configuration, `signoff/trim.toml`; its fine range is not met and
+stands in the pending list.
 
 The fine array alone over the mismatch samples (`make trim-mismatch`) completed 16 of its 30
 samples before it was stopped: no step of the wrong sign, steps from 0.84 to 1.14 LSB, and the top
@@ -51,44 +49,44 @@ node at least 37 mV from either rail.
 
 | Row | Configuration | Limit | typ | slow_hot | slow_cold | fast_cold | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_lock_error | rcf_core | -1.00 to 1.00 % | -0.19 | -0.047 | 0.34 | -0.40 | extracted core | met |
-| lock_error | ribclock | -1.00 to 1.00 % | -0.19 | -0.047 | 0.34 | -0.40 | extracted core | met |
-| lock_error_mismatch | ribclock | -1.00 to 1.00 % | -0.62 to 0.44 |  |  |  | extracted core | 29 of 30 samples met; sample 23 stopped |
-| settling | ribclock | at most 30.0 us | 3.81 | 5.09 | 4.63 | 3.06 | extracted core, controller RTL | met |
-| lock_closed_loop | ribclock | -1.00 to 1.00 % | -0.096 | 0.13 | 0.43 | -0.22 | extracted core, controller RTL | met |
-| lock_wakeup_typical | ribclock | -1.00 to 1.00 % | -0.051 |  |  |  | extracted core, controller RTL | met |
-| wakeup_model | ribclock | at most 150.0 us | 12.9 | 11.6 | 14.3 | 9.86 | model | met |
-| wakeup_model_stretch | ribclock | at most 60.0 us (stretch) | 12.9 | 11.6 | 14.3 | 9.86 | model | met (stretch) |
-| model_agreement | ribclock | -15.0 to 15.0 % | 2.04 |  |  |  | model, extracted core | met |
-| ota_phase_margin | ribclock | at least 60.0 deg | 49.1 | 54.5 | 60.1 | 44.5 | extracted core, `signoff sim` of ota_stb | not met |
-| ota_phase_margin_crossed | ribclock | at least 60.0 deg | 48.3 to 54.9 | 51.7 to 60.1 |  | 44.5 to 45.8 | extracted core, `signoff sim` of ota_stb | not met |
-| cm_phase_margin | ribclock | at least 55.0 deg | 61.1 | 64.2 | 64.4 | 57.4 | extracted core, `signoff sim` of ota_stb | met |
-| cm_phase_margin_crossed | ribclock | at least 55.0 deg | 60.7 to 62.6 | 63.4 to 64.7 |  | 57.4 to 59.9 | extracted core, `signoff sim` of ota_stb | met |
-| bias_startup_enable | ribclock | at most 5.00 us | 0.33 | 0.40 | 0.35 | 0.33 | schematic | met |
+| core_lock_error | rcf_core | -1.00 to 1.00 % | -0.325 | -0.195 | +0.151 | -0.518 | extracted core | met |
+| lock_error | ribclock | -1.00 to 1.00 % | -0.325 | -0.195 | +0.151 | -0.518 | extracted core | met |
+| lock_error_mismatch | ribclock | -1.00 to 1.00 % | -0.868 to +0.161 |  |  |  | extracted core | met |
+| settling | ribclock | at most 30.0 us | 3.84 | 5.11 | 4.8 | 3.09 | extracted core, controller RTL | met |
+| lock_closed_loop | ribclock | -1.00 to 1.00 % | -0.117 | +0.0479 | +0.356 | -0.296 | extracted core, controller RTL | met |
+| lock_wakeup_typical | ribclock | -1.00 to 1.00 % | -0.137 |  |  |  | extracted core, controller RTL | met |
+| wakeup_model | ribclock | at most 150.0 us | 10.2 | 14 | 14.3 | 9.86 | model | met |
+| wakeup_model_stretch | ribclock | at most 60.0 us (stretch) | 10.2 | 14 | 14.3 | 9.86 | model | met (stretch) |
+| model_agreement | ribclock | -15.0 to 15.0 % | +2.75 |  |  |  | model, extracted core | met |
+| ota_phase_margin | ribclock | at least 60.0 deg | 71.9 | 76.3 | 86.2 | 66.9 | extracted core | met |
+| ota_phase_margin_crossed | ribclock | at least 60.0 deg | 70.8 to 75.8 | 74.8 to 86.2 |  | 66.9 to 68.2 | extracted core | met |
+| cm_phase_margin | ribclock | at least 55.0 deg | 71.4 | 73.6 | 71.9 | 68.4 | extracted core | met |
+| cm_phase_margin_crossed | ribclock | at least 55.0 deg | 70 to 73.2 | 71.9 to 75.2 |  | 67.3 to 70.5 | extracted core | met |
+| bias_startup_enable | ribclock | at most 5.00 us | 0.333 | 0.403 | 0.354 | 0.327 | schematic | met |
 | bias_startup_ramps | ribclock | at most 0 | 0 | 0 | 0 | 0 | schematic | met |
-| supply_current | ribclock | at most 150.0 uA | 120.9 |  |  |  | extracted core, controller netlist | met |
+| supply_current | ribclock | at most 150.0 uA | 121 |  |  |  | extracted core, controller netlist | met |
 | powerdown_current | ribclock | at most 5.00 uA |  |  |  | 4.26 | extracted core, controller netlist | met |
-| drift_stretch | ribclock | -1.00 to 1.00 % (stretch) | -0.57 to -0.18 | -0.42 to -0.39 | -0.42 to -0.39 | -0.76 to -0.056 | extracted core | met (stretch) |
+| drift_stretch | ribclock | -1.00 to 1.00 % (stretch) | -0.527 to -0.212 | -0.412 to -0.395 | -0.412 to -0.395 | -0.773 to -0.0852 | extracted core | met (stretch) |
 | logic_bench | ribclock | at most 0 | 0 |  |  |  | RTL | met |
 | logic_reset | ribclock | at most 0 | 0 |  |  |  | RTL | met |
 | flow_violations | ribclock | at most 0 | 0 |  |  |  | routed controller | met |
 | flow_setup_slack | ribclock | at least 0 ns | 6.19 |  |  |  | routed controller | met |
-| flow_hold_slack | ribclock | at least 0 ns | 0.12 |  |  |  | routed controller | met |
+| flow_hold_slack | ribclock | at least 0 ns | 0.124 |  |  |  | routed controller | met |
 | controller_wake_clear | ribclock | at most 0 |  |  | 0 | 0 | controller netlist | met |
-| lock_wakeup_corners | ribclock | -1.00 to 1.00 % | -0.051 | 0.11 | 0.42 | -0.22 | extracted core, controller RTL | met |
-| wakeup_time_corners | ribclock | at most 20.0 us | 10.1 | 16.0 | 14.2 | 9.63 | extracted core, controller RTL | met |
-| ready_time_corners | ribclock | at most 20.0 us | 15.0 | 17.1 | 17.7 | 12.0 | extracted core, controller RTL | met |
-| ready_clock_error | ribclock | -1.00 to 1.00 % | 0.056 | 0.63 | -0.11 | -0.012 | extracted core, controller RTL | met |
-| settling_fast | ribclock | at most 10.0 us | 3.81 | 5.09 | 4.63 | 3.06 | extracted core, controller RTL | met |
-| loop_time_constant | ribclock | at most 3.00 us | 1.63 | 2.88 | 1.61 | 1.04 | model | met |
+| lock_wakeup_corners | ribclock | -1.00 to 1.00 % | -0.137 | +0.00328 | +0.363 |  | extracted core, controller RTL | met at typ, slow_hot and slow_cold; the fast_cold run stopped ("timestep too small") |
+| wakeup_time_corners | ribclock | at most 20.0 us | 10.1 | 16 | 16.7 |  | extracted core, controller RTL | met at typ, slow_hot and slow_cold; the fast_cold run stopped ("timestep too small") |
+| ready_time_corners | ribclock | at most 20.0 us | 15.1 | 17.1 | 17.8 |  | extracted core, controller RTL | met at typ, slow_hot and slow_cold; the fast_cold run stopped ("timestep too small") |
+| ready_clock_error | ribclock | -1.00 to 1.00 % | +0.0801 | +0.669 | -0.0922 |  | extracted core, controller RTL | met at typ, slow_hot and slow_cold; the fast_cold run stopped ("timestep too small") |
+| settling_fast | ribclock | at most 10.0 us | 3.84 | 5.11 | 4.8 | 3.09 | extracted core, controller RTL | met |
+| loop_time_constant | ribclock | at most 3.00 us | 1.77 | 2.9 | 1.62 | 1.05 | model | met |
 | loop_overshoot | ribclock | at most 1.00 % | 0 | 0 | 0 | 0 | model | met |
 | decision_half_step | ribclock | at most 0 | 0 | 0 | 0 | 0 | extracted core, schematic comparator | met |
-| lock_error_ref_skew | ribclock | -1.00 to 1.00 % | -0.25 to -0.12 | -0.097 to 0.003 | 0.29 to 0.39 | -0.48 to -0.33 | extracted core | met |
-| trim_reach | trim | at least 0 % | 20.9 | 2.21 | 2.55 | 1.74 | extracted core | met |
-| trim_fine_step | trim | at most 100.0 ppm | 96.2 | 92.4 | 98.4 | 88.8 | extracted core | met |
-| trim_fine_range | trim | at least 0 % | -0.26 | -0.23 | -0.16 | -0.28 | extracted core | not met |
+| lock_error_ref_skew | ribclock | -1.00 to 1.00 % | -0.387 to -0.264 | -0.246 to -0.146 | +0.103 to +0.204 | -0.594 to -0.442 | extracted core | met |
+| trim_reach | trim | at least 0 % | 21.1 | 2.14 | 2.46 | 1.91 | extracted core | met |
+| trim_fine_step | trim | at most 100.0 ppm | 94.6 | 88.5 | 94.3 | 88.4 | extracted core | met |
+| trim_fine_range | trim | at least 0 % | -0.258 | -0.232 | -0.164 | -0.282 | extracted core | not met |
 | trim_fine_sign | trim | at most 0 | 0 | 0 | 0 | 0 | schematic array | met |
-| trim_top_node | trim | at least 0 V | 0.039 | 0.034 | 0.024 | 0.046 | schematic array | met |
+| trim_top_node | trim | at least 0 V | 0.0389 | 0.0337 | 0.0237 | 0.0462 | schematic array | met |
 | trim_current | trim | at most 5.00 uA | 2.18 | 2.14 | 2.14 | 2.17 | schematic array | met |
 
 ## Using it
@@ -149,7 +147,7 @@ and the wiring on x. Its RC tracks the filter's, so the correction is a fixed sh
 (Design notes, Lock error of the core, Faster wake-up and One-point trim).
 
 The integrating capacitors are 7.0 pF a side, which gives the fine loop a time constant of at
-most 3 us at every corner (1.04 to 2.88 us, model bench in the CI run of ad856be). After `en` rises the controller holds the integrator in
+most 3 us at every corner (1.05 to 2.90 us, model bench in the CI run of 2f6ba47). After `en` rises the controller holds the integrator in
 reset for 24 ring cycles while it loads the coarse trim code and resets the fine array, searches
 the ring's coarse bank one bit per 34 cycles, releases the fine loop one cycle before a drive
 edge, and raises `ready` 64 cycles later. The fine trim lines follow the drive from the end of
