@@ -357,12 +357,17 @@ The wake-up run at fast_cold stopped with "timestep too small"
    with "timestep too small" (trapezoidal rule), so the four wake-up rows
    have no fast_cold value and the whole IP's configuration ended in ERROR.
    The same deck had completed on ed8375e, whose core differs only in XRD
-   (88 against 84 um). Runs of that deck by hand: with rshunt 1e11 it
-   stopped at 7.5 us, and with rshunt 1e12 it went past 17 us. In the runs
-   with 0.45 pF Miller capacitors the same stop came in the settle bench at
-   fast_cold with the trapezoidal rule and at slow_cold with gear (above), so
-   the whole-circuit decks stop at some runs whatever the method, and the
-   node where the step collapses has not been found. Not fixed.
+   (88 against 84 um). The deck run by hand with the bias nodes and the
+   controller's outputs saved stopped at the same 8.68 us, 0.46 us after
+   the last drive edge, while rcf_pwr held the controller unpowered with
+   its outputs clamped low: drv, ref, rst, hold, cmp_clk and the code lines
+   alternated in sign at every step, by 0.4 to 11 uV, without decaying,
+   which is the trapezoidal rule ringing on stiff nodes. With gmin 1e-11 the
+   deck stopped at the same time, with rshunt 1e11 at 7.5 us, and with
+   rshunt 1e12 it ran to the end (second lock -0.28 %, ready at 12.1 us).
+   In the runs with 0.45 pF Miller capacitors the same stop came in the
+   settle bench at fast_cold and, with gear, at slow_cold (above). Not fixed:
+   no deck option has been run at every corner.
 
 Power-down leakage
 ------------------
