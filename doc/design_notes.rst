@@ -358,11 +358,11 @@ The wake-up run at fast_cold stopped with "timestep too small"
    have no fast_cold value and the whole IP's configuration ended in ERROR.
    The same deck had completed on ed8375e, whose core differs only in XRD
    (88 against 84 um). The deck run by hand with the bias nodes and the
-   controller's outputs saved stopped at the same 8.68 us, 0.46 us after
-   the last drive edge, while rcf_pwr held the controller unpowered with
-   its outputs clamped low: drv, ref, rst, hold, cmp_clk and the code lines
-   alternated in sign at every step, by 0.4 to 11 uV, without decaying,
-   which is the trapezoidal rule ringing on stiff nodes. With gmin 1e-11 the
+   controller's outputs saved stopped at the same 8.68 us, in the fourth
+   search window and 0.46 us after a falling drive edge. The controller's
+   outputs that stood low there (drv, ref, rst, hold, cmp_clk and the code
+   lines) alternated in sign at every step, by 0.4 to 11 uV, without
+   decaying, which is the trapezoidal rule ringing on stiff nodes. With gmin 1e-11 the
    deck stopped at the same time, with rshunt 1e11 at 7.5 us, and with
    rshunt 1e12 it ran to the end (second lock -0.28 %, ready at 12.1 us).
    In the runs with 0.45 pF Miller capacitors the same stop came in the
