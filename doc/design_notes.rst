@@ -363,8 +363,9 @@ The wake-up run at fast_cold stopped with "timestep too small"
    outputs that stood low there (drv, ref, rst, hold, cmp_clk and the code
    lines) alternated in sign at every step, by 0.4 to 11 uV, without
    decaying, which is the trapezoidal rule ringing on stiff nodes. With gmin 1e-11 the
-   deck stopped at the same time, with rshunt 1e11 at 7.5 us, and with
-   rshunt 1e12 it ran to the end (second lock -0.28 %, ready at 12.1 us).
+   deck stopped at the same time, with rshunt 1e11 at 7.5 us and with xmu
+   0.4 at 32.8 us, and with rshunt 1e12, with gear and rshunt 1e12, or with
+   chgtol 1e-16 it ran to the end (second lock -0.28, -0.29 and -0.24 %).
    In the runs with 0.45 pF Miller capacitors the same stop came in the
    settle bench at fast_cold and, with gear, at slow_cold (above). Not fixed:
    no deck option has been run at every corner.
