@@ -38,7 +38,10 @@ xctrl en force ci ci ci ci clk dec drv ref chop rst hold cmp_clk c3 c2 c1 c0 rea
 * with "timestep too small" at 52.0 us, and the settle runs at fast_cold at 6.7 and 9.9 us.
 * xtrtol=7 or reltol=2e-3 moved the locked frequency by 0.1 %, method=gear ran 1.5 times as
 * long, and a 2 ns step limit rejected more steps than it saved.
-.option method=trap
+* rshunt=1e12 (1 pA per volt on every node) damps the trapezoidal rule's step-to-step ringing on
+* the controller's static outputs, which stopped the fast_cold run at 8.68 us with "timestep too
+* small" (Design notes, The wake-up run at fast_cold stopped with "timestep too small").
+.option method=trap rshunt=1e12
 .save v(drv) v(cmp_clk) v(c0) v(c1) v(c2) v(c3) v(ready) v(en)
 .control
 set numdgt=12

@@ -367,8 +367,14 @@ The wake-up run at fast_cold stopped with "timestep too small"
    0.4 at 32.8 us, and with rshunt 1e12, with gear and rshunt 1e12, or with
    chgtol 1e-16 it ran to the end (second lock -0.28, -0.29 and -0.24 %).
    In the runs with 0.45 pF Miller capacitors the same stop came in the
-   settle bench at fast_cold and, with gear, at slow_cold (above). Not fixed:
-   no deck option has been run at every corner.
+   settle bench at fast_cold and, with gear, at slow_cold (above).
+   The wake-up deck now sets rshunt=1e12, the cheapest of the three, and
+   runs to the end at the four corners (signoff sim of the wakeup bench):
+   against the CI run of 2f6ba47 the wake and ready times moved by under
+   4 ns, the second lock by -0.002, +0.067 and -0.035 % at typ, slow_hot
+   and slow_cold, and the clock error at ready by +0.002, -0.081 and
+   -0.013 %. The settle deck, which completed at every corner in that run,
+   keeps the trapezoidal rule alone.
 
 Power-down leakage
 ------------------
