@@ -185,9 +185,7 @@ Characteristics
 ---------------
 
 Every figure comes from the run of ``.ci/run`` on a clean clone of commit
-2f6ba47 on 2026-12-24. In that run the wake-up bench at fast_cold stopped at
-8.7 us with "timestep too small", so the four wake-up rows at every corner
-have no fast_cold figure. The OTA's margins are measured on the drawn OTA
+5e9d050 on 2026-12-24. The OTA's margins are measured on the drawn OTA
 inside the extracted core, loaded by the bias, comparator and DCO as in the
 analog top, with the differential loop broken at the input pair's gates and
 the common-mode loop at the gates of the CMFB-driven sources, at an
@@ -242,7 +240,7 @@ the specification sets no limit for them.
      - extracted
    * - Locked frequency after the second wake-up against the model null (%)
      - -1 to 1
-     - -0.137
+     - -0.139
      - 
      - 
      - 
@@ -333,31 +331,31 @@ the specification sets no limit for them.
      - controller netlist
    * - Locked frequency after the second wake-up at every corner (%, project's row)
      - -1 to 1
-     - -0.137
-     - +0.00328
-     - +0.363
-     - 
+     - -0.139
+     - +0.0699
+     - +0.329
+     - -0.284
      - extracted
    * - Second enable to every drive period within 1 % (us, project's row)
      - at most 20
      - 10.1
      - 16
      - 16.7
-     - 
+     - 9.75
      - extracted
    * - Second enable to the rise of ready (us, project's row)
      - at most 20
      - 15.1
      - 17.1
      - 17.8
-     - 
+     - 12.1
      - extracted
    * - Worst drive period from the rise of ready against the settled frequency (%, project's row)
      - -1 to 1
-     - +0.0801
-     - +0.669
-     - -0.0922
-     - 
+     - +0.0825
+     - +0.588
+     - -0.105
+     - +0.0577
      - extracted
    * - Settling from enable, coarse code forced, against 10 us (us, project's row)
      - at most 10

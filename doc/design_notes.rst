@@ -369,7 +369,8 @@ The wake-up run at fast_cold stopped with "timestep too small"
    In the runs with 0.45 pF Miller capacitors the same stop came in the
    settle bench at fast_cold and, with gear, at slow_cold (above).
    The wake-up deck now sets rshunt=1e12, the cheapest of the three, and
-   runs to the end at the four corners (signoff sim of the wakeup bench):
+   runs to the end at the four corners (signoff sim of the wakeup bench, and
+   the CI run of 5e9d050 with the same figures):
    against the CI run of 2f6ba47 the wake and ready times moved by under
    4 ns, the second lock by -0.002, +0.067 and -0.035 % at typ, slow_hot
    and slow_cold, and the clock error at ready by +0.002, -0.081 and

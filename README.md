@@ -31,13 +31,12 @@ enable-to-lock time matters as much as accuracy.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 2f6ba47 on
+The figures below come from one run of `.ci/run` on a clean clone of commit 5e9d050 on
 2026-12-24, with the core drawn and extracted (capacitance only) in every bench that uses it. It
-ran to the end in 83 minutes on 8 cores and used about 580 CPU-minutes. The core's configuration
-signed off (SIGNOFF PASS: DRC clean, LVS match, core_lock_error at four corners, the layout fault
-caught). The whole IP's configuration did not: its wake-up run at fast_cold stopped at 8.7 us with
-"timestep too small", so its four wake-up rows have no fast_cold value and the configuration
-ended in ERROR; every other row of it was met at every corner, the OTA's margins among them.
+ran to the end in 73 minutes on 8 cores, used about 490 CPU-minutes and left the clone unchanged.
+The core's configuration signed off (SIGNOFF PASS: DRC clean, LVS match, core_lock_error at four
+corners, the layout fault caught), and so did the whole IP's (SIGNOFF PASS: every row met at every
+corner, the OTA's margins among them, and the three faults caught).
 The OTA's margins are measured on the drawn OTA inside the extracted core, loaded by the bias,
 comparator and DCO as in the analog top, with each loop broken inside the OTA (ota_stb). The
 trim's rows are in their own configuration, `signoff/trim.toml`; its fine range is not met and
@@ -54,7 +53,7 @@ node at least 37 mV from either rail.
 | lock_error_mismatch | ribclock | -1.00 to 1.00 % | -0.868 to +0.161 |  |  |  | extracted core | met |
 | settling | ribclock | at most 30.0 us | 3.84 | 5.11 | 4.8 | 3.09 | extracted core, controller RTL | met |
 | lock_closed_loop | ribclock | -1.00 to 1.00 % | -0.117 | +0.0479 | +0.356 | -0.296 | extracted core, controller RTL | met |
-| lock_wakeup_typical | ribclock | -1.00 to 1.00 % | -0.137 |  |  |  | extracted core, controller RTL | met |
+| lock_wakeup_typical | ribclock | -1.00 to 1.00 % | -0.139 |  |  |  | extracted core, controller RTL | met |
 | wakeup_model | ribclock | at most 150.0 us | 10.2 | 14 | 14.3 | 9.86 | model | met |
 | wakeup_model_stretch | ribclock | at most 60.0 us (stretch) | 10.2 | 14 | 14.3 | 9.86 | model | met (stretch) |
 | model_agreement | ribclock | -15.0 to 15.0 % | +2.75 |  |  |  | model, extracted core | met |
@@ -73,10 +72,10 @@ node at least 37 mV from either rail.
 | flow_setup_slack | ribclock | at least 0 ns | 6.19 |  |  |  | routed controller | met |
 | flow_hold_slack | ribclock | at least 0 ns | 0.124 |  |  |  | routed controller | met |
 | controller_wake_clear | ribclock | at most 0 |  |  | 0 | 0 | controller netlist | met |
-| lock_wakeup_corners | ribclock | -1.00 to 1.00 % | -0.137 | +0.00328 | +0.363 |  | extracted core, controller RTL | met at typ, slow_hot and slow_cold; the fast_cold run stopped ("timestep too small") |
-| wakeup_time_corners | ribclock | at most 20.0 us | 10.1 | 16 | 16.7 |  | extracted core, controller RTL | met at typ, slow_hot and slow_cold; the fast_cold run stopped ("timestep too small") |
-| ready_time_corners | ribclock | at most 20.0 us | 15.1 | 17.1 | 17.8 |  | extracted core, controller RTL | met at typ, slow_hot and slow_cold; the fast_cold run stopped ("timestep too small") |
-| ready_clock_error | ribclock | -1.00 to 1.00 % | +0.0801 | +0.669 | -0.0922 |  | extracted core, controller RTL | met at typ, slow_hot and slow_cold; the fast_cold run stopped ("timestep too small") |
+| lock_wakeup_corners | ribclock | -1.00 to 1.00 % | -0.139 | +0.0699 | +0.329 | -0.284 | extracted core, controller RTL | met |
+| wakeup_time_corners | ribclock | at most 20.0 us | 10.1 | 16 | 16.7 | 9.75 | extracted core, controller RTL | met |
+| ready_time_corners | ribclock | at most 20.0 us | 15.1 | 17.1 | 17.8 | 12.1 | extracted core, controller RTL | met |
+| ready_clock_error | ribclock | -1.00 to 1.00 % | +0.0825 | +0.588 | -0.105 | +0.0577 | extracted core, controller RTL | met |
 | settling_fast | ribclock | at most 10.0 us | 3.84 | 5.11 | 4.8 | 3.09 | extracted core, controller RTL | met |
 | loop_time_constant | ribclock | at most 3.00 us | 1.77 | 2.9 | 1.62 | 1.05 | model | met |
 | loop_overshoot | ribclock | at most 1.00 % | 0 | 0 | 0 | 0 | model | met |
@@ -147,7 +146,7 @@ and the wiring on x. Its RC tracks the filter's, so the correction is a fixed sh
 (Design notes, Lock error of the core, Faster wake-up and One-point trim).
 
 The integrating capacitors are 7.0 pF a side, which gives the fine loop a time constant of at
-most 3 us at every corner (1.05 to 2.90 us, model bench in the CI run of 2f6ba47). After `en` rises the controller holds the integrator in
+most 3 us at every corner (1.05 to 2.90 us, model bench in the CI run of 5e9d050). After `en` rises the controller holds the integrator in
 reset for 24 ring cycles while it loads the coarse trim code and resets the fine array, searches
 the ring's coarse bank one bit per 34 cycles, releases the fine loop one cycle before a drive
 edge, and raises `ready` 64 cycles later. The fine trim lines follow the drive from the end of
