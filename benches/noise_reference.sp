@@ -21,7 +21,7 @@ xbrst rst rst_src vdd 0 sg13g2_buf_2
 .csparam coarse_code={trim_coarse}
 .include $ROOT/benches/include/trim_lines.spice
 
-* core, loaded as in the top level
+* core, each output loaded by 1.3 pF in place of the ring's sample-and-hold and the comparator
 xcore drv ref chop rst tc4 tc3 tc2 tc1 tc0 tf8 tf7 tf6 tf5 tf4 tf3 tf2 tf1 tf0 trst outp outn ibias vicm vocm
 + vdd vdd 0 rcf_core
 xloadp outp 0 cparasitic c=1.3p

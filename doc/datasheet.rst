@@ -189,16 +189,21 @@ Every figure comes from the run of ``.ci/run`` on a clean clone of commit
 inside the extracted core, loaded by the bias, comparator and DCO as in the
 analog top, with the differential loop broken at the input pair's gates and
 the common-mode loop at the gates of the CMFB-driven sources, at an
-operating point that the bench checks. Extracted
-means the core (filter with its coarse bank, fine trim arrays, demodulator
-and integrator) drawn and extracted with capacitance only, with the other
-blocks as schematics. The untrimmed rows run at the nominal trim codes
-(coarse 13, fine 0). Settling and locked error with a forced code are the
-worse of the two runs from the coarse codes that bracket the null (a warm
-start), each run until it has settled (Simulation settings). The wake-up
-figures are those of the second lock of the wakeup bench. The rows marked as
-the project's are rows that the project adds to its sign-off configurations;
-the specification sets no limit for them.
+operating point that the bench checks. Extracted means the core (filter with
+its coarse bank, fine trim arrays, demodulator and integrator) drawn and
+extracted with capacitance only, with the other blocks as schematics. The
+rows read from the core's null on a bench clock (the core's lock error, over
+mismatch and with ref 100 ps early and late, the drift, and the trim's
+reach, fine step and fine range) load each integrator output with 1.3 pF in
+place of the ring's sample-and-hold and the comparator; the rows with the
+coarse code forced give the locked frequency in the analog top. The
+untrimmed rows run at the nominal trim codes (coarse 13, fine 0). Settling
+and locked error with a forced code are the worse of the two runs from the
+coarse codes that bracket the null (a warm start), each run until it has
+settled (Simulation settings). The wake-up figures are those of the second
+lock of the wakeup bench. The rows marked as the project's are rows that the
+project adds to its sign-off configurations; the specification sets no limit
+for them.
 
 .. list-table::
    :header-rows: 1
@@ -741,12 +746,16 @@ The model's wake-up takes the comparator's systematic offset only, not its
 mismatch offset. The controller's current comes from its gate-level netlist
 at the corner. The wake-up from rest alone (make, make wakeup-once-corners)
 and the decision bench's mismatch run (make decision-mismatch) run outside
-CI. From rest, the first search decision at typ went the wrong way while the
-integrator's common mode was still settling, and the search still ended
-next to the null (Design notes, Faster wake-up). ``ready`` rises after a
-fixed count, not on a lock test, so a search that ends two codes from the
-null could raise it with the frequency still more than 1 % off (Design
-review, fifth review, case 5). The hold samples twice in one chop state, so
-with the OTA's mismatch offset the ring's frequency alternates from one
-drive period to the next about its locked average. No closed-loop run has
-mismatch, so its size is a hand estimate (about +-0.8 % at 3 sigma at typ).
+CI. From rest, the first search window decides while the integrator's common
+mode is still settling, and its decision can go the wrong way: it did at typ
+before the trim and the wider ring (Design notes, Faster wake-up), and it
+did at slow_cold on the present design, where the search then ended away
+from the codes next to the null and the fine loop still locked. The wakeup
+bench's figures come from the search after a 5 us power-down, so CI does not
+show this. ``ready`` rises after a fixed count, not on a lock test, so a
+search that ends away from the codes next to the null, as one has from rest,
+could raise it with the frequency still more than 1 % off (Design review,
+fifth review, case 5). The hold samples twice in one chop state, so with the
+OTA's mismatch offset the ring's frequency alternates from one drive period
+to the next about its locked average. No closed-loop run has mismatch, so
+its size is a hand estimate (about +-0.8 % at 3 sigma at typ).

@@ -403,3 +403,8 @@ This review read the drawn core's OTA with the analog top's loads.
      - Drawn OTA's differential margin 44.5 deg at fast_cold: the sides' tracks ran side by side.
      - Tracks grouped by side; Miller capacitors 0.59 pF with 12 kOhm; XRD 84 um.
      - ota_phase_margin rows on the extracted core.
+   * - 2
+     - minor
+     - From rest at slow_cold the first window decided wrong, ending the search away from the null; the lock-error rows load the core with 1.3 pF, not ring and comparator.
+     - Datasheet and pending list say so.
+     - No run.
