@@ -71,8 +71,13 @@ foreach direction -1 1
   set cycle_now = "$&cycle_now"
   alterparam cycle = $cycle_now
   reset
-  let stop_time = (33 + 64 + 20) * $cycle_now
-  tran 2n $&stop_time
+  * Stop one cycle after the last sample. A 5 ns step limit in place of 2 ns: between the
+  * drive edges the integrator ramps smoothly, and the edges set their own steps. At typ it ran
+  * mismatch sample 25 in 30 % less time and moved its lock error by +0.003 %. 10 ns ran 40 %
+  * faster but stopped that sample with "timestep too small" on the bias's enable node, and
+  * 20 ns moved the lock error by 0.045 %.
+  let stop_time = (33 + 64 + 15) * $cycle_now
+  tran 5n $&stop_time
   let ring = 1 / $cycle_now
   print ring >> lock_data.txt
   let vdiff = v(outp) - v(outn)

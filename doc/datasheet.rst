@@ -679,6 +679,12 @@ moves and the run that showed it.
    * - method=gear, reltol=1e-4 (rshunt=1e11 in the lock bench and 1e12 in the decision bench)
      - lock and decision benches, and the block benches (comparator, DCO tuning, bias start-up, OTA stability, the controller netlist's wake-up)
      - against the trapezoidal rule, the lock error by 0.006 to 0.014 % and the decision bench's strobes by under 0.2 mV (decks of the CI run of ea5b9f2, run by hand at four corners); the trapezoidal rule rang on the bias's enable node and stopped runs at fast_cold. rshunt moved the lock error by under 0.001 % and let mismatch sample 28, which gear alone stopped in the CI run of b5cfa24, complete. Gear ran a whole-circuit settle run 1.5 times as long, so the whole-circuit runs keep trap
+   * - 5 ns step limit
+     - lock bench, and the lock-deck runs of the drift, trim and model benches
+     - against a 2 ns limit, the lock error by +0.003 % at typ and in mismatch sample 25, for 30 % less run time (decks run by hand); a 10 ns limit ran 40 % faster but stopped mismatch sample 25 with "timestep too small" on the bias's enable node, and a 20 ns limit moved the lock error by 0.045 %. The whole-circuit runs keep the 1 ns limit, because a 2 ns limit rejected more steps than it saved
+   * - 10 ns step limit
+     - decision bench
+     - against a 2 ns limit, the strobes by under 0.2 mV at typ with the decisions unchanged, for 29 % less run time (deck run by hand)
    * - rshunt=1e12 with the trapezoidal rule
      - wakeup bench
      - against the trapezoidal rule alone (CI run of 2f6ba47), the second lock by -0.002 to +0.067 % and the clock error at ready by -0.081 to +0.002 % at typ, slow_hot and slow_cold, the wake and ready times by under 4 ns; without it the fast_cold run stopped at 8.7 us with "timestep too small" (Design notes, The wake-up run at fast_cold stopped with "timestep too small")

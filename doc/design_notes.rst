@@ -1075,6 +1075,27 @@ The trimmed whole circuit is too slow for CI
    alone would carry CI past its 120-minute limit. It is a make target
    (make trimmed) until a reading that needs less circuit time is found.
 
+CI past its 120-minute limit on a slower host
+   The CI run of 67c0155 took 147 minutes on 8 cores and about 960
+   CPU-minutes, against 73 minutes and about 490 CPU-minutes for the same
+   benches in the run of 5e9d050: the host ran the same decks about half as
+   fast. About 40 simulations shared the 8 cores, so the flow was cut off at
+   its 20 minutes, the trim bench at its 60 and the drift bench at its 30.
+   About 110 runs of CI use the lock deck (the lock, core, drift, trim and
+   model benches), which limited its step to 2 ns although between the
+   drive edges the integrator only ramps. A 10 ns limit ran the deck 40 %
+   faster at typ and moved the core's lock error by +0.008 to +0.019 % over
+   the four corners, but it stopped mismatch sample 25 at typ 2.36 us in
+   with "timestep too small" on the bias's enable node, the node on which
+   sample 23 had stopped before (below). With 4, 5, 6 and 8 ns that sample
+   completed. The deck now takes 5 ns, 30 % faster than 2 ns with the lock
+   error moved by +0.003 %, and stops one cycle after its last sample in
+   place of six. The decision deck takes 10 ns (29 % faster, its strobes
+   moved by under 0.2 mV, every corner completed), the drift bench runs its
+   two temperatures side by side, and the whole IP's and the trim's
+   configurations double every time-out. The whole-circuit runs, about half
+   of CI's time, are unchanged.
+
 A mismatch sample of the lock bench stopped on the bias's enable node
    In the CI run of ad856be mismatch sample 23 of the lock bench at typ
    stopped 1.34 us in with "timestep too small" on xbias.en_b, the static

@@ -5,6 +5,7 @@ Run by sign-off as a command bench at each end of the temperature range.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from ribclock import measure, ngspice, report
 
@@ -26,11 +27,11 @@ def main():
     with open(os.path.join(root, "benches", "lock.sp")) as stream:
         body = stream.read()
 
-    # Find the null at both temperatures
-    print(f"drift: core null at {temperature:g} C", flush=True)
-    hot_or_cold = null_at(body, root, folder, f"{temperature:g}")
-    print(f"drift: core null at {REFERENCE_TEMPERATURE} C", flush=True)
-    reference = null_at(body, root, folder, REFERENCE_TEMPERATURE)
+    # Find the null at both temperatures, side by side, each in its own folder and ngspice process
+    print(f"drift: core null at {temperature:g} C and at {REFERENCE_TEMPERATURE} C", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        hot_or_cold, reference = pool.map(lambda temp: null_at(body, root, folder, temp),
+                                          (f"{temperature:g}", REFERENCE_TEMPERATURE))
 
     print(f"null_mhz = {hot_or_cold / 1e6:.6g}")
     print(f"reference_mhz = {reference / 1e6:.6g}")
