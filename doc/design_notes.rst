@@ -1093,8 +1093,13 @@ CI past its 120-minute limit on a slower host
    place of six. The decision deck takes 10 ns (29 % faster, its strobes
    moved by under 0.2 mV, every corner completed), the drift bench runs its
    two temperatures side by side, and the whole IP's and the trim's
-   configurations double every time-out. The whole-circuit runs, about half
-   of CI's time, are unchanged.
+   configurations triple every time-out. The whole-circuit runs, about half
+   of CI's time, are unchanged. In the first CI run with these changes
+   (63b0395, stopped 45 minutes in) the wakeup bench's four runs started 10
+   to 18 minutes in and had had about 6 CPU-minutes each, about a fifth of a
+   core among some 40 simulations, so they would have run on alone long
+   after the rest. .ci/run now raises their priority to nice -10 once they
+   start, so that each keeps about one core.
 
 A mismatch sample of the lock bench stopped on the bias's enable node
    In the CI run of ad856be mismatch sample 23 of the lock bench at typ
