@@ -168,10 +168,10 @@ current crosses the reset switches.
 
 The controller is placed and routed by the kit's stock OpenROAD flow with a
 25 ns clock, faster than the ring at fast_cold with code 0 and the whole
-characterised tune (about 36 MHz), and the routed design keeps 6.21 ns
-of setup slack and 0.123 ns of hold slack (CI run of c3da773). Its routed
-drv and ref leave within 1.7 ps of each other at both corners and both edges, against the 100 ps that the lock error
-figure with ref skew assumes.
+characterised tune (about 36 MHz), and the routed design keeps 6.19 ns
+of setup slack and 0.124 ns of hold slack (CI run of cc93271). Its routed
+drv and ref leave within 20.6 ps of each other at both corners and both
+edges, against the 100 ps that the lock error figure with ref skew assumes.
 
 Conditions
 ----------
@@ -185,7 +185,7 @@ Characteristics
 ---------------
 
 Every figure comes from the run of ``.ci/run`` on a clean clone of commit
-5e9d050 on 2026-12-24. The OTA's margins are measured on the drawn OTA
+cc93271 on 2026-12-25. The OTA's margins are measured on the drawn OTA
 inside the extracted core, loaded by the bias, comparator and DCO as in the
 analog top, with the differential loop broken at the input pair's gates and
 the common-mode loop at the gates of the CMFB-driven sources, at an
@@ -217,14 +217,14 @@ for them.
      - Source
    * - Lock error of the core (%)
      - -1 to 1
-     - -0.325
-     - -0.195
-     - +0.151
-     - -0.518
+     - -0.321
+     - -0.192
+     - +0.152
+     - -0.514
      - extracted
    * - Lock error over 30 mismatch samples (%)
      - -1 to 1
-     - -0.868 to +0.161
+     - -0.866 to +0.164
      - 
      - 
      - 
@@ -259,7 +259,7 @@ for them.
      - model
    * - Model settling time against the transistors' (%)
      - -15 to 15
-     - +2.75
+     - +2.73
      - 
      - 
      - 
@@ -322,10 +322,10 @@ for them.
      - extracted
    * - Drift at -40 and 125 C against 27 C (%)
      - -1 to 1 (stretch)
-     - -0.527 to -0.212
-     - -0.412 to -0.395
-     - -0.412 to -0.395
-     - -0.773 to -0.0852
+     - -0.527 to -0.213
+     - -0.408 to -0.389
+     - -0.408 to -0.389
+     - -0.773 to -0.0859
      - extracted
    * - Controller outputs wrong after a wake-up from power-down (project's row)
      - at most 0
@@ -392,10 +392,10 @@ for them.
      - extracted
    * - Lock error with ref 100 ps early and late (%, project's row)
      - -1 to 1
-     - -0.387 to -0.264
-     - -0.246 to -0.146
-     - +0.103 to +0.204
-     - -0.594 to -0.442
+     - -0.384 to -0.261
+     - -0.242 to -0.141
+     - +0.102 to +0.203
+     - -0.590 to -0.438
      - extracted
    * - Distance from 16.000 MHz to the nulls at coarse codes 0 and 31 (%, project's row)
      - at least 0
@@ -406,16 +406,16 @@ for them.
      - extracted
    * - Largest fine step, 16-code mean at coarse code 0 (ppm, project's row)
      - at most 100
+     - 94.0
+     - 90.4
      - 94.6
-     - 88.5
-     - 94.3
      - 88.4
      - extracted
    * - Fine range at coarse code 31 less two coarse steps and 0.8 % (%, project's row)
      - at least 0
      - -0.258
-     - -0.232
-     - -0.164
+     - -0.231
+     - -0.167
      - -0.282
      - extracted
    * - Fine steps of the wrong sign over 512 codes (project's row)

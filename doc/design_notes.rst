@@ -1099,7 +1099,11 @@ CI past its 120-minute limit on a slower host
    to 18 minutes in and had had about 6 CPU-minutes each, about a fifth of a
    core among some 40 simulations, so they would have run on alone long
    after the rest. .ci/run now raises their priority to nice -10 once they
-   start, so that each keeps about one core.
+   start, so that each keeps about one core. The CI run of cc93271 then
+   passed in 117 minutes and about 900 CPU-minutes on the same host, 3
+   minutes inside the limit: the settle bench's whole-circuit runs, which
+   start after their code scans, ended last, and the comparator fault's
+   model runs took the last 8 minutes.
 
 A mismatch sample of the lock bench stopped on the bias's enable node
    In the CI run of ad856be mismatch sample 23 of the lock bench at typ

@@ -31,12 +31,12 @@ enable-to-lock time matters as much as accuracy.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 5e9d050 on
-2026-12-24, with the core drawn and extracted (capacitance only) in every bench that uses it. It
-ran to the end in 73 minutes on 8 cores, used about 490 CPU-minutes and left the clone unchanged.
-The core's configuration signed off (SIGNOFF PASS: DRC clean, LVS match, core_lock_error at four
-corners, the layout fault caught), and so did the whole IP's (SIGNOFF PASS: every row met at every
-corner, the OTA's margins among them, and the three faults caught).
+The figures below come from one run of `.ci/run` on a clean clone of commit cc93271 on
+2026-12-25, with the core drawn and extracted (capacitance only) in every bench that uses it. It
+ran to the end in 117 minutes on 8 cores, used about 900 CPU-minutes and left the clone
+unchanged. The core's configuration signed off (SIGNOFF PASS: DRC clean, LVS match,
+core_lock_error at four corners, the layout fault caught), and so did the whole IP's (SIGNOFF
+PASS: every row met at every corner, the OTA's margins among them, and the three faults caught).
 The OTA's margins are measured on the drawn OTA inside the extracted core, loaded by the bias,
 comparator and DCO as in the analog top, with each loop broken inside the OTA (ota_stb). The
 trim's rows are in their own configuration, `signoff/trim.toml`; its fine range is not met and
@@ -48,15 +48,15 @@ node at least 37 mV from either rail.
 
 | Row | Configuration | Limit | typ | slow_hot | slow_cold | fast_cold | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_lock_error | rcf_core | -1.00 to 1.00 % | -0.325 | -0.195 | +0.151 | -0.518 | extracted core | met |
-| lock_error | ribclock | -1.00 to 1.00 % | -0.325 | -0.195 | +0.151 | -0.518 | extracted core | met |
-| lock_error_mismatch | ribclock | -1.00 to 1.00 % | -0.868 to +0.161 |  |  |  | extracted core | met |
+| core_lock_error | rcf_core | -1.00 to 1.00 % | -0.321 | -0.192 | +0.152 | -0.514 | extracted core | met |
+| lock_error | ribclock | -1.00 to 1.00 % | -0.321 | -0.192 | +0.152 | -0.514 | extracted core | met |
+| lock_error_mismatch | ribclock | -1.00 to 1.00 % | -0.866 to +0.164 |  |  |  | extracted core | met |
 | settling | ribclock | at most 30.0 us | 3.84 | 5.11 | 4.8 | 3.09 | extracted core, controller RTL | met |
 | lock_closed_loop | ribclock | -1.00 to 1.00 % | -0.117 | +0.0479 | +0.356 | -0.296 | extracted core, controller RTL | met |
 | lock_wakeup_typical | ribclock | -1.00 to 1.00 % | -0.139 |  |  |  | extracted core, controller RTL | met |
 | wakeup_model | ribclock | at most 150.0 us | 10.2 | 14 | 14.3 | 9.86 | model | met |
 | wakeup_model_stretch | ribclock | at most 60.0 us (stretch) | 10.2 | 14 | 14.3 | 9.86 | model | met (stretch) |
-| model_agreement | ribclock | -15.0 to 15.0 % | +2.75 |  |  |  | model, extracted core | met |
+| model_agreement | ribclock | -15.0 to 15.0 % | +2.73 |  |  |  | model, extracted core | met |
 | ota_phase_margin | ribclock | at least 60.0 deg | 71.9 | 76.3 | 86.2 | 66.9 | extracted core | met |
 | ota_phase_margin_crossed | ribclock | at least 60.0 deg | 70.8 to 75.8 | 74.8 to 86.2 |  | 66.9 to 68.2 | extracted core | met |
 | cm_phase_margin | ribclock | at least 55.0 deg | 71.4 | 73.6 | 71.9 | 68.4 | extracted core | met |
@@ -65,7 +65,7 @@ node at least 37 mV from either rail.
 | bias_startup_ramps | ribclock | at most 0 | 0 | 0 | 0 | 0 | schematic | met |
 | supply_current | ribclock | at most 150.0 uA | 121 |  |  |  | extracted core, controller netlist | met |
 | powerdown_current | ribclock | at most 5.00 uA |  |  |  | 4.26 | extracted core, controller netlist | met |
-| drift_stretch | ribclock | -1.00 to 1.00 % (stretch) | -0.527 to -0.212 | -0.412 to -0.395 | -0.412 to -0.395 | -0.773 to -0.0852 | extracted core | met (stretch) |
+| drift_stretch | ribclock | -1.00 to 1.00 % (stretch) | -0.527 to -0.213 | -0.408 to -0.389 | -0.408 to -0.389 | -0.773 to -0.0859 | extracted core | met (stretch) |
 | logic_bench | ribclock | at most 0 | 0 |  |  |  | RTL | met |
 | logic_reset | ribclock | at most 0 | 0 |  |  |  | RTL | met |
 | flow_violations | ribclock | at most 0 | 0 |  |  |  | routed controller | met |
@@ -80,10 +80,10 @@ node at least 37 mV from either rail.
 | loop_time_constant | ribclock | at most 3.00 us | 1.77 | 2.9 | 1.62 | 1.05 | model | met |
 | loop_overshoot | ribclock | at most 1.00 % | 0 | 0 | 0 | 0 | model | met |
 | decision_half_step | ribclock | at most 0 | 0 | 0 | 0 | 0 | extracted core, schematic comparator | met |
-| lock_error_ref_skew | ribclock | -1.00 to 1.00 % | -0.387 to -0.264 | -0.246 to -0.146 | +0.103 to +0.204 | -0.594 to -0.442 | extracted core | met |
+| lock_error_ref_skew | ribclock | -1.00 to 1.00 % | -0.384 to -0.261 | -0.242 to -0.141 | +0.102 to +0.203 | -0.590 to -0.438 | extracted core | met |
 | trim_reach | trim | at least 0 % | 21.1 | 2.14 | 2.46 | 1.91 | extracted core | met |
-| trim_fine_step | trim | at most 100.0 ppm | 94.6 | 88.5 | 94.3 | 88.4 | extracted core | met |
-| trim_fine_range | trim | at least 0 % | -0.258 | -0.232 | -0.164 | -0.282 | extracted core | not met |
+| trim_fine_step | trim | at most 100.0 ppm | 94.0 | 90.4 | 94.6 | 88.4 | extracted core | met |
+| trim_fine_range | trim | at least 0 % | -0.258 | -0.231 | -0.167 | -0.282 | extracted core | not met |
 | trim_fine_sign | trim | at most 0 | 0 | 0 | 0 | 0 | schematic array | met |
 | trim_top_node | trim | at least 0 V | 0.0389 | 0.0337 | 0.0237 | 0.0462 | schematic array | met |
 | trim_current | trim | at most 5.00 uA | 2.18 | 2.14 | 2.14 | 2.17 | schematic array | met |
@@ -146,7 +146,7 @@ and the wiring on x. Its RC tracks the filter's, so the correction is a fixed sh
 (Design notes, Lock error of the core, Faster wake-up and One-point trim).
 
 The integrating capacitors are 7.0 pF a side, which gives the fine loop a time constant of at
-most 3 us at every corner (1.05 to 2.90 us, model bench in the CI run of 5e9d050). After `en` rises the controller holds the integrator in
+most 3 us at every corner (1.05 to 2.90 us, model bench in the CI run of cc93271). After `en` rises the controller holds the integrator in
 reset for 24 ring cycles while it loads the coarse trim code and resets the fine array, searches
 the ring's coarse bank one bit per 34 cycles, releases the fine loop one cycle before a drive
 edge, and raises `ready` 64 cycles later. The fine trim lines follow the drive from the end of
