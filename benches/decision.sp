@@ -68,8 +68,8 @@ foreach offset 0.015 -0.015 0.0075 -0.0075
   set cycle_now = "$&cycle_now"
   alterparam cycle = $cycle_now
   reset
-  * A 10 ns step limit in place of 2 ns, as in the lock bench: it ran 29 % faster at typ and
-  * moved every strobe by under 0.2 mV, the decisions unchanged.
+  * A 10 ns step limit in place of 2 ns: it ran 29 % faster at typ and moved every strobe by
+  * under 0.2 mV, the decisions unchanged; every corner completes with it.
   let stop_time = 162 * $cycle_now
   tran 10n $&stop_time
   let offset = $offset
